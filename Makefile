@@ -1,0 +1,66 @@
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+PYTHON := .venv/bin/python
+CONFIG := signoff/sagpulse.toml
+BENCH ?= burst
+CORNER ?= tt
+
+export PDK_ROOT
+export TMPDIR := /tmp
+
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
+
+.PHONY: all setup netlist seq build bench burst test signoff clean
+
+all: build
+
+# ENVIRONMENT
+setup: .venv/done
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# CORE NETLIST
+netlist: build/xschem/sagpulse_core.spice
+
+build/xschem/sagpulse_core.spice: $(SCHEMATICS)
+	mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory' -o ../build/xschem -N sagpulse_core.spice sagpulse_core.sch
+	! grep -q 'IS MISSING' $@
+
+# SEQUENCER
+seq: build/seq/sagpulse_seq.spice
+
+build/seq/sagpulse_seq.v: rtl/sagpulse_seq.sv flow/synth_seq.ys
+	mkdir -p build/seq
+	yosys -q -c flow/synth_seq.ys -l build/seq/synth.log
+
+build/seq/sagpulse_seq.cdl: build/seq/sagpulse_seq.v flow/seq_cdl.tcl
+	openroad -exit -no_init flow/seq_cdl.tcl > build/seq/cdl.log 2>&1 || (cat build/seq/cdl.log; exit 1)
+
+build/seq/sagpulse_seq.spice: build/seq/sagpulse_seq.cdl flow/seq_pins.py
+	$(PYTHON) flow/seq_pins.py build/seq/sagpulse_seq.cdl $@
+
+build: setup netlist seq
+
+# BENCHES
+bench: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+burst: BENCH = burst
+burst: CORNER = tt
+burst: bench
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,59 @@
+sagpulse first pulse after a wake from 1 us off, from reset with Chold empty
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include spice/sagpulse.spice
+
+.param tclk = 8.0128n
+.param tp = {1/499.2e6}
+.param fc = 3993.6e6
+.param twake = {410.5*tclk}
+.param tc = {twake + 60n}
+.param apulse = 10m
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* CLOCK, 124.8 MHZ THROUGH TWO KIT INVERTERS
+vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {tclk/2 - 100p} {tclk})
+xclk1 clk_b clk_src vbench 0 sg13g2_inv_1
+xclk2 clk clk_b vbench 0 sg13g2_inv_4
+
+* RESET AND ENABLE
+* Both change at falling clock edges (k + 0.5) tclk and pass the same two inverters as the clock.
+vrst rst_src 0 pwl(0 0 {2.5*tclk} 0 {2.5*tclk + 100p} {vdd})
+xrst1 rst_b rst_src vbench 0 sg13g2_inv_1
+xrst2 rst_n rst_b vbench 0 sg13g2_inv_1
+* rst_n is released at 2.5 tclk and the sequencer precharges Chold with en low. en rises at 260.5 tclk,
+* falls 25 cycles later, and rises again 125 cycles (1.0016 us) after that, at twake.
+ven en_src 0 pwl(0 0 {260.5*tclk} 0 {260.5*tclk + 100p} {vdd} {285.5*tclk} {vdd} {285.5*tclk + 100p} 0 {twake} 0 {twake + 100p} {vdd})
+xen1 en_b en_src vbench 0 sg13g2_inv_1
+xen2 en en_b vbench 0 sg13g2_inv_1
+
+* REFERENCE PULSE, CENTRED 60 NS AFTER THE EN EDGE
+* RRC pulse (roll-off 0.6, peak 1, cut at 6 Tp) on a cosine carrier, zero outside its 24 ns.
+* Its argument x is offset by 1e-7 so that it never lands on a removable singularity.
+bx x 0 v = '(time - tc)/tp + 1e-7'
+bsrc src 0 v = 'apulse * (abs(v(x)) < 6 ? (cos(1.6*pi*v(x)) + sin(0.4*pi*v(x))/(2.4*v(x))) / (1 - 5.76*v(x)*v(x)) / (1 + pi/6) : 0) * cos(2*pi*fc*(time - tc))'
+rsrc src rf_in 50
+rload rf_out 0 50
+cmixer rf_out 0 100f
+
+* Chold starts empty.
+.ic v(xdut.xrf.xcore.vb)=0
+
+xdut rf_in rf_out clk rst_n en ready vdda vddd 0 sagpulse
+
+.tran 100p {tc + 40n}
+.control
+save src rf_out en rst_n xdut.xrf.xcore.vb xdut.xrf.xcore.vref
+run
+let source = v(src)
+let output = v(rf_out)
+let vb = v(xdut.xrf.xcore.vb)
+let vref = v(xdut.xrf.xcore.vref)
+set wr_singlescale
+set wr_vecnames
+wrdata burst.txt source output en rst_n vb vref
+.endc
+.end

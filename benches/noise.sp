@@ -1,0 +1,33 @@
+sagpulse_rf noise figure, 3.5 to 4.5 GHz
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include spice/sagpulse_rf.spice
+
+* KLU gives wrong .noise results, so the Sparse solver is chosen here
+.option sparse
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vbench vbench 0 {vdd}
+
+* CONTROL, HELD ON THROUGH KIT INVERTERS
+xcore_en core_en 0 vbench 0 sg13g2_inv_1
+xref_en ref_en 0 vbench 0 sg13g2_inv_1
+xhold hold 0 vbench 0 sg13g2_inv_1
+
+* SOURCE AND LOAD
+vsrc src 0 dc 0 ac 1
+rsrc src rf_in 50
+rload rf_out 0 50 noisy=0
+cmixer rf_out 0 100f
+
+xdut rf_in rf_out core_en ref_en hold vdda 0 sagpulse_rf
+
+.control
+noise v(rf_out) vsrc lin 101 3.5G 4.5G
+setplot noise1
+let inoise = inoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise
+.endc
+.end

@@ -1,0 +1,33 @@
+sagpulse_rf S-parameters, 0.1 to 20 GHz
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include spice/sagpulse_rf.spice
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vbench vbench 0 {vdd}
+
+* CONTROL, HELD ON THROUGH KIT INVERTERS
+xcore_en core_en 0 vbench 0 sg13g2_inv_1
+xref_en ref_en 0 vbench 0 sg13g2_inv_1
+xhold hold 0 vbench 0 sg13g2_inv_1
+
+* PORTS
+v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+cmixer rf_out 0 100f
+
+xdut rf_in rf_out core_en ref_en hold vdda 0 sagpulse_rf
+
+.control
+
+sp dec 200 0.1G 20.5G
+set wr_singlescale
+set wr_vecnames
+
+let s11 = s_1_1
+let s21 = s_2_1
+let s12 = s_1_2
+let s22 = s_2_2
+wrdata sparams.txt s11 s21 s12 s22
+.endc
+.end

@@ -1,0 +1,210 @@
+import math
+
+import numpy as np
+
+from . import pulse, rf
+from .waveform import (CARRIER_HZ, CLOCK_PERIOD, MeasureError, boxcar, edge, envelope, environment_number, read_table,
+                       run_file, value_at, window_mean)
+
+PRECHARGE_CYCLES = 256
+BURST_PULSE_DELAY = 60e-9
+BURST_MIN_GAIN_DB = 10.0
+WAKE_TOLERANCE_DB = 1.0
+WAKE_SETTLED = 50e-9
+STANDBY_AFTER_SLEEP = 1e-6
+OP_DEVICES = ("m1", "m2", "m3", "m4", "mref")
+
+
+class Incomplete(MeasureError):
+    """A bench that measured some figures and must still fail."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
+def _table(name, columns):
+    data = read_table(run_file(name), columns)
+    return data["scale"], data
+
+
+def _high_throughout(time, value, start, stop, level, name):
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside) or np.min(value[inside]) < level or value_at(time, value, start) < level:
+        raise MeasureError(f"{name} is not high throughout {start * 1e9:.5g} to {stop * 1e9:.5g} ns")
+
+
+def _low_throughout(time, value, start, stop, level, name):
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside) or np.max(value[inside]) > level or value_at(time, value, start) > level:
+        raise MeasureError(f"{name} is not low throughout {start * 1e9:.5g} to {stop * 1e9:.5g} ns")
+
+
+# SMALL-SIGNAL BENCHES
+
+def sparams():
+    frequency, data = _table("sparams.txt", ["s11", "s21", "s12", "s22"])
+    for name in ("s11", "s21", "s12", "s22"):
+        if not np.iscomplexobj(data[name]):
+            raise MeasureError(f"{name} in sparams.txt is not complex")
+    net = rf.network(frequency, data["s11"], data["s21"], data["s12"], data["s22"])
+    net.write_touchstone(str(run_file("sagpulse_rf")))
+    return rf.sparams_figures(net)
+
+
+def noise():
+    frequency, data = _table("noise.txt", ["inoise"])
+    return rf.noise_figures(frequency, np.abs(data["inoise"]), environment_number("SIGNOFF_TEMP"))
+
+
+# RF TRANSIENTS
+
+def pulse_bench():
+    time, data = _table("pulse.txt", ["source", "output"])
+    fidelity, gain = pulse.measure(time, data["source"], data["output"])
+    return {"fidelity": fidelity, "pulse_gain_db": gain}
+
+
+def p1db():
+    time, data = _table("p1db.txt", ["source", "output"])
+    return rf.p1db(time, data["source"], data["output"])
+
+
+# SUPPLY CURRENT
+
+def power():
+    time, data = _table("power.txt", ["vdda", "idda", "vddd", "iddd", "en", "ready"])
+    vdd = environment_number("SIGNOFF_VDD")
+    stop = time[-1]
+    start = stop - 12 * CLOCK_PERIOD
+    _high_throughout(time, data["en"], start, stop, 0.5 * vdd, "en")
+    _high_throughout(time, data["ready"], start, stop, 0.5 * vdd, "ready")
+    drawn = -(data["vdda"] * data["idda"] + data["vddd"] * data["iddd"])
+    watts = window_mean(time, drawn, start, stop)
+    if watts <= 0:
+        raise MeasureError(f"the supplies deliver {watts * 1e3:.4g} mW, so their currents are read with the wrong sign")
+    return {"power_mw": watts * 1e3}
+
+
+def standby():
+    time, data = _table("standby.txt", ["idda", "iddd", "en", "ready"])
+    vdd = environment_number("SIGNOFF_VDD")
+    sleep = edge(time, data["en"], "en", rising=False, which=-1)
+    stop = sleep + STANDBY_AFTER_SLEEP
+    start = stop - 24 * CLOCK_PERIOD
+    if time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the run ends {(stop - time[-1]) * 1e9:.4g} ns before 1 us after the sleep edge")
+    _low_throughout(time, data["en"], start, stop, 0.5 * vdd, "en")
+    _low_throughout(time, data["ready"], start, stop, 0.5 * vdd, "ready")
+    return {"pd_current_ua": -window_mean(time, data["idda"] + data["iddd"], start, stop) * 1e6}
+
+
+# WAKE AND START-UP
+
+def _step(time, value, when):
+    """Signed largest excursion of a carrier-averaged node in the 40 ns after when, from its level just before."""
+    centres, averaged = boxcar(time, value, 1 / CARRIER_HZ, 1 / CARRIER_HZ / 32)
+    before = window_mean(centres, averaged, when - 10e-9, when - 1e-9)
+    after = (centres >= when) & (centres <= when + 40e-9)
+    if not np.any(after):
+        raise MeasureError("the run ends at the wake edge")
+    excursion = averaged[after] - before
+    return float(excursion[np.argmax(np.abs(excursion))])
+
+
+def wake():
+    time, data = _table("wake.txt", ["source", "output", "en", "g1", "vb"])
+    woken = edge(time, data["en"], "en", rising=True, which=-1)
+
+    centres, tone = envelope(time, data["source"])
+    on = centres[tone > 0.5 * np.max(tone)]
+    if len(on) == 0 or on[0] > woken or on[-1] < woken + WAKE_SETTLED + 50e-9:
+        raise MeasureError("the 4 GHz tone does not span the en edge and the following 100 ns")
+    settle_stop = on[-1] - 2e-9
+    settle_start = settle_stop - WAKE_SETTLED
+
+    _, amplitude = envelope(time, data["output"])
+    settled = window_mean(centres, amplitude, settle_start, settle_stop)
+    if settled <= 0:
+        raise MeasureError("the output carries no tone")
+    watched = (centres >= woken) & (centres <= settle_stop)
+    error_db = 20 * np.log10(np.maximum(amplitude[watched], 1e-30) / settled)
+    outside = np.nonzero(np.abs(error_db) > WAKE_TOLERANCE_DB)[0]
+    if len(outside) == 0:
+        raise MeasureError("the output envelope is within 1 dB already at the en edge, so the amplifier was not off")
+    last = float(centres[watched][outside[-1]])
+    if last >= settle_start:
+        raise MeasureError(f"the output envelope never settles: it is outside 1 dB at {last * 1e9:.5g} ns, "
+                           f"within the last 50 ns of the tone")
+
+    source = window_mean(centres, tone, settle_start, settle_stop)
+    return {"wake_ns": (last - woken) * 1e9, "wake_gain_db": 20 * math.log10(2 * settled / source),
+            "g1_step_mv": _step(time, data["g1"], woken) * 1e3, "vb_step_mv": _step(time, data["vb"], woken) * 1e3}
+
+
+def startup():
+    time, data = _table("startup.txt", ["ref_en", "vref"])
+    started = edge(time, data["ref_en"], "ref_en", rising=True)
+    vref = data["vref"]
+    tail = time >= time[-1] - 0.1 * (time[-1] - started)
+    final = float(np.mean(vref[tail]))
+    if final < 0.1:
+        raise MeasureError(f"vref ends at {final * 1e3:.4g} mV: the reference did not start")
+    if np.ptp(vref[tail]) > 0.002 * final:
+        raise MeasureError(f"vref still moves by {np.ptp(vref[tail]) * 1e3:.3g} mV over the last tenth of the run")
+    after = time >= started
+    outside = np.nonzero(np.abs(vref[after] - final) > 0.01 * final)[0]
+    if len(outside) == 0:
+        raise MeasureError("vref is within 1% of its final value already at the ref_en edge")
+    index = np.nonzero(after)[0][outside[-1]]
+    if index + 1 >= len(time):
+        raise MeasureError("vref is outside 1% of its final value at the end of the run")
+    level = final * (1.01 if vref[index] > final else 0.99)
+    crossing = time[index] + (level - vref[index]) / (vref[index + 1] - vref[index]) * (time[index + 1] - time[index])
+    return {"startup_ns": (crossing - started) * 1e9}
+
+
+# WHOLE-CIRCUIT BURST
+
+def burst():
+    time, data = _table("burst.txt", ["source", "output", "en", "rst_n", "vb", "vref"])
+    released = edge(time, data["rst_n"], "rst_n", rising=True)
+    # rst_n changes at a falling clock edge, so the first sampling edge is half a period later
+    precharged = released + (0.5 + PRECHARGE_CYCLES) * CLOCK_PERIOD
+    rises = [edge(time, data["en"], "en", rising=True, which=k) for k in (0, -1)]
+    fall = edge(time, data["en"], "en", rising=False, which=0)
+    if not precharged <= rises[0] < fall < rises[1]:
+        raise MeasureError("en must rise after the precharge, fall, and rise again for the burst")
+    if fall - rises[0] < 100e-9:
+        raise MeasureError("the on phase before sleep is shorter than 100 ns")
+
+    vb_end = value_at(time, data["vb"], precharged)
+    vb_on = window_mean(time, data["vb"], fall - 50e-9, fall - 1e-9)
+    figures = {"vb_minus_vref_mv": (vb_end - value_at(time, data["vref"], precharged)) * 1e3,
+               "vb_precharge_error_mv": (vb_end - vb_on) * 1e3}
+
+    fidelity, gain = pulse.measure(time, data["source"], data["output"], rises[1] + BURST_PULSE_DELAY)
+    figures["burst_gain_db"] = gain
+    if gain < BURST_MIN_GAIN_DB:
+        raise Incomplete(f"the pulse gain is {gain:.3g} dB, below {BURST_MIN_GAIN_DB:g} dB, so the output is not amplified "
+                         "and its fidelity is not judged", figures)
+    figures["burst_fidelity"] = fidelity
+    return figures
+
+
+# OPERATING POINT
+
+def op():
+    columns = [f"{device}_{quantity}" for device in OP_DEVICES for quantity in ("vds", "vdss", "ids")]
+    _, data = _table("op.txt", columns)
+    last = {name: float(data[name][-1]) for name in columns}
+    reference = last["mref_ids"]
+    if reference <= 0:
+        raise MeasureError(f"Mref carries {reference * 1e3:.4g} mA, so the reference is off")
+    figures = {f"{device}_headroom_v": last[f"{device}_vds"] - last[f"{device}_vdss"] for device in OP_DEVICES}
+    figures |= {"id1_over_iref": last["m1_ids"] / reference, "id4_over_iref": last["m4_ids"] / reference}
+    return figures
+
+
+BENCHES = {"sparams": sparams, "noise": noise, "pulse": pulse_bench, "p1db": p1db, "power": power, "standby": standby,
+           "wake": wake, "startup": startup, "burst": burst, "op": op}

@@ -1,0 +1,75 @@
+// Power sequencer of sagpulse, clocked through a kit clock gate that closes in power-down.
+module sagpulse_seq #(
+  parameter int PRECHARGE = 256  // cycles of Chold precharge after reset
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic en,
+  output logic core_en,
+  output logic ref_en,
+  output logic hold,
+  output logic ready
+);
+
+  localparam int WIDTH = $clog2(PRECHARGE + 1);
+  localparam int HOLD_AT = 1;   // hold closes two edges after the wake edge
+  localparam int READY_AT = 5;  // ready rises six edges after the wake edge
+
+  logic             charged;  // precharge done
+  logic [WIDTH-1:0] count;
+  logic             gate;
+  logic             gclk;
+
+  // CLOCK GATE
+  // Open while precharging, while a wake is counting or a sleep is pending, and
+  // whenever en differs from the state. clk must see no other load.
+  assign gate = !charged || (core_en ? (!ready || !en) : (ref_en || en));
+
+  sg13g2_lgcp_1 clock_gate (
+    .GATE(gate),
+    .CLK (clk),
+    .GCLK(gclk)
+  );
+
+  // STATE
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) begin
+      charged <= 1'b0;
+      count   <= '0;
+      core_en <= 1'b0;
+      ref_en  <= 1'b0;
+      hold    <= 1'b0;
+      ready   <= 1'b0;
+    end else if (!charged) begin
+      ref_en <= 1'b1;
+      if (count == WIDTH'(PRECHARGE)) begin
+        charged <= 1'b1;
+        count   <= '0;
+        if (en) core_en <= 1'b1;
+        else hold <= 1'b0;
+      end else begin
+        count <= count + 1'b1;
+        if (count >= WIDTH'(HOLD_AT + 1)) hold <= 1'b1;
+      end
+    end else if (core_en) begin
+      // A wake holds for at least four closed-hold cycles, so an early en drop waits.
+      if (!en && count >= WIDTH'(READY_AT)) begin
+        core_en <= 1'b0;
+        hold    <= 1'b0;
+        ready   <= 1'b0;
+        count   <= '0;
+      end else begin
+        if (count < WIDTH'(READY_AT)) count <= count + 1'b1;
+        if (count >= WIDTH'(HOLD_AT)) hold <= 1'b1;
+        if (count >= WIDTH'(READY_AT)) ready <= 1'b1;
+      end
+    end else if (en) begin
+      core_en <= 1'b1;
+      ref_en  <= 1'b1;
+      count   <= '0;
+    end else begin
+      ref_en <= 1'b0;
+    end
+  end
+
+endmodule

@@ -1,0 +1,20 @@
+* sagpulse_rf: the drawn core with its lumped inductors, control pins brought out
+
+.include inductor_q10.spice
+
+.subckt sagpulse_rf rf_in rf_out core_en ref_en hold vdda vss wires=1
+xcore lna_in src ld rf_out core_en ref_en hold vdda vss sagpulse_core
+
+* INDUCTORS
+xlg rf_in lna_in inductor_q10 l=4.5n
+xls src vss inductor_q10 l=0.38n
+xlpk ld vdda inductor_q10 l=3n
+
+* ESTIMATED WIRE LOADS
+* Routing from the core's pads to the inductors and the output pad; set wires=0 once
+* the extracted core carries its own wiring.
+cw_in lna_in vss {30f*wires}
+cw_src src vss {20f*wires}
+cw_ld ld vss {20f*wires}
+cw_out rf_out vss {30f*wires}
+.ends sagpulse_rf

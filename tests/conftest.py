@@ -1,0 +1,82 @@
+import contextlib
+import io
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas.__main__ import main
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def write_table(path, scale, columns):
+    """Write columns as ngspice's wrdata does with wr_singlescale and wr_vecnames."""
+    names, data = ["time" if scale is None else scale[0]], [np.asarray(scale[1])]
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    rows = np.column_stack(data)
+    text = " " + " ".join(f"{name:<17}" for name in names) + "\n"
+    text += "\n".join(" " + " ".join(f"{value: .10e}" for value in row) for row in rows) + "\n"
+    Path(path).write_text(text)
+
+
+class Result:
+    def __init__(self, code, stdout, stderr):
+        self.code = code
+        self.stdout = stdout
+        self.stderr = stderr
+        self.figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", stdout)}
+
+
+def run_meas(bench, folder, temp=25, vdd=1.2):
+    """Run python -m meas BENCH in this process, with the environment that signoff gives a post step."""
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt",
+                   "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp)}
+    saved = {name: os.environ.get(name) for name in environment}
+    stdout, stderr = io.StringIO(), io.StringIO()
+    os.environ.update(environment)
+    try:
+        with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+            try:
+                code = main([bench])
+            except SystemExit as stop:
+                code = stop.code
+    finally:
+        for name, value in saved.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
+    return Result(code, stdout.getvalue(), stderr.getvalue())
+
+
+def run_module(folder, *arguments, environment=None):
+    """Run python -m meas as signoff does, in a process of its own."""
+    done = subprocess.run([sys.executable, "-m", "meas", *arguments], cwd=ROOT, capture_output=True, text=True, timeout=120,
+                          env={"PATH": "/usr/bin:/bin", **(environment or {"SIGNOFF_DIR": str(folder)})})
+    return Result(done.returncode, done.stdout, done.stderr)
+
+
+def assert_failed(result):
+    assert result.code != 0
+    assert "error:" in result.stderr
+    assert result.figures == {}
+
+
+@pytest.fixture
+def run(tmp_path):
+    def runner(bench, **kwargs):
+        return run_meas(bench, tmp_path, **kwargs)
+    return runner
