@@ -38,13 +38,14 @@ seq: build/seq/sagpulse_seq.spice
 
 build/seq/sagpulse_seq.v: rtl/sagpulse_seq.sv flow/synth_seq.ys
 	mkdir -p build/seq
-	yosys -q -c flow/synth_seq.ys -l build/seq/synth.log
+	ln -sf $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/seq/stdcell_typ.lib
+	yosys -q -s flow/synth_seq.ys -l build/seq/synth.log
 
 build/seq/sagpulse_seq.cdl: build/seq/sagpulse_seq.v flow/seq_cdl.tcl
 	openroad -exit -no_init flow/seq_cdl.tcl > build/seq/cdl.log 2>&1 || (cat build/seq/cdl.log; exit 1)
 
 build/seq/sagpulse_seq.spice: build/seq/sagpulse_seq.cdl flow/seq_pins.py
-	$(PYTHON) flow/seq_pins.py build/seq/sagpulse_seq.cdl $@
+	$(PYTHON) flow/seq_pins.py build/seq/sagpulse_seq.cdl build/seq/sagpulse_seq.v $@
 
 build: setup netlist seq
 

@@ -37,62 +37,62 @@ C {lab_pin.sym} 1370 30 0 1 {name=p24 sig_type=std_logic lab=cg}
 C {lab_pin.sym} 1330 0 0 0 {name=p25 sig_type=std_logic lab=core_en_b}
 C {lab_pin.sym} 1370 -30 0 1 {name=p26 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1370 0 0 1 {name=p27 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MI3N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 410 0 1 {name=p28 sig_type=std_logic lab=sw_b}
-C {lab_pin.sym} -20 440 0 0 {name=p29 sig_type=std_logic lab=core_en}
-C {lab_pin.sym} 20 470 0 1 {name=p30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 440 0 1 {name=p31 sig_type=std_logic lab=vss}
-T {drives the 100 um gate of the buffer switch} 60 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 440 0 0 {name=MI3P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 470 470 0 1 {name=p32 sig_type=std_logic lab=sw_b}
-C {lab_pin.sym} 430 440 0 0 {name=p33 sig_type=std_logic lab=core_en}
-C {lab_pin.sym} 470 410 0 1 {name=p34 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 470 440 0 1 {name=p35 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 900 440 0 0 {name=CCG model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 410 0 1 {name=p36 sig_type=std_logic lab=cg}
-C {lab_pin.sym} 900 470 0 1 {name=p37 sig_type=std_logic lab=vss}
-T {cg decoupling, about 2 pF} 960 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MI5N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=p38 sig_type=std_logic lab=ref_on_b}
-C {lab_pin.sym} -20 660 0 0 {name=p39 sig_type=std_logic lab=ref_en}
-C {lab_pin.sym} 20 690 0 1 {name=p40 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 660 0 1 {name=p41 sig_type=std_logic lab=vss}
-T {drives the header and pull-downs} 60 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 660 0 0 {name=MI5P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 470 690 0 1 {name=p42 sig_type=std_logic lab=ref_on_b}
-C {lab_pin.sym} 430 660 0 0 {name=p43 sig_type=std_logic lab=ref_en}
-C {lab_pin.sym} 470 630 0 1 {name=p44 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 470 660 0 1 {name=p45 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 660 0 0 {name=MI6N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 630 0 1 {name=p46 sig_type=std_logic lab=ref_on}
-C {lab_pin.sym} 880 660 0 0 {name=p47 sig_type=std_logic lab=ref_on_b}
-C {lab_pin.sym} 920 690 0 1 {name=p48 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 660 0 1 {name=p49 sig_type=std_logic lab=vss}
-T {drives the gate of MC} 960 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 660 0 0 {name=MI6P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1370 690 0 1 {name=p50 sig_type=std_logic lab=ref_on}
-C {lab_pin.sym} 1330 660 0 0 {name=p51 sig_type=std_logic lab=ref_on_b}
-C {lab_pin.sym} 1370 630 0 1 {name=p52 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1370 660 0 1 {name=p53 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MI7N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 1 {name=p54 sig_type=std_logic lab=hold_on_b}
-C {lab_pin.sym} -20 1100 0 0 {name=p55 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 20 1130 0 1 {name=p56 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1100 0 1 {name=p57 sig_type=std_logic lab=vss}
-T {Mh PMOS gate} 60 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 1100 0 0 {name=MI7P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 470 1130 0 1 {name=p58 sig_type=std_logic lab=hold_on_b}
-C {lab_pin.sym} 430 1100 0 0 {name=p59 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 470 1070 0 1 {name=p60 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 470 1100 0 1 {name=p61 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MI8N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1070 0 1 {name=p62 sig_type=std_logic lab=hold_on}
-C {lab_pin.sym} 880 1100 0 0 {name=p63 sig_type=std_logic lab=hold_on_b}
-C {lab_pin.sym} 920 1130 0 1 {name=p64 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 1100 0 1 {name=p65 sig_type=std_logic lab=vss}
-T {Mh NMOS gate} 960 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1100 0 0 {name=MI8P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1370 1130 0 1 {name=p66 sig_type=std_logic lab=hold_on}
-C {lab_pin.sym} 1330 1100 0 0 {name=p67 sig_type=std_logic lab=hold_on_b}
-C {lab_pin.sym} 1370 1070 0 1 {name=p68 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1370 1100 0 1 {name=p69 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MI3N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 190 0 1 {name=p28 sig_type=std_logic lab=sw_b}
+C {lab_pin.sym} -20 220 0 0 {name=p29 sig_type=std_logic lab=core_en}
+C {lab_pin.sym} 20 250 0 1 {name=p30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 220 0 1 {name=p31 sig_type=std_logic lab=vss}
+T {drives the 100 um gate of the buffer switch} 60 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 220 0 0 {name=MI3P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 250 0 1 {name=p32 sig_type=std_logic lab=sw_b}
+C {lab_pin.sym} 430 220 0 0 {name=p33 sig_type=std_logic lab=core_en}
+C {lab_pin.sym} 470 190 0 1 {name=p34 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 470 220 0 1 {name=p35 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/cap_cmim.sym} 900 220 0 0 {name=CCG model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 190 0 1 {name=p36 sig_type=std_logic lab=cg}
+C {lab_pin.sym} 900 250 0 1 {name=p37 sig_type=std_logic lab=vss}
+T {cg decoupling, about 2 pF} 960 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MI4N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 410 0 1 {name=p38 sig_type=std_logic lab=ref_on_b}
+C {lab_pin.sym} -20 440 0 0 {name=p39 sig_type=std_logic lab=ref_en}
+C {lab_pin.sym} 20 470 0 1 {name=p40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 440 0 1 {name=p41 sig_type=std_logic lab=vss}
+T {drives the header and pull-downs} 60 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 440 0 0 {name=MI4P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 470 0 1 {name=p42 sig_type=std_logic lab=ref_on_b}
+C {lab_pin.sym} 430 440 0 0 {name=p43 sig_type=std_logic lab=ref_en}
+C {lab_pin.sym} 470 410 0 1 {name=p44 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 470 440 0 1 {name=p45 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 440 0 0 {name=MI5N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 410 0 1 {name=p46 sig_type=std_logic lab=ref_on}
+C {lab_pin.sym} 880 440 0 0 {name=p47 sig_type=std_logic lab=ref_on_b}
+C {lab_pin.sym} 920 470 0 1 {name=p48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 440 0 1 {name=p49 sig_type=std_logic lab=vss}
+T {drives the gate of MC} 960 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 440 0 0 {name=MI5P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 470 0 1 {name=p50 sig_type=std_logic lab=ref_on}
+C {lab_pin.sym} 1330 440 0 0 {name=p51 sig_type=std_logic lab=ref_on_b}
+C {lab_pin.sym} 1370 410 0 1 {name=p52 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1370 440 0 1 {name=p53 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MI6N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=p54 sig_type=std_logic lab=hold_on_b}
+C {lab_pin.sym} -20 660 0 0 {name=p55 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 20 690 0 1 {name=p56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 660 0 1 {name=p57 sig_type=std_logic lab=vss}
+T {Mh PMOS gate} 60 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 660 0 0 {name=MI6P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 690 0 1 {name=p58 sig_type=std_logic lab=hold_on_b}
+C {lab_pin.sym} 430 660 0 0 {name=p59 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 470 630 0 1 {name=p60 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 470 660 0 1 {name=p61 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 660 0 0 {name=MI7N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 630 0 1 {name=p62 sig_type=std_logic lab=hold_on}
+C {lab_pin.sym} 880 660 0 0 {name=p63 sig_type=std_logic lab=hold_on_b}
+C {lab_pin.sym} 920 690 0 1 {name=p64 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 660 0 1 {name=p65 sig_type=std_logic lab=vss}
+T {Mh NMOS gate} 960 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 660 0 0 {name=MI7P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 690 0 1 {name=p66 sig_type=std_logic lab=hold_on}
+C {lab_pin.sym} 1330 660 0 0 {name=p67 sig_type=std_logic lab=hold_on_b}
+C {lab_pin.sym} 1370 630 0 1 {name=p68 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1370 660 0 1 {name=p69 sig_type=std_logic lab=vdda}

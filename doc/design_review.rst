@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the
+specification and the plan. Each fault below was shown with a failing case.
+The fixes are in the circuit, the sequencer or the benches, and each fault
+has the run that covers it. A second reading of the plan added cases C1 to C5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At ff_hot the constant-gm reference raises the current and the load
+       drop pushes the cascode M2 into triode; ss_hot had no margin either.
+     - serious
+     - M2 is half of M1 (100 um against 200 um), RL is 55 ohm, the load drop
+       is budgeted at every corner.
+     - op bench at every corner (M1 to M4 and Mref headroom); rows s21, s11
+       and stability of the sparams bench at ss_hot and ff_hot.
+   * - R2
+     - A plain diode Mref sits at another Vds than M1 and M4, so DIBL moves
+       the mirror ratio with supply.
+     - serious
+     - Mref is stacked under a scaled copy of M2; the buffer switch is in
+       the drain of M3, so M4 sits near the Vds of Mref.
+     - op bench prints id1_over_iref and id4_over_iref at every corner; row
+       s21 at ss_cold and ff_cold.
+   * - R3
+     - A single small Mref gives about 20% sigma on Id1 through the beta
+       multiplier and mirror.
+     - serious
+     - Mref and every device of the reference loop have at least 8 unit
+       fingers; I R of the beta multiplier is above 100 mV; no m= on any
+       subcircuit of ours.
+     - row s21_mismatch (sparams bench, 10 fixed-seed samples).
+   * - R4
+     - Chold on the loop node holds the beta multiplier below threshold and
+       the first wake after reset is badly under-biased.
+     - serious
+     - vb comes from a separate output branch through Mh, so Chold never
+       loads the loop; hold closes two cycles after ref_en in precharge.
+     - burst bench from reset with Chold empty (prints vb_minus_vref_mv and
+       vb_precharge_error_mv); rows burst, burst_typical and startup.
+   * - R5
+     - Short bursts never close hold, so the droop of vb builds up over
+       twenty one-cycle wakes at ff_hot.
+     - serious
+     - Every wake keeps hold closed for at least four cycles in the
+       sequencer.
+     - Sequencer RTL. The logic bench with one- and two-cycle en pulses and
+       the recorded ff_hot run of 20 short bursts are not built yet and are
+       listed in signoff/pending.
+   * - R6
+     - With en low for exactly one cycle, the sleep row cut the reference
+       while the wake row kept it.
+     - minor
+     - A wake sampled at j+1 cancels the pending cut of the reference.
+     - Sequencer RTL. The logic bench case is not built yet (pending).
+   * - R7
+     - A reset synchroniser or clock buffer on the free-running clock breaks
+       the 5 uA power-down limit at ff_hot.
+     - serious
+     - The kit clock gate sg13g2_lgcp_1 is the only load on clk; rst_n is
+       released synchronously by the host.
+     - row pd_current from the standby bench at ff_hot, sequencer in
+       transistors.
+   * - R8
+     - The drains of M1 and M4 jump at wake and kick charge onto g1 and vb.
+     - serious
+     - Both edges happen with Mh open; Rb (Cin + Cgs) is about 11 ns.
+     - row wake; the wake bench prints g1_step_mv and vb_step_mv.
+   * - R9
+     - Whole-circuit runs with a 4 GHz tone over 1.5 us take too long for CI.
+     - serious
+     - RF only in a 300 ns window around the en edge; the wake run starts
+       with Chold set by .ic.
+     - CI prints the time of each configuration.
+   * - C1
+     - Precharge with core_en low leaves the copy of M2 off, so vref and vb
+       rise towards vdda.
+     - serious
+     - The copy's gate is driven from ref_on, never from cg, so it conducts
+       whenever the reference runs.
+     - burst bench prints vb_precharge_error_mv (vb at the end of
+       precharge against vb settled in the on phase).
+   * - C2
+     - Only S21 would be judged on the extracted core.
+     - serious
+     - Every transistor row is to run on the extracted core with the same
+       decks once the core is drawn.
+     - Not built yet: the drawn core and its configuration are listed in
+       signoff/pending.
+   * - C3
+     - After an off time much longer than 1 us, ready rises while vb has
+       leaked away.
+     - serious
+     - The datasheet states the maximum off time; after a longer one the
+       host pulses rst_n and waits for ready after a full precharge.
+     - The logic bench case is not built yet (pending).
+   * - C4
+     - Fidelity is normalised, so a burst with lost gain still passes.
+     - serious
+     - The burst post step computes the pulse gain and prints no
+       burst_fidelity below 10 dB.
+     - tests/test_pulse.py and the burst bench (burst_gain_db).
+   * - C5
+     - With cg at vdda the copy of M2 is in triode, so Mref sees a lower Vds
+       than M1, and the load drop budget does not close at ff_hot.
+     - serious
+     - See the op table in the design notes. Still open; listed in
+       signoff/pending.
+     - op bench at every corner.
