@@ -1,5 +1,4 @@
 sagpulse first pulse after a wake from 1 us off, from reset with Chold empty
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/sagpulse.spice
 
 .param tclk = 8.0128n
@@ -7,6 +6,7 @@ sagpulse first pulse after a wake from 1 us off, from reset with Chold empty
 .param fc = 3993.6e6
 .param twake = {410.5*tclk}
 .param tc = {twake + 60n}
+.param tfirst = {260.5*tclk + 60n}
 .param apulse = 10m
 
 * SUPPLIES
@@ -30,11 +30,14 @@ ven en_src 0 pwl(0 0 {260.5*tclk} 0 {260.5*tclk + 100p} {vdd} {285.5*tclk} {vdd}
 xen1 en_b en_src vbench 0 sg13g2_inv_1
 xen2 en en_b vbench 0 sg13g2_inv_1
 
-* REFERENCE PULSE, CENTRED 60 NS AFTER THE EN EDGE
+* REFERENCE PULSES, CENTRED 60 NS AFTER EACH EN EDGE
+* The first follows the precharge and the second the wake from 1 us off.
 * RRC pulse (roll-off 0.6, peak 1, cut at 6 Tp) on a cosine carrier, zero outside its 24 ns.
 * Its argument x is offset by 1e-7 so that it never lands on a removable singularity.
-bx x 0 v = '(time - tc)/tp + 1e-7'
-bsrc src 0 v = 'apulse * (abs(v(x)) < 6 ? (cos(1.6*pi*v(x)) + sin(0.4*pi*v(x))/(2.4*v(x))) / (1 - 5.76*v(x)*v(x)) / (1 + pi/6) : 0) * cos(2*pi*fc*(time - tc))'
+bx1 x1 0 v = '(time - tfirst)/tp + 1e-7'
+bsrc1 src1 0 v = 'apulse * (abs(v(x1)) < 6 ? (cos(1.6*pi*v(x1)) + sin(0.4*pi*v(x1))/(2.4*v(x1))) / (1 - 5.76*v(x1)*v(x1)) / (1 + pi/6) : 0) * cos(2*pi*fc*(time - tfirst))'
+bx2 x2 0 v = '(time - tc)/tp + 1e-7'
+bsrc2 src src1 v = 'apulse * (abs(v(x2)) < 6 ? (cos(1.6*pi*v(x2)) + sin(0.4*pi*v(x2))/(2.4*v(x2))) / (1 - 5.76*v(x2)*v(x2)) / (1 + pi/6) : 0) * cos(2*pi*fc*(time - tc))'
 rsrc src rf_in 50
 rload rf_out 0 50
 cmixer rf_out 0 100f
@@ -44,7 +47,7 @@ cmixer rf_out 0 100f
 
 xdut rf_in rf_out clk rst_n en ready vdda vddd 0 sagpulse
 
-.tran 100p {tc + 40n}
+.tran 100p {tc + 40n} 0 1n
 .control
 save src rf_out en rst_n xdut.xrf.xcore.vb xdut.xrf.xcore.vref
 run

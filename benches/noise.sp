@@ -1,5 +1,4 @@
 sagpulse_rf noise figure, 3.5 to 4.5 GHz
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/sagpulse_rf.spice
 
 * KLU gives wrong .noise results, so the Sparse solver is chosen here

@@ -1,5 +1,4 @@
 sagpulse_rf operating point of M1 to M4 and Mref, read at the end of a short transient
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/sagpulse_rf.spice
 
 * SUPPLIES
@@ -24,12 +23,14 @@ xdut rf_in rf_out core_en ref_en hold vdda 0 sagpulse_rf
 .tran 1n 300n
 
 .control
+save vdda xdut.xcore.d2
 save @n.xdut.xcore.xlna.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xlna.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xlna.xm1.nsg13_lv_nmos[ids]
 save @n.xdut.xcore.xlna.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xlna.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xlna.xm2.nsg13_lv_nmos[ids]
 save @n.xdut.xcore.xbuf.xm3.nsg13_lv_nmos[vds] @n.xdut.xcore.xbuf.xm3.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbuf.xm3.nsg13_lv_nmos[ids]
 save @n.xdut.xcore.xbuf.xm4.nsg13_lv_nmos[vds] @n.xdut.xcore.xbuf.xm4.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbuf.xm4.nsg13_lv_nmos[ids]
 save @n.xdut.xcore.xbias.xmref.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmref.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmref.nsg13_lv_nmos[ids]
 run
+let load_drop = v(vdda) - v(xdut.xcore.d2)
 let m1_vds = @n.xdut.xcore.xlna.xm1.nsg13_lv_nmos[vds]
 let m1_vdss = @n.xdut.xcore.xlna.xm1.nsg13_lv_nmos[vdss]
 let m1_ids = @n.xdut.xcore.xlna.xm1.nsg13_lv_nmos[ids]
@@ -47,6 +48,6 @@ let mref_vdss = @n.xdut.xcore.xbias.xmref.nsg13_lv_nmos[vdss]
 let mref_ids = @n.xdut.xcore.xbias.xmref.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata op.txt m1_vds m1_vdss m1_ids m2_vds m2_vdss m2_ids m3_vds m3_vdss m3_ids m4_vds m4_vdss m4_ids mref_vds mref_vdss mref_ids
+wrdata op.txt load_drop m1_vds m1_vdss m1_ids m2_vds m2_vdss m2_ids m3_vds m3_vdss m3_ids m4_vds m4_vdss m4_ids mref_vds mref_vdss mref_ids
 .endc
 .end

@@ -1,5 +1,4 @@
 sagpulse_rf input 1 dB compression at 3993.6 MHz
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/sagpulse_rf.spice
 
 .param fc = 3993.6e6

@@ -1,6 +1,6 @@
 sagpulse active power, whole circuit on with the clock running
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/sagpulse.spice
+.include build/seq/sagpulse_seq_on.spice
 
 .param tclk = 8.0128n
 
@@ -15,12 +15,11 @@ xclk1 clk_b clk_src vbench 0 sg13g2_inv_1
 xclk2 clk clk_b vbench 0 sg13g2_inv_4
 
 * RESET AND ENABLE
-* Both change at falling clock edges (k + 0.5) tclk and pass the same two inverters as the clock.
-* rst_n is released at 2.5 tclk and en rises at 260.5 tclk, after the 256-cycle precharge.
-vrst rst_src 0 pwl(0 0 {2.5*tclk} 0 {2.5*tclk + 100p} {vdd})
+* The sequencer starts in its on state, set by .ic after precharge, so rst_n and en stay high.
+vrst rst_src 0 {vdd}
 xrst1 rst_b rst_src vbench 0 sg13g2_inv_1
 xrst2 rst_n rst_b vbench 0 sg13g2_inv_1
-ven en_src 0 pwl(0 0 {260.5*tclk} 0 {260.5*tclk + 100p} {vdd})
+ven en_src 0 {vdd}
 xen1 en_b en_src vbench 0 sg13g2_inv_1
 xen2 en en_b vbench 0 sg13g2_inv_1
 
@@ -29,9 +28,11 @@ rsrc rf_in 0 50
 rload rf_out 0 50
 cmixer rf_out 0 100f
 
+.nodeset v(xdut.xrf.xcore.vref)=0.5 v(xdut.xrf.xcore.vb)=0.5
+
 xdut rf_in rf_out clk rst_n en ready vdda vddd 0 sagpulse
 
-.tran 100p {260.5*tclk + 300n} {260.5*tclk + 100n}
+.tran 100p 200n 50n 1n
 
 .control
 save vdda vddd en ready i(vdda) i(vddd)

@@ -1,5 +1,4 @@
 sagpulse_rf pulse fidelity, one channel 2 reference pulse
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/sagpulse_rf.spice
 
 .param tp = {1/499.2e6}

@@ -1,5 +1,4 @@
 sagpulse_rf S-parameters, 0.1 to 20 GHz
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/sagpulse_rf.spice
 
 * SUPPLIES

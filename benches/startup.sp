@@ -1,5 +1,4 @@
 sagpulse_rf reference start-up from ref_en
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/sagpulse_rf.spice
 
 * SUPPLIES

@@ -1,10 +1,10 @@
 sagpulse wake-up after 1 us off, 4 GHz tone around the en edge
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/sagpulse.spice
+.include build/seq/sagpulse_seq_on.spice
 
 .param tclk = 8.0128n
 .param fc = 3993.6e6
-.param twake = {410.5*tclk}
+.param twake = {135.5*tclk}
 .param atone = 10m
 
 * SUPPLIES
@@ -18,13 +18,13 @@ xclk1 clk_b clk_src vbench 0 sg13g2_inv_1
 xclk2 clk clk_b vbench 0 sg13g2_inv_4
 
 * RESET AND ENABLE
-* Both change at falling clock edges (k + 0.5) tclk and pass the same two inverters as the clock.
-vrst rst_src 0 pwl(0 0 {2.5*tclk} 0 {2.5*tclk + 100p} {vdd})
+* The sequencer starts in its on state, set by .ic after precharge, so rst_n stays high.
+* en changes at falling clock edges (k + 0.5) tclk and passes the same two inverters as the clock.
+vrst rst_src 0 {vdd}
 xrst1 rst_b rst_src vbench 0 sg13g2_inv_1
 xrst2 rst_n rst_b vbench 0 sg13g2_inv_1
-* rst_n is released at 2.5 tclk. en rises at 260.5 tclk after the precharge, falls 25 cycles later,
-* and rises again 125 cycles (1.0016 us) after that, at twake.
-ven en_src 0 pwl(0 0 {260.5*tclk} 0 {260.5*tclk + 100p} {vdd} {285.5*tclk} {vdd} {285.5*tclk + 100p} 0 {twake} 0 {twake + 100p} {vdd})
+* en falls at 10.5 tclk and rises again 125 cycles (1.0016 us) later, at twake.
+ven en_src 0 pwl(0 {vdd} {10.5*tclk} {vdd} {10.5*tclk + 100p} 0 {twake} 0 {twake + 100p} {vdd})
 xen1 en_b en_src vbench 0 sg13g2_inv_1
 xen2 en en_b vbench 0 sg13g2_inv_1
 
@@ -36,12 +36,12 @@ rsrc src rf_in 50
 rload rf_out 0 50
 cmixer rf_out 0 100f
 
-* Chold starts near its settled value, so the first precharge is short work.
-.ic v(xdut.xrf.xcore.vb)=0.6
+* The operating point with hold closed sets Chold to vref.
+.nodeset v(xdut.xrf.xcore.vref)=0.5 v(xdut.xrf.xcore.vb)=0.5
 
 xdut rf_in rf_out clk rst_n en ready vdda vddd 0 sagpulse
 
-.tran 100p {twake + 251n} {twake - 60n}
+.tran 100p {twake + 251n} {twake - 60n} 1n
 .control
 save src rf_out en xdut.xrf.xcore.xlna.g1 xdut.xrf.xcore.vb
 run

@@ -183,26 +183,35 @@ def burst():
     figures = {"vb_minus_vref_mv": (vb_end - value_at(time, data["vref"], precharged)) * 1e3,
                "vb_precharge_error_mv": (vb_end - vb_on) * 1e3}
 
-    fidelity, gain = pulse.measure(time, data["source"], data["output"], rises[1] + BURST_PULSE_DELAY)
-    figures["burst_gain_db"] = gain
-    if gain < BURST_MIN_GAIN_DB:
-        raise Incomplete(f"the pulse gain is {gain:.3g} dB, below {BURST_MIN_GAIN_DB:g} dB, so the output is not amplified "
+    low = []
+    for prefix, rise in (("first", rises[0]), ("burst", rises[1])):
+        centre = rise + BURST_PULSE_DELAY
+        near = (time >= centre - 30e-9) & (time <= centre + 40e-9)
+        fidelity, gain = pulse.measure(time[near], data["source"][near], data["output"][near], centre)
+        figures[f"{prefix}_gain_db"] = gain
+        if gain < BURST_MIN_GAIN_DB:
+            low.append(f"the {prefix} pulse gain is {gain:.3g} dB")
+        else:
+            figures[f"{prefix}_fidelity"] = fidelity
+    if low:
+        raise Incomplete(f"{' and '.join(low)}, below {BURST_MIN_GAIN_DB:g} dB, so the output is not amplified "
                          "and its fidelity is not judged", figures)
-    figures["burst_fidelity"] = fidelity
     return figures
 
 
 # OPERATING POINT
 
 def op():
-    columns = [f"{device}_{quantity}" for device in OP_DEVICES for quantity in ("vds", "vdss", "ids")]
+    columns = ["load_drop"] + [f"{device}_{quantity}" for device in OP_DEVICES for quantity in ("vds", "vdss", "ids")]
     _, data = _table("op.txt", columns)
     last = {name: float(data[name][-1]) for name in columns}
     reference = last["mref_ids"]
     if reference <= 0:
         raise MeasureError(f"Mref carries {reference * 1e3:.4g} mA, so the reference is off")
     figures = {f"{device}_headroom_v": last[f"{device}_vds"] - last[f"{device}_vdss"] for device in OP_DEVICES}
-    figures |= {"id1_over_iref": last["m1_ids"] / reference, "id4_over_iref": last["m4_ids"] / reference}
+    figures["headroom_min_v"] = min(figures.values())
+    figures |= {"id1_over_iref": last["m1_ids"] / reference, "id4_over_iref": last["m4_ids"] / reference,
+                "load_drop_v": last["load_drop"]}
     return figures
 
 

@@ -162,15 +162,18 @@ def test_startup_that_never_starts_fails(tmp_path, run):
 RELEASE = 2.5 * CLOCK_PERIOD
 
 
-def burst_case(folder, gain, delay=0.4e-9, pulse_delay=60e-9):
+def burst_case(folder, gain, delay=0.4e-9, pulse_delay=60e-9, first_gain=None):
     precharged = RELEASE + 256.5 * CLOCK_PERIOD
     on, sleep, wake = 260.5 * CLOCK_PERIOD, 285.5 * CLOCK_PERIOD, 410.5 * CLOCK_PERIOD
-    centre = wake + pulse_delay
-    coarse = np.arange(0, centre - 30e-9, 50e-12)
-    fine = np.arange(centre - 30e-9, centre + 40e-9, 2e-12)
-    time = np.concatenate((coarse, fine))
-    source = 0.01 * reference(time - centre)
+    first, centre = on + 60e-9, wake + pulse_delay
+    pieces = [np.arange(0, first - 30e-9, 50e-12), np.arange(first - 30e-9, first + 40e-9, 2e-12),
+              np.arange(first + 40e-9, centre - 30e-9, 50e-12), np.arange(centre - 30e-9, centre + 40e-9, 2e-12)]
+    time = np.concatenate(pieces)
+    first_source = 0.01 * reference(time - first)
+    source = first_source + 0.01 * reference(time - centre)
     output = gain * np.interp(time - delay, time, source)
+    if first_gain is not None:
+        output += (first_gain - gain) * np.interp(time - delay, time, first_source)
     # vb charges towards 0.62 V in precharge and ends 0.62 V in the on phase, while vref sits at 0.625 V
     vb = np.where(time < on, 0.615 * (1 - np.exp(-np.maximum(time - RELEASE, 0) / 300e-9)), 0.62)
     vref = np.where(time > RELEASE, 0.625, 0.0)
@@ -181,11 +184,13 @@ def burst_case(folder, gain, delay=0.4e-9, pulse_delay=60e-9):
 
 
 def test_burst_figures(tmp_path, run):
-    vb_end = burst_case(tmp_path, gain=-4.0)
+    vb_end = burst_case(tmp_path, gain=-4.0, first_gain=6.0)
     result = run("burst")
     assert result.code == 0, result.stderr
     assert result.figures["burst_fidelity"] == pytest.approx(1, abs=1e-3)
     assert result.figures["burst_gain_db"] == pytest.approx(20 * math.log10(8), abs=0.05)
+    assert result.figures["first_fidelity"] == pytest.approx(1, abs=1e-3)
+    assert result.figures["first_gain_db"] == pytest.approx(20 * math.log10(12), abs=0.05)
     assert result.figures["vb_minus_vref_mv"] == pytest.approx((vb_end - 0.625) * 1e3, abs=0.01)
     assert result.figures["vb_precharge_error_mv"] == pytest.approx((vb_end - 0.62) * 1e3, abs=0.01)
 
@@ -195,8 +200,19 @@ def test_burst_without_gain_prints_no_fidelity(tmp_path, run):
     result = run("burst")
     assert result.code != 0
     assert "burst_fidelity" not in result.figures
+    assert "first_fidelity" not in result.figures
     assert result.figures["burst_gain_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
     assert "not amplified" in result.stderr
+
+
+def test_first_pulse_without_gain_prints_no_first_fidelity(tmp_path, run):
+    burst_case(tmp_path, gain=-4.0, first_gain=1.0)
+    result = run("burst")
+    assert result.code != 0
+    assert "first_fidelity" not in result.figures
+    assert result.figures["burst_fidelity"] == pytest.approx(1, abs=1e-3)
+    assert result.figures["first_gain_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert "first pulse" in result.stderr
 
 
 def test_burst_pulse_in_the_wrong_place_fails(tmp_path, run):
@@ -211,7 +227,7 @@ def op_case(folder, columns):
     write_table(folder / "op.txt", ("time", time), {name: value + 0 * time for name, value in columns.items()})
 
 
-OP = {"m1_vds": 0.45, "m1_vdss": 0.15, "m1_ids": 5.0e-3, "m2_vds": 0.30, "m2_vdss": 0.18, "m2_ids": 5.0e-3,
+OP = {"load_drop": 0.28, "m1_vds": 0.45, "m1_vdss": 0.15, "m1_ids": 5.0e-3, "m2_vds": 0.30, "m2_vdss": 0.18, "m2_ids": 5.0e-3,
       "m3_vds": 0.50, "m3_vdss": 0.12, "m3_ids": 4.8e-3, "m4_vds": 0.55, "m4_vdss": 0.15, "m4_ids": 4.8e-3,
       "mref_vds": 0.62, "mref_vdss": 0.15, "mref_ids": 0.4e-3}
 
@@ -227,6 +243,15 @@ def test_op_headroom_and_mirror(tmp_path, run):
     assert result.figures["mref_headroom_v"] == pytest.approx(0.47)
     assert result.figures["id1_over_iref"] == pytest.approx(12.5)
     assert result.figures["id4_over_iref"] == pytest.approx(12.0)
+    assert result.figures["load_drop_v"] == pytest.approx(0.28)
+    assert result.figures["headroom_min_v"] == pytest.approx(0.12)
+
+
+def test_op_least_headroom_follows_the_device(tmp_path, run):
+    op_case(tmp_path, OP | {"mref_vds": 0.20, "m2_vds": 0.40})
+    result = run("op")
+    assert result.code == 0, result.stderr
+    assert result.figures["headroom_min_v"] == pytest.approx(0.05)
 
 
 def test_op_missing_device_fails(tmp_path, run):

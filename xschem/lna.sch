@@ -31,7 +31,7 @@ C {lab_pin.sym} 380 -250 0 0 {name=p17 sig_type=std_logic lab=cg}
 C {lab_pin.sym} 420 -220 0 1 {name=p18 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 -250 0 1 {name=p19 sig_type=std_logic lab=vss}
 T {half of M1, so the larger Vgs2 leaves room for the load drop} 460 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -500 0 0 {name=RL w=10u l=1.85u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -500 0 0 {name=RL w=10u l=1.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -530 0 1 {name=p20 sig_type=std_logic lab=ld}
 C {lab_pin.sym} 400 -470 0 1 {name=p21 sig_type=std_logic lab=d2}
-T {55 ohm, lowest allowed value to hold the load drop near 0.3 V} 490 -520 0 0 0.2 0.2 {}
+T {about 34 ohm, so the load drop stays below 0.3 V at ff_hot (7 mA); Lpk sets the gain} 490 -520 0 0 0.2 0.2 {}

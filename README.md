@@ -1,0 +1,89 @@
+# sagpulse
+
+sagpulse is a duty-cycled low-noise amplifier for the receiver of an IEEE 802.15.4a impulse-radio
+ranging chip on channel 2 (3993.6 MHz, 499.2 MHz wide), built on IHP SG13G2 1.2 V MOS. It is
+switched off between bursts and amplifies again within 50 ns of its enable edge, because its bias
+is held on a MIM capacitor while the core is off. A small sequencer in kit standard cells turns the
+core, the bias reference and the hold switch on and off in order.
+
+## Block diagram
+
+```
+            Lg 4.5n                        Lpk 3n
+ rf_in ----LLLL---- lna_in -- Cin -- g1      vdda --LLLL-- ld -- RL -- d2 --Cc-- g3 (Rg3 to vdda)
+                                     |                                 |        |
+                               Rb    M1 -- M2 (gate cg) -------------- d2       M3 follower, switch sw_b
+                      vb -----/\/\-- g1                                         |
+                      |              src --LLLL-- vss (Ls 0.38n)                s3 --Cout-- rf_out
+                    Chold                                                       |
+                      |                                                        M4 tail (gate vb)
+ ref_en --> constant-gm reference --> Mref under a copy of M2 --> vref --Mh (hold)-- vb
+
+ clk, rst_n, en --> sagpulse_seq (kit cells, clock gate sg13g2_lgcp_1) --> core_en, ref_en, hold, ready
+```
+
+The three inductors are lumped models with Q = 10 outside the core. Everything else is inside
+sagpulse_core (xschem/sagpulse_core.sch with lna, buffer, bias_hold and enable).
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| rf_in | in | RF input from a 50 ohm source, DC blocked on chip |
+| rf_out | out | RF output into 50 ohm in parallel with 100 fF, DC blocked on chip |
+| clk | in | sequencer clock, 124.8 MHz |
+| rst_n | in | reset, asserted low, released synchronously to clk by the host |
+| en | in | amplifier enable, synchronous to clk |
+| ready | out | asserted 6 clock edges after en is sampled high, deasserted on sleep |
+| vdda | supply | analog supply, 1.08 to 1.32 V |
+| vddd | supply | sequencer supply, same level as vdda |
+| vss | ground | common ground and substrate |
+
+After rst_n is released the sequencer precharges Chold for 256 cycles with en ignored. An en that
+rises during precharge is served when it ends. Every wake keeps hold closed for at least 4 cycles,
+so an en pulse shorter than that is stretched.
+
+The held bias is specified for an off time of at most 1 us. After a longer off time the host must
+pulse rst_n, raise en and wait for ready, which then follows a full precharge.
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads, run by `signoff sim` on the bench
+named, at the typical corner (tt, 1.2 V, 25 C) unless the row says otherwise. The worst corner is
+given where the run covered all five corners. No figure comes from an extracted layout or the model,
+which are not built yet.
+
+RESULTS_TABLE
+
+The rows that are not met at some corner, and the parts not built yet, are listed in
+signoff/pending, which CI prints.
+
+## Use
+
+```
+make burst      # sets up the Python environment, builds the netlists and runs the burst bench at tt
+make test       # tests of the measurement code
+```
+
+`make bench BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the
+whole configuration. CI runs `.ci/run`.
+
+The project needs these tools on the PATH: xschem, ngspice, Yosys, OpenROAD and
+`signoff`, the project's sign-off command, which judges the benches against the specification's
+limits in signoff/sagpulse.limits.toml. Only a last line SIGNOFF PASS from `signoff run` is signed
+off. SIGNOFF OPEN means that every failure is listed in signoff/pending. The IHP SG13G2 kit is
+read from $PDK_ROOT (default /opt/pdk).
+
+## Files
+
+| Path | Contents |
+|---|---|
+| xschem/ | core schematics and symbols |
+| spice/ | inductor model, RF top (sagpulse_rf) and whole top with the sequencer (sagpulse) |
+| rtl/sagpulse_seq.sv | sequencer |
+| flow/ | synthesis script, CDL writer and the SPICE and initial-state generators for the sequencer |
+| benches/ | ngspice decks |
+| meas/ | measurements run as the benches' post steps |
+| tests/ | tests of the measurements, with cases in tests/cases/ written by tests/make_cases.py |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | design review and design notes |
