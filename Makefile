@@ -34,7 +34,7 @@ build/xschem/sagpulse_core.spice: $(SCHEMATICS)
 	! grep -q 'IS MISSING' $@
 
 # SEQUENCER
-seq: build/seq/sagpulse_seq.spice build/seq/sagpulse_seq_on.spice
+seq: build/seq/sagpulse_seq.spice build/seq/sagpulse_seq_on.spice build/seq/sagpulse_seq_idle.spice
 
 build/seq/sagpulse_seq.v: rtl/sagpulse_seq.sv flow/synth_seq.ys
 	mkdir -p build/seq
@@ -47,8 +47,8 @@ build/seq/sagpulse_seq.cdl: build/seq/sagpulse_seq.v flow/seq_cdl.tcl
 build/seq/sagpulse_seq.spice: build/seq/sagpulse_seq.cdl flow/seq_pins.py
 	$(PYTHON) flow/seq_pins.py build/seq/sagpulse_seq.cdl build/seq/sagpulse_seq.v $@
 
-build/seq/sagpulse_seq_on.spice: build/seq/sagpulse_seq.spice flow/seq_state.py
-	$(PYTHON) flow/seq_state.py build/seq/sagpulse_seq.spice $@
+build/seq/sagpulse_seq_%.spice: build/seq/sagpulse_seq.spice flow/seq_state.py
+	$(PYTHON) flow/seq_state.py $* build/seq/sagpulse_seq.spice $@
 
 build: setup netlist seq
 

@@ -1,10 +1,10 @@
 sagpulse wake-up after 1 us off, 4 GHz tone around the en edge
 .include spice/sagpulse.spice
-.include build/seq/sagpulse_seq_on.spice
+.include build/seq/sagpulse_seq_idle.spice
 
 .param tclk = 8.0128n
 .param fc = 3993.6e6
-.param twake = {135.5*tclk}
+.param twake = {177.5*tclk}
 .param atone = 10m
 
 * SUPPLIES
@@ -18,13 +18,14 @@ xclk1 clk_b clk_src vbench 0 sg13g2_inv_1
 xclk2 clk clk_b vbench 0 sg13g2_inv_4
 
 * RESET AND ENABLE
-* The sequencer starts in its on state, set by .ic after precharge, so rst_n stays high.
+* The sequencer starts idle after its precharge, set by .ic, so rst_n stays high.
 * en changes at falling clock edges (k + 0.5) tclk and passes the same two inverters as the clock.
 vrst rst_src 0 {vdd}
 xrst1 rst_b rst_src vbench 0 sg13g2_inv_1
 xrst2 rst_n rst_b vbench 0 sg13g2_inv_1
-* en falls at 10.5 tclk and rises again 125 cycles (1.0016 us) later, at twake.
-ven en_src 0 pwl(0 {vdd} {10.5*tclk} {vdd} {10.5*tclk + 100p} 0 {twake} 0 {twake + 100p} {vdd})
+* en is high from 2.5 tclk for 50 cycles, so that hold brings Chold to vref, then low for 125 cycles
+* (1.0016 us) until twake.
+ven en_src 0 pwl(0 0 {2.5*tclk} 0 {2.5*tclk + 100p} {vdd} {52.5*tclk} {vdd} {52.5*tclk + 100p} 0 {twake} 0 {twake + 100p} {vdd})
 xen1 en_b en_src vbench 0 sg13g2_inv_1
 xen2 en en_b vbench 0 sg13g2_inv_1
 
@@ -36,8 +37,8 @@ rsrc src rf_in 50
 rload rf_out 0 50
 cmixer rf_out 0 100f
 
-* The operating point with hold closed sets Chold to vref.
-.nodeset v(xdut.xrf.xcore.vref)=0.5 v(xdut.xrf.xcore.vb)=0.5
+* Chold starts near vref, and the on phase does the rest.
+.ic v(xdut.xrf.xcore.vb)=0.6
 
 xdut rf_in rf_out clk rst_n en ready vdda vddd 0 sagpulse
 

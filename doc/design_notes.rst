@@ -95,8 +95,8 @@ Load drop at ff_hot (second review, case C5)
    15.43 to 15.25 dB. The headroom and load drop became rows of the project's own configuration.
 
 Precharge with the copy of M2 off (second review, case C1)
-   A first version gated the copy of M2 above Mref from cg, which is low in precharge. The output
-   branch then had no path to ground and vref, and vb through Mh, rose towards vdda. The copy's gate
+   The plan gated the copy of M2 above Mref from cg, which is low in precharge. The output branch
+   would then have no path to ground, and vref, and vb through Mh, would rise towards vdda. The copy's gate
    is now ref_on, so it conducts whenever the reference runs. The burst bench prints vb at the end of
    precharge against its settled value in the following on phase, and amplifies a first pulse
    straight after the precharge.
@@ -108,12 +108,22 @@ rppd voltage warnings
 Whole-circuit runs too slow for CI
    The synthesised sequencer is 83 cells with 844 transistors, and their PSP evaluations set the
    cost of every time point. A power run of 2.4 us (256-cycle precharge, then on) did not end in
-   30 minutes, and 100 ns of precharge took 105 s with a 100 ps step limit. The power, standby and
-   wake benches now start in the sequencer's steady on state. flow/seq_state.py writes that state
-   as .ic lines on the slave latch of every flop, and the operating point then sets Chold to vref
-   with hold closed. The burst bench alone runs from reset through the whole precharge. The step
-   limit of the whole-circuit benches is 1 ns, since the local truncation error sets the step inside
-   the RF windows.
+   30 minutes, and 100 ns of precharge took 105 s with a 100 ps step limit. The power and standby
+   benches now start in the sequencer's steady on state and the wake bench in its idle state after
+   precharge. flow/seq_state.py writes each state as .ic lines on the slave latch of every flop.
+   The burst bench alone runs from reset through the whole precharge, and it still takes 41 to
+   42 minutes at each corner. The step limit of the whole-circuit benches is 1 ns, since the local
+   truncation error sets the step inside the RF windows. The sequencer's size is the lever left:
+   a leaner counter would cut the precharge, which is about two thirds of a burst run.
+
+Operating point of the whole circuit in its on state at ss_cold
+   With the sequencer set to its on state by .ic, the operating point failed at ss_cold. Gmin and
+   source stepping failed, and the transient start ended with NaN on the bench clock inverter.
+   The transient start that was tried with more node sets converged to a state with vb near 0 and
+   the clock gate open, which is not the on state. The idle state converges, because the core is
+   off. The wake bench therefore starts idle with Chold set to 0.6 V by .ic, and en is high for
+   50 cycles, so that hold brings Chold to vref, before the 1 us off time. The power and standby
+   benches keep the on state, since they run at tt and ff_hot, where it converges.
 
 Bench writing
    - A ``.sp`` analysis with save lines gave no data. The sparams deck saves nothing.

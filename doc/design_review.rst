@@ -19,9 +19,9 @@ has the run that covers it. A second reading of the plan added cases C1 to C5.
      - At ff_hot the constant-gm reference raises the current and the load
        drop pushes the cascode M2 into triode; ss_hot had no margin either.
      - serious
-     - M2 is half of M1 (100 um against 200 um), RL is 55 ohm, the load drop
-       is budgeted at every corner.
-     - op bench at every corner (M1 to M4 and Mref headroom); rows s21, s11
+     - M2 is half of M1 (100 um against 200 um), RL is about 34 ohm, and the
+       load drop is held below 0.3 V at every corner.
+     - op bench at every corner, rows headroom and load_drop; rows s21, s11
        and stability of the sparams bench at ss_hot and ff_hot.
    * - R2
      - A plain diode Mref sits at another Vds than M1 and M4, so DIBL moves
@@ -78,41 +78,53 @@ has the run that covers it. A second reading of the plan added cases C1 to C5.
    * - R9
      - Whole-circuit runs with a 4 GHz tone over 1.5 us take too long for CI.
      - serious
-     - RF only in a 300 ns window around the en edge; the wake run starts
-       with Chold set by .ic.
+     - RF only in a 300 ns window around the en edge. The power and standby
+       runs start in the sequencer's on state and the wake run in its idle
+       state, each set by .ic, and only the burst run goes through the
+       precharge. A burst run still takes about 42 minutes, so CI misses
+       its 30 minute aim.
      - CI prints the time of each configuration.
    * - C1
      - Precharge with core_en low leaves the copy of M2 off, so vref and vb
-       rise towards vdda.
+       rise towards vdda and the first wake starts with M1 far too strong.
      - serious
      - The copy's gate is driven from ref_on, never from cg, so it conducts
        whenever the reference runs.
-     - burst bench prints vb_precharge_error_mv (vb at the end of
-       precharge against vb settled in the on phase).
+     - burst bench: vb_precharge_error_mv (vb at the end of precharge
+       against vb settled in the following on phase) and a first pulse
+       straight after the precharge, row first_burst of the project's
+       configuration at every corner.
    * - C2
-     - Only S21 would be judged on the extracted core.
+     - Only S21 would be judged on the extracted core, so a detuned input
+       after layout could pass CI.
      - serious
      - Every transistor row is to run on the extracted core with the same
        decks once the core is drawn.
-     - Not built yet: the drawn core and its configuration are listed in
-       signoff/pending.
+     - Not built yet. The drawn core and its configuration are listed in
+       signoff/pending with this rule.
    * - C3
      - After an off time much longer than 1 us, ready rises while vb has
        leaked away.
      - serious
-     - The datasheet states the maximum off time; after a longer one the
-       host pulses rst_n and waits for ready after a full precharge.
-     - The logic bench case is not built yet (pending).
+     - The port table states a maximum off time of 1 us. After a longer
+       one the host pulses rst_n, raises en and waits for ready, which
+       follows a full precharge.
+     - The logic bench case is not built yet and is listed in
+       signoff/pending.
    * - C4
      - Fidelity is normalised, so a burst with lost gain still passes.
      - serious
-     - The burst post step computes the pulse gain and prints no
-       burst_fidelity below 10 dB.
-     - tests/test_pulse.py and the burst bench (burst_gain_db).
+     - The burst post step computes the gain of each pulse and prints no
+       fidelity for a pulse below 10 dB.
+     - tests/test_timing.py (burst cases with low gain) and the burst
+       bench (first_gain_db, burst_gain_db).
    * - C5
-     - With cg at vdda the copy of M2 is in triode, so Mref sees a lower Vds
-       than M1, and the load drop budget does not close at ff_hot.
+     - With cg at vdda the copy of M2 is in triode, so Mref sees a lower
+       Vds than M1, and the load drop of 0.41 V at ff_hot left M2 with
+       0.046 V of headroom.
      - serious
-     - See the op table in the design notes. Still open; listed in
-       signoff/pending.
-     - op bench at every corner.
+     - RL was cut from 55 to about 34 ohm, since Lpk carries most of the
+       load impedance at 4 GHz. The DIBL error was measured instead of
+       designed out: Id1 over Iref moves by 3% over the corners.
+     - op bench at every corner, rows headroom (at least 0.08 V) and
+       load_drop (at most 0.3 V) of the project's configuration.

@@ -53,7 +53,30 @@ named, at the typical corner (tt, 1.2 V, 25 C) unless the row says otherwise. Th
 given where the run covered all five corners. No figure comes from an extracted layout or the model,
 which are not built yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst corner | Run (`signoff sim`, bench and corners) | Source |
+|---|---|---|---|---|---|
+| fidelity | at least 0.9 | 0.9988 | 0.9987 (ss_cold) | pulse, five corners | schematic |
+| s21 | at least 10 dB | 15.25 dB | 13.49 dB (ss_hot) | sparams, five corners | schematic |
+| s11 | at most -6 dB | -12.26 dB | -11.35 dB (ss_hot) | sparams, five corners | schematic |
+| nf | at most 4.5 dB at the channel edges | 1.91 dB | 2.44 dB (ss_hot) | noise, five corners | schematic |
+| wake | at most 50 ns | 5.50 ns | 5.99 ns (ss_hot) | wake, five corners | schematic |
+| power | at most 18 mW at tt | 12.85 mW | tt only | power, tt | schematic |
+| pd_current | at most 5 uA at ff_hot | ff_hot only | 3.20 uA (ff_hot) | standby, ff_hot | schematic |
+| nf_typical (stretch) | at most 3.5 dB at tt | 1.91 dB | tt only | noise, tt | schematic |
+| p1db (stretch) | at least -20 dBm | -17.79 dBm | -18.85 dBm (ss_cold) | p1db, five corners | schematic |
+| burst_typical | at least 0.9 at tt | 0.9990 | tt only | burst, tt | schematic |
+| burst | at least 0.9 | 0.9990 | 0.9990 (ff_cold) | burst, five corners | schematic |
+| startup | at most 16 ns | 3.68 ns | 6.71 ns (ss_cold) | startup, five corners | schematic |
+| stability | mu at least 1, 0.1 to 20 GHz | 1.012 | 1.008 (ff_hot) | sparams, five corners | schematic |
+| s21_mismatch | at least 10 dB, 10 samples | 14.75 dB | 12.92 dB (ss_cold) | sparams, five corners, 10 samples each | schematic |
+| model_agreement | at most 0.03 | not built | | | |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | see the limits | not built | | | |
+| first_burst (own row) | at least 0.9 | 0.9991 | 0.9990 (ff_cold) | burst, five corners | schematic |
+| headroom (own row) | at least 0.08 V | 0.215 V | 0.115 V (ss_hot) | op, five corners | schematic |
+| load_drop (own row) | at most 0.3 V | 0.195 V | 0.267 V (ff_hot) | op, five corners | schematic |
+
+The pulse gain is 15.95 dB at tt and 14.20 dB at ss_hot (pulse bench). The first pulse after the
+wake from 1 us off has a gain of 15.97 dB at tt (burst bench). The runs were made on commit COMMIT.
 
 The rows that are not met at some corner, and the parts not built yet, are listed in
 signoff/pending, which CI prints.
