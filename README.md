@@ -76,7 +76,7 @@ which are not built yet.
 | load_drop (own row) | at most 0.3 V | 0.195 V | 0.267 V (ff_hot) | op, five corners | schematic |
 
 The pulse gain is 15.95 dB at tt and 14.20 dB at ss_hot (pulse bench). The first pulse after the
-wake from 1 us off has a gain of 15.97 dB at tt (burst bench). The runs were made on commit COMMIT.
+wake from 1 us off has a gain of 15.97 dB at tt (burst bench). The runs were made on the sources of commit 33e4b34.
 
 The rows that are not met at some corner, and the parts not built yet, are listed in
 signoff/pending, which CI prints.
