@@ -9,17 +9,18 @@ core, the bias reference and the hold switch on and off in order.
 ## Block diagram
 
 ```
-            Lg 4.5n                        Lpk 3n
- rf_in ----LLLL---- lna_in -- Cin -- g1      vdda --LLLL-- ld -- RL -- d2 --Cc-- g3 (Rg3 to vdda)
-                                     |                                 |        |
-                               Rb    M1 -- M2 (gate cg) -------------- d2       M3 follower, switch sw_b
-                      vb -----/\/\-- g1                                         |
-                      |              src --LLLL-- vss (Ls 0.38n)                s3 --Cout-- rf_out
-                    Chold                                                       |
-                      |                                                        M4 tail (gate vb)
- ref_en --> constant-gm reference --> Mref under a copy of M2 --> vref --Mh (hold)-- vb
+ RF PATH
+   rf_in --Lg 4.5n-- lna_in --Cin-- g1 (M1 gate)     M1 source --src-- Ls 0.38n -- vss
+   M1 drain -- M2 (gate cg) -- d2 -- RL 34 -- ld -- Lpk 3n -- vdda
+   d2 --Cc-- g3 (Rg3 to vdda) -- M3 follower (switch in its drain) -- s3 --Cout-- rf_out
+   s3 -- M4 tail (gate vb) -- vss
 
- clk, rst_n, en --> sagpulse_seq (kit cells, clock gate sg13g2_lgcp_1) --> core_en, ref_en, hold, ready
+ HELD BIAS
+   ref_en -- constant-gm reference -- Mref under a copy of M2 -- vref --Mh (hold)-- vb
+   vb -- Chold to vss;  vb --Rb-- g1;  vb -- M4 gate
+
+ CONTROL
+   clk, rst_n, en -- sagpulse_seq (kit cells, sg13g2_lgcp_1 clock gate) -- core_en, ref_en, hold, ready
 ```
 
 The three inductors are lumped models with Q = 10 outside the core. Everything else is inside
