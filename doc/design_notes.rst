@@ -101,6 +101,12 @@ Precharge with the copy of M2 off (second review, case C1)
    precharge against its settled value in the following on phase, and amplifies a first pulse
    straight after the precharge.
 
+Gate-charge kick at wake larger than estimated
+   The wake bench prints a step of 19 mV on g1 and 14 mV on vb at tt, and up to 27 mV and 20 mV
+   at the fast corners, against about 8 mV in the plan. The envelope is still within 1 dB of its
+   settled value 5.4 to 6.0 ns after the en edge at every corner, so the half-size dummies on g1
+   and vb were not added.
+
 rppd voltage warnings
    The rppd model warns that V(i2,c) exceeds vmax for Rg3, whose body is on vss while its ends sit
    at vdda, at the 1.32 V corners. The warning concerns the model's fitted range and was accepted.
