@@ -46,7 +46,8 @@ has the run that covers it. A second reading of the plan added cases C1 to C5.
      - vb comes from a separate output branch through Mh, so Chold never
        loads the loop; hold closes two cycles after ref_en in precharge.
      - burst bench from reset with Chold empty (prints vb_minus_vref_mv and
-       vb_precharge_error_mv); rows burst, burst_typical and startup.
+       vb_precharge_error_mv); rows burst, burst_typical, first_burst and
+       startup.
    * - R5
      - Short bursts never close hold, so the droop of vb builds up over
        twenty one-cycle wakes at ff_hot.

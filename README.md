@@ -79,8 +79,8 @@ which are not built yet.
 The pulse gain is 15.95 dB at tt and 14.20 dB at ss_hot (pulse bench). The first pulse after the
 wake from 1 us off has a gain of 15.97 dB at tt (burst bench). The runs were made on the sources of commit 33e4b34.
 
-`.ci/run` on a clean clone of commit 464b32b gave the same figures and ended SIGNOFF OPEN, with
-every failure listed in signoff/pending. It took 67 minutes on 8 cores, above the 30 minute aim,
+`.ci/run` on a clean clone of commit e5ee26a gave the same figures and ended SIGNOFF OPEN, with
+every failure listed in signoff/pending. It took 62 minutes on 8 cores, above the 30 minute aim,
 because each burst run takes about 42 minutes. The rows that are not met at some corner, and the
 parts not built yet, are listed in signoff/pending, which CI prints.
 
