@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all setup netlist seq build bench burst test signoff clean
+.PHONY: all setup netlist seq build bench burst crossings test signoff clean
 
 all: build
 
@@ -59,6 +59,33 @@ bench: build
 burst: BENCH = burst
 burst: CORNER = tt
 burst: bench
+
+# CROSSINGS
+# Each block's shortest bench at the corners that cross the specification's ranges, outside CI.
+# make -j2 crossings runs two at once. The wake bench takes about 30 minutes a run, so it is asked
+# for alone (make crossings CROSSING_BENCHES=wake CROSSINGS=ff_hot_low).
+CROSSINGS_CONFIG := benches/crossings.toml
+CROSSINGS ?= ss_cold ff_hot_low ff_rc_wcs_cold ff_rc_wcs_hot ss_rc_bcs_cold ss_rc_bcs_hot
+CROSSING_BENCHES ?= startup sparams op
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
+
+crossings: $(CROSSING_RUNS)
+	for log in build/crossings/*.log; do \
+	    grep -E '^[$$] |^commit |^[a-z_]+ [a-z0-9_]+: |^row |^exit status' $$log; echo; \
+	done > build/crossings/summary.txt
+	cat build/crossings/summary.txt
+	failed="$$(grep -L '^exit status 0$$' $(CROSSING_RUNS))"; \
+	if [ -n "$$failed" ]; then echo "runs with a missed row or an error:" $$failed; exit 1; fi
+
+# A run that misses a row exits non-zero too. Its log is kept with the status, and the
+# target fails once every run has been made.
+build/crossings/%.log: build
+	mkdir -p build/crossings
+	set -- $(subst ., ,$*); \
+	command="signoff sim $(CROSSINGS_CONFIG) $$1 --corner $$2 -j 1 --out build/crossings/runs/$*"; \
+	{ echo "$$ $$command"; \
+	  echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with local changes')"; \
+	  $$command; echo "exit status $$?"; } > $@ 2>&1
 
 test: setup
 	$(PYTHON) -m pytest -q tests
