@@ -71,7 +71,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 
 crossings: $(CROSSING_RUNS)
 	for log in build/crossings/*.log; do \
-	    grep -E '^[$$] |^commit |^[a-z_]+ [a-z0-9_]+: |^row |^exit status' $$log; echo; \
+	    grep -E '^[$$] |^commit |^[a-z_]+ [a-z0-9_]+( mismatch)?: |^row |^exit status' $$log; echo; \
 	done > build/crossings/summary.txt
 	cat build/crossings/summary.txt
 	failed="$$(grep -L '^exit status 0$$' $(CROSSING_RUNS))"; \
