@@ -62,8 +62,9 @@ burst: bench
 
 # CROSSINGS
 # Each block's shortest bench at the corners that cross the specification's ranges, outside CI.
-# make -j2 crossings runs two at once. The wake bench takes about 30 minutes a run, so it is asked
-# for alone (make crossings CROSSING_BENCHES=wake CROSSINGS=ff_hot_low).
+# make -j2 crossings runs two at once. The wake bench takes 20 to 30 minutes a run, so it is asked
+# for alone (make crossings CROSSING_BENCHES=wake CROSSINGS=ff_hot_low). The summary lists every
+# log in build/crossings, so such a run stays in it.
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS ?= ss_cold ff_hot_low ff_rc_wcs_cold ff_rc_wcs_hot ss_rc_bcs_cold ss_rc_bcs_hot
 CROSSING_BENCHES ?= startup sparams op
