@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had only the
 specification and the plan. Each fault below was shown with a failing case.
 The fixes are in the circuit, the sequencer or the benches, and each fault
-has the run that covers it. A second reading of the plan added cases C1 to C5.
+has the run that covers it. A second reading of the plan added cases C1 to C5,
+and a review of the first landed circuit added R10 to R18.
 
 .. list-table::
    :header-rows: 1
@@ -129,3 +130,70 @@ has the run that covers it. A second reading of the plan added cases C1 to C5.
        designed out: Id1 over Iref moves by 3% over the corners.
      - op bench at every corner, rows headroom (at least 0.08 V) and
        load_drop (at most 0.3 V) of the project's configuration.
+   * - R10
+     - A whole-circuit run with the 844-transistor sequencer took 31 to 42
+       minutes a corner, so CI took 62 minutes on 8 cores and about 350 CPU
+       minutes, beyond the 120 minutes of CI on a 2-core machine.
+     - serious
+     - The wake, burst and short_bursts benches co-simulate the synthesised
+       netlist in Icarus through d_cosim. Its four outputs reach the core
+       through kit sg13g2_buf_1 cells simulated as transistors. Power and
+       standby keep the transistor sequencer.
+     - CI prints each configuration's time and the CPU total. make
+       burst-transistors records both sequencer views at tt and ss_cold.
+   * - R11
+     - With the kit buffer's pins swapped the core never switched off, and
+       the burst bench still passed.
+     - serious
+     - Every whole-circuit bench prints the vdda current in its off time and
+       prints no wake or fidelity figure when it is above 5 uA or when a
+       control net of the core is away from its rail after reset.
+     - burst, wake and short_bursts benches (off_current_ua).
+   * - R12
+     - hold opens on the edge where core_en falls, so the sleep kick is
+       stored on Chold and the wake relies on the opposite kick.
+     - serious
+     - No circuit change. The error of vb at the wake edge is printed on
+       the extracted core at every corner, with the dummies of R8 as the
+       remedy if it grows.
+     - burst bench, vb_wake_error_mv.
+   * - R13
+     - The stability row is met at 0.1 GHz by the output's reflection, so it
+       says little about in-band stability.
+     - minor
+     - No change to the row. mu and K over 0.1 to 20 GHz at the worst
+       corner on the extracted core are in the design notes.
+     - sparams bench on the extracted core.
+   * - R14
+     - The decks simulate the Yosys netlist while the stock flow may add a
+       clock buffer ahead of the clock gate, about 1.9 uA at ff_hot.
+     - serious
+     - One netlist for simulation, timing and routing once the flow exists,
+       with a check that clk drives only the clock gate.
+     - Not built yet: the logic flow is listed in signoff/pending.
+   * - R15
+     - model_agreement cannot fail, since fidelity is near 0.999 for any
+       smooth band-pass.
+     - serious
+     - Own rows compare S21 at the channel centre and edges, wake_ns and the
+       fidelity of a pulse on the wake transient.
+     - Not built yet: the model bench is listed in signoff/pending.
+   * - R16
+     - Capacitance-only extraction cannot show a shared ground under the
+       mirror, where 2.1 ohm uses up the load-drop margin at ff_hot.
+     - serious
+     - Mref's source returns to the vss pin on its own path, apart from the
+       buffer's and the reference's returns.
+     - Layout notes in doc/design_notes.rst with the hand estimate of every
+       shared DC path; op bench on the extracted core.
+   * - R17
+     - en and rst_n were launched at falling clock edges, which hides half a
+       cycle of synchronisation in wake_ns.
+     - minor
+     - The benches launch en and rst_n just after a rising clock edge.
+     - wake, burst and short_bursts benches.
+   * - R18
+     - The plan's RL and wake kick figures were out of date.
+     - minor
+     - Plan text brought up to date.
+     - None needed.
