@@ -1,8 +1,10 @@
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
+CELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON := .venv/bin/python
 CONFIG := signoff/sagpulse.toml
+TRANSISTOR_CONFIG := benches/burst_transistors.toml
 BENCH ?= burst
 CORNER ?= tt
 
@@ -11,7 +13,8 @@ export TMPDIR := /tmp
 
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all setup netlist seq build bench burst test signoff clean
+.PHONY: all setup netlist seq cosim build bench burst burst-transistors test signoff clean
+.DELETE_ON_ERROR:
 
 all: build
 
@@ -34,7 +37,7 @@ build/xschem/sagpulse_core.spice: $(SCHEMATICS)
 	! grep -q 'IS MISSING' $@
 
 # SEQUENCER
-seq: build/seq/sagpulse_seq.spice build/seq/sagpulse_seq_on.spice build/seq/sagpulse_seq_idle.spice
+seq: build/seq/sagpulse_seq.spice build/seq/sagpulse_seq_on.spice
 
 build/seq/sagpulse_seq.v: rtl/sagpulse_seq.sv flow/synth_seq.ys
 	mkdir -p build/seq
@@ -50,7 +53,20 @@ build/seq/sagpulse_seq.spice: build/seq/sagpulse_seq.cdl flow/seq_pins.py
 build/seq/sagpulse_seq_%.spice: build/seq/sagpulse_seq.spice flow/seq_state.py
 	$(PYTHON) flow/seq_state.py $* build/seq/sagpulse_seq.spice $@
 
-build: setup netlist seq
+# CO-SIMULATED SEQUENCER
+# Icarus refuses the kit's ifnone lines, so only those are dropped. The specify blocks stay,
+# because the kit's flops read the delayed_* nets declared there.
+cosim: build/seq/sagpulse_seq_cosim.vvp
+
+build/seq/sg13g2_stdcell_cosim.v: $(CELL_VERILOG)/sg13g2_stdcell.v
+	mkdir -p build/seq
+	sed '/^[[:space:]]*ifnone[[:space:]]*$$/d' $< > $@
+	! grep -q ifnone $@
+
+build/seq/sagpulse_seq_cosim.vvp: build/seq/sagpulse_seq.v build/seq/sg13g2_stdcell_cosim.v
+	iverilog -g2012 -s sagpulse_seq -o $@ $^ $(CELL_VERILOG)/sg13g2_udp.v
+
+build: setup netlist seq cosim
 
 # BENCHES
 bench: build
@@ -59,6 +75,18 @@ bench: build
 burst: BENCH = burst
 burst: CORNER = tt
 burst: bench
+
+# BURST WITH THE TRANSISTOR SEQUENCER
+# Outside CI, since each corner takes 30 to 45 minutes: the same deck on spice/sagpulse.spice.
+build/transistors/burst.sp: benches/burst.sp
+	mkdir -p build/transistors
+	sed -e 's#^\.include spice/sagpulse_cosim\.spice$$#.include spice/sagpulse.spice#' \
+	    -e 's#^\(xdut .*\) sagpulse_cosim$$#\1 sagpulse#' $< > $@
+	grep -q '^\.include spice/sagpulse\.spice$$' $@
+	grep -q '^xdut .* sagpulse$$' $@
+
+burst-transistors: build build/transistors/burst.sp
+	signoff sim $(TRANSISTOR_CONFIG) burst --corner tt,ss_cold -j 2 --out build/burst-transistors
 
 test: setup
 	$(PYTHON) -m pytest -q tests
