@@ -1,12 +1,13 @@
 sagpulse first pulse after a wake from 1 us off, from reset with Chold empty
-.include spice/sagpulse.spice
+.include spice/sagpulse_cosim.spice
 
 .param tclk = 8.0128n
+.param tlaunch = 1n
 .param tp = {1/499.2e6}
 .param fc = 3993.6e6
-.param twake = {410.5*tclk}
+.param tfirst = {260*tclk + tlaunch + 60n}
+.param twake = {410*tclk + tlaunch}
 .param tc = {twake + 60n}
-.param tfirst = {260.5*tclk + 60n}
 .param apulse = 10m
 
 * SUPPLIES
@@ -20,13 +21,15 @@ xclk1 clk_b clk_src vbench 0 sg13g2_inv_1
 xclk2 clk clk_b vbench 0 sg13g2_inv_4
 
 * RESET AND ENABLE
-* Both change at falling clock edges (k + 0.5) tclk and pass the same two inverters as the clock.
-vrst rst_src 0 pwl(0 0 {2.5*tclk} 0 {2.5*tclk + 100p} {vdd})
+* A synchronous host launches both tlaunch after a rising clock edge, through the same two
+* inverters as the clock, so they are sampled one whole cycle later.
+* rst_n is released after edge 2 and the 256-cycle precharge runs with en low. en rises after
+* edge 260, falls 25 cycles later, and rises again 125 cycles (1.0016 us) after that, at twake.
+vrst rst_src 0 pwl(0 0 {2*tclk + tlaunch} 0 {2*tclk + tlaunch + 100p} {vdd})
 xrst1 rst_b rst_src vbench 0 sg13g2_inv_1
 xrst2 rst_n rst_b vbench 0 sg13g2_inv_1
-* rst_n is released at 2.5 tclk and the sequencer precharges Chold with en low. en rises at 260.5 tclk,
-* falls 25 cycles later, and rises again 125 cycles (1.0016 us) after that, at twake.
-ven en_src 0 pwl(0 0 {260.5*tclk} 0 {260.5*tclk + 100p} {vdd} {285.5*tclk} {vdd} {285.5*tclk + 100p} 0 {twake} 0 {twake + 100p} {vdd})
+ven en_src 0 pwl(0 0 {260*tclk + tlaunch} 0 {260*tclk + tlaunch + 100p} {vdd} {285*tclk + tlaunch} {vdd}
++ {285*tclk + tlaunch + 100p} 0 {twake} 0 {twake + 100p} {vdd})
 xen1 en_b en_src vbench 0 sg13g2_inv_1
 xen2 en en_b vbench 0 sg13g2_inv_1
 
@@ -45,18 +48,23 @@ cmixer rf_out 0 100f
 * Chold starts empty.
 .ic v(xdut.xrf.xcore.vb)=0
 
-xdut rf_in rf_out clk rst_n en ready vdda vddd 0 sagpulse
+xdut rf_in rf_out clk rst_n en ready vdda vddd 0 sagpulse_cosim
 
 .tran 100p {tc + 40n} 0 1n
 .control
-save src rf_out en rst_n xdut.xrf.xcore.vb xdut.xrf.xcore.vref
+save src rf_out clk en rst_n i(vdda) xdut.xrf.xcore.vb xdut.xrf.xcore.vref xdut.core_en xdut.ref_en xdut.hold xdut.xrf.xcore.cg
 run
 let source = v(src)
 let output = v(rf_out)
+let idda = i(vdda)
 let vb = v(xdut.xrf.xcore.vb)
 let vref = v(xdut.xrf.xcore.vref)
+let core_en = v(xdut.core_en)
+let ref_en = v(xdut.ref_en)
+let hold = v(xdut.hold)
+let cg = v(xdut.xrf.xcore.cg)
 set wr_singlescale
 set wr_vecnames
-wrdata burst.txt source output en rst_n vb vref
+wrdata burst.txt source output clk en rst_n idda vb vref core_en ref_en hold cg
 .endc
 .end

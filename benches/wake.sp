@@ -1,10 +1,10 @@
-sagpulse wake-up after 1 us off, 4 GHz tone around the en edge
-.include spice/sagpulse.spice
-.include build/seq/sagpulse_seq_idle.spice
+sagpulse wake-up after 1 us off, from reset with Chold empty, 4 GHz tone around the en edge
+.include spice/sagpulse_cosim.spice
 
 .param tclk = 8.0128n
+.param tlaunch = 1n
 .param fc = 3993.6e6
-.param twake = {177.5*tclk}
+.param twake = {410*tclk + tlaunch}
 .param atone = 10m
 
 * SUPPLIES
@@ -18,14 +18,16 @@ xclk1 clk_b clk_src vbench 0 sg13g2_inv_1
 xclk2 clk clk_b vbench 0 sg13g2_inv_4
 
 * RESET AND ENABLE
-* The sequencer starts idle after its precharge, set by .ic, so rst_n stays high.
-* en changes at falling clock edges (k + 0.5) tclk and passes the same two inverters as the clock.
-vrst rst_src 0 {vdd}
+* A synchronous host launches both tlaunch after a rising clock edge, through the same two
+* inverters as the clock, so wake_ns holds the whole cycle before en is sampled.
+* rst_n is released after edge 2 and the 256-cycle precharge runs with en low. en rises after
+* edge 260, stays high for 25 cycles (200 ns), and rises again 125 cycles (1.0016 us) after it
+* falls, at twake.
+vrst rst_src 0 pwl(0 0 {2*tclk + tlaunch} 0 {2*tclk + tlaunch + 100p} {vdd})
 xrst1 rst_b rst_src vbench 0 sg13g2_inv_1
 xrst2 rst_n rst_b vbench 0 sg13g2_inv_1
-* en is high from 2.5 tclk for 50 cycles, so that hold brings Chold to vref, then low for 125 cycles
-* (1.0016 us) until twake.
-ven en_src 0 pwl(0 0 {2.5*tclk} 0 {2.5*tclk + 100p} {vdd} {52.5*tclk} {vdd} {52.5*tclk + 100p} 0 {twake} 0 {twake + 100p} {vdd})
+ven en_src 0 pwl(0 0 {260*tclk + tlaunch} 0 {260*tclk + tlaunch + 100p} {vdd} {285*tclk + tlaunch} {vdd}
++ {285*tclk + tlaunch + 100p} 0 {twake} 0 {twake + 100p} {vdd})
 xen1 en_b en_src vbench 0 sg13g2_inv_1
 xen2 en en_b vbench 0 sg13g2_inv_1
 
@@ -37,21 +39,26 @@ rsrc src rf_in 50
 rload rf_out 0 50
 cmixer rf_out 0 100f
 
-* Chold starts near vref, and the on phase does the rest.
-.ic v(xdut.xrf.xcore.vb)=0.6
+* Chold starts empty.
+.ic v(xdut.xrf.xcore.vb)=0
 
-xdut rf_in rf_out clk rst_n en ready vdda vddd 0 sagpulse
+xdut rf_in rf_out clk rst_n en ready vdda vddd 0 sagpulse_cosim
 
-.tran 100p {twake + 251n} {twake - 60n} 1n
+.tran 100p {twake + 251n} {250*tclk} 1n
 .control
-save src rf_out en xdut.xrf.xcore.xlna.g1 xdut.xrf.xcore.vb
+save src rf_out en i(vdda) xdut.xrf.xcore.xlna.g1 xdut.xrf.xcore.vb xdut.core_en xdut.ref_en xdut.hold xdut.xrf.xcore.cg
 run
 let source = v(src)
 let output = v(rf_out)
+let idda = i(vdda)
 let g1 = v(xdut.xrf.xcore.xlna.g1)
 let vb = v(xdut.xrf.xcore.vb)
+let core_en = v(xdut.core_en)
+let ref_en = v(xdut.ref_en)
+let hold = v(xdut.hold)
+let cg = v(xdut.xrf.xcore.cg)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt source output en g1 vb
+wrdata wake.txt source output en idda g1 vb core_en ref_en hold cg
 .endc
 .end

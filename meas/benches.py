@@ -3,8 +3,8 @@ import math
 import numpy as np
 
 from . import pulse, rf
-from .waveform import (CARRIER_HZ, CLOCK_PERIOD, MeasureError, boxcar, edge, envelope, environment_number, read_table,
-                       run_file, value_at, window_mean)
+from .waveform import (CARRIER_HZ, CLOCK_PERIOD, MeasureError, boxcar, crossings, edge, envelope, environment_number,
+                       read_table, run_file, value_at, window_mean)
 
 PRECHARGE_CYCLES = 256
 BURST_PULSE_DELAY = 60e-9
@@ -13,6 +13,15 @@ WAKE_TOLERANCE_DB = 1.0
 WAKE_SETTLED = 50e-9
 STANDBY_AFTER_SLEEP = 1e-6
 OP_DEVICES = ("m1", "m2", "m3", "m4", "mref")
+
+# OFF-STATE CHECKS
+OFF_WINDOW = 200e-9  # the end of each off time, before the wake edge
+ON_WINDOW = 50e-9
+OFF_CURRENT_LIMIT = 5e-6  # the specification's power-down current
+RAIL_TOLERANCE = 0.1  # of vdd
+CONTROL_NETS = ("core_en", "ref_en", "hold", "cg")
+SHORT_BURSTS = 20
+SHORT_OFF_TIME = 1e-6
 
 
 class Incomplete(MeasureError):
@@ -38,6 +47,45 @@ def _low_throughout(time, value, start, stop, level, name):
     inside = (time >= start) & (time <= stop)
     if not np.any(inside) or np.max(value[inside]) > level or value_at(time, value, start) > level:
         raise MeasureError(f"{name} is not low throughout {start * 1e9:.5g} to {stop * 1e9:.5g} ns")
+
+
+def _rail_faults(time, data, vdd, start, stop, high, phase):
+    """Control nets of the core that leave their rail anywhere in [start, stop]."""
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"the run holds no point in the {phase} ({start * 1e9:.5g} to {stop * 1e9:.5g} ns)")
+    rail = vdd if high else 0.0
+    faults = []
+    for name in CONTROL_NETS:
+        worst = float(np.max(np.abs(data[name][inside] - rail)))
+        if worst > RAIL_TOLERANCE * vdd:
+            faults.append(f"{name} is {worst * 1e3:.4g} mV away from {'vdd' if high else 'ground'} in the {phase}")
+    return faults
+
+
+def _clock_edge_after(time, clk, when, count, vdd):
+    """Rising clock edge number count + 1 after when, on which a precharge of count cycles released at when ends."""
+    later = crossings(time, clk, 0.5 * vdd, rising=True)
+    later = later[later > when]
+    if len(later) <= count:
+        raise MeasureError(f"clk rises only {len(later)} times after the reset release, not {count + 1}")
+    return float(later[count])
+
+
+def _off_current(time, idda, woken):
+    return -window_mean(time, idda, woken - OFF_WINDOW, woken)
+
+
+def _judge_off_state(figures, faults, current, judged):
+    """Print the off current, and hold back the judged figures unless the core was really off."""
+    figures["off_current_ua"] = current * 1e6
+    if current > OFF_CURRENT_LIMIT:
+        faults.insert(0, f"vdda draws {current * 1e6:.4g} uA in the off time, above {OFF_CURRENT_LIMIT * 1e6:g} uA")
+    if faults:
+        for name in judged:
+            figures.pop(name, None)
+        raise Incomplete("; ".join(faults) + f", so {' and '.join(judged)} is not judged", figures)
+    return figures
 
 
 # SMALL-SIGNAL BENCHES
@@ -112,18 +160,15 @@ def _step(time, value, when):
     return float(excursion[np.argmax(np.abs(excursion))])
 
 
-def wake():
-    time, data = _table("wake.txt", ["source", "output", "en", "g1", "vb"])
-    woken = edge(time, data["en"], "en", rising=True, which=-1)
-
-    centres, tone = envelope(time, data["source"])
+def _wake_figures(time, source, output, woken):
+    centres, tone = envelope(time, source)
     on = centres[tone > 0.5 * np.max(tone)]
     if len(on) == 0 or on[0] > woken or on[-1] < woken + WAKE_SETTLED + 50e-9:
         raise MeasureError("the 4 GHz tone does not span the en edge and the following 100 ns")
     settle_stop = on[-1] - 2e-9
     settle_start = settle_stop - WAKE_SETTLED
 
-    _, amplitude = envelope(time, data["output"])
+    _, amplitude = envelope(time, output)
     settled = window_mean(centres, amplitude, settle_start, settle_stop)
     if settled <= 0:
         raise MeasureError("the output carries no tone")
@@ -137,9 +182,56 @@ def wake():
         raise MeasureError(f"the output envelope never settles: it is outside 1 dB at {last * 1e9:.5g} ns, "
                            f"within the last 50 ns of the tone")
 
-    source = window_mean(centres, tone, settle_start, settle_stop)
-    return {"wake_ns": (last - woken) * 1e9, "wake_gain_db": 20 * math.log10(2 * settled / source),
-            "g1_step_mv": _step(time, data["g1"], woken) * 1e3, "vb_step_mv": _step(time, data["vb"], woken) * 1e3}
+    tone_level = window_mean(centres, tone, settle_start, settle_stop)
+    return {"wake_ns": (last - woken) * 1e9, "wake_gain_db": 20 * math.log10(2 * settled / tone_level)}, settle_start
+
+
+def wake():
+    time, data = _table("wake.txt", ["source", "output", "en", "g1", "vb", "idda", *CONTROL_NETS])
+    vdd = environment_number("SIGNOFF_VDD")
+    woken = edge(time, data["en"], "en", rising=True, which=-1)
+    sleep = edge(time, data["en"], "en", rising=False, which=-1)
+    if not sleep < woken - SHORT_OFF_TIME:
+        raise MeasureError(f"en is low for {(woken - sleep) * 1e9:.5g} ns before the wake, not at least 1 us")
+    if sleep - edge(time, data["en"], "en", rising=True, which=0) < 100e-9:
+        raise MeasureError("the on phase before sleep is shorter than 100 ns")
+
+    figures, settle_start = _wake_figures(time, data["source"], data["output"], woken)
+    figures |= {"g1_step_mv": _step(time, data["g1"], woken) * 1e3, "vb_step_mv": _step(time, data["vb"], woken) * 1e3}
+    faults = (_rail_faults(time, data, vdd, sleep - ON_WINDOW, sleep, True, "on phase before sleep")
+              + _rail_faults(time, data, vdd, woken - OFF_WINDOW, woken, False, "off time")
+              + _rail_faults(time, data, vdd, settle_start, settle_start + WAKE_SETTLED, True, "on phase after the wake"))
+    return _judge_off_state(figures, faults, _off_current(time, data["idda"], woken), ["wake_ns"])
+
+
+def short_bursts():
+    time, data = _table("short_bursts.txt", ["source", "output", "clk", "en", "rst_n", "vb", "idda", *CONTROL_NETS])
+    vdd = environment_number("SIGNOFF_VDD")
+    released = edge(time, data["rst_n"], "rst_n", rising=True)
+    precharged = _clock_edge_after(time, data["clk"], released, PRECHARGE_CYCLES, vdd)
+    rises = crossings(time, data["en"], 0.5 * vdd, rising=True)
+    falls = crossings(time, data["en"], 0.5 * vdd, rising=False)
+    if len(rises) != SHORT_BURSTS + 1 or len(falls) != SHORT_BURSTS:
+        raise MeasureError(f"en rises {len(rises)} and falls {len(falls)} times, not {SHORT_BURSTS + 1} and "
+                           f"{SHORT_BURSTS}: {SHORT_BURSTS} short bursts and a wake")
+    if rises[0] < precharged:
+        raise MeasureError("the first short burst starts before the end of the precharge")
+    widths = (falls - rises[:-1]) / CLOCK_PERIOD
+    cycles = np.round(widths)
+    if np.any(np.abs(widths - cycles) > 0.2) or set(cycles) != {1, 2} or np.any(cycles[1:] == cycles[:-1]):
+        raise MeasureError(f"en is high for {' '.join(f'{width:.3g}' for width in widths)} cycles in the short bursts, "
+                           "not one and two cycles in turn")
+    if np.min(rises[1:] - falls) < SHORT_OFF_TIME:
+        raise MeasureError(f"an off time lasts only {np.min(rises[1:] - falls) * 1e9:.5g} ns, not at least 1 us")
+
+    woken = float(rises[-1])
+    figures, settle_start = _wake_figures(time, data["source"], data["output"], woken)
+    figures["vb_drift_mv"] = (value_at(time, data["vb"], woken) - value_at(time, data["vb"], rises[0])) * 1e3
+    faults = _rail_faults(time, data, vdd, settle_start, settle_start + WAKE_SETTLED, True, "on phase after the last wake")
+    for index, rise in enumerate(rises[1:], 1):
+        faults += _rail_faults(time, data, vdd, rise - OFF_WINDOW, rise, False, f"off time {index}")
+    current = max(_off_current(time, data["idda"], rise) for rise in rises[1:])
+    return _judge_off_state(figures, faults, current, ["wake_ns"])
 
 
 def startup():
@@ -167,21 +259,24 @@ def startup():
 # WHOLE-CIRCUIT BURST
 
 def burst():
-    time, data = _table("burst.txt", ["source", "output", "en", "rst_n", "vb", "vref"])
+    time, data = _table("burst.txt", ["source", "output", "clk", "en", "rst_n", "idda", "vb", "vref", *CONTROL_NETS])
+    vdd = environment_number("SIGNOFF_VDD")
     released = edge(time, data["rst_n"], "rst_n", rising=True)
-    # rst_n changes at a falling clock edge, so the first sampling edge is half a period later
-    precharged = released + (0.5 + PRECHARGE_CYCLES) * CLOCK_PERIOD
+    precharged = _clock_edge_after(time, data["clk"], released, PRECHARGE_CYCLES, vdd)
     rises = [edge(time, data["en"], "en", rising=True, which=k) for k in (0, -1)]
     fall = edge(time, data["en"], "en", rising=False, which=0)
     if not precharged <= rises[0] < fall < rises[1]:
         raise MeasureError("en must rise after the precharge, fall, and rise again for the burst")
     if fall - rises[0] < 100e-9:
         raise MeasureError("the on phase before sleep is shorter than 100 ns")
+    if rises[1] - fall < SHORT_OFF_TIME:
+        raise MeasureError(f"en is low for {(rises[1] - fall) * 1e9:.5g} ns before the wake, not at least 1 us")
 
     vb_end = value_at(time, data["vb"], precharged)
-    vb_on = window_mean(time, data["vb"], fall - 50e-9, fall - 1e-9)
+    vb_on = window_mean(time, data["vb"], fall - ON_WINDOW, fall - 1e-9)
     figures = {"vb_minus_vref_mv": (vb_end - value_at(time, data["vref"], precharged)) * 1e3,
-               "vb_precharge_error_mv": (vb_end - vb_on) * 1e3}
+               "vb_precharge_error_mv": (vb_end - vb_on) * 1e3,
+               "vb_wake_error_mv": (value_at(time, data["vb"], rises[1]) - vb_on) * 1e3}
 
     low = []
     for prefix, rise in (("first", rises[0]), ("burst", rises[1])):
@@ -193,6 +288,12 @@ def burst():
             low.append(f"the {prefix} pulse gain is {gain:.3g} dB")
         else:
             figures[f"{prefix}_fidelity"] = fidelity
+
+    faults = (_rail_faults(time, data, vdd, fall - ON_WINDOW, fall, True, "on phase before sleep")
+              + _rail_faults(time, data, vdd, rises[1] - OFF_WINDOW, rises[1], False, "off time")
+              + _rail_faults(time, data, vdd, rises[1] + BURST_PULSE_DELAY - 20e-9, time[-1], True,
+                             "on phase after the wake"))
+    _judge_off_state(figures, faults, _off_current(time, data["idda"], rises[1]), ["first_fidelity", "burst_fidelity"])
     if low:
         raise Incomplete(f"{' and '.join(low)}, below {BURST_MIN_GAIN_DB:g} dB, so the output is not amplified "
                          "and its fidelity is not judged", figures)
@@ -216,4 +317,4 @@ def op():
 
 
 BENCHES = {"sparams": sparams, "noise": noise, "pulse": pulse_bench, "p1db": p1db, "power": power, "standby": standby,
-           "wake": wake, "startup": startup, "burst": burst, "op": op}
+           "wake": wake, "startup": startup, "burst": burst, "short_bursts": short_bursts, "op": op}

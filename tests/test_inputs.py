@@ -5,7 +5,8 @@ import pytest
 from conftest import CASES, assert_failed, run_module
 
 FILES = {"sparams": "sparams.txt", "noise": "noise.txt", "pulse": "pulse.txt", "p1db": "p1db.txt", "power": "power.txt",
-         "standby": "standby.txt", "wake": "wake.txt", "startup": "startup.txt", "burst": "burst.txt", "op": "op.txt"}
+         "standby": "standby.txt", "wake": "wake.txt", "startup": "startup.txt", "burst": "burst.txt",
+         "short_bursts": "short_bursts.txt", "op": "op.txt"}
 
 
 @pytest.mark.parametrize("bench", sorted(FILES))

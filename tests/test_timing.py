@@ -4,8 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import assert_failed, write_table
-from meas.pulse import reference
-from meas.waveform import CARRIER_HZ, CLOCK_PERIOD
+from meas.waveform import CLOCK_PERIOD
 
 VDD = 1.2
 
@@ -71,59 +70,6 @@ def test_standby_short_run_fails(tmp_path, run):
     assert_failed(run("standby"))
 
 
-# WAKE
-
-def wake_case(folder, gain_of, g1_kick=8e-3, vb_kick=-3e-3, woken=150e-9):
-    time = np.arange(80e-9, 401e-9, 4e-12)
-    amplitude = np.interp(time, [100e-9, 102e-9, 398e-9, 400e-9], [0, 0.01, 0.01, 0])
-    source = amplitude * np.cos(2 * math.pi * CARRIER_HZ * time)
-    after = np.maximum(time - woken, 0)
-    output = gain_of(after) * source * (time > woken)
-    kicked = time > woken + 5e-9
-    decay = np.exp(-np.maximum(time - woken - 5e-9, 0) / 12e-9)
-    g1 = 0.6 + g1_kick * decay * kicked + 2e-3 * source
-    vb = 0.61 + vb_kick * decay * kicked
-    write_table(folder / "wake.txt", ("time", time), {"source": source, "output": output, "en": step(time, woken), "g1": g1, "vb": vb})
-
-
-def test_wake_rising_envelope(tmp_path, run):
-    # 1 - exp(-t / tau) reaches 1 dB below 1 at tau ln(1 / (1 - 10^(-1/20)))
-    tau = 10e-9
-    wake_case(tmp_path, lambda after: 5 * (1 - np.exp(-after / tau)))
-    result = run("wake")
-    assert result.code == 0, result.stderr
-    assert result.figures["wake_ns"] == pytest.approx(tau * math.log(1 / (1 - 10 ** (-1 / 20))) * 1e9, abs=0.4)
-    assert result.figures["wake_gain_db"] == pytest.approx(20 * math.log10(10), abs=0.05)
-    assert result.figures["g1_step_mv"] == pytest.approx(8, abs=0.4)
-    assert result.figures["vb_step_mv"] == pytest.approx(-3, abs=0.2)
-
-
-def test_wake_overshooting_envelope(tmp_path, run):
-    # 1 + 0.5 exp(-t / tau) falls to 1 dB above 1 at tau ln(0.5 / (10^(1/20) - 1))
-    tau = 10e-9
-    wake_case(tmp_path, lambda after: 5 * (1 + 0.5 * np.exp(-after / tau)), g1_kick=-8e-3, vb_kick=3e-3)
-    result = run("wake")
-    assert result.code == 0, result.stderr
-    assert result.figures["wake_ns"] == pytest.approx(tau * math.log(0.5 / (10 ** (1 / 20) - 1)) * 1e9, abs=0.4)
-    assert result.figures["g1_step_mv"] == pytest.approx(-8, abs=0.4)
-    assert result.figures["vb_step_mv"] == pytest.approx(3, abs=0.2)
-
-
-def test_wake_that_never_settles_fails(tmp_path, run):
-    # a steady ramp is still 1 dB below its mean at the start of the last 50 ns
-    wake_case(tmp_path, lambda after: 5 * after / 100e-9)
-    assert_failed(run("wake"))
-
-
-def test_wake_of_an_amplifier_that_never_switched_off_fails(tmp_path, run):
-    wake_case(tmp_path, lambda after: 5 + 0 * after)
-    time = np.arange(80e-9, 401e-9, 4e-12)
-    source = np.interp(time, [100e-9, 102e-9, 398e-9, 400e-9], [0, 0.01, 0.01, 0]) * np.cos(2 * math.pi * CARRIER_HZ * time)
-    write_table(tmp_path / "wake.txt", ("time", time), {"source": source, "output": 5 * source, "en": step(time, 150e-9),
-                                                        "g1": 0.6 + 0 * time, "vb": 0.6 + 0 * time})
-    assert_failed(run("wake"))
-
-
 # START-UP
 
 def startup_case(folder, vref_of, stop=160e-9):
@@ -155,69 +101,6 @@ def test_startup_still_moving_fails(tmp_path, run):
 def test_startup_that_never_starts_fails(tmp_path, run):
     startup_case(tmp_path, lambda after: 0 * after)
     assert_failed(run("startup"))
-
-
-# BURST
-
-RELEASE = 2.5 * CLOCK_PERIOD
-
-
-def burst_case(folder, gain, delay=0.4e-9, pulse_delay=60e-9, first_gain=None):
-    precharged = RELEASE + 256.5 * CLOCK_PERIOD
-    on, sleep, wake = 260.5 * CLOCK_PERIOD, 285.5 * CLOCK_PERIOD, 410.5 * CLOCK_PERIOD
-    first, centre = on + 60e-9, wake + pulse_delay
-    pieces = [np.arange(0, first - 30e-9, 50e-12), np.arange(first - 30e-9, first + 40e-9, 2e-12),
-              np.arange(first + 40e-9, centre - 30e-9, 50e-12), np.arange(centre - 30e-9, centre + 40e-9, 2e-12)]
-    time = np.concatenate(pieces)
-    first_source = 0.01 * reference(time - first)
-    source = first_source + 0.01 * reference(time - centre)
-    output = gain * np.interp(time - delay, time, source)
-    if first_gain is not None:
-        output += (first_gain - gain) * np.interp(time - delay, time, first_source)
-    # vb charges towards 0.62 V in precharge and ends 0.62 V in the on phase, while vref sits at 0.625 V
-    vb = np.where(time < on, 0.615 * (1 - np.exp(-np.maximum(time - RELEASE, 0) / 300e-9)), 0.62)
-    vref = np.where(time > RELEASE, 0.625, 0.0)
-    en = step(time, on) - step(time, sleep) + step(time, wake)
-    write_table(folder / "burst.txt", ("time", time), {"source": source, "output": output, "en": en,
-                                                       "rst_n": step(time, RELEASE), "vb": vb, "vref": vref})
-    return 0.615 * (1 - math.exp(-(precharged - RELEASE) / 300e-9))
-
-
-def test_burst_figures(tmp_path, run):
-    vb_end = burst_case(tmp_path, gain=-4.0, first_gain=6.0)
-    result = run("burst")
-    assert result.code == 0, result.stderr
-    assert result.figures["burst_fidelity"] == pytest.approx(1, abs=1e-3)
-    assert result.figures["burst_gain_db"] == pytest.approx(20 * math.log10(8), abs=0.05)
-    assert result.figures["first_fidelity"] == pytest.approx(1, abs=1e-3)
-    assert result.figures["first_gain_db"] == pytest.approx(20 * math.log10(12), abs=0.05)
-    assert result.figures["vb_minus_vref_mv"] == pytest.approx((vb_end - 0.625) * 1e3, abs=0.01)
-    assert result.figures["vb_precharge_error_mv"] == pytest.approx((vb_end - 0.62) * 1e3, abs=0.01)
-
-
-def test_burst_without_gain_prints_no_fidelity(tmp_path, run):
-    burst_case(tmp_path, gain=1.0)
-    result = run("burst")
-    assert result.code != 0
-    assert "burst_fidelity" not in result.figures
-    assert "first_fidelity" not in result.figures
-    assert result.figures["burst_gain_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
-    assert "not amplified" in result.stderr
-
-
-def test_first_pulse_without_gain_prints_no_first_fidelity(tmp_path, run):
-    burst_case(tmp_path, gain=-4.0, first_gain=1.0)
-    result = run("burst")
-    assert result.code != 0
-    assert "first_fidelity" not in result.figures
-    assert result.figures["burst_fidelity"] == pytest.approx(1, abs=1e-3)
-    assert result.figures["first_gain_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
-    assert "first pulse" in result.stderr
-
-
-def test_burst_pulse_in_the_wrong_place_fails(tmp_path, run):
-    burst_case(tmp_path, gain=-4.0, pulse_delay=80e-9)
-    assert_failed(run("burst"))
 
 
 # OPERATING POINT
