@@ -4,9 +4,8 @@ import re
 import sys
 
 # STATES AFTER PRECHARGE
-# On with en held high, where count stops at READY_AT (5), and idle with en low.
-STATES = {"on": {"charged": 1, "core_en": 1, "ref_en": 1, "hold": 1, "ready": 1, "count": 5},
-          "idle": {"charged": 1, "core_en": 0, "ref_en": 0, "hold": 0, "ready": 0, "count": 0}}
+# On with en held high, where count stops at READY_AT (5)
+STATES = {"on": {"charged": 1, "core_en": 1, "ref_en": 1, "hold": 1, "ready": 1, "count": 5}}
 
 # Slave latch node of each kit flop, at the level of Q
 FLOPS = {"sg13g2_dfrbpq_1": "net5"}

@@ -27,11 +27,6 @@ def test_on_state_sets_count_five():
     assert got == {"x_1_": "{vdd}", "x_2_": "0", "x_3_": "{vdd}", "x_4_": "{vdd}", "x_5_": "{vdd}"}
 
 
-def test_idle_state_keeps_only_charged():
-    got = levels(seq_state.initial_conditions(NETLIST, "xdut.xseq", "idle"))
-    assert got == {"x_1_": "0", "x_2_": "0", "x_3_": "0", "x_4_": "{vdd}", "x_5_": "0"}
-
-
 def test_node_is_the_slave_latch_under_the_prefix():
     text = seq_state.initial_conditions(NETLIST, "xtop.xs", "on")
     assert ".ic v(xtop.xs.x_4_.net5)={vdd}" in text.splitlines()
@@ -49,4 +44,4 @@ def test_flop_without_known_latch_node_fails():
 
 def test_netlist_without_flops_fails():
     with pytest.raises(seq_state.StateError, match="no flip-flops"):
-        seq_state.initial_conditions(".SUBCKT sagpulse_seq a\n.ENDS\n", "xdut.xseq", "idle")
+        seq_state.initial_conditions(".SUBCKT sagpulse_seq a\n.ENDS\n", "xdut.xseq", "on")
