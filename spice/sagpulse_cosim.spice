@@ -7,12 +7,13 @@ xrf rf_in rf_out core_en ref_en hold vdda vss sagpulse_rf
 
 * SEQUENCER IN ICARUS
 * The kit cells run with zero delay in Icarus, so the output delay of d_cosim stands in for the
-* clock gate and flop (about 0.5 ns in the kit's typical Liberty).
+* clock gate and flop. With 0.37 ns, core_en and hold follow the clock as in the transistor
+* sequencer at tt, within 0.02 ns.
 aseq_in [clk rst_n en] [clk_d rst_n_d en_d] seq_in
 aseq [clk_d rst_n_d en_d] [core_en_d ref_en_d hold_d ready_d] seq_logic
 aseq_out [core_en_d ref_en_d hold_d ready_d] [core_en_a ref_en_a hold_a ready_a] seq_out
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sagpulse_seq_cosim.vvp"] delay=0.5n
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sagpulse_seq_cosim.vvp"] delay=0.37n
 * An unknown output sits at mid-supply, so the rail checks of the benches catch it.
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
