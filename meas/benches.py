@@ -84,7 +84,8 @@ def _judge_off_state(figures, faults, current, judged):
     if faults:
         for name in judged:
             figures.pop(name, None)
-        raise Incomplete("; ".join(faults) + f", so {' and '.join(judged)} is not judged", figures)
+        verb = "is" if len(judged) == 1 else "are"
+        raise Incomplete("; ".join(faults) + f", so {' and '.join(judged)} {verb} not judged", figures)
     return figures
 
 
