@@ -46,12 +46,12 @@ xdut rf_in rf_out clk rst_n en ready vdda vddd 0 sagpulse_cosim
 
 .tran 100p {twake + 251n} {250*tclk} 1n
 .control
-save src rf_out en i(vdda) xdut.xrf.xcore.xlna.g1 xdut.xrf.xcore.vb xdut.core_en xdut.ref_en xdut.hold xdut.xrf.xcore.cg
+save src rf_out en i(vdda) xdut.xrf.xcore.g1 xdut.xrf.xcore.vb xdut.core_en xdut.ref_en xdut.hold xdut.xrf.xcore.cg
 run
 let source = v(src)
 let output = v(rf_out)
 let idda = i(vdda)
-let g1 = v(xdut.xrf.xcore.xlna.g1)
+let g1 = v(xdut.xrf.xcore.g1)
 let vb = v(xdut.xrf.xcore.vb)
 let core_en = v(xdut.core_en)
 let ref_en = v(xdut.ref_en)

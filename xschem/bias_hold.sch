@@ -12,6 +12,7 @@ C {opin.sym} -600 -440 0 0 {name=p5 lab=vref}
 C {opin.sym} -600 -400 0 0 {name=p6 lab=vb}
 C {iopin.sym} -600 -360 0 0 {name=p7 lab=vdda}
 C {iopin.sym} -600 -320 0 0 {name=p8 lab=vss}
+C {opin.sym} -600 -280 0 0 {name=p101 lab=dref}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MH0 l=0.3u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=p9 sig_type=std_logic lab=vr}
 C {lab_pin.sym} -20 0 0 0 {name=p10 sig_type=std_logic lab=ref_on_b}

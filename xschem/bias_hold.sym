@@ -35,5 +35,8 @@ T {vdda} 75 114 0 1 0.2 0.2 {}
 B 5 97.5 137.5 102.5 142.5 {name=vss dir=inout}
 L 4 80 140 100 140 {}
 T {vss} 75 134 0 1 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=dref dir=out}
+L 4 -100 80 -80 80 {}
+T {dref} -75 74 0 0 0.2 0.2 {}
 T {@symname} -30 -40 0 0 0.2 0.2 {}
 T {@name} -30 -60 0 0 0.2 0.2 {}

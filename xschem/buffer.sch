@@ -10,6 +10,9 @@ C {ipin.sym} -400 -220 0 0 {name=p3 lab=vb}
 C {ipin.sym} -400 -180 0 0 {name=p4 lab=sw_b}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=vdda}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
+C {opin.sym} -400 -60 0 0 {name=p101 lab=g3}
+C {opin.sym} -400 -20 0 0 {name=p102 lab=d3}
+C {opin.sym} -400 20 0 0 {name=p103 lab=s3}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=Cc model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 1 {name=p7 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 0 -270 0 1 {name=p8 sig_type=std_logic lab=g3}

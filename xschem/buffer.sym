@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 120 80 120 {}
-L 4 -80 -20 -80 120 {}
-L 4 80 -20 80 120 {}
+L 4 -80 140 80 140 {}
+L 4 -80 -20 -80 140 {}
+L 4 80 -20 80 140 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=d2 dir=in}
 L 4 -100 0 -80 0 {}
 T {d2} -75 -6 0 0 0.2 0.2 {}
@@ -29,5 +29,14 @@ T {vdda} 75 74 0 1 0.2 0.2 {}
 B 5 97.5 97.5 102.5 102.5 {name=vss dir=inout}
 L 4 80 100 100 100 {}
 T {vss} 75 94 0 1 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=g3 dir=out}
+L 4 -100 80 -80 80 {}
+T {g3} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=d3 dir=out}
+L 4 -100 100 -80 100 {}
+T {d3} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=s3 dir=out}
+L 4 -100 120 -80 120 {}
+T {s3} -75 114 0 0 0.2 0.2 {}
 T {@symname} -30 -40 0 0 0.2 0.2 {}
 T {@name} -30 -60 0 0 0.2 0.2 {}

@@ -11,6 +11,8 @@ C {iopin.sym} -400 -180 0 0 {name=p4 lab=ld}
 C {ipin.sym} -400 -140 0 0 {name=p5 lab=cg}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=vb}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
+C {opin.sym} -400 -20 0 0 {name=p101 lab=g1}
+C {opin.sym} -400 20 0 0 {name=p102 lab=d1}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=Cin model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 1 {name=p8 sig_type=std_logic lab=lna_in}
 C {lab_pin.sym} 0 -270 0 1 {name=p9 sig_type=std_logic lab=g1}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 140 80 140 {}
-L 4 -80 -20 -80 140 {}
-L 4 80 -20 80 140 {}
+L 4 -80 160 80 160 {}
+L 4 -80 -20 -80 160 {}
+L 4 80 -20 80 160 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=lna_in dir=in}
 L 4 -100 0 -80 0 {}
 T {lna_in} -75 -6 0 0 0.2 0.2 {}
@@ -32,5 +32,11 @@ T {vb} -75 94 0 0 0.2 0.2 {}
 B 5 97.5 117.5 102.5 122.5 {name=vss dir=inout}
 L 4 80 120 100 120 {}
 T {vss} 75 114 0 1 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=g1 dir=out}
+L 4 -100 120 -80 120 {}
+T {g1} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=d1 dir=out}
+L 4 -100 140 -80 140 {}
+T {d1} -75 134 0 0 0.2 0.2 {}
 T {@symname} -30 -40 0 0 0.2 0.2 {}
 T {@name} -30 -60 0 0 0.2 0.2 {}

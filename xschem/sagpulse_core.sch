@@ -53,3 +53,9 @@ C {lab_pin.sym} 600 540 0 1 {name=l29 sig_type=std_logic lab=hold_on}
 C {lab_pin.sym} 600 560 0 1 {name=l30 sig_type=std_logic lab=hold_on_b}
 C {lab_pin.sym} 600 580 0 1 {name=l31 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 600 600 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -100 120 0 0 {name=l33 sig_type=std_logic lab=g1}
+C {lab_pin.sym} -100 140 0 0 {name=l34 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 400 80 0 0 {name=l35 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 400 100 0 0 {name=l36 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 400 120 0 0 {name=l37 sig_type=std_logic lab=s3}
+C {lab_pin.sym} -100 480 0 0 {name=l38 sig_type=std_logic lab=dref}
