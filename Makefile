@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON := .venv/bin/python
+PYTHON_EXE ?= python3
 CONFIG := signoff/sagpulse.toml
 BENCH ?= burst
 CORNER ?= tt
@@ -11,7 +12,7 @@ export TMPDIR := /tmp
 
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all setup netlist seq build bench burst test signoff clean
+.PHONY: all setup netlist seq layout build bench burst test signoff clean
 
 all: build
 
@@ -49,6 +50,18 @@ build/seq/sagpulse_seq.spice: build/seq/sagpulse_seq.cdl flow/seq_pins.py
 
 build/seq/sagpulse_seq_%.spice: build/seq/sagpulse_seq.spice flow/seq_state.py
 	$(PYTHON) flow/seq_state.py $* build/seq/sagpulse_seq.spice $@
+
+# CORE LAYOUT
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sagpulse_core.gds
+
+build/layout/sagpulse_core.gds: layout/sagpulse_core.tcl layout/add_extblock.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sagpulse_core.tcl build/layout > build/layout/magic.log 2>&1 \
+	    || (tail -20 build/layout/magic.log; exit 1)
+	! grep -q '^CLASH' build/layout/magic.log || (grep '^CLASH' build/layout/magic.log; exit 1)
+	$(PYTHON_EXE) layout/add_extblock.py $@
 
 build: setup netlist seq
 

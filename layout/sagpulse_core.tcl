@@ -1,0 +1,508 @@
+# sagpulse_core layout, run by magic -dnull -noconsole with the kit's magicrc.
+# Usage: magic ... layout/sagpulse_core.tcl OUTDIR
+
+set out [lindex $argv end]
+if {![file isdirectory $out]} {set out build/layout}
+set out [file normalize $out]
+
+drc off
+cellname create sagpulse_core
+load sagpulse_core
+snap internal
+
+# HELPERS
+set SEG {}
+proc q {v} {return [expr {round($v * 200.0) / 200.0}]}
+
+proc r {layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+proc cut {layer x y {h 0.15}} {
+    r $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Stack of cuts from metal a up to metal b at one point
+proc stack {x y a b {h 0.15}} {
+    for {set k $a} {$k < $b} {incr k} {
+        if {$k < 5} {cut via$k $x $y $h} elseif {$k == 5} {cut via5 $x $y 0.85} else {cut via6 $x $y 1.0}
+    }
+}
+
+# Via stack over a rectangle, metal a up to metal b
+proc plate {x1 y1 x2 y2 a b} {
+    for {set k $a} {$k < $b} {incr k} {r via$k $x1 $y1 $x2 $y2}
+}
+
+# MOS placed by its diffusion: lower left corner (xd, yd). The gate side faces the
+# routing channel; even columns reach the far side on metal2 strips (terminal T),
+# odd columns are joined by a metal3 bar over the diffusion (terminal O), and the
+# gates by a metal1 and metal2 bar on the gate side (terminal G).
+proc mos {name type w l nf xd yd side {tw 0.5}} {
+    global D
+    set p [expr {$l + 0.38}]
+    set nw [expr {$type eq "p" ? 0.31 : 0.0}]
+    if {$side eq "bot"} {
+        set c {topc 0 botc 1}
+        set yb [expr {$yd - 0.37}]
+        set s -1
+    } else {
+        set c {topc 1 botc 0}
+        set yb [expr {$yd - ($type eq "p" ? 0.31 : 0.18)}]
+        set s 1
+    }
+    box values [q [expr {$xd - $nw}]]um [q $yb]um [q [expr {$xd - $nw}]]um [q $yb]um
+    set dev [expr {$type eq "p" ? "sg13g2::sg13_lv_pmos" : "sg13g2::sg13_lv_nmos"}]
+    magic::gencell $dev $name w $w l $l nf $nf viagate 0 conn_gates 1 {*}$c
+    set x0 [expr {$xd + 0.15}]
+    set xn [expr {$x0 + $nf * $p}]
+    set lo [expr {$yd + 0.03}]
+    set hi [expr {$yd + $w - 0.03}]
+    if {$s > 0} {set ge [expr {$yd + $w}]; set fe $yd} else {set ge $yd; set fe [expr {$yd + $w}]}
+
+    # gate bar
+    set g1 [expr {$ge + $s * 0.14}]
+    set g2 [expr {$ge + $s * 0.74}]
+    set g3 [expr {$ge + $s * 0.25}]
+    r metal1 [expr {$x0 - 0.9}] [expr {min($g1,$g2)}] [expr {$xn - 0.1}] [expr {max($g1,$g2)}]
+    r via1 [expr {$x0 - 0.9}] [expr {min($g3,$g2)}] [expr {$xn - 0.1}] [expr {max($g3,$g2)}]
+
+    # far-side bar and strips
+    set t1 [expr {$fe - $s * 0.4}]
+    set t2 [expr {$fe - $s * (0.4 + $tw)}]
+    r metal2 [expr {$x0 - 0.1}] [expr {min($t1,$t2)}] [expr {$xn + 0.9}] [expr {max($t1,$t2)}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$x0 + $i * $p}]
+        if {$i % 2 == 0} {
+            r metal2 [expr {$x - 0.1}] [expr {min($lo,$t1)}] [expr {$x + 0.1}] [expr {max($hi,$t1)}]
+        } else {
+            r via2 [expr {$x - 0.1}] [expr {$lo + 0.05}] [expr {$x + 0.1}] [expr {$hi - 0.05}]
+        }
+    }
+
+    # bar over the diffusion
+    r metal3 [expr {$x0 - 0.1}] $lo [expr {$xn + 0.1}] $hi
+    set D($name) [list $x0 $xn $s [expr {($g3 + $g2) / 2.0}] [expr {($t1 + $t2) / 2.0}] \
+        [expr {($lo + $hi) / 2.0}] $ge $fe $lo $hi]
+}
+
+proc dget {name key} {
+    global D
+    set k [lsearch {x0 xn s gy ty oy ge fe lo hi} $key]
+    return [lindex $D($name) $k]
+}
+
+# Channel tracks on metal4; every drop records its x so that the track spans them.
+proc drop {name term y net {x ""}} {
+    global D SPAN
+    foreach {x0 xn s gy ty oy} $D($name) break
+    switch $term {
+        G {set xv [expr {$x0 - 0.6}]; set y0 $gy; cut via2 $xv $y0}
+        T {set xv [expr {$xn + 0.6}]; set y0 $ty; cut via2 $xv $y0}
+        F {set xv $x; set y0 $ty; cut via2 $xv $y0}
+        O {if {$x eq ""} {set xv [expr {($x0 + $xn) / 2.0}]} else {set xv $x}; set y0 $oy}
+    }
+    wire $xv $y0 $y $net
+}
+
+proc wire {x y0 y net} {
+    global SPAN SEG
+    set a [expr {min($y0,$y)}]
+    set b [expr {max($y0,$y)}]
+    foreach seg $SEG {
+        foreach {sx sa sb sn} $seg break
+        if {$sn ne $net && abs($sx - $x) < 0.55 && $a < $sb + 0.5 && $sa < $b + 0.5} {
+            puts "CLASH $net at $x $a $b with $sn at $sx $sa $sb"
+        }
+    }
+    lappend SEG [list $x $a $b $net]
+    r metal3 [expr {$x - 0.15}] [expr {min($y0,$y) - 0.15}] [expr {$x + 0.15}] [expr {max($y0,$y) + 0.15}]
+    cut via3 $x $y
+    lappend SPAN($net,$y) $x
+}
+
+proc tracks {{h 0.25}} {
+    global SPAN
+    foreach k [array names SPAN] {
+        set y [lindex [split $k ,] 1]
+        set xs [lsort -real $SPAN($k)]
+        r metal4 [expr {[lindex $xs 0] - 0.25}] [expr {$y - $h}] [expr {[lindex $xs end] + 0.25}] [expr {$y + $h}]
+    }
+    array unset SPAN
+}
+
+proc ptap {x1 y1 x2 y2} {r psc $x1 $y1 $x2 $y2}
+proc ntap {x1 y1 x2 y2} {r nsc $x1 $y1 $x2 $y2}
+
+# Resistor placed by its body centre; pads are metal2 at yc +- (l/2 + 0.24)
+proc res {name w l xc yc} {
+    global R
+    box values [q [expr {$xc - $w / 2.0 - 0.56}]]um [q [expr {$yc - $l / 2.0 - 0.99}]]um \
+        [q [expr {$xc - $w / 2.0 - 0.56}]]um [q [expr {$yc - $l / 2.0 - 0.99}]]um
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0
+    set R($name) [list $xc [expr {$yc + $l / 2.0 + 0.24}] [expr {$yc - $l / 2.0 - 0.24}]]
+}
+
+# MIM placed by its lower left metal5 corner; returns the top plate rectangle
+# The generator stops at 30 um, so a larger MIM is four equal quarters with one top plate.
+proc mim {name s x y} {
+    if {$s <= 30} {
+        box values [q $x]um [q $y]um [q $x]um [q $y]um
+        magic::gencell sg13g2::cap_cmim $name w $s l $s
+        return [list [expr {$x + 0.8}] [expr {$y + 0.8}] [expr {$x + $s + 0.4}] [expr {$y + $s + 0.4}]]
+    }
+    set h [expr {$s / 2.0}]
+    set p [expr {$h + 1.2}]
+    foreach {i j} {0 0 1 0 0 1 1 1} {
+        box values [q [expr {$x + $i * $p}]]um [q [expr {$y + $j * $p}]]um [q [expr {$x + $i * $p}]]um [q [expr {$y + $j * $p}]]um
+        magic::gencell sg13g2::cap_cmim ${name}_$i$j w $h l $h
+    }
+    r metal6 [expr {$x + 0.8}] [expr {$y + 0.8}] [expr {$x + 2 * $p - 0.8}] [expr {$y + 2 * $p - 0.8}]
+    return [list [expr {$x + 0.8}] [expr {$y + 0.8}] [expr {$x + 2 * $p - 0.8}] [expr {$y + 2 * $p - 0.8}]]
+}
+
+proc pin {name layer x1 y1 x2 y2 dir} {
+    r $layer $x1 $y1 $x2 $y2
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    label $name FreeSans 0.5 0 0 0 c $layer
+    port make
+    port use signal
+    port class $dir
+}
+
+# Dummy with gate, drain and source joined on its bar over the diffusion
+proc dummy {name} {
+    foreach {x0 xn s gy ty oy} [set ::D($name)] break
+    cut via2 [expr {$x0 - 0.6}] $gy
+    r metal3 [expr {$x0 - 0.75}] [expr {min($gy,$oy) - 0.15}] [expr {$x0 - 0.45}] [expr {max($gy,$oy) + 0.15}]
+    r metal3 [expr {$x0 - 0.75}] [expr {$oy - 0.15}] $x0 [expr {$oy + 0.15}]
+    cut via2 [expr {$xn + 0.6}] $ty
+    r metal3 [expr {$xn + 0.45}] [expr {min($ty,$oy) - 0.15}] [expr {$xn + 0.75}] [expr {max($ty,$oy) + 0.15}]
+    r metal3 $xn [expr {$oy - 0.15}] [expr {$xn + 0.75}] [expr {$oy + 0.15}]
+}
+
+proc width {nf l} {return [expr {$nf * ($l + 0.38) + 0.3}]}
+
+# ==== LNA ====
+set cin [mim xcin 36.5 1 4]
+pin lna_in metal6 0 16 3 30 bidirectional
+r metal6 0 16 [lindex $cin 0] 30
+
+mos xm1 n 2 0.13 100 44 12 bot 1.0
+mos xm2 n 2 0.13 50 56.75 15.8 top 1.0
+
+# g1 is a stacked bar under M1 joined to the bottom plate of Cin
+r metal2 43.25 8 95.05 11.75
+plate 43.25 8.1 95.05 11.6 2 5
+r metal5 39 8 43.3 11.6
+res xrb 0.5 9.5 41.5 20.5
+set rb $R(xrb)
+stack [lindex $rb 0] [lindex $rb 2] 2 5
+r metal5 41.1 8 41.9 [expr {[lindex $rb 2] + 0.3}]
+
+# src: bar over M1 up to TopMetal1, out at the bottom edge
+plate 44.15 12.15 95.15 13.85 3 5
+r metal5 44.15 12.1 95.15 13.9
+plate 44.5 12.2 94.8 13.8 5 6
+pin src metal6 44 0 95.3 2 bidirectional
+r metal6 44 0 95.3 13.9
+
+# d2: bar over M2 up to TopMetal1, to RL and to Cc
+plate 56.85 15.95 82.45 17.65 3 5
+r metal5 56.85 15.9 82.45 17.7
+plate 57.2 16 82.1 17.6 5 6
+r metal6 56.75 15.9 82.55 17.7
+res xrl 10 1 69.65 22
+set rl $R(xrl)
+r metal6 64 15.9 99.5 21.9
+r metal2 64.7 [expr {[lindex $rl 2] - 0.35}] 74.6 [expr {[lindex $rl 2] + 0.35}]
+plate 65 [expr {[lindex $rl 2] - 0.3}] 74.3 [expr {[lindex $rl 2] + 0.3}] 2 5
+r metal5 65 [expr {[lindex $rl 2] - 0.35}] 74.3 [expr {[lindex $rl 2] + 0.35}]
+cut via5 69.65 [lindex $rl 2] 0.4
+
+# ld: top pad of RL, metal4 to the left edge above Cin
+plate 65 [expr {[lindex $rl 1] - 0.15}] 74.3 [expr {[lindex $rl 1] + 0.15}] 2 4
+r metal4 65 [expr {[lindex $rl 1] - 0.3}] 74.3 [expr {[lindex $rl 1] + 0.3}]
+r metal4 62 [expr {[lindex $rl 1] - 0.3}] 65 46
+r metal4 0 43.5 65 46
+pin ld metal4 0 43.5 2 46 bidirectional
+
+# ==== BUFFER ====
+set cc [mim xcc 28 98 16]
+
+# M4 row with Mref interleaved, dummies at the ends
+set x 134
+set row {xdl d 2 xm4a a 25 xref1 r 2 xm4b a 25 xref2 r 2 xref3 r 2 xm4c a 25 xref4 r 2 xm4d a 25 xdr d 2}
+foreach {name kind nf} $row {
+    mos $name n 2 0.13 $nf $x 6 bot 1.0
+    set kindof($name) $kind
+    set x [expr {$x + [width $nf 0.13] + 2.0}]
+}
+set rowend $x
+foreach {name kind nf} $row {
+    set x0 [dget $name x0]
+    set xn [dget $name xn]
+    # source up to its own metal5 strip, down to the vss pin
+    plate [expr {$x0 - 0.05}] 6.1 [expr {$xn + 0.05}] 7.9 3 5
+    r metal5 [expr {$x0 - 0.1}] 0 [expr {$xn + 0.1}] 7.95
+    switch $kind {
+        d {dummy $name}
+        a {
+            drop $name G 3.5 vb
+            for {set xs [expr {$x0 + 1.0}]} {$xs < $xn} {set xs [expr {$xs + 3.0}]} {
+                drop $name F 12.0 s3 $xs
+            }
+        }
+        r {
+            drop $name G 2.5 vref
+            drop $name F 10.0 dref [expr {($x0 + $xn) / 2.0}]
+        }
+    }
+}
+pin vss metal5 134 0 $rowend 1.5 bidirectional
+r metal5 134 0 $rowend 1.5
+ptap 134 4.2 [expr {$rowend - 2}] 4.6
+foreach xs {135 160 185 208} {stack $xs 4.4 1 5 0.12; r metal5 [expr {$xs - 0.3}] 1.5 [expr {$xs + 0.3}] 4.6}
+
+mos xm3 n 2 0.13 100 147.4 15 bot 1.0
+mos xmsw p 2 0.13 50 160.15 18.8 top 1.0
+
+# s3: metal4 plate from the M4 drains up over M3
+r metal4 134 11 [expr {$rowend - 2}] 13
+plate [expr {[dget xm3 x0]}] 15.1 [expr {[dget xm3 xn]}] 16.9 3 4
+r metal4 [expr {[dget xm3 x0]}] 11 [expr {[dget xm3 xn]}] 16.95
+
+# g3: bar under M3 fed from the bottom plate of Cc
+r metal2 144.5 13.4 [expr {[dget xm3 xn] - 0.1}] 14.75
+r via2 144.5 13.5 [expr {[dget xm3 xn] - 0.1}] 14.65
+r metal5 127 13.4 146.1 14.75
+plate 144.6 13.5 146.0 14.65 2 5
+res xrg3 0.5 4.6 131 28
+set rg $R(xrg3)
+stack 131 [lindex $rg 2] 2 5
+r metal5 130.6 13.4 131.4 [expr {[lindex $rg 2] + 0.3}]
+stack 131 [lindex $rg 1] 2 5
+r metal5 130.6 [expr {[lindex $rg 1] - 0.3}] 176 [expr {[lindex $rg 1] + 0.5}]
+
+# Msw: source to vdda on metal5 and TopMetal1, well tap above the gate
+set sx0 [dget xmsw x0]
+set sxn [dget xmsw xn]
+plate $sx0 18.95 $sxn 20.65 3 5
+r metal5 [expr {$sx0 - 0.1}] 18.9 [expr {$sxn + 0.1}] 24
+r nwell [expr {$sx0 - 0.46}] 18.49 [expr {$sxn + 1.2}] 23.6
+ntap $sx0 22.6 $sxn 23.0
+foreach xs [list [expr {$sx0 + 1}] [expr {$sxn - 1}]] {stack $xs 22.8 1 5 0.12}
+r metal5 [expr {$sx0 - 0.1}] 22.4 [expr {$sxn + 0.1}] 24
+r metal5 [expr {$sx0 - 0.1}] 18.9 [expr {$sx0 + 6}] 32
+drop xmsw G 26 sw_b
+
+# Cout: top plate s3, bottom plate rf_out at the right edge
+set co [mim xcout 51.6 215 0]
+stack 213 12 4 5
+r metal4 [expr {$rowend - 2.5}] 11 213.5 13
+r metal5 212.5 11 213.8 13
+plate 212.6 11.2 213.6 12.8 5 6
+r metal6 211.8 10.4 [expr {[lindex $co 0] + 2}] 14
+pin rf_out metal5 266 20 269 32 output
+
+# ==== BIAS AND ENABLE ====
+# One channel of metal4 tracks between the nMOS row (gate up) and the pMOS row (gate down)
+set nets {vss vdda vr pg ng ns vref dref su vb ref_on ref_on_b hold_on hold_on_b core_en core_en_b cg sw_b ref_en hold}
+set k 0
+foreach n $nets {set Y($n) [expr {58.0 + $k}]; incr k}
+set ptop 56.0
+set pbot [expr {58.0 + [llength $nets] + 0.5}]
+
+# name w l nf gate top-far(T) over(O); w is per finger
+set nrow {
+    xdn1 2 0.13 2 - - -
+    xmn2a 2 0.13 32 ng pg ns
+    xmn1a 2 0.13 2 ng ng vss
+    xmn2b 2 0.13 32 ng pg ns
+    xmn1b 2 0.13 2 ng ng vss
+    xmn1c 2 0.13 2 ng ng vss
+    xmn2c 2 0.13 32 ng pg ns
+    xmn1d 2 0.13 2 ng ng vss
+    xmn2d 2 0.13 32 ng pg ns
+    xdn2 2 0.13 2 - - -
+    xmc 2 0.13 4 ref_on vref dref
+    xmd1 1 0.13 1 ref_on_b pg vss
+    xmd2 1 0.13 1 ref_on_b ng vss
+    xmd3 1 0.13 1 ref_on_b vref vss
+    xms3 0.5 10 1 vdda su vss
+    xmhn 1 0.13 1 hold_on vref vb
+    xmi1n 2 0.13 1 core_en core_en_b vss
+    xmi2n 2 0.13 4 core_en_b cg vss
+    xmi3n 2 0.13 1 core_en sw_b vss
+    xmi4n 2 0.13 1 ref_en ref_on_b vss
+    xmi5n 1 0.13 1 ref_on_b ref_on vss
+    xmi6n 0.5 0.13 1 hold hold_on_b vss
+    xmi7n 0.5 0.13 1 hold_on_b hold_on vss
+}
+set prow {
+    xmh0 2 0.3 24 ref_on_b vr vdda
+    xdp1 2 0.5 2 - - -
+    xmp3a 2 0.5 4 pg vref vr
+    xmp1a 2 0.5 2 pg pg vr
+    xmp3b 2 0.5 4 pg vref vr
+    xmp2a 2 0.5 2 pg ng vr
+    xmp3c 2 0.5 4 pg vref vr
+    xmp1b 2 0.5 2 pg pg vr
+    xmp3d 2 0.5 4 pg vref vr
+    xmp2b 2 0.5 2 pg ng vr
+    xmp2c 2 0.5 2 pg ng vr
+    xmp3e 2 0.5 4 pg vref vr
+    xmp1c 2 0.5 2 pg pg vr
+    xmp3f 2 0.5 4 pg vref vr
+    xmp2d 2 0.5 2 pg ng vr
+    xmp3g 2 0.5 4 pg vref vr
+    xmp1d 2 0.5 2 pg pg vr
+    xmp3h 2 0.5 4 pg vref vr
+    xdp2 2 0.5 2 - - -
+    xms1 1 0.13 1 su ng vr
+    xms2 2 0.5 2 pg su vr
+    xmhp 1 0.3 1 hold_on_b vb vref
+    xmi1p 2 0.13 2 core_en core_en_b vdda
+    xmi2p 2 0.13 12 core_en_b cg vdda
+    xmi3p 2 0.13 2 core_en sw_b vdda
+    xmi4p 2 0.13 2 ref_en ref_on_b vdda
+    xmi5p 2 0.13 1 ref_on_b ref_on vdda
+    xmi6p 1 0.13 1 hold hold_on_b vdda
+    xmi7p 1 0.13 1 hold_on_b hold_on vdda
+}
+
+set x 4
+foreach {name w l nf g t o} $nrow {
+    mos $name n $w $l $nf $x [expr {$ptop - $w}] top
+    if {$g eq "-"} {
+        dummy $name
+        drop $name O $Y(vss) vss
+    } else {
+        drop $name G $Y($g) $g
+        drop $name T $Y($t) $t
+        drop $name O $Y($o) $o
+    }
+    set x [expr {$x + [width $nf $l] + 2.2}]
+}
+set nend $x
+ptap 3 51.4 $nend 51.8
+
+set x 4
+foreach {name w l nf g t o} $prow {
+    mos $name p $w $l $nf $x $pbot bot
+    if {$g eq "-"} {
+        dummy $name
+        drop $name O $Y(vdda) vdda
+    } else {
+        drop $name G $Y($g) $g
+        drop $name T $Y($t) $t
+        drop $name O $Y($o) $o
+    }
+    set x [expr {$x + [width $nf $l] + 2.2}]
+}
+set pend $x
+r nwell 3 [expr {$pbot - 0.8}] $pend [expr {$pbot + 4.2}]
+ntap 3.5 [expr {$pbot + 3.3}] [expr {$pend - 0.5}] [expr {$pbot + 3.7}]
+
+# RS at the end of the nMOS row
+set xs [expr {$nend + 1.5}]
+res xrs 1 4.2 $xs 52
+set rs $R(xrs)
+cut via2 $xs [lindex $rs 1]
+wire $xs [lindex $rs 1] $Y(ns) ns
+cut via2 $xs [lindex $rs 2]
+r metal3 [expr {$xs - 0.15}] [expr {[lindex $rs 2] - 0.15}] [expr {$xs + 2.15}] [expr {[lindex $rs 2] + 0.15}]
+wire [expr {$xs + 2}] [lindex $rs 2] $Y(vss) vss
+
+# ==== LINKS BETWEEN THE BANDS ====
+# Nets from the RF rows enter the channel at its ends, below the rows, on metal4
+proc jog {x1 y1 yh x2 y2 net} {
+    r metal3 [expr {$x1 - 0.15}] [expr {min($y1,$yh) - 0.15}] [expr {$x1 + 0.15}] [expr {max($y1,$yh) + 0.15}]
+    cut via3 $x1 $yh
+    r metal4 [expr {min($x1,$x2) - 0.25}] [expr {$yh - 0.25}] [expr {max($x1,$x2) + 0.25}] [expr {$yh + 0.25}]
+    cut via3 $x2 $yh
+    wire $x2 $yh $y2 $net
+}
+
+# cg to M2, vb to Rb and the M4 gates
+drop xm2 G 48 cg
+jog [expr {[dget xm2 x0] - 0.6}] 48 48 2.2 $Y(cg) cg
+set rbx [lindex $rb 0]
+cut via2 $rbx [lindex $rb 1]
+r metal3 40.35 [expr {[lindex $rb 1] - 0.15}] $rbx [expr {[lindex $rb 1] + 0.15}]
+cut via3 40.5 3.5
+lappend SPAN(vb,3.5) 40.5
+jog 40.5 3.5 47 1.5 $Y(vb) vb
+
+# vref, dref and sw_b enter at the right end
+cut via3 132.0 2.5
+lappend SPAN(vref,2.5) 132.0
+jog 132.0 2.5 49 155.0 $Y(vref) vref
+cut via3 132.6 10.0
+lappend SPAN(dref,10.0) 132.6
+jog 132.6 10.0 50 155.7 $Y(dref) dref
+jog [expr {[dget xmsw x0] - 0.6}] 26 48 156.4 $Y(sw_b) sw_b
+
+# ==== SUPPLIES, CAPACITORS AND PORTS ====
+set top 114.4
+set ch [mim xch 52 214 60]
+set ccg [mim xccg 36.5 170 60]
+
+# vdda on metal5 from Msw to the top edge, with the channel track and the well tap
+r metal5 160 18.9 166 $top
+pin vdda metal5 160 [expr {$top - 2}] 166 $top bidirectional
+cut via4 163 $Y(vdda)
+lappend SPAN(vdda,$Y(vdda)) 163
+r metal1 [expr {$pend - 1}] [expr {$pbot + 3.3}] 163.3 [expr {$pbot + 3.7}]
+stack 163 [expr {$pbot + 3.5}] 1 5 0.12
+
+# control ports
+foreach {n xl} {core_en 157.1 ref_en 157.8 hold 158.5} {
+    wire $xl $top $Y($n) $n
+    pin $n metal3 [expr {$xl - 0.15}] [expr {$top - 1}] [expr {$xl + 0.15}] $top input
+}
+
+# cg to the top plate of CCG, vb to the top plate of CH
+cut via3 167.5 $Y(cg)
+lappend SPAN(cg,$Y(cg)) 167.5
+r metal3 167.35 [expr {$Y(cg) - 0.15}] 167.65 [expr {$Y(cg) + 0.15}]
+stack 167.5 $Y(cg) 4 6
+r metal6 166.65 [expr {$Y(cg) - 0.85}] 171 [expr {$Y(cg) + 0.85}]
+lappend SPAN(vb,$Y(vb)) 212
+r metal3 211.85 [expr {$Y(vb) - 0.15}] 212.15 [expr {$Y(vb) + 0.15}]
+cut via3 212 $Y(vb)
+stack 212 $Y(vb) 4 6
+r metal6 211.15 [expr {$Y(vb) - 0.85}] 215.5 [expr {$Y(vb) + 0.85}]
+
+# Reference and logic return: TopMetal2 from the channel, the row tap and the
+# capacitor bottom plates down to the vss pin, apart from the M4 and Mref strips.
+r metal7 128 0 132 59.5
+r metal7 128 55 268 58
+r metal5 128 0 134 1.5
+stack 130 1.0 5 7
+lappend SPAN(vss,$Y(vss)) 130
+r metal3 129.85 [expr {$Y(vss) - 0.15}] 130.15 [expr {$Y(vss) + 0.15}]
+cut via3 130 $Y(vss)
+stack 130 $Y(vss) 4 7
+stack 130 51.6 1 7 0.12
+r metal5 170 55.5 208.9 60.2
+r metal5 214 55.5 268.4 60.2
+stack 188 56.6 5 7
+stack 240 56.6 5 7
+
+# LNA row tap
+ptap 44 6.3 95 6.7
+foreach xt {50 70 90} {stack $xt 6.5 1 5 0.12}
+r metal5 44 5.0 129 6.9
+r metal5 128 0 129 6.9
+
+tracks
+
+# ==== OUTPUT ====
+select top cell
+property FIXED_BBOX [box values]
+cd $out
+save sagpulse_core
+gds write sagpulse_core.gds
+quit -noprompt
