@@ -94,8 +94,10 @@ proc dget {name key} {
 }
 
 # Channel tracks on metal4; every drop records its x so that the track spans them.
-proc drop {name term y net {x ""}} {
-    global D SPAN
+# Drops run on metal3, or on metal5 (hi) for the row above the channel, so that the
+# two rows never meet on one layer.
+proc drop {name term y net {x ""} {hi 0}} {
+    global D
     foreach {x0 xn s gy ty oy} $D($name) break
     switch $term {
         G {set xv [expr {$x0 - 0.6}]; set y0 $gy; cut via2 $xv $y0}
@@ -103,22 +105,29 @@ proc drop {name term y net {x ""}} {
         F {set xv $x; set y0 $ty; cut via2 $xv $y0}
         O {if {$x eq ""} {set xv [expr {($x0 + $xn) / 2.0}]} else {set xv $x}; set y0 $oy}
     }
-    wire $xv $y0 $y $net
+    wire $xv $y0 $y $net $hi
 }
 
-proc wire {x y0 y net} {
+proc wire {x y0 y net {hi 0}} {
     global SPAN SEG
     set a [expr {min($y0,$y)}]
     set b [expr {max($y0,$y)}]
     foreach seg $SEG {
-        foreach {sx sa sb sn} $seg break
-        if {$sn ne $net && abs($sx - $x) < 0.55 && $a < $sb + 0.5 && $sa < $b + 0.5} {
+        foreach {sx sa sb sn sh} $seg break
+        if {$sn ne $net && $sh == $hi && abs($sx - $x) < 0.55 && $a < $sb + 0.5 && $sa < $b + 0.5} {
             puts "CLASH $net at $x $a $b with $sn at $sx $sa $sb"
         }
     }
-    lappend SEG [list $x $a $b $net]
-    r metal3 [expr {$x - 0.15}] [expr {min($y0,$y) - 0.15}] [expr {$x + 0.15}] [expr {max($y0,$y) + 0.15}]
-    cut via3 $x $y
+    lappend SEG [list $x $a $b $net $hi]
+    set layer [expr {$hi ? "metal5" : "metal3"}]
+    r $layer [expr {$x - 0.15}] [expr {$a - 0.15}] [expr {$x + 0.15}] [expr {$b + 0.15}]
+    if {$hi} {
+        cut via3 $x $y0
+        cut via4 $x $y0
+        cut via4 $x $y
+    } else {
+        cut via3 $x $y
+    }
     lappend SPAN($net,$y) $x
 }
 
@@ -276,7 +285,8 @@ r metal4 [expr {[dget xm3 x0]}] 11 [expr {[dget xm3 xn]}] 16.95
 # g3: bar under M3 fed from the bottom plate of Cc
 r metal2 144.5 13.4 [expr {[dget xm3 xn] - 0.1}] 14.75
 r via2 144.5 13.5 [expr {[dget xm3 xn] - 0.1}] 14.65
-r metal5 127 13.4 146.1 14.75
+r metal5 124 13.4 146.1 14.75
+r metal5 124 13.4 127.2 16.4
 plate 144.6 13.5 146.0 14.65 2 5
 res xrg3 0.5 4.6 131 28
 set rg $R(xrg3)
@@ -308,7 +318,7 @@ pin rf_out metal5 266 20 269 32 output
 
 # ==== BIAS AND ENABLE ====
 # One channel of metal4 tracks between the nMOS row (gate up) and the pMOS row (gate down)
-set nets {vss vdda vr pg ng ns vref dref su vb ref_on ref_on_b hold_on hold_on_b core_en core_en_b cg sw_b ref_en hold}
+set nets {vss ns dref vref vr pg ng su vb ref_on ref_on_b hold_on hold_on_b core_en core_en_b cg sw_b ref_en hold vdda}
 set k 0
 foreach n $nets {set Y($n) [expr {58.0 + $k}]; incr k}
 set ptop 56.0
@@ -393,11 +403,11 @@ foreach {name w l nf g t o} $prow {
     mos $name p $w $l $nf $x $pbot bot
     if {$g eq "-"} {
         dummy $name
-        drop $name O $Y(vdda) vdda
+        drop $name O $Y(vdda) vdda "" 1
     } else {
-        drop $name G $Y($g) $g
-        drop $name T $Y($t) $t
-        drop $name O $Y($o) $o
+        drop $name G $Y($g) $g "" 1
+        drop $name T $Y($t) $t "" 1
+        drop $name O $Y($o) $o "" 1
     }
     set x [expr {$x + [width $nf $l] + 2.2}]
 }
@@ -412,8 +422,8 @@ set rs $R(xrs)
 cut via2 $xs [lindex $rs 1]
 wire $xs [lindex $rs 1] $Y(ns) ns
 cut via2 $xs [lindex $rs 2]
-r metal3 [expr {$xs - 0.15}] [expr {[lindex $rs 2] - 0.15}] [expr {$xs + 2.15}] [expr {[lindex $rs 2] + 0.15}]
-wire [expr {$xs + 2}] [lindex $rs 2] $Y(vss) vss
+r metal3 [expr {$xs - 1.35}] [expr {[lindex $rs 2] - 0.15}] [expr {$xs + 0.15}] [expr {[lindex $rs 2] + 0.15}]
+wire [expr {$xs - 1.2}] [lindex $rs 2] $Y(vss) vss
 
 # ==== LINKS BETWEEN THE BANDS ====
 # Nets from the RF rows enter the channel at its ends, below the rows, on metal4
