@@ -7,13 +7,14 @@ path = sys.argv[1]
 layout = db.Layout()
 layout.read(path)
 extblock = layout.layer(111, 0)
-boundary = layout.layer(189, 4)
+poly = layout.layer(5, 0)
 count = 0
 for cell in layout.each_cell():
     if cell.name.startswith("rppd"):
-        for shape in cell.shapes(boundary).each():
-            cell.shapes(extblock).insert(shape.box)
-            count += 1
+        # Body and heads only: the guard ring's contacts must stay outside EXTBlock (Rppd.c)
+        body = cell.bbox_per_layer(poly).enlarged(int(round(0.2 / layout.dbu)))
+        cell.shapes(extblock).insert(body)
+        count += 1
 if count == 0:
     sys.exit(f"{path}: no rppd found")
 layout.write(path)

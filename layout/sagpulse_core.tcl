@@ -19,20 +19,32 @@ proc r {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc cut {layer x y {h 0.15}} {
+proc cut {layer x y {h 0.2}} {
     r $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 # Stack of cuts from metal a up to metal b at one point
-proc stack {x y a b {h 0.15}} {
+# The kit's TopVia1 cuts sit 0.22 um inside the contact, so TopMetal1 is widened
+# around them to reach the 0.42 um enclosure.
+proc stack {x y a b {h 0.2}} {
     for {set k $a} {$k < $b} {incr k} {
-        if {$k < 5} {cut via$k $x $y $h} elseif {$k == 5} {cut via5 $x $y 0.85} else {cut via6 $x $y 1.0}
+        if {$k < 5} {
+            cut via$k $x $y $h
+        } elseif {$k == 5} {
+            cut via5 $x $y 0.85
+            cut metal6 $x $y 1.1
+        } else {
+            cut via6 $x $y 1.0
+        }
     }
 }
 
 # Via stack over a rectangle, metal a up to metal b
 proc plate {x1 y1 x2 y2 a b} {
-    for {set k $a} {$k < $b} {incr k} {r via$k $x1 $y1 $x2 $y2}
+    for {set k $a} {$k < $b} {incr k} {
+        r via$k $x1 $y1 $x2 $y2
+        if {$k == 5} {r metal6 [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]}
+    }
 }
 
 # MOS placed by its diffusion: lower left corner (xd, yd). The gate side faces the
@@ -78,6 +90,8 @@ proc mos {name type w l nf xd yd side {tw 0.5}} {
             r metal2 [expr {$x - 0.1}] [expr {min($lo,$t1)}] [expr {$x + 0.1}] [expr {max($hi,$t1)}]
         } else {
             r via2 [expr {$x - 0.1}] [expr {$lo + 0.05}] [expr {$x + 0.1}] [expr {$hi - 0.05}]
+            # narrow fingers: widen the metal2 stub to its minimum area
+            if {$w < 0.8} {r metal2 [expr {$x - 0.17}] $lo [expr {$x + 0.17}] $hi}
         }
     }
 
@@ -141,8 +155,15 @@ proc tracks {{h 0.25}} {
     array unset SPAN
 }
 
-proc ptap {x1 y1 x2 y2} {r psc $x1 $y1 $x2 $y2}
-proc ntap {x1 y1 x2 y2} {r nsc $x1 $y1 $x2 $y2}
+# Taps keep 0.1 um of diffusion around the contact strip
+proc ptap {x1 y1 x2 y2} {
+    r psd [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    r psc $x1 $y1 $x2 $y2
+}
+proc ntap {x1 y1 x2 y2} {
+    r nsd [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    r nsc $x1 $y1 $x2 $y2
+}
 
 # Resistor placed by its body centre; pads are metal2 at yc +- (l/2 + 0.24)
 proc res {name w l xc yc} {
@@ -252,9 +273,10 @@ set rowend $x
 foreach {name kind nf} $row {
     set x0 [dget $name x0]
     set xn [dget $name xn]
-    # source up to its own metal5 strip, down to the vss pin
+    # source up to its own metal5 strip, down past the M4 collector
     plate [expr {$x0 - 0.05}] 6.1 [expr {$xn + 0.05}] 7.9 3 5
-    r metal5 [expr {$x0 - 0.1}] 0 [expr {$xn + 0.1}] 7.95
+    set bottom [expr {$kind eq "r" ? -10.6 : -6.0}]
+    r metal5 [expr {$x0 - 0.1}] $bottom [expr {$xn + 0.1}] 7.95
     switch $kind {
         d {dummy $name}
         a {
@@ -269,10 +291,30 @@ foreach {name kind nf} $row {
         }
     }
 }
-pin vss metal5 134 0 $rowend 1.5 bidirectional
-r metal5 134 0 $rowend 1.5
 ptap 134 4.2 [expr {$rowend - 2}] 4.6
-foreach xs {135 160 185 208} {stack $xs 4.4 1 5 0.12; r metal5 [expr {$xs - 0.3}] 1.5 [expr {$xs + 0.3}] 4.6}
+
+# VSS STAR
+# The pin is one TopMetal2 landing under the row. M4 returns on a TopMetal1
+# collector, Mref on its own metal5 bar, and the reference and logic on TopMetal2
+# from the left, so the three meet only on the landing.
+set cx [expr {round(($rowend + 132) / 2.0)}]
+set star [list [expr {$cx - 15}] -42 [expr {$cx + 15}] -12]
+pin vss metal7 {*}$star bidirectional
+set first [dget xdl x0]
+set last [dget xdr xn]
+r metal6 [expr {$first - 0.5}] -6.5 [expr {$last + 0.5}] -1.5
+r metal6 [expr {$cx - 8}] -18 [expr {$cx + 8}] -1.5
+r via6 [expr {$cx - 7.2}] -17.2 [expr {$cx + 7.2}] -12.8
+r metal5 [dget xref1 x0] -10.6 [dget xref4 xn] -8.6
+r metal5 [expr {$cx - 13}] -21 [expr {$cx - 10.5}] -8.6
+stack [expr {$cx - 11.75}] -19.5 5 7
+foreach {name kind nf} $row {
+    if {$kind eq "r"} continue
+    set x0 [dget $name x0]
+    set xn [dget $name xn]
+    plate $x0 -5.75 $xn -2.25 5 6
+    stack [expr {($x0 + $xn) / 2.0}] 4.4 1 5
+}
 
 mos xm3 n 2 0.13 100 147.4 15 bot 1.0
 mos xmsw p 2 0.13 50 160.15 18.8 top 1.0
@@ -302,7 +344,7 @@ plate $sx0 18.95 $sxn 20.65 3 5
 r metal5 [expr {$sx0 - 0.1}] 18.9 [expr {$sxn + 0.1}] 24
 r nwell [expr {$sx0 - 0.46}] 18.49 [expr {$sxn + 1.2}] 23.6
 ntap $sx0 22.6 $sxn 23.0
-foreach xs [list [expr {$sx0 + 1}] [expr {$sxn - 1}]] {stack $xs 22.8 1 5 0.12}
+foreach xs [list [expr {$sx0 + 1}] [expr {$sxn - 1}]] {stack $xs 22.8 1 5}
 r metal5 [expr {$sx0 - 0.1}] 22.4 [expr {$sxn + 0.1}] 24
 r metal5 [expr {$sx0 - 0.1}] 18.9 [expr {$sx0 + 6}] 32
 drop xmsw G 26 sw_b
@@ -396,7 +438,7 @@ foreach {name w l nf g t o} $nrow {
     set x [expr {$x + [width $nf $l] + 2.2}]
 }
 set nend $x
-ptap 3 51.4 $nend 51.8
+ptap 3 51.4 [expr {$nend - 0.6}] 51.8
 
 set x 4
 foreach {name w l nf g t o} $prow {
@@ -465,7 +507,7 @@ pin vdda metal5 160 [expr {$top - 2}] 166 $top bidirectional
 cut via4 163 $Y(vdda)
 lappend SPAN(vdda,$Y(vdda)) 163
 r metal1 [expr {$pend - 1}] [expr {$pbot + 3.3}] 163.3 [expr {$pbot + 3.7}]
-stack 163 [expr {$pbot + 3.5}] 1 5 0.12
+stack 163 [expr {$pbot + 3.5}] 1 5
 
 # control ports
 foreach {n xl} {core_en 157.1 ref_en 157.8 hold 158.5} {
@@ -487,15 +529,16 @@ r metal6 211.15 [expr {$Y(vb) - 0.85}] 215.5 [expr {$Y(vb) + 0.85}]
 
 # Reference and logic return: TopMetal2 from the channel, the row tap and the
 # capacitor bottom plates down to the vss pin, apart from the M4 and Mref strips.
-r metal7 128 0 132 59.5
+r metal7 128 -30 132 59.5
+r metal7 128 -30 [expr {[lindex $star 0] + 1}] -24
 r metal7 128 55 268 58
-r metal5 128 0 134 1.5
+r metal5 128 0 131.5 1.9
 stack 130 1.0 5 7
 lappend SPAN(vss,$Y(vss)) 130
 r metal3 129.85 [expr {$Y(vss) - 0.15}] 130.15 [expr {$Y(vss) + 0.15}]
 cut via3 130 $Y(vss)
 stack 130 $Y(vss) 4 7
-stack 130 51.6 1 7 0.12
+stack 130 51.6 1 7
 r metal5 170 55.5 208.9 60.2
 r metal5 214 55.5 268.4 60.2
 stack 188 56.6 5 7
@@ -503,7 +546,7 @@ stack 240 56.6 5 7
 
 # LNA row tap
 ptap 44 6.3 95 6.7
-foreach xt {50 70 90} {stack $xt 6.5 1 5 0.12}
+foreach xt {50 70 90} {stack $xt 6.5 1 5}
 r metal5 44 5.0 129 6.9
 r metal5 128 0 129 6.9
 
