@@ -12,7 +12,7 @@ export TMPDIR := /tmp
 
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all setup netlist seq layout build bench burst test signoff clean
+.PHONY: all setup netlist seq layout plot build bench burst test signoff clean
 
 all: build
 
@@ -63,7 +63,12 @@ build/layout/sagpulse_core.gds: layout/sagpulse_core.tcl layout/add_extblock.py
 	! grep -q '^CLASH' build/layout/magic.log || (grep '^CLASH' build/layout/magic.log; exit 1)
 	$(PYTHON_EXE) layout/add_extblock.py $@
 
-build: setup netlist seq
+plot: doc/sagpulse_core_layout.png
+
+doc/sagpulse_core_layout.png: build/layout/sagpulse_core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+build: setup netlist seq layout
 
 # BENCHES
 bench: build

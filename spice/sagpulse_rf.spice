@@ -2,7 +2,7 @@
 
 .include inductor_q10.spice
 
-.subckt sagpulse_rf rf_in rf_out core_en ref_en hold vdda vss wires=1
+.subckt sagpulse_rf rf_in rf_out core_en ref_en hold vdda vss
 xcore lna_in src ld rf_out core_en ref_en hold vdda vss sagpulse_core
 
 * INDUCTORS
@@ -11,10 +11,10 @@ xls src vss inductor_q10 l=0.38n
 xlpk ld vdda inductor_q10 l=3n
 
 * ESTIMATED WIRE LOADS
-* Routing from the core's pads to the inductors and the output pad; set wires=0 once
-* the extracted core carries its own wiring.
-cw_in lna_in vss {30f*wires}
-cw_src src vss {20f*wires}
-cw_ld ld vss {20f*wires}
-cw_out rf_out vss {30f*wires}
+* Routing outside the core, from its pins to the inductors and the output pad. The
+* wiring inside the core comes with the extracted netlist.
+cw_in lna_in vss 30f
+cw_src src vss 20f
+cw_ld ld vss 20f
+cw_out rf_out vss 30f
 .ends sagpulse_rf
