@@ -222,10 +222,12 @@ r metal6 0 16 [lindex $cin 0] 30
 mos xm1 n 2 0.13 100 44 12 bot 1.0
 mos xm2 n 2 0.13 50 56.75 15.8 top 1.0
 
-# g1 is a stacked bar under M1 joined to the bottom plate of Cin
+# g1 is a bar under M1 on metal2 to metal4, kept 1.2 um from the src plate and off
+# metal5 under the src pin, to hold down its capacitance to src
 r metal2 43.25 8 95.05 11.75
-plate 43.25 8.1 95.05 11.6 2 5
-r metal5 39 8 43.3 11.6
+plate 43.25 8.1 95.05 10.8 2 4
+plate 43.25 8.1 45.5 10.8 4 5
+r metal5 39 8 45.5 10.8
 res xrb 0.5 9.5 41.5 20.5
 set rb $R(xrb)
 stack [lindex $rb 0] [lindex $rb 2] 2 5
@@ -236,7 +238,8 @@ plate 44.15 12.15 95.15 13.85 3 5
 r metal5 44.15 12.1 95.15 13.9
 plate 44.5 12.2 94.8 13.8 5 6
 pin src metal6 44 0 95.3 2 bidirectional
-r metal6 44 0 95.3 13.9
+r metal6 44 12 95.3 13.9
+foreach xs {58 78 91.8} {r metal6 $xs 0 [expr {$xs + 3.5}] 13.9}
 
 # d2: bar over M2 up to TopMetal1, to RL and to Cc
 plate 56.85 15.95 82.45 17.65 3 5
