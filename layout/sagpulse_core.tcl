@@ -306,15 +306,23 @@ pin vss metal7 {*}$star bidirectional
 set first [dget xdl x0]
 set last [dget xdr xn]
 r metal6 [expr {$first - 0.5}] -6.5 [expr {$last + 0.5}] -1.5
-r metal6 [expr {$cx - 8}] -18 [expr {$cx + 8}] -1.5
-r via6 [expr {$cx - 7.2}] -17.2 [expr {$cx + 7.2}] -12.8
-r metal5 [dget xref1 x0] -10.6 [dget xref4 xn] -8.6
-r metal5 [expr {$cx - 13}] -21 [expr {$cx - 10.5}] -8.6
-stack [expr {$cx - 11.75}] -19.5 5 7
+r metal6 [expr {$cx - 8}] -22 [expr {$cx + 8}] -1.5
+r via6 [expr {$cx - 7.2}] -21.2 [expr {$cx + 7.2}] -12.8
+foreach layer {metal4 metal5} {
+    r $layer [expr {[dget xref1 x0] - 0.1}] -12.6 [expr {[dget xref4 xn] + 0.1}] -8.6
+    r $layer [expr {$cx - 15}] -24 [expr {$cx - 10.5}] -8.6
+}
+plate [expr {$cx - 14.7}] -23.7 [expr {$cx - 10.8}] -17.5 4 7
 foreach {name kind nf} $row {
-    if {$kind eq "r"} continue
     set x0 [dget $name x0]
     set xn [dget $name xn]
+    if {$kind eq "r"} {
+        # metal4 beside metal5 on the Mref strips below the gate tracks
+        r metal4 [expr {$x0 - 0.1}] -12.6 [expr {$xn + 0.1}] 2.0
+        plate $x0 0.3 $xn 1.9 4 5
+        plate $x0 -12.3 $xn -8.9 4 5
+        continue
+    }
     plate $x0 -5.75 $xn -2.25 5 6
     stack [expr {($x0 + $xn) / 2.0}] 4.4 1 5
 }
