@@ -371,7 +371,7 @@ pin rf_out metal5 266 20 269 32 output
 
 # ==== BIAS AND ENABLE ====
 # One channel of metal4 tracks between the nMOS row (gate up) and the pMOS row (gate down)
-set nets {vss ns dref vref vr pg ng su vb ref_on ref_on_b hold_on hold_on_b core_en core_en_b cg sw_b ref_en hold vdda}
+set nets {vss ns dref vref vr pg ng su shield_lo vb shield_hi ref_on ref_on_b hold_on hold_on_b core_en core_en_b cg sw_b ref_en hold vdda}
 set k 0
 foreach n $nets {set Y($n) [expr {58.0 + $k}]; incr k}
 set ptop 56.0
@@ -489,14 +489,23 @@ proc jog {x1 y1 yh x2 y2 net} {
 }
 
 # cg to M2, vb to Rb and the M4 gates
-drop xm2 G 48 cg
-jog [expr {[dget xm2 x0] - 0.6}] 48 48 2.2 $Y(cg) cg
+drop xm2 G 50 cg
+jog [expr {[dget xm2 x0] - 0.6}] 50 50 2.2 $Y(cg) cg
 set rbx [lindex $rb 0]
 cut via2 $rbx [lindex $rb 1]
 r metal3 40.35 [expr {[lindex $rb 1] - 0.15}] $rbx [expr {[lindex $rb 1] + 0.15}]
 cut via3 40.5 3.5
 lappend SPAN(vb,3.5) 40.5
-jog 40.5 3.5 47 1.5 $Y(vb) vb
+jog 40.5 3.5 48 0.8 $Y(vb) vb
+
+# vss shield on both sides of vb, from the Rb end to Chold, tied to the vss track
+r metal4 1.25 46.75 39.95 47.25
+r metal4 1.25 48.75 39.95 49.25
+wire 1.5 47 $Y(shield_hi) vss
+foreach y [list 47 49 $Y(vss) $Y(shield_lo)] {cut via3 1.5 $y}
+lappend SPAN(vss,$Y(vss)) 1.5
+lappend SPAN(vss,$Y(shield_lo)) 1.5 212
+lappend SPAN(vss,$Y(shield_hi)) 1.5 212
 
 # vref, dref and sw_b enter at the right end
 cut via3 132.0 2.5
