@@ -49,10 +49,10 @@ pulse rst_n, raise en and wait for ready, which then follows a full precharge.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, run by `signoff sim` on the bench
-named, at the typical corner (tt, 1.2 V, 25 C) unless the row says otherwise. The worst corner is
-given where the run covered all five corners. No figure comes from an extracted layout or the model,
-which are not built yet.
+Every figure in the first table is from the schematic with estimated wire loads, run by `signoff sim`
+on the bench named, at the typical corner (tt, 1.2 V, 25 C) unless the row says otherwise. The worst
+corner is given where the run covered all five corners. The figures of the extracted core follow in
+their own table below. No figure comes from the model, which is not built yet.
 
 | Row | Limit | tt | Worst corner | Run (`signoff sim`, bench and corners) | Source |
 |---|---|---|---|---|---|
@@ -84,17 +84,97 @@ every failure listed in signoff/pending. It took 62 minutes on 8 cores, above th
 because each burst run takes about 42 minutes. The rows that are not met at some corner, and the
 parts not built yet, are listed in signoff/pending, which CI prints.
 
+### Extracted core
+
+The core is now drawn (see Layout below), and signoff/sagpulse.toml simulates the netlist that Magic
+extracts from it (capacitance only). The rows below were run with `signoff sim -j 2
+signoff/sagpulse.toml sparams` and `signoff run signoff/core.toml` on the sources of commit 297fdba.
+The schematic column is the same bench with `--schematic` on the same sources, at tt.
+
+| Row | Limit | Extracted, tt | Extracted, worst corner | Schematic, tt |
+|---|---|---|---|---|
+| s21 | at least 10 dB | 15.31 dB | 13.26 dB (ss_hot) | 15.25 dB |
+| s11 | at most -6 dB | -8.02 dB | -7.70 dB (ff_hot) | -12.26 dB |
+| stability | mu at least 1 | 1.0126 | 1.0084 (ff_hot) | 1.0124 |
+| s21_mismatch | at least 10 dB, 10 samples | 15.12 dB | tt only | 14.75 dB |
+
+S21 on the extracted core alone (signoff/core.toml) is 15.31 dB at tt, 13.64 dB at ss_cold, 13.26 dB
+at ss_hot, 16.74 dB at ff_cold and 16.30 dB at ff_hot, with zero DRC errors and an LVS match.
+
+The input match loses about 4 dB of S11 in the layout, because g1 gains 71 fF of wiring
+capacitance, 36 fF of it to vss (most of it under the bottom plate of Cin) and 17 fF to src. The row
+is still met with 1.7 dB to spare.
+
+The op bench does not run on the extracted core. It reads Vds and Vdsat from the schematic instances
+(xlna.xm1 and the others), which extraction splits into renumbered fingers, so ngspice stops with
+"no such vector m1_vds" at ff_hot. The wake bench saves xcore.xlna.g1, which the extracted netlist
+calls xlna_g1, so it stops the same way. Both are listed in signoff/pending. With the schematic, the
+op bench gives a least headroom of 0.182 V (M2) and a load drop of 0.267 V at ff_hot. Because the
+extraction holds no resistance, the DC operating point of the extracted core cannot differ from the
+schematic's beyond junction leakage, so the shared ground paths are estimated by hand (see Layout).
+
+## Layout
+
+The core is drawn by layout/sagpulse_core.tcl in Magic with the kit's device generators (`make
+layout`, about 6 s). It measures 269 um by 156.6 um (42,112 um2). Every MOS has its gates on a bar
+on its routing side, and its source and drain columns leave on metal2 strips and on a metal3 bar over
+the diffusion. The bias and enable devices sit in two rows around one channel of metal4 tracks. The
+lower (nMOS) row reaches the tracks on metal3 and the upper (pMOS) row on metal5, so the two rows
+never meet on one layer. layout/add_extblock.py adds EXTBlock over the body of each rppd, and
+`make plot` draws doc/sagpulse_core_layout.png from the GDS.
+
+![sagpulse_core layout](doc/sagpulse_core_layout.png)
+
+Matching as drawn:
+
+- The M4 row holds M4 and Mref on the same unit finger (2 um by 0.13 um) as `dummy M4(25) Mref(2)
+  M4(25) Mref(2) Mref(2) M4(25) Mref(2) M4(25) dummy`.
+- MN2 and MN1 share one row as `dummy MN2(32) MN1(2) MN2(32) MN1(2) MN1(2) MN2(32) MN1(2) MN2(32)
+  dummy`, and MP3, MP1 and MP2 are groups of 4 and 2 fingers in a symmetric order, with pMOS dummies
+  on vdda.
+- No slice of M1 is drawn in the M4 row. The source of M1 is src, which leaves the core for Ls, not
+  vss, so a slice of M1 beside Mref would not share its source.
+- Cin, Chold, Ccg and Cout are larger than the 30 um side that the generator draws, so each is four equal
+  quarters under one TopMetal1 plate. LVS merges the quarters into the schematic's single device
+  within 1%, and the DRC deck accepts them.
+- vb runs between two vss tracks in the channel and along its run from Rb, which cut its coupling to
+  cg from 7.0 fF to 1.1 fF.
+
+The vss pin is one TopMetal2 landing of 30 um by 30 um under the M4 row. M4 returns through its
+metal5 strips onto a TopMetal1 collector, Mref through its own metal5 and metal4 strips and bar, and
+the reference, the drivers and the capacitor bottom plates on TopMetal2 from the channel. The three
+meet only on the landing. The estimates below use the kit's high sheet and cut resistances (metal4
+and metal5 0.103 ohm/sq, TopMetal1 0.021 ohm/sq, TopMetal2 0.015 ohm/sq, TopVia1 4 ohm, TopVia2 2.2
+ohm) and the ff_hot currents of the op bench on the schematic.
+
+| Path | Current at ff_hot | Drawn as | Resistance | Drop |
+|---|---|---|---|---|
+| Landing, shared by all three returns | 8.7 mA | TopMetal2, at most half a square from any entry to the centre | 0.008 ohm | 0.07 mV |
+| M4 return, own | 7.85 mA | metal5 strips, 248 TopVia1, TopMetal1 collector 5 um wide, 28 TopVia2 | 0.18 ohm | 1.4 mV |
+| Mref return, own | 0.57 mA | four metal5 strips 1.2 um wide, metal4 and metal5 bar 4 um wide, 28 TopVia1, 6 TopVia2 | 1.05 ohm | 0.6 mV |
+| Reference and drivers, own | 0.28 mA | TopMetal2 4 um by 87 um and 6 um by 30 um | 0.4 ohm | 0.11 mV |
+
+The only shared path is the landing, at 0.008 ohm. Mref sits 0.6 mV and M4 1.4 mV above it, which
+moves Id1 and Id4 against the reference by less than 1% (gm/Id of about 8.5 /V). Inside the
+reference, the vss track of the channel (metal4, 0.5 um wide) is shared by MN1, RS and the drivers
+and reaches about 19 ohm at the far MN1 group. With 0.14 mA in each branch, the sources of MN1 and
+the bottom of RS differ by about 1 mV against the 155 mV across RS, which moves the reference current
+by under 1%.
+
 ## Use
 
 ```
 make burst      # sets up the Python environment, builds the netlists and runs the burst bench at tt
 make test       # tests of the measurement code
+make layout     # core layout in Magic, build/layout/sagpulse_core.gds
+make plot       # doc/sagpulse_core_layout.png from that GDS
 ```
 
 `make bench BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the
 whole configuration. CI runs `.ci/run`.
 
-The project needs these tools on the PATH: xschem, ngspice, Yosys, OpenROAD and
+The project needs these tools on the PATH: xschem, ngspice, Yosys, OpenROAD, Magic, KLayout's
+Python module (through $PYTHON_EXE) and
 `signoff`, the project's sign-off command, which judges the benches against the specification's
 limits in signoff/sagpulse.limits.toml. Only a last line SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that every failure is listed in signoff/pending. The IHP SG13G2 kit is
@@ -107,9 +187,10 @@ read from $PDK_ROOT (default /opt/pdk).
 | xschem/ | core schematics and symbols |
 | spice/ | inductor model, RF top (sagpulse_rf) and whole top with the sequencer (sagpulse) |
 | rtl/sagpulse_seq.sv | sequencer |
+| layout/ | core layout script, the EXTBlock step and the layout plot |
 | flow/ | synthesis script, CDL writer and the SPICE and initial-state generators for the sequencer |
 | benches/ | ngspice decks |
 | meas/ | measurements run as the benches' post steps |
 | tests/ | tests of the measurements, with cases in tests/cases/ written by tests/make_cases.py |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the layout plot |
