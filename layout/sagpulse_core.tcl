@@ -122,6 +122,17 @@ proc drop {name term y net {x ""} {hi 0}} {
     wire $xv $y0 $y $net $hi
 }
 
+# Supply and source nets (WIDE) land on two cuts side by side, because a single cut
+# of 9 to 20 ohm in the reference's source paths adds to RS.
+set WIDE {}
+proc via {layer x y net} {
+    if {$net in $::WIDE} {
+        r $layer [expr {$x - 0.35}] [expr {$y - 0.2}] [expr {$x + 0.35}] [expr {$y + 0.2}]
+    } else {
+        cut $layer $x $y
+    }
+}
+
 proc wire {x y0 y net {hi 0}} {
     global SPAN SEG
     set a [expr {min($y0,$y)}]
@@ -136,11 +147,11 @@ proc wire {x y0 y net {hi 0}} {
     set layer [expr {$hi ? "metal5" : "metal3"}]
     r $layer [expr {$x - 0.15}] [expr {$a - 0.15}] [expr {$x + 0.15}] [expr {$b + 0.15}]
     if {$hi} {
-        cut via3 $x $y0
-        cut via4 $x $y0
-        cut via4 $x $y
+        via via3 $x $y0 $net
+        via via4 $x $y0 $net
+        via via4 $x $y $net
     } else {
-        cut via3 $x $y
+        via via3 $x $y $net
     }
     lappend SPAN($net,$y) $x
 }
@@ -150,7 +161,7 @@ proc tracks {{h 0.25}} {
     foreach k [array names SPAN] {
         set y [lindex [split $k ,] 1]
         set xs [lsort -real $SPAN($k)]
-        r metal4 [expr {[lindex $xs 0] - 0.25}] [expr {$y - $h}] [expr {[lindex $xs end] + 0.25}] [expr {$y + $h}]
+        r metal4 [expr {[lindex $xs 0] - 0.45}] [expr {$y - $h}] [expr {[lindex $xs end] + 0.45}] [expr {$y + $h}]
     }
     array unset SPAN
 }
@@ -435,6 +446,7 @@ set prow {
     xmi7p 1 0.13 1 hold_on_b hold_on vdda
 }
 
+set WIDE {vss vdda ns vr}
 set x 4
 foreach {name w l nf g t o} $nrow {
     mos $name n $w $l $nf $x [expr {$ptop - $w}] top
@@ -447,6 +459,12 @@ foreach {name w l nf g t o} $nrow {
         drop $name O $Y($o) $o
     }
     set x [expr {$x + [width $nf $l] + 2.2}]
+
+    # slot for RS under the middle of the row
+    if {$name eq "xmn1b"} {
+        set rsx [expr {[dget $name xn] + 2.55}]
+        set x [expr {$x + 2.6}]
+    }
 }
 set nend $x
 ptap 3 51.4 [expr {$nend - 0.6}] 51.8
@@ -468,15 +486,19 @@ set pend $x
 r nwell 3 [expr {$pbot - 0.8}] $pend [expr {$pbot + 4.2}]
 ntap 3.5 [expr {$pbot + 3.3}] [expr {$pend - 0.5}] [expr {$pbot + 3.7}]
 
-# RS at the end of the nMOS row
-set xs [expr {$nend + 1.5}]
-res xrs 1 4.2 $xs 52
+# RS below the row, at the centre of MN1 and MN2, so that the ns and vss tracks
+# between RS and the sources of MN2 and MN1 stay short
+res xrs 1 4.2 $rsx 46.9
 set rs $R(xrs)
-cut via2 $xs [lindex $rs 1]
-wire $xs [lindex $rs 1] $Y(ns) ns
-cut via2 $xs [lindex $rs 2]
-r metal3 [expr {$xs - 1.35}] [expr {[lindex $rs 2] - 0.15}] [expr {$xs + 0.15}] [expr {[lindex $rs 2] + 0.15}]
-wire [expr {$xs - 1.2}] [lindex $rs 2] $Y(vss) vss
+foreach {pad dx net} [list [lindex $rs 1] 0.65 ns [lindex $rs 2] -0.65 vss] {
+    set xv [expr {$rsx + $dx}]
+    r metal2 [expr {min($rsx,$xv) - 0.5}] [expr {$pad - 0.5}] [expr {max($rsx,$xv) + 0.5}] [expr {$pad + 0.5}]
+    r via2 [expr {$xv - 0.45}] [expr {$pad - 0.45}] [expr {$xv + 0.45}] [expr {$pad + 0.45}]
+    wire $xv $pad $Y($net) $net
+    r metal3 [expr {$xv - 0.4}] [expr {$pad - 0.35}] [expr {$xv + 0.4}] [expr {$Y($net) + 0.2}]
+    r via3 [expr {$xv - 0.6}] [expr {$Y($net) - 0.2}] [expr {$xv + 0.6}] [expr {$Y($net) + 0.2}]
+}
+set WIDE {}
 
 # ==== LINKS BETWEEN THE BANDS ====
 # Nets from the RF rows enter the channel at its ends, below the rows, on metal4
@@ -510,11 +532,11 @@ lappend SPAN(vss,$Y(shield_hi)) 1.5 212
 # vref, dref and sw_b enter at the right end
 cut via3 132.0 2.5
 lappend SPAN(vref,2.5) 132.0
-jog 132.0 2.5 49 155.0 $Y(vref) vref
+jog 132.0 2.5 49 159.5 $Y(vref) vref
 cut via3 132.6 10.0
 lappend SPAN(dref,10.0) 132.6
-jog 132.6 10.0 50 155.7 $Y(dref) dref
-jog [expr {[dget xmsw x0] - 0.6}] 26 48 156.4 $Y(sw_b) sw_b
+jog 132.6 10.0 50 160.2 $Y(dref) dref
+jog [expr {[dget xmsw x0] - 0.6}] 26 48 160.9 $Y(sw_b) sw_b
 
 # ==== SUPPLIES, CAPACITORS AND PORTS ====
 set top 114.4
@@ -554,10 +576,22 @@ r metal7 128 -30 [expr {[lindex $star 0] + 1}] -24
 r metal7 128 55 268 58
 r metal5 128 0 131.5 1.9
 stack 130 1.0 5 7
-lappend SPAN(vss,$Y(vss)) 130
-r metal3 129.85 [expr {$Y(vss) - 0.15}] 130.15 [expr {$Y(vss) + 0.15}]
-cut via3 130 $Y(vss)
-stack 130 $Y(vss) 4 7
+# vss track up to TopMetal2, over the nearest stretch of the row that no channel
+# drop crosses
+set xt ""
+for {set k 0} {$k <= 1200} {incr k} {
+    set x [expr {130.0 - 0.05 * $k}]
+    set free 1
+    foreach seg $SEG {
+        foreach {sx sa sb sn sh} $seg break
+        if {!$sh && abs($sx - $x) < 0.9 && $sa < $Y(vss) + 1.0 && $sb > $Y(vss) - 1.0} {set free 0; break}
+    }
+    if {$free} {set xt $x; break}
+}
+if {$xt eq ""} {puts "CLASH vss has no place to reach TopMetal2"; set xt 130}
+r metal7 [expr {$xt - 1.5}] 55 130 59.5
+lappend SPAN(vss,$Y(vss)) $xt
+stack $xt $Y(vss) 3 7
 stack 130 51.6 1 7
 r metal5 170 55.5 208.9 60.2
 r metal5 214 55.5 268.4 60.2

@@ -134,8 +134,8 @@ Matching as drawn:
   on vdda.
 - No slice of M1 is drawn in the M4 row. The source of M1 is src, which leaves the core for Ls, not
   vss, so a slice of M1 beside Mref would not share its source.
-- Cin, Chold, Ccg and Cout are larger than the 30 um side that the generator draws, so each is four equal
-  quarters under one TopMetal1 plate. LVS merges the quarters into the schematic's single device
+- Cin, Chold, Ccg and Cout are larger than the 30 um side that the generator draws, so each is four
+  equal quarters under one TopMetal1 plate. LVS merges the quarters into the schematic's single device
   within 1%, and the DRC deck accepts them.
 - vb runs between two vss tracks in the channel and along its run from Rb, which cut its coupling to
   cg from 7.0 fF to 1.1 fF.
@@ -157,9 +157,9 @@ ohm) and the ff_hot currents of the op bench on the schematic.
 The only shared path is the landing, at 0.008 ohm. Mref sits 0.6 mV and M4 1.4 mV above it, which
 moves Id1 and Id4 against the reference by less than 1% (gm/Id of about 8.5 /V). Inside the
 reference, the vss track of the channel (metal4, 0.5 um wide) is shared by MN1, RS and the drivers
-and reaches about 19 ohm at the far MN1 group. With 0.14 mA in each branch, the sources of MN1 and
-the bottom of RS differ by about 1 mV against the 155 mV across RS, which moves the reference current
-by under 1%.
+and reaches about 21 ohm at the far MN1 group. With 0.14 mA in each branch, the sources of MN1 and
+the bottom of RS differ by about 1.5 mV against roughly 150 mV across RS, which moves the reference
+current by about 1%. This path is not yet below 0.2 ohm.
 
 ## Use
 
