@@ -309,8 +309,8 @@ ptap 134 4.2 [expr {$rowend - 2}] 4.6
 
 # VSS STAR
 # The pin is one TopMetal2 landing under the row. M4 returns on a TopMetal1
-# collector, Mref on its own metal5 bar, and the reference and logic on TopMetal2
-# from the left, so the three meet only on the landing.
+# collector, Mref on its own metal4 and metal5 bar, and the reference and logic
+# on TopMetal2 from the left, so the three meet only on the landing.
 set cx [expr {round(($rowend + 132) / 2.0)}]
 set star [list [expr {$cx - 15}] -42 [expr {$cx + 15}] -12]
 pin vss metal7 {*}$star bidirectional

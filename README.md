@@ -88,18 +88,24 @@ parts not built yet, are listed in signoff/pending, which CI prints.
 
 The core is now drawn (see Layout below), and signoff/sagpulse.toml simulates the netlist that Magic
 extracts from it (capacitance only). The rows below were run with `signoff sim -j 2
-signoff/sagpulse.toml sparams` and `signoff run signoff/core.toml` on the sources of commit 297fdba.
-The schematic column is the same bench with `--schematic` on the same sources, at tt.
+signoff/sagpulse.toml sparams` (five corners), `signoff sim -j 2 signoff/sagpulse.toml noise pulse
+startup --corner tt` and `signoff run signoff/core.toml` on the sources of commit ba6848c. The
+schematic column repeats the first table.
 
 | Row | Limit | Extracted, tt | Extracted, worst corner | Schematic, tt |
 |---|---|---|---|---|
-| s21 | at least 10 dB | 15.31 dB | 13.26 dB (ss_hot) | 15.25 dB |
+| s21 | at least 10 dB | 15.31 dB | 13.27 dB (ss_hot) | 15.25 dB |
 | s11 | at most -6 dB | -8.02 dB | -7.70 dB (ff_hot) | -12.26 dB |
 | stability | mu at least 1 | 1.0126 | 1.0084 (ff_hot) | 1.0124 |
-| s21_mismatch | at least 10 dB, 10 samples | 15.12 dB | tt only | 14.75 dB |
+| s21_mismatch | at least 10 dB, 10 samples | 15.07 dB | tt only | 14.75 dB |
+| fidelity | at least 0.9 | 0.9998 | not run | 0.9988 |
+| nf | at most 4.5 dB at the channel edges | 2.11 dB | not run | 1.91 dB |
+| startup | at most 16 ns | 3.96 ns | not run | 3.68 ns |
 
-S21 on the extracted core alone (signoff/core.toml) is 15.31 dB at tt, 13.64 dB at ss_cold, 13.26 dB
-at ss_hot, 16.74 dB at ff_cold and 16.30 dB at ff_hot, with zero DRC errors and an LVS match.
+The pulse gain on the extracted core is 15.61 dB at tt, against 15.95 dB on the schematic.
+
+S21 on the extracted core alone (signoff/core.toml) is 15.31 dB at tt, 13.65 dB at ss_cold, 13.27 dB
+at ss_hot, 16.75 dB at ff_cold and 16.31 dB at ff_hot, with zero DRC errors and an LVS match.
 
 The input match loses about 4 dB of S11 in the layout, because g1 gains 71 fF of wiring
 capacitance, 36 fF of it to vss (most of it under the bottom plate of Cin) and 17 fF to src. The row
@@ -107,8 +113,9 @@ is still met with 1.7 dB to spare.
 
 The op bench does not run on the extracted core. It reads Vds and Vdsat from the schematic instances
 (xlna.xm1 and the others), which extraction splits into renumbered fingers, so ngspice stops with
-"no such vector m1_vds" at ff_hot. The wake bench saves xcore.xlna.g1, which the extracted netlist
-calls xlna_g1, so it stops the same way. Both are listed in signoff/pending. With the schematic, the
+"no such vector m1_vds" at ff_hot. The wake bench reads xcore.xlna.g1, which the extracted netlist
+calls xlna_g1. ngspice refuses that vector on the extracted core (tried in a copy of the op deck), so
+the half-hour wake run was not started. Both rows are listed in signoff/pending. With the schematic, the
 op bench gives a least headroom of 0.182 V (M2) and a load drop of 0.267 V at ff_hot. Because the
 extraction holds no resistance, the DC operating point of the extracted core cannot differ from the
 schematic's beyond junction leakage, so the shared ground paths are estimated by hand (see Layout).
@@ -155,11 +162,17 @@ ohm) and the ff_hot currents of the op bench on the schematic.
 | Reference and drivers, own | 0.28 mA | TopMetal2 4 um by 87 um and 6 um by 30 um | 0.4 ohm | 0.11 mV |
 
 The only shared path is the landing, at 0.008 ohm. Mref sits 0.6 mV and M4 1.4 mV above it, which
-moves Id1 and Id4 against the reference by less than 1% (gm/Id of about 8.5 /V). Inside the
-reference, the vss track of the channel (metal4, 0.5 um wide) is shared by MN1, RS and the drivers
-and reaches about 21 ohm at the far MN1 group. With 0.14 mA in each branch, the sources of MN1 and
-the bottom of RS differ by about 1.5 mV against roughly 150 mV across RS, which moves the reference
-current by about 1%. This path is not yet below 0.2 ohm.
+moves Id1 and Id4 against the reference by less than 1% (gm/Id of about 8.5 /V).
+
+Inside the reference, the wiring from the sources of MN2 to the top of RS (ns) and from the bottom
+of RS to the sources of MN1 (vss) adds to RS in the constant-gm loop. RS therefore sits under the
+middle of the MN1 and MN2 row, with short metal4 tracks on both sides, and every source and supply
+drop of the bias rows lands on two or more cuts. With 9 to 20 ohm for each cut of Via1 to Via4, the
+ns side adds 1.4 to 2.5 mV and the vss side 0.8 to 1.6 mV at 0.14 mA, which is 15 to 29 ohm in
+series with the 1.1 kohm of RS. That lowers gm of M1 by 1.4 to 2.6% and the bias currents by 3 to 5%,
+which the capacitance-only extraction does not show. With 29 ohm added in series with RS in the
+extracted ss_hot sparams deck, S21 fell by 0.10 dB (13.27 dB to 13.17 dB). These paths are not
+shared between returns, but they are well above 0.2 ohm.
 
 ## Use
 
