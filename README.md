@@ -177,7 +177,7 @@ shared between returns, but they are well above 0.2 ohm.
 ## Use
 
 ```
-make burst      # sets up the Python environment, builds the netlists and runs the burst bench at tt
+make burst      # sets up the Python environment, builds the netlists and the layout, and runs the burst bench at tt
 make test       # tests of the measurement code
 make layout     # core layout in Magic, build/layout/sagpulse_core.gds
 make plot       # doc/sagpulse_core_layout.png from that GDS
