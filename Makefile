@@ -3,6 +3,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 CELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON := .venv/bin/python
+PYTHON_EXE ?= python3
 CONFIG := signoff/sagpulse.toml
 TRANSISTOR_CONFIG := benches/burst_transistors.toml
 BENCH ?= burst
@@ -13,7 +14,7 @@ export TMPDIR := /tmp
 
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all setup netlist seq cosim build bench burst burst-transistors crossings test signoff clean
+.PHONY: all setup netlist seq cosim layout plot build bench burst burst-transistors crossings test signoff clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -66,7 +67,32 @@ build/seq/sg13g2_stdcell_cosim.v: $(CELL_VERILOG)/sg13g2_stdcell.v
 build/seq/sagpulse_seq_cosim.vvp: build/seq/sagpulse_seq.v build/seq/sg13g2_stdcell_cosim.v
 	iverilog -g2012 -s sagpulse_seq -o $@ $^ $(CELL_VERILOG)/sg13g2_udp.v
 
-build: setup netlist seq cosim
+
+# CORE LAYOUT
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sagpulse_core_extracted.spice
+
+build/layout/sagpulse_core.gds: layout/sagpulse_core.tcl layout/add_extblock.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sagpulse_core.tcl build/layout > build/layout/magic.log 2>&1 \
+	    || (tail -20 build/layout/magic.log; exit 1)
+	! grep -q '^CLASH' build/layout/magic.log || (grep '^CLASH' build/layout/magic.log; exit 1)
+	$(PYTHON_EXE) layout/add_extblock.py $@
+
+# Magic extracts each finger as its own device, which made the whole-circuit runs about fifteen
+# times slower. The equal parallel fingers of each device are merged into one multi-finger
+# instance with the summed junctions, and every extracted capacitance is kept.
+build/layout/sagpulse_core_extracted.spice: build/layout/sagpulse_core.gds build/xschem/sagpulse_core.spice flow/merge_fingers.py
+	signoff extract signoff/core.toml sagpulse_core
+	$(PYTHON) flow/merge_fingers.py build/extracted/sagpulse_core.spice $@
+
+plot: doc/sagpulse_core_layout.png
+
+doc/sagpulse_core_layout.png: build/layout/sagpulse_core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+build: setup netlist seq cosim layout
 
 # BENCHES
 bench: build
