@@ -1,9 +1,10 @@
 Design notes
 ============
 
-These notes keep the operating point of the first cut and every design failure met while it was
-built, with its cause and its fix. Figures are from the schematic with estimated wire loads,
-run by ``signoff sim signoff/sagpulse.toml BENCH --corner CORNER`` unless a note says otherwise.
+These notes keep the operating point, the layout of the core and every design failure met while
+the design was built, with its cause and its fix. Each figure names its run and says whether it
+comes from the schematic or the extracted layout. A run named ``signoff sim BENCH CORNER`` is
+``signoff sim signoff/sagpulse.toml BENCH --corner CORNER``.
 
 Operating point
 ---------------
@@ -75,6 +76,316 @@ moves by 3% over the corners. Id4 sits 6 to 11% above the nominal ratio, because
 follower leaves M4 at a higher Vds than Mref. That costs about 0.5 mA of buffer current and moves no
 row, so it was left.
 
+Layout of the core
+------------------
+
+The core is drawn by layout/sagpulse_core.tcl in Magic with the kit's device generators and
+hand-placed wires (``make layout``, a few seconds). It measures 269 um by 156.6 um. The RF devices
+sit along the bottom, with M1 and M2 side by side on one d1 bar, lna_in on the left edge, src on
+the bottom edge and rf_out on the right. The bias and enable devices form two rows around one
+channel of metal4 tracks at the top. The lower (nMOS) row reaches the tracks on metal3 and the
+upper (pMOS) row on metal5, so the two rows never meet on one layer. Chold and the cg capacitor
+sit at the top right, away from the RF input. layout/add_extblock.py adds EXTBlock over the body
+of each rppd, which Magic leaves out of its GDS.
+
+Matching as drawn:
+
+- M4 and Mref share one row of unit fingers (2 um by 0.13 um) as ``dummy M4(25) Mref(2) M4(25)
+  Mref(2) Mref(2) M4(25) Mref(2) M4(25) dummy``.
+- MN2 and MN1 share one row as ``dummy MN2(32) MN1(2) MN2(32) MN1(2) MN1(2) MN2(32) MN1(2) MN2(32)
+  dummy``. MP3, MP1 and MP2 are groups of 4 and 2 fingers in a symmetric order, with pMOS dummies
+  on vdda.
+- No slice of M1 is drawn in the M4 row. The source of M1 is src, which leaves the core for Ls, so
+  a slice of M1 beside Mref would not share its source or its return.
+- Cin, Chold, the cg capacitor and Cout are larger than the 30 um side that the generator draws,
+  so each is four equal quarters under one TopMetal1 plate. LVS merges the quarters into the
+  schematic's single device.
+- vb runs between two vss tracks in the channel and along its run from Rb, which cut its coupling
+  to cg from 7.0 fF to 1.1 fF.
+
+Returns
+~~~~~~~
+
+The vss pin is one TopMetal2 landing of 30 um by 30 um under the M4 row. M4 returns through its
+own metal5 strips onto a TopMetal1 collector, Mref through its own metal5 and metal4 strips and
+bar, and the reference, the drivers and the capacitor bottom plates on TopMetal2 from the channel.
+The three meet only on the landing. The estimates below are squares times sheet resistance with
+the kit's high values (metal4 and metal5 0.103 ohm/sq, TopMetal1 0.021 ohm/sq, TopMetal2
+0.015 ohm/sq, TopVia1 4 ohm, TopVia2 2.2 ohm a cut), at the ff_hot currents of the op bench.
+
+.. list-table:: DC return paths, hand estimate
+   :header-rows: 1
+
+   * - Path
+     - Current at ff_hot
+     - Drawn as
+     - Resistance
+     - Drop
+   * - Landing, shared by all three returns
+     - 8.7 mA
+     - TopMetal2, at most half a square from any entry to the centre
+     - 0.008 ohm
+     - 0.07 mV
+   * - M4 return, own
+     - 7.85 mA
+     - metal5 strips, 248 TopVia1, TopMetal1 collector 5 um wide, 28 TopVia2
+     - 0.18 ohm
+     - 1.4 mV
+   * - Mref return, own
+     - 0.57 mA
+     - four metal5 strips 1.2 um wide, metal4 and metal5 bar 4 um wide, 28 TopVia1, 6 TopVia2
+     - 1.05 ohm
+     - 0.6 mV
+   * - Reference and drivers, own
+     - 0.28 mA
+     - TopMetal2 4 um by 87 um and 6 um by 30 um
+     - 0.4 ohm
+     - 0.11 mV
+
+The only shared DC path is the landing, at 0.008 ohm. Mref sits 0.6 mV and M4 1.4 mV above it,
+which moves Id4 against the reference by less than 1% (gm/Id of about 8.5 /V).
+
+Inside the reference, the wiring from the sources of MN2 to the top of RS and from the bottom of
+RS to the sources of MN1 adds 15 to 29 ohm (vias of 9 to 20 ohm a cut) in series with the 1.1 kohm
+of RS. It is not shared with another return, but the capacitance-only extraction does not show
+it. It lowers gm of M1 by 1.4 to 2.6%. With 29 ohm added in series with RS in a hand copy of the
+extracted ss_hot sparams deck, S21 fell by 0.10 dB.
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts capacitance only (build/extracted/sagpulse_core.spice, 1351 fF of wiring in all).
+The RF nets:
+
+.. list-table:: Wiring capacitance of the RF nets, extracted layout
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - Largest parts (fF)
+   * - lna_in
+     - 13.0
+     - g1 7.0, vss 5.1
+   * - g1
+     - 70.5
+     - vss 35.7, src 16.8, d1 7.3
+   * - src
+     - 108.9
+     - d1 71.9, g1 16.8, vss 13.8
+   * - d1
+     - 122.8
+     - src 71.9, d2 36.2, g1 7.3
+   * - d2
+     - 64.5
+     - d1 36.2, vss 12.2, src 5.3
+   * - g3
+     - 59.6
+     - vss 25.6, s3 22.6, d3 7.2
+   * - s3
+     - 211.2
+     - vss 92.2, d3 71.1, g3 22.6
+   * - rf_out
+     - 36.9
+     - vss 27.5, s3 9.4
+   * - vb
+     - 145.6
+     - vss 116.8, vref 9.6, s3 8.5
+
+The 36 fF from g1 to vss, most of it under the bottom plate of Cin, and 17 fF from g1 to src add
+to Cgs of M1. They lower Re(Zin) and pull the input resonance down, which costs about 4 dB of S11
+against the schematic (table below).
+
+Magic extracts every finger as its own device, 672 fingers for 37 devices of the schematic, which
+made a whole-circuit run about fifteen times slower. ``make layout`` therefore merges the equal
+parallel fingers of each device into one instance with m set to the count and the mean junctions
+(flow/merge_fingers.py), keeping every extracted capacitance, and signoff/sagpulse.toml simulates
+that netlist. signoff/core.toml judges Magic's netlist as extracted. A first merge into one
+multi-finger instance (ng) gave 16.53 dB of S21 at tt against 15.31 dB for the separate fingers,
+because the kit's model scales a multi-finger device differently (the drain capacitance of one
+200 um device with ng = 100 read 97 fF against 137 fF for 100 separate fingers). With m the merged
+netlist gives 15.31 dB, -8.02 dB and 1.0126 for S21, S11 and mu at tt, equal to the separate
+fingers to the last digit printed.
+
+Stability on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stability row takes the least mu from 0.1 to 20 GHz, which sits at 0.1 GHz, where Cout opens
+the output and mu is about 1/abs(S22). mu and K below are computed with scikit-rf from the
+S-parameters that ``signoff run signoff/sagpulse.toml`` wrote at ff_hot, the worst corner of the
+row, on the extracted core (sagpulse_rf.s2p of the sparams run, commit 5f3b1ed).
+
+.. list-table:: mu and K at ff_hot, extracted layout
+   :header-rows: 1
+
+   * - Frequency (GHz)
+     - 0.1
+     - 0.5
+     - 1
+     - 2
+     - 4
+     - 8
+     - 12
+     - 16
+     - 20
+   * - mu
+     - 1.008
+     - 1.173
+     - 1.428
+     - 1.663
+     - 1.761
+     - 1.930
+     - 1.527
+     - 1.347
+     - 1.245
+   * - K
+     - 74.6
+     - 90.9
+     - 219
+     - 73.9
+     - 8.06
+     - 19.4
+     - 38.8
+     - 48.8
+     - 55.6
+
+Above 1 GHz mu stays above 1.24 and K above 5.4 (its least, at 4.84 GHz), so there is no in-band
+dip. ff_cold gives the same picture (mu 1.008 at 0.1 GHz, above 1.24 from 1 GHz).
+
+Two views of the sequencer
+--------------------------
+
+The wake, burst and short_bursts benches co-simulate the synthesised sequencer in Icarus. ``make
+burst-transistors`` runs the same burst deck with the sequencer as 844 kit transistors (outside CI).
+Both views below are from the schematic of the core, on the sources of commit 782ea87, from reset
+with Chold empty. runs/burst_transistors.md keeps the same table.
+
+.. list-table:: Burst bench, transistor and co-simulated sequencer, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt, transistors
+     - tt, co-simulated
+     - ss_cold, transistors
+     - ss_cold, co-simulated
+   * - first_fidelity
+     - 0.99915
+     - 0.99890
+     - 0.99907
+     - 0.99883
+   * - first_gain_db
+     - 16.298
+     - 16.302
+     - 14.796
+     - 14.805
+   * - burst_fidelity
+     - 0.99912
+     - 0.99886
+     - 0.99903
+     - 0.99879
+   * - burst_gain_db
+     - 15.974
+     - 15.975
+     - 14.510
+     - 14.518
+   * - vb_wake_error_mv
+     - -15.06
+     - -15.06
+     - -10.27
+     - -10.26
+   * - off_current_ua
+     - 0.0190
+     - 0.0190
+     - 0.0021
+     - 0.0021
+   * - Wall time
+     - 26.6 min
+     - 1.1 min
+     - 28.7 min
+     - 1.1 min
+
+The co-simulated fidelity is 0.00025 lower at both corners and the gains agree within 0.01 dB.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges with
+``make crossings`` (benches/crossings.toml, outside CI), whose logs hold each command. A run is
+``signoff sim benches/crossings.toml BENCH --corner CROSSING``. The passive crossings keep the
+supply that their MOS corner has in the lock (ff at 1.32 V, ss at 1.08 V). The figures below are
+from the schematic with estimated wire loads, on the sources of commit decf9d2, except wake at
+ff_hot_low, which is from the schematic with the transistor sequencer on commit 5ebd7ed.
+
+.. list-table:: Crossings, schematic
+   :header-rows: 1
+
+   * - Crossing
+     - startup (ns)
+     - S21 (dB)
+     - S11 (dB)
+     - mu
+     - S21, 10 samples (dB)
+     - headroom (V)
+     - load drop (V)
+     - wake (ns)
+   * - ss_cold (ss, 1.08 V, -20 C, wcs)
+     - 6.71
+     - 13.71
+     - -12.23
+     - 1.0187
+     - 12.92
+     - 0.143 (Mref)
+     - 0.137
+     - not run
+   * - ff_hot_low (ff, 1.08 V, 85 C, bcs)
+     - 4.49
+     - 14.97
+     - -12.27
+     - 1.0094
+     - 14.62
+     - 0.117 (Mref)
+     - 0.219
+     - 5.50
+   * - ff_rc_wcs_cold (ff, 1.32 V, -20 C, res and cap wcs)
+     - 2.71
+     - 16.19
+     - -14.07
+     - 1.0140
+     - 15.73
+     - 0.278 (M2)
+     - 0.211
+     - not run
+   * - ff_rc_wcs_hot (ff, 1.32 V, 85 C, res and cap wcs)
+     - 2.12
+     - 16.11
+     - -13.35
+     - 1.0136
+     - 15.75
+     - 0.183 (M2)
+     - 0.257
+     - not run
+   * - ss_rc_bcs_cold (ss, 1.08 V, -20 C, res and cap bcs)
+     - 6.87
+     - 14.08
+     - -11.61
+     - 1.0113
+     - 13.42
+     - 0.114 (Mref)
+     - 0.146
+     - not run
+   * - ss_rc_bcs_hot (ss, 1.08 V, 85 C, res and cap bcs)
+     - 6.69
+     - 13.64
+     - -10.78
+     - 1.0116
+     - 13.19
+     - 0.086 (Mref)
+     - 0.175
+     - not run
+
+No block stopped working and every row of the specification held at every crossing. The
+configuration adds an own row, headroom_mismatch (op bench, 10 fixed-seed samples, at least
+0.08 V), which misses at ss_rc_bcs_hot (below), so ``make crossings`` exits 1.
+
 Design failures
 ---------------
 
@@ -113,23 +424,35 @@ rppd voltage warnings
 
 Whole-circuit runs too slow for CI
    The synthesised sequencer is 83 cells with 844 transistors, and their PSP evaluations set the
-   cost of every time point. A power run of 2.4 us (256-cycle precharge, then on) did not end in
-   30 minutes, and 100 ns of precharge took 105 s with a 100 ps step limit. The power and standby
-   benches now start in the sequencer's steady on state and the wake bench in its idle state after
-   precharge. flow/seq_state.py writes each state as .ic lines on the slave latch of every flop.
-   The burst bench alone runs from reset through the whole precharge, and it still takes 41 to
-   42 minutes at each corner. The step limit of the whole-circuit benches is 1 ns, since the local
-   truncation error sets the step inside the RF windows. The sequencer's size is the lever left:
-   a leaner counter would cut the precharge, which is about two thirds of a burst run.
+   cost of every time point. A burst run from reset took 41 to 42 minutes at each corner and CI
+   took 62 minutes. The wake, burst and short_bursts benches now co-simulate the same synthesised
+   netlist in Icarus through d_cosim (spice/sagpulse_cosim.spice). Its four outputs reach the core
+   through kit sg13g2_buf_1 cells simulated as transistors, so the core sees a kit cell's edge and
+   drive. A burst run takes about a minute. The power and standby benches keep the transistor
+   sequencer, because they measure its current, and start in its on state set by .ic lines from
+   flow/seq_state.py.
 
 Operating point of the whole circuit in its on state at ss_cold
    With the sequencer set to its on state by .ic, the operating point failed at ss_cold. Gmin and
-   source stepping failed, and the transient start ended with NaN on the bench clock inverter.
-   The transient start that was tried with more node sets converged to a state with vb near 0 and
-   the clock gate open, which is not the on state. The idle state converges, because the core is
-   off. The wake bench therefore starts idle with Chold set to 0.6 V by .ic, and en is high for
-   50 cycles, so that hold brings Chold to vref, before the 1 us off time. The power and standby
-   benches keep the on state, since they run at tt and ff_hot, where it converges.
+   source stepping failed, and the transient start converged to a state with vb near 0 and the
+   clock gate open. The power and standby benches keep the on state, since they run at tt and
+   ff_hot, where it converges. The wake and burst benches start from reset with Chold empty, where
+   the core is off and the operating point converges at every corner.
+
+d_cosim output delay
+   With a 0.5 ns output delay on the co-simulated sequencer, core_en and hold followed the clock
+   0.13 ns later than in the transistor sequencer at tt (0.50 ns and 0.44 ns after the edge). The
+   delay is now 0.37 ns. At ss_cold the transistor sequencer is a further 0.3 ns slower, which a
+   fixed delay cannot follow. The figures of both views are in the table above.
+
+Whole-circuit benches blind to a core that stays on
+   A trial with the kit buffer's pins swapped left the enable nets floating, and the burst still
+   passed. Every whole-circuit bench now prints off_current_ua, the vdda current over the last
+   200 ns of each off time, and prints no wake or fidelity figure when it is above 5 uA or when
+   core_en, ref_en, hold or cg sits more than 10% of vdd from its rail before sleep, in the off
+   time or after the wake. The swapped-pin trial drew 10.8 mA in the off time and printed no
+   fidelity. One test of the check passed wrongly at first, because its synthetic output was zero
+   before the en edge. The test now amplifies throughout.
 
 Bench writing
    - A ``.sp`` analysis with save lines gave no data. The sparams deck saves nothing.
@@ -141,3 +464,57 @@ Bench writing
    - Whole-circuit decks with a 10 ps step ran five times slower than with 100 ps.
    - ngspice writes duplicate time points at breakpoints. The measurements drop them before
      resampling.
+
+Mref headroom under mismatch at ss with bcs resistors
+   At ss_rc_bcs_hot Mref keeps 0.086 V of Vds less Vdsat, and 0.070 V in one of 10 mismatch
+   samples. The copy of M2 above Mref has its drain at vref (0.66 V) while M2 has its at d2
+   (0.91 V), so DIBL gives the copy 20 mV more Vgs and Mref sits 20 mV below the Vds of M1. The bcs
+   resistors and 85 C raise the reference current and with it Vdsat of Mref. A copy of 12 um in
+   6 fingers (now 8 um in 4) gave at least 0.102 V in a trial on the schematic, for 0.13 dB of S21
+   and 0.02 dB of NF. It is not built yet, because it changes the drawn core, and the miss is
+   listed in signoff/pending.
+
+Layout: clashes, shorts and opens met while drawing
+   - Both rows of the bias block dropped to the channel tracks on metal3 and shorted core_en to the
+     supplies. The upper row now drops on metal5.
+   - metal5 vdda drops touched the TopVia1 pad of a vss tap. vss is now the lowest track and vdda
+     the highest.
+   - The metal5 bar of g3 stopped 1.25 um short of the bottom plate of Cc, which split g3 in LVS.
+   - The metal5 and via stacks on the bottom plates of Chold and the cg capacitor overlapped the
+     bottom plate of Cout and shorted rf_out to vss.
+   - After RS was moved, a channel drop landed on the vss tap to TopMetal2 and shorted vb to vss.
+     The tap position is now searched clear of the drops.
+   - The first shield line beside vb was left floating by a missing via, seen as a separate net in
+     the extraction.
+   - A Tcl procedure named port replaced Magic's own port command. It is now pin.
+   - The MIM generator refuses sides over 30 um, so the large capacitors are four quarters.
+
+Layout: DRC
+   Stacked cuts of 0.24 um broke end-cap and minimum-area rules (now 0.4 um cut areas), half-micron
+   fingers broke the metal2 minimum area (wider stubs), EXTBlock drawn from the resistor's cell
+   boundary covered its guard-ring contacts (Rppd.c, now the body plus 0.2 um), tap contacts lacked
+   enclosure at strip ends, TopMetal1 lacked enclosure of TopVia1 cuts that Magic places 0.22 um
+   inside the contact (widened by 0.25 um), and the tap row came too close to the guard ring of RS.
+
+Layout: S11 and the g1 bar
+   With the g1 stack under the src plate on TopMetal1 (34 fF between them), S11 at tt fell from
+   -12.3 dB on the schematic to -7.4 dB. g1 now runs on metal2 to metal4 only and src comes down
+   on three narrow strips, which gives -8.0 dB. The rest is the g1 capacitance to vss under the
+   bottom plate of Cin. Putting the bottom plate of Cin on lna_in, or retuning Ls and Lg for the
+   extracted Cgs, are the remedies if the margin of 1.7 dB is needed.
+
+Layout: reference return and RS
+   A single TopVia2 cut left about 4.6 ohm in the Mref return, now about 1 ohm with a wider entry and
+   more cuts. RS at the end of its row added an estimated 50 to 95 ohm of thin metal4 and single
+   cuts in series with it. RS now sits under the middle of the row with multi-cut landings (15 to
+   29 ohm).
+
+Probes of inner nets on the extracted core
+   The op bench read Vds and Vdsat from the schematic instances and the wake bench probed g1 inside
+   the lna block. Extraction renumbers the devices and flattens g1 to xlna_g1, and signoff rewrites
+   an inner node's name only where the core is instantiated in the deck itself, not inside
+   sagpulse_rf, so both stopped with no such vector. The nets that the benches probe (g1, d1, g3,
+   d3, s3, dref) are now ports of their blocks, so they carry the same name in the schematic and
+   in the extraction. The op bench reads each device through one unit finger beside the core whose
+   terminals copy the device's node voltages through ideal controlled sources in the bench, and
+   scales its current by the finger count. It gives the schematic's figures to the last digit.

@@ -55,9 +55,9 @@ and a review of the first landed circuit added R10 to R18.
      - serious
      - Every wake keeps hold closed for at least four cycles in the
        sequencer.
-     - Sequencer RTL. The logic bench with one- and two-cycle en pulses and
-       the recorded ff_hot run of 20 short bursts are not built yet and are
-       listed in signoff/pending.
+     - short_bursts bench at ff_hot (own row short_bursts, wake_ns after the
+       twentieth off time, and vb_drift_mv). The logic bench with one- and
+       two-cycle en pulses is not built yet and is listed in signoff/pending.
    * - R6
      - With en low for exactly one cycle, the sleep row cut the reference
        while the wake row kept it.
@@ -81,11 +81,10 @@ and a review of the first landed circuit added R10 to R18.
      - Whole-circuit runs with a 4 GHz tone over 1.5 us take too long for CI.
      - serious
      - RF only in a 300 ns window around the en edge. The power and standby
-       runs start in the sequencer's on state and the wake run in its idle
-       state, each set by .ic, and only the burst run goes through the
-       precharge. A burst run still takes about 42 minutes, so CI misses
-       its 30 minute aim.
-     - CI prints the time of each configuration.
+       runs start in the sequencer's on state, set by .ic. The wake, burst
+       and short_bursts runs go through the precharge with the sequencer
+       co-simulated (R10).
+     - CI prints the time of each configuration and the CPU total.
    * - C1
      - Precharge with core_en low leaves the copy of M2 off, so vref and vb
        rise towards vdda and the first wake starts with M1 far too strong.
@@ -100,10 +99,11 @@ and a review of the first landed circuit added R10 to R18.
      - Only S21 would be judged on the extracted core, so a detuned input
        after layout could pass CI.
      - serious
-     - Every transistor row is to run on the extracted core with the same
-       decks once the core is drawn.
-     - Not built yet. The drawn core and its configuration are listed in
-       signoff/pending with this rule.
+     - Every row of signoff/sagpulse.toml runs on the extracted core with
+       the same decks, and signoff/core.toml adds DRC, LVS and S21 on the
+       core alone.
+     - signoff run of both configurations in CI; the planted layout fault
+       (RL drawn 1 um wide) fails S21 at every corner.
    * - C3
      - After an off time much longer than 1 us, ready rises while vb has
        leaked away.
