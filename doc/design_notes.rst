@@ -382,9 +382,9 @@ ff_hot_low, which is from the schematic with the transistor sequencer on commit 
      - 0.175
      - not run
 
-No block stopped working and every row of the specification held at every crossing. The
-configuration adds an own row, headroom_mismatch (op bench, 10 fixed-seed samples, at least
-0.08 V), which misses at ss_rc_bcs_hot (below), so ``make crossings`` exits 1.
+No block stopped working and every row of the specification held at every crossing. The own row
+headroom_mismatch (op bench, 10 fixed-seed samples, at least 0.08 V) missed at ss_rc_bcs_hot and
+was mended (below).
 
 Design failures
 ---------------
@@ -466,13 +466,14 @@ Bench writing
      resampling.
 
 Mref headroom under mismatch at ss with bcs resistors
-   At ss_rc_bcs_hot Mref keeps 0.086 V of Vds less Vdsat, and 0.070 V in one of 10 mismatch
-   samples. The copy of M2 above Mref has its drain at vref (0.66 V) while M2 has its at d2
-   (0.91 V), so DIBL gives the copy 20 mV more Vgs and Mref sits 20 mV below the Vds of M1. The bcs
-   resistors and 85 C raise the reference current and with it Vdsat of Mref. A copy of 12 um in
-   6 fingers (now 8 um in 4) gave at least 0.102 V in a trial on the schematic, for 0.13 dB of S21
-   and 0.02 dB of NF. It is not built yet, because it changes the drawn core, and the miss is
-   listed in signoff/pending.
+   At the ss_rc_bcs_hot crossing Mref kept 0.086 V of Vds less Vdsat, and 0.070 V in one of 10
+   mismatch samples (schematic), or 0.078 V on the extracted core. The copy of M2 above Mref has its
+   drain at vref (0.66 V) while M2 has its at d2 (0.91 V), so DIBL gives the copy 20 mV more Vgs
+   and Mref sits 20 mV below the Vds of M1. The bcs resistors and 85 C raise the reference current
+   and with it Vdsat of Mref. The copy is now 12 um in 6 fingers (was 8 um in 4), which brings dref
+   level with d1. On the extracted core the least sample is 0.102 V (M1) and S21 at tt fell from
+   15.31 to 15.20 dB. The case is kept in CI as the corner ss_rc_bcs_hot of signoff/sagpulse.toml
+   with the own row headroom_mismatch.
 
 Layout: clashes, shorts and opens met while drawing
    - Both rows of the bias block dropped to the channel tracks on metal3 and shorted core_en to the

@@ -400,7 +400,7 @@ set nrow {
     xmn1d 2 0.13 2 ng ng vss
     xmn2d 2 0.13 32 ng pg ns
     xdn2 2 0.13 2 - - -
-    xmc 2 0.13 4 ref_on vref dref
+    xmc 2 0.13 6 ref_on vref dref
     xmd1 1 0.13 1 ref_on_b pg vss
     xmd2 1 0.13 1 ref_on_b ng vss
     xmd3 1 0.13 1 ref_on_b vref vss

@@ -49,12 +49,12 @@ C {lab_pin.sym} 430 220 0 0 {name=p30 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 470 250 0 1 {name=p31 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 470 220 0 1 {name=p32 sig_type=std_logic lab=vss}
 T {16x MN1, so I R reaches 116 mV at 0.1 mA} 510 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 220 0 0 {name=MC l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 220 0 0 {name=MC l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 190 0 1 {name=p33 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 880 220 0 0 {name=p34 sig_type=std_logic lab=ref_on}
 C {lab_pin.sym} 920 250 0 1 {name=p35 sig_type=std_logic lab=dref}
 C {lab_pin.sym} 920 220 0 1 {name=p36 sig_type=std_logic lab=vss}
-T {M2 scaled 8/100, gate on ref_on, so it conducts in precharge} 960 200 0 0 0.2 0.2 {}
+T {M2 scaled 12/100 so DIBL leaves dref level with d1; gate on ref_on, so it conducts in precharge} 960 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 220 0 0 {name=MREF l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 190 0 1 {name=p37 sig_type=std_logic lab=dref}
 C {lab_pin.sym} 1330 220 0 0 {name=p38 sig_type=std_logic lab=vref}
