@@ -9,11 +9,15 @@ comes from the schematic or the extracted layout. A run named ``signoff sim BENC
 Operating point
 ---------------
 
-The op bench reads every device at the end of a 300 ns transient with the core on. Headroom is
-Vds less Vdsat of the PSP instance. The load drop is vdda less the M2 drain, so it holds the DC
-resistance of Lpk as well as RL. The nominal mirror ratio of M1 and M4 to Mref is 12.5.
+The op bench reads every device at the end of a 300 ns transient with the core on. Each device is
+read through one unit finger beside the core whose terminals copy the device's node voltages, so
+the same deck serves the schematic and the extracted core. Headroom is Vds less Vdsat of that
+finger. The load drop is vdda less the M2 drain, so it holds the DC resistance of Lpk as well as
+RL. The nominal mirror ratio of M1 and M4 to Mref is 12.5. The table is from the extracted core in
+the CI run of commit ba82f96. The extraction holds no resistance, so these figures equal the
+schematic's.
 
-.. list-table:: op bench, schematic
+.. list-table:: op bench, extracted layout
    :header-rows: 1
 
    * - Corner
@@ -26,55 +30,65 @@ resistance of Lpk as well as RL. The nominal mirror ratio of M1 and M4 to Mref i
      - Id4/Iref
      - Load drop (V)
    * - tt
-     - 0.248
-     - 0.313
-     - 0.369
-     - 0.318
-     - 0.215
-     - 12.13
-     - 13.31
-     - 0.195
+     - 0.253
+     - 0.316
+     - 0.371
+     - 0.322
+     - 0.258
+     - 11.85
+     - 12.98
+     - 0.191
    * - ss_cold
-     - 0.158
-     - 0.420
-     - 0.440
-     - 0.214
-     - 0.143
-     - 12.14
-     - 13.17
-     - 0.137
-   * - ss_hot
-     - 0.134
-     - 0.340
-     - 0.342
-     - 0.200
-     - 0.115
-     - 12.17
-     - 13.34
-     - 0.169
-   * - ff_cold
-     - 0.367
-     - 0.273
-     - 0.381
-     - 0.441
-     - 0.286
-     - 12.26
-     - 13.49
-     - 0.223
-   * - ff_hot
-     - 0.333
-     - 0.182
-     - 0.290
+     - 0.162
      - 0.422
+     - 0.442
+     - 0.217
+     - 0.180
+     - 11.84
+     - 12.84
+     - 0.134
+   * - ss_hot
+     - 0.139
+     - 0.344
+     - 0.346
+     - 0.205
+     - 0.159
+     - 11.81
+     - 12.92
+     - 0.164
+   * - ff_cold
+     - 0.370
+     - 0.275
+     - 0.382
+     - 0.443
+     - 0.320
+     - 12.07
+     - 13.27
      - 0.220
-     - 12.49
-     - 13.85
-     - 0.267
+   * - ff_hot
+     - 0.337
+     - 0.185
+     - 0.292
+     - 0.425
+     - 0.256
+     - 12.27
+     - 13.60
+     - 0.263
+   * - ss_rc_bcs_hot
+     - 0.110
+     - 0.347
+     - 0.323
+     - 0.177
+     - 0.134
+     - 11.72
+     - 12.89
+     - 0.169
 
 Every device keeps at least 0.08 V at every corner, and the load drop stays below 0.3 V. Id1
-moves by 3% over the corners. Id4 sits 6 to 11% above the nominal ratio, because the source
-follower leaves M4 at a higher Vds than Mref. That costs about 0.5 mA of buffer current and moves no
-row, so it was left.
+moves by 5% over the corners. Id4 sits 3 to 9% above the nominal ratio, because the source
+follower leaves M4 at a higher Vds than Mref. That costs about 0.4 mA of buffer current and moves
+no row, so it was left. Id1/Iref sits near 11.8 at the slow corners since the copy of M2 above
+Mref was widened (see the design failures), which costs about 0.1 dB of S21.
 
 Layout of the core
 ------------------
@@ -154,8 +168,8 @@ extracted ss_hot sparams deck, S21 fell by 0.10 dB.
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
 
-Magic extracts capacitance only (build/extracted/sagpulse_core.spice, 1351 fF of wiring in all).
-The RF nets:
+Magic extracts capacitance only (build/extracted/sagpulse_core.spice of commit 5f3b1ed, 1351 fF
+of wiring in all). The RF nets:
 
 .. list-table:: Wiring capacitance of the RF nets, extracted layout
    :header-rows: 1
@@ -203,8 +217,8 @@ that netlist. signoff/core.toml judges Magic's netlist as extracted. A first mer
 multi-finger instance (ng) gave 16.53 dB of S21 at tt against 15.31 dB for the separate fingers,
 because the kit's model scales a multi-finger device differently (the drain capacitance of one
 200 um device with ng = 100 read 97 fF against 137 fF for 100 separate fingers). With m the merged
-netlist gives 15.31 dB, -8.02 dB and 1.0126 for S21, S11 and mu at tt, equal to the separate
-fingers to the last digit printed.
+netlist gives 15.31 dB, -8.02 dB and 1.0126 for S21, S11 and mu at tt on commit 5f3b1ed, equal
+to the separate fingers to the last digit printed.
 
 Stability on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -309,13 +323,14 @@ Crossings
 ---------
 
 Each block's shortest bench was run once at the crossings of the specification's ranges with
-``make crossings`` (benches/crossings.toml, outside CI), whose logs hold each command. A run is
-``signoff sim benches/crossings.toml BENCH --corner CROSSING``. The passive crossings keep the
-supply that their MOS corner has in the lock (ff at 1.32 V, ss at 1.08 V). The figures below are
-from the schematic with estimated wire loads, on the sources of commit decf9d2, except wake at
-ff_hot_low, which is from the schematic with the transistor sequencer on commit 5ebd7ed.
+``make -j4 crossings CROSSING_BENCHES="startup sparams op wake"`` (benches/crossings.toml, outside
+CI), whose logs in build/crossings hold each command. A run is ``signoff sim benches/crossings.toml
+BENCH --corner CROSSING``. The passive crossings keep the supply that their MOS corner has in the
+lock (ff at 1.32 V, ss at 1.08 V). The figures below are from the extracted core on commit ba82f96,
+with the sequencer co-simulated in the wake runs. Mismatch columns give the least of 10 fixed-seed
+samples.
 
-.. list-table:: Crossings, schematic
+.. list-table:: Crossings, extracted layout
    :header-rows: 1
 
    * - Crossing
@@ -326,65 +341,74 @@ ff_hot_low, which is from the schematic with the transistor sequencer on commit 
      - S21, 10 samples (dB)
      - headroom (V)
      - load drop (V)
+     - headroom, 10 samples (V)
      - wake (ns)
    * - ss_cold (ss, 1.08 V, -20 C, wcs)
-     - 6.71
-     - 13.71
-     - -12.23
-     - 1.0187
-     - 12.92
-     - 0.143 (Mref)
-     - 0.137
-     - not run
+     - 9.43
+     - 13.51
+     - -8.08
+     - 1.019
+     - 13.03
+     - 0.162 (M1)
+     - 0.134
+     - 0.153
+     - 8.86
    * - ff_hot_low (ff, 1.08 V, 85 C, bcs)
-     - 4.49
-     - 14.97
-     - -12.27
-     - 1.0094
-     - 14.62
-     - 0.117 (Mref)
-     - 0.219
-     - 5.50
+     - 5.15
+     - 14.86
+     - -7.72
+     - 1.010
+     - 14.64
+     - 0.159 (M1)
+     - 0.213
+     - 0.151
+     - 8.69
    * - ff_rc_wcs_cold (ff, 1.32 V, -20 C, res and cap wcs)
-     - 2.71
-     - 16.19
-     - -14.07
-     - 1.0140
-     - 15.73
-     - 0.278 (M2)
-     - 0.211
-     - not run
+     - 4.28
+     - 16.14
+     - -7.66
+     - 1.014
+     - 15.80
+     - 0.281 (M2)
+     - 0.208
+     - 0.276
+     - 8.73
    * - ff_rc_wcs_hot (ff, 1.32 V, 85 C, res and cap wcs)
-     - 2.12
-     - 16.11
-     - -13.35
-     - 1.0136
-     - 15.75
-     - 0.183 (M2)
-     - 0.257
-     - not run
+     - 4.15
+     - 15.84
+     - -7.64
+     - 1.014
+     - 15.60
+     - 0.186 (M2)
+     - 0.253
+     - 0.182
+     - 8.73
    * - ss_rc_bcs_cold (ss, 1.08 V, -20 C, res and cap bcs)
-     - 6.87
-     - 14.08
-     - -11.61
-     - 1.0113
-     - 13.42
-     - 0.114 (Mref)
-     - 0.146
-     - not run
+     - 9.57
+     - 14.14
+     - -8.30
+     - 1.012
+     - 13.75
+     - 0.132 (M1)
+     - 0.143
+     - 0.124
+     - 8.84
    * - ss_rc_bcs_hot (ss, 1.08 V, 85 C, res and cap bcs)
-     - 6.69
-     - 13.64
-     - -10.78
-     - 1.0116
-     - 13.19
-     - 0.086 (Mref)
-     - 0.175
-     - not run
+     - 8.72
+     - 13.52
+     - -8.46
+     - 1.012
+     - 13.28
+     - 0.110 (M1)
+     - 0.169
+     - 0.102
+     - 8.85
 
-No block stopped working and every row of the specification held at every crossing. The own row
-headroom_mismatch (op bench, 10 fixed-seed samples, at least 0.08 V) missed at ss_rc_bcs_hot and
-was mended (below).
+No block stopped working and every row held at every crossing. An earlier run of startup, sparams
+and op on the schematic (commit decf9d2) found Mref with 0.070 V of headroom in one mismatch sample
+at ss_rc_bcs_hot. It was mended by widening the copy of M2 above Mref (see the design failures),
+and that crossing is now a corner of signoff/sagpulse.toml with the own row headroom_mismatch, so
+CI runs every row there.
 
 Design failures
 ---------------
@@ -519,3 +543,13 @@ Probes of inner nets on the extracted core
    in the extraction. The op bench reads each device through one unit finger beside the core whose
    terminals copy the device's node voltages through ideal controlled sources in the bench, and
    scales its current by the finger count. It gives the schematic's figures to the last digit.
+
+Sleep kick on the extracted core
+   The burst bench prints vb at the wake edge against its settled value in the on phase before
+   sleep (vb_wake_error_mv). On the extracted core it is -18.7 mV at tt and -25.1 mV at ff_hot,
+   against -15.1 mV at tt on the schematic, so the layout adds to the kick that the sleep edge
+   stores on Chold. The wake still settles within 1 dB in 8.5 to 9.1 ns at every corner, of which
+   about 7 ns is the wait from en, launched 1 ns after a clock edge, to the next sampling edge.
+   The short_bursts run at ff_hot drifts by -23.6 mV over twenty short bursts and wakes in
+   8.53 ns. The half-size dummies on g1 and vb were therefore not added. Figures are from the CI
+   run of commit ba82f96.

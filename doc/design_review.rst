@@ -156,7 +156,8 @@ and a review of the first landed circuit added R10 to R18.
      - No circuit change. The error of vb at the wake edge is printed on
        the extracted core at every corner, with the dummies of R8 as the
        remedy if it grows.
-     - burst bench, vb_wake_error_mv.
+     - burst bench, vb_wake_error_mv on the extracted core (-18.7 mV at tt,
+       -25.1 mV at ff_hot, wake still 8.5 to 9.1 ns).
    * - R13
      - The stability row is met at 0.1 GHz by the output's reflection, so it
        says little about in-band stability.

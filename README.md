@@ -50,45 +50,56 @@ pulse rst_n, raise en and wait for ready, which then follows a full precharge.
 ## Results
 
 Every figure below is from the extracted layout of the core (Magic, capacitance only, with the
-equal fingers of each device merged) with the lumped inductors and the wiring outside the core,
-run by `signoff run signoff/sagpulse.toml` on the sources of commit 5f3b1ed. The typical corner is
-tt, 1.2 V, 25 C. The worst corner is given where the row runs at all five. No figure comes from the
-model, which is not built yet.
+equal fingers of each device merged) with the lumped inductors and the wiring outside the core.
+They come from `.ci/run` on a clean clone of commit ba82f96, whose `signoff run
+signoff/sagpulse.toml` ran every row at the five corners of the lock and at the crossing
+ss_rc_bcs_hot (ss, 1.08 V, 85 C, low-resistance passives), which the project keeps in CI. The
+typical corner is tt, 1.2 V, 25 C. The worst corner is given where the row runs at all six. No
+figure comes from the model, which is not built yet. signoff's report calls these figures "met on
+the schematic" because the kit cells of the testbenches (clock inverters, buffers, the sequencer)
+are simulated from their SPICE netlists. The core itself is the extracted one.
 
 | Row | Limit | tt | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
-| fidelity | at least 0.9 | 0.99980 | 0.99974 (ff_cold) | pulse | extracted |
-| s21 | at least 10 dB | 15.31 dB | 13.27 dB (ss_hot) | sparams | extracted |
-| s11 | at most -6 dB | -8.02 dB | -7.70 dB (ff_hot) | sparams | extracted |
-| nf | at most 4.5 dB at the channel edges | 2.11 dB | 2.75 dB (ss_hot) | noise | extracted |
+| fidelity | at least 0.9 | 0.99979 | 0.99961 (ss_rc_bcs_hot) | pulse | extracted |
+| s21 | at least 10 dB | 15.20 dB | 13.12 dB (ss_hot) | sparams | extracted |
+| s11 | at most -6 dB | -8.01 dB | -7.71 dB (ff_hot) | sparams | extracted |
+| nf | at most 4.5 dB at the channel edges | 2.12 dB | 2.78 dB (ss_hot) | noise | extracted |
 | wake | at most 50 ns | 8.71 ns | 9.08 ns (ss_hot) | wake | extracted |
-| power | at most 18 mW at tt | 12.85 mW | tt only | power | extracted |
+| power | at most 18 mW at tt | 12.56 mW | tt only | power | extracted |
 | pd_current | at most 5 uA at ff_hot | ff_hot only | 3.20 uA (ff_hot) | standby | extracted |
-| nf_typical (stretch) | at most 3.5 dB at tt | 2.11 dB | tt only | noise | extracted |
-| p1db (stretch) | at least -20 dBm | -19.01 dBm | -19.94 dBm (ss_cold) | p1db | extracted |
-| burst_typical | at least 0.9 at tt | 0.99982 | tt only | burst | extracted |
-| burst | at least 0.9 | 0.99982 | 0.99975 (ff_cold) | burst | extracted |
-| startup | at most 16 ns | 3.96 ns | 9.47 ns (ss_cold) | startup | extracted |
-| stability | mu at least 1, 0.1 to 20 GHz | 1.0126 | 1.0084 (ff_hot) | sparams | extracted |
-| s21_mismatch | at least 10 dB, 10 samples at tt | 14.97 dB (lowest sample) | tt only | sparams | extracted |
+| nf_typical (stretch) | at most 3.5 dB at tt | 2.12 dB | tt only | noise | extracted |
+| p1db (stretch) | at least -20 dBm | -18.97 dBm | -19.96 dBm (ss_cold) | p1db | extracted |
+| burst_typical | at least 0.9 at tt | 0.99981 | tt only | burst | extracted |
+| burst | at least 0.9 | 0.99981 | 0.99963 (ss_rc_bcs_hot) | burst | extracted |
+| startup | at most 16 ns | 3.92 ns | 9.43 ns (ss_cold) | startup | extracted |
+| stability | mu at least 1, 0.1 to 20 GHz | 1.0127 | 1.0085 (ff_hot) | sparams | extracted |
+| s21_mismatch | at least 10 dB, 10 samples at tt | 14.87 dB (lowest sample) | tt only | sparams | extracted |
 | model_agreement | at most 0.03 | not built | | | |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | see the limits | not built | | | |
-| first_burst (own row) | at least 0.9 | 0.99985 | 0.99978 (ff_cold) | burst | extracted |
-| headroom (own row) | at least 0.08 V | 0.215 V | 0.115 V (ss_hot) | op | extracted |
-| load_drop (own row) | at most 0.3 V | 0.195 V | 0.267 V (ff_hot) | op | extracted |
+| first_burst (own row) | at least 0.9 | 0.99984 | 0.99968 (ss_rc_bcs_hot) | burst | extracted |
+| headroom (own row) | at least 0.08 V | 0.253 V | 0.110 V (ss_rc_bcs_hot) | op | extracted |
+| load_drop (own row) | at most 0.3 V | 0.191 V | 0.263 V (ff_hot) | op | extracted |
 | short_bursts (own row) | at most 50 ns at ff_hot | ff_hot only | 8.53 ns (ff_hot) | short_bursts | extracted |
+| headroom_mismatch (own row) | at least 0.08 V, 10 samples at ss_rc_bcs_hot | ss_rc_bcs_hot only | 0.102 V (lowest sample) | op | extracted |
 
 The wake, burst and short_bursts benches run the synthesised sequencer co-simulated in Icarus, and
-the power and standby benches run it as kit transistors. The pulse gain is 15.61 dB at tt and
-13.46 dB at ss_hot. After the wake from 1 us off the burst bench amplifies its pulse by 15.64 dB at
+the power and standby benches run it as kit transistors. The pulse gain is 15.50 dB at tt and
+13.32 dB at ss_hot. After the wake from 1 us off the burst bench amplifies its pulse by 15.52 dB at
 tt. wake_ns holds the whole clock cycle that en waits before it is sampled. The extracted core
-alone (signoff/core.toml, Magic's netlist as extracted) passes DRC and LVS and gives S21 of
-15.31 dB at tt and 13.27 dB at ss_hot.
+alone (`signoff run signoff/core.toml`, Magic's netlist as extracted) ends SIGNOFF PASS with zero
+DRC errors, an LVS match, S21 of at least 10 dB at the five corners and its planted layout fault
+caught.
 
 Against the schematic, the layout costs about 4 dB of S11 (-12.26 dB at tt on the schematic),
 because g1 gains 71 fF of wiring capacitance, and about 0.3 dB of pulse gain. The design notes give
 the layout, the stability over frequency, the crossings of the corners and the two views of the
-sequencer. CI_TIME_TEXT
+sequencer.
+
+The same `.ci/run` took 13.5 minutes on 8 cores and ended SIGNOFF PASS for core.toml and SIGNOFF
+OPEN for sagpulse.toml, with every failure listed in signoff/pending. Its sign-off runs took 12
+minutes of wall time and 40 CPU minutes in all, so a 2-core machine needs at least 20 minutes for
+them. The longest single run is short_bursts at ff_hot, about 8 minutes.
 
 ## Layout
 
