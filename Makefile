@@ -67,7 +67,6 @@ build/seq/sg13g2_stdcell_cosim.v: $(CELL_VERILOG)/sg13g2_stdcell.v
 build/seq/sagpulse_seq_cosim.vvp: build/seq/sagpulse_seq.v build/seq/sg13g2_stdcell_cosim.v
 	iverilog -g2012 -s sagpulse_seq -o $@ $^ $(CELL_VERILOG)/sg13g2_udp.v
 
-
 # CORE LAYOUT
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -81,8 +80,8 @@ build/layout/sagpulse_core.gds: layout/sagpulse_core.tcl layout/add_extblock.py
 	$(PYTHON_EXE) layout/add_extblock.py $@
 
 # Magic extracts each finger as its own device, which made the whole-circuit runs about fifteen
-# times slower. The equal parallel fingers of each device are merged into one multi-finger
-# instance with the summed junctions, and every extracted capacitance is kept.
+# times slower. The equal parallel fingers of each device are merged into one instance with m,
+# which keeps the sums of their junctions, and every extracted capacitance is kept.
 build/layout/sagpulse_core_extracted.spice: build/layout/sagpulse_core.gds build/xschem/sagpulse_core.spice flow/merge_fingers.py
 	signoff extract signoff/core.toml sagpulse_core
 	$(PYTHON) flow/merge_fingers.py build/extracted/sagpulse_core.spice $@
@@ -116,12 +115,12 @@ burst-transistors: build build/transistors/burst.sp
 
 # CROSSINGS
 # Each block's shortest bench at the corners that cross the specification's ranges, outside CI.
-# make -j2 crossings runs two at once. The wake bench takes 20 to 30 minutes a run, so it is asked
+# make -j4 crossings runs four at once, about ten minutes in all. One bench or crossing can be asked
 # for alone (make crossings CROSSING_BENCHES=wake CROSSINGS=ff_hot_low). The summary lists every
 # log in build/crossings, so such a run stays in it.
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS ?= ss_cold ff_hot_low ff_rc_wcs_cold ff_rc_wcs_hot ss_rc_bcs_cold ss_rc_bcs_hot
-CROSSING_BENCHES ?= startup sparams op
+CROSSING_BENCHES ?= startup sparams op wake
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
 
 crossings: $(CROSSING_RUNS)

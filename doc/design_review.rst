@@ -118,7 +118,7 @@ and a review of the first landed circuit added R10 to R18.
      - serious
      - The burst post step computes the gain of each pulse and prints no
        fidelity for a pulse below 10 dB.
-     - tests/test_timing.py (burst cases with low gain) and the burst
+     - tests/test_whole_circuit.py (burst cases with low gain) and the burst
        bench (first_gain_db, burst_gain_db).
    * - C5
      - With cg at vdda the copy of M2 is in triode, so Mref sees a lower
