@@ -98,8 +98,11 @@ sequencer.
 
 The same `.ci/run` took 13.5 minutes on 8 cores and ended SIGNOFF PASS for core.toml and SIGNOFF
 OPEN for sagpulse.toml, with every failure listed in signoff/pending. Its sign-off runs took 12
-minutes of wall time and 40 CPU minutes in all, so a 2-core machine needs at least 20 minutes for
-them. The longest single run is short_bursts at ff_hot, about 8 minutes.
+minutes of wall time and 40 CPU minutes in all. A second `.ci/run` on a clean clone of commit
+a15b910, which changes only comments, documents and a target outside CI, gave the same figures and
+verdicts in 21 minutes, of which sign-off took 19 minutes and 59 CPU minutes, because the machine
+ran slower (short_bursts took 13 minutes against 8). A 2-core machine therefore needs about 20 to
+30 minutes for the sign-off runs. The longest single run is short_bursts at ff_hot.
 
 ## Layout
 
