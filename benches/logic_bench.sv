@@ -1,0 +1,355 @@
+// Self-checking testbench of the sequencer, with a behavioural hold node and wake.
+`timescale 1ns / 1ps
+
+module logic_bench;
+
+  // HOST
+  localparam real PERIOD = 1000.0 / 124.8;  // ns
+  localparam real LAUNCH = 1.0;             // ns after a rising edge, as a synchronous host
+  localparam real SAMPLE = 0.5;             // ns after a rising edge
+  localparam int  MAX_OFF = 124;            // whole cycles of en low within 1 us
+  localparam int  LONG_OFF = 500;           // about 4 us
+  localparam int  SHORT_BURSTS = 20;
+  localparam int  RANDOM_CYCLES = 6000;
+  localparam int  SEED = 7;
+  localparam int  LAST_CYCLE = 40000;
+
+  // EVENT TABLE
+  localparam int PRECHARGE = 256;
+  localparam int HOLD_EDGE = 2;   // after the wake edge
+  localparam int READY_EDGE = 6;
+  localparam int MIN_CLOSED = 4;  // closed-hold cycles of every wake
+
+  // HOLD NODE AND WAKE
+  localparam real VREF = 0.66;           // V
+  localparam real REF_TAU = 0.85;        // ns, vref within 1% 3.92 ns after ref_en
+  localparam real HOLD_TAU = 10.0;       // ns, Mh closed onto Chold
+  localparam real DROOP = 3.0e-6;        // V/ns with Mh open, 3 mV in 1 us
+  localparam real WAKE_TAU = 0.77;       // ns, gain within 1 dB 1.7 ns after core_en
+  localparam real GAIN_DB = 15.5;
+  localparam real GAIN_PER_MV = 0.1;     // dB for each mV of vb below vref
+  localparam real VB_TOLERANCE = 3.0e-3; // V
+  localparam real GAIN_TOLERANCE = 1.0;  // dB
+  localparam real WAKE_LIMIT = 50.0;     // ns from the en edge
+  localparam real STEP = 0.1;            // ns
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic en = 1'b0;
+  wire  core_en, ref_en, hold, ready;
+
+  int failures = 0;
+  int edge_count = 0;
+  int seed = SEED;
+
+  sagpulse_seq dut (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .en     (en),
+    .core_en(core_en),
+    .ref_en (ref_en),
+    .hold   (hold),
+    .ready  (ready)
+  );
+
+  always #(PERIOD / 2.0) clk = !clk;
+
+  task automatic fail(input string message);
+    failures++;
+    $display("FAIL edge %0d at %0.1f ns: %s", edge_count, $realtime, message);
+  endtask
+
+  task automatic check(input bit condition, input string message);
+    if (!condition) fail(message);
+  endtask
+
+  // HOLD NODE AND WAKE MODEL
+  real vref = 0.0;
+  real vb = 0.0;  // Chold empty at power-up
+  real core_on_at = 0.0;
+
+  always @(posedge core_en) core_on_at = $realtime;
+
+  function automatic real gain_db();
+    real on_time;
+    on_time = $realtime - core_on_at;
+    if (core_en !== 1'b1 || on_time <= 0.0) return -100.0;
+    return GAIN_DB + 20.0 * $log10(1.0 - $exp(-on_time / WAKE_TAU)) + GAIN_PER_MV * (vb - VREF) * 1000.0;
+  endfunction
+
+  function automatic real vb_error();
+    return vb - VREF;
+  endfunction
+
+  // An en edge outside reset and precharge must give the settled gain within 50 ns while en stays high.
+  bit  wake_pending = 1'b0;
+  real wake_due = 0.0;
+
+  initial forever begin
+    #(STEP);
+    vref = vref + (((ref_en === 1'b1) ? VREF : 0.0) - vref) * (1.0 - $exp(-STEP / REF_TAU));
+    if (hold === 1'b1) vb = vb + (vref - vb) * (1.0 - $exp(-STEP / HOLD_TAU));
+    else vb = (vb > DROOP * STEP) ? vb - DROOP * STEP : 0.0;
+
+    if (wake_pending && $realtime >= wake_due) begin
+      wake_pending = 1'b0;
+      check(gain_db() >= GAIN_DB - GAIN_TOLERANCE,
+            $sformatf("gain %0.2f dB, 50 ns after the en edge", gain_db()));
+    end
+  end
+
+  // REFERENCE MODEL
+  typedef enum logic [2:0] {RESET, PRECHARGING, IDLE, CUT_PENDING, AWAKE} phase_t;
+
+  phase_t phase = RESET;
+  int     since = 0;  // edges since release in precharge, since the wake edge when awake
+  logic   want_core_en = 1'b0;
+  logic   want_ref_en = 1'b0;
+  logic   want_hold = 1'b0;
+  logic   want_ready = 1'b0;
+
+  task automatic wake();
+    phase = AWAKE;
+    since = 0;
+    want_core_en = 1'b1;
+    want_ref_en = 1'b1;
+  endtask
+
+  task automatic sleep();
+    phase = CUT_PENDING;
+    want_core_en = 1'b0;
+    want_hold = 1'b0;
+    want_ready = 1'b0;
+  endtask
+
+  always @(posedge clk) begin
+    edge_count++;
+    if (!rst_n) begin
+      phase = RESET;
+      {want_core_en, want_ref_en, want_hold, want_ready} = 4'b0000;
+    end else begin
+      case (phase)
+        RESET: begin
+          phase = PRECHARGING;
+          since = 0;
+          want_ref_en = 1'b1;
+        end
+        PRECHARGING: begin
+          since++;
+          if (since == PRECHARGE) begin
+            if (en) wake();
+            else sleep();
+          end else if (since >= HOLD_EDGE) want_hold = 1'b1;
+        end
+        IDLE: if (en) wake();
+        CUT_PENDING: begin
+          if (en) wake();
+          else begin
+            phase = IDLE;
+            want_ref_en = 1'b0;
+          end
+        end
+        AWAKE: begin
+          if (since < HOLD_EDGE + MIN_CLOSED + READY_EDGE) since++;
+          if (!en && since >= HOLD_EDGE + MIN_CLOSED) sleep();
+          else begin
+            if (since >= HOLD_EDGE) want_hold = 1'b1;
+            if (since >= READY_EDGE) want_ready = 1'b1;
+          end
+        end
+        default: fail("reference model left its phases");
+      endcase
+    end
+  end
+
+  // CHECKS AFTER EVERY EDGE
+  logic last_core_en = 1'b0;
+  logic last_ready = 1'b0;
+  int   closed_cycles = 0;
+  int   last_closed = 0;
+  int   wakes = 0;
+  int   core_edge = -1;   // first core_en rise since cleared
+  int   ready_edge = -1;  // first ready rise since cleared
+  real  vb_at_ready = 0.0;
+  bit   ref_dropped = 1'b0;
+
+  task automatic compare(input string name, input logic seen, input logic wanted);
+    if (seen !== wanted) fail($sformatf("%s is %b, expected %b", name, seen, wanted));
+  endtask
+
+  always @(posedge clk) begin
+    #(SAMPLE);
+    compare("core_en", core_en, want_core_en);
+    compare("ref_en", ref_en, want_ref_en);
+    compare("hold", hold, want_hold);
+    compare("ready", ready, want_ready);
+
+    if (core_en === 1'b1 && last_core_en !== 1'b1) begin
+      closed_cycles = 0;
+      if (core_edge < 0) core_edge = edge_count;
+    end
+    if (core_en === 1'b1 && hold === 1'b1) closed_cycles++;
+    if (core_en !== 1'b1 && last_core_en === 1'b1) begin
+      last_closed = closed_cycles;
+      wakes++;
+    end
+
+    if (ready === 1'b1 && last_ready !== 1'b1) begin
+      vb_at_ready = vb;
+      if (ready_edge < 0) ready_edge = edge_count;
+      check(vb_error() >= -VB_TOLERANCE && vb_error() <= VB_TOLERANCE,
+            $sformatf("vb is %0.2f mV from vref at ready", vb_error() * 1000.0));
+      check(gain_db() >= GAIN_DB - GAIN_TOLERANCE, $sformatf("gain %0.2f dB at ready", gain_db()));
+    end
+    if (ref_en !== 1'b1) ref_dropped = 1'b1;
+
+    last_core_en = core_en;
+    last_ready = ready;
+  end
+
+  always @(posedge en) begin
+    if (rst_n === 1'b1 && (phase == IDLE || phase == CUT_PENDING || phase == AWAKE)) begin
+      wake_pending = 1'b1;
+      wake_due = $realtime + WAKE_LIMIT;
+    end
+  end
+
+  always @(negedge en or negedge rst_n) wake_pending = 1'b0;
+
+  // HOST
+  // Every call waits for the next rising edge and launches LAUNCH later, so the
+  // outputs read after it returns are those of that edge.
+  task automatic step(input logic next_en, input logic next_rst_n);
+    @(posedge clk);
+    #(LAUNCH);
+    en = next_en;
+    rst_n = next_rst_n;
+  endtask
+
+  task automatic idle(input int count);
+    repeat (count) step(1'b0, 1'b1);
+  endtask
+
+  task automatic burst(input int count);
+    repeat (count) step(1'b1, 1'b1);
+  endtask
+
+  int release_edge = 0;
+
+  task automatic reset_pulse(input int count, input logic held_en);
+    repeat (count) step(held_en, 1'b0);
+    step(held_en, 1'b1);
+    release_edge = edge_count + 1;
+  endtask
+
+  function automatic int pick(input int low, input int high);
+    return low + int'($unsigned($random(seed)) % (high - low + 1));
+  endfunction
+
+  int wakes_before;
+  int off_cycles;
+  int length;
+
+  initial begin
+    // POWER-UP AND PRECHARGE WITH EN PULSES IGNORED
+    reset_pulse(3, 1'b0);
+    idle(100);
+    burst(5);
+    idle(PRECHARGE);
+    check(phase == IDLE && wakes == 0, "en pulse inside precharge was served");
+
+    // ONE- AND TWO-CYCLE EN PULSES
+    for (int width = 1; width <= 2; width++) begin
+      idle(20);
+      wakes_before = wakes;
+      burst(width);
+      idle(12);
+      check(wakes == wakes_before + 1 && last_closed >= MIN_CLOSED,
+            $sformatf("%0d-cycle en pulse: %0d wakes, hold closed for %0d cycles", width,
+                      wakes - wakes_before, last_closed));
+    end
+
+    // TWENTY SHORT BURSTS, EACH FOLLOWED BY 1 US OFF
+    for (int index = 0; index < SHORT_BURSTS; index++) begin
+      burst(1 + index % 2);
+      idle(MAX_OFF);
+    end
+    ready_edge = -1;
+    burst(READY_EDGE + 4);
+    check(ready_edge > 0 && vb_at_ready - VREF >= -VB_TOLERANCE,
+          $sformatf("after the short bursts vb is %0.2f mV from vref at ready", (vb_at_ready - VREF) * 1000.0));
+
+    // EN LOW FOR EXACTLY ONE CYCLE
+    ref_dropped = 1'b0;
+    wakes_before = wakes;
+    ready_edge = -1;
+    step(1'b0, 1'b1);
+    burst(READY_EDGE + 4);
+    check(!ref_dropped, "ref_en fell with en low for one cycle");
+    check(wakes == wakes_before + 1 && ready_edge > 0, "en low for one cycle did not sleep and wake again");
+
+    // EN LOW FOR ONE CYCLE INSIDE THE CLOSED-HOLD CYCLES
+    idle(20);
+    burst(1);
+    idle(1);
+    burst(READY_EDGE + 4);
+    idle(20);
+
+    // EN RISING DURING PRECHARGE
+    reset_pulse(2, 1'b0);
+    idle(100);
+    core_edge = -1;
+    ready_edge = -1;
+    burst(PRECHARGE);
+    check(core_edge == release_edge + PRECHARGE,
+          $sformatf("core_en rose %0d edges after release, expected %0d", core_edge - release_edge, PRECHARGE));
+    check(ready_edge == release_edge + PRECHARGE + READY_EDGE,
+          $sformatf("ready rose %0d edges after release, expected %0d", ready_edge - release_edge,
+                    PRECHARGE + READY_EDGE));
+
+    // OFF TIME ABOVE 1 US, THEN RESET
+    // The droop check shows that the model would see a wake taken without the reset.
+    idle(LONG_OFF);
+    check(vb_error() < -VB_TOLERANCE, $sformatf("vb only %0.2f mV below vref after the long off time",
+                                                 vb_error() * 1000.0));
+    ready_edge = -1;
+    reset_pulse(2, 1'b0);
+    burst(PRECHARGE + READY_EDGE + 4);
+    check(ready_edge == release_edge + PRECHARGE + READY_EDGE,
+          $sformatf("ready rose %0d edges after release, expected %0d", ready_edge - release_edge,
+                    PRECHARGE + READY_EDGE));
+    idle(20);
+
+    // RANDOM EN SEQUENCES
+    // The host pulses rst_n before raising en after more than 1 us off, and now and
+    // then resets in the middle of a burst.
+    off_cycles = 0;
+    length = edge_count;
+    while (edge_count - length < RANDOM_CYCLES) begin
+      if (off_cycles > MAX_OFF) reset_pulse(pick(1, 3), 1'b0);
+      if (pick(0, 29) == 0) begin
+        burst(pick(1, 6));
+        reset_pulse(pick(1, 3), 1'b1);
+      end
+      burst((pick(0, 9) < 6) ? pick(1, 8) : pick(9, 60));
+      case (pick(0, 9))
+        0, 1, 2, 3: off_cycles = pick(1, 3);
+        4, 5, 6, 7, 8: off_cycles = pick(4, 40);
+        default: off_cycles = pick(41, 220);
+      endcase
+      idle(off_cycles);
+    end
+
+    // END
+    idle(20);
+    $display("checked %0d edges and %0d wakes", edge_count, wakes);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    #(LAST_CYCLE * PERIOD);
+    $fatal(1, "no end after %0d cycles", LAST_CYCLE);
+  end
+
+endmodule
