@@ -1,0 +1,164 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import logic_run  # noqa: E402
+
+PRINTS_TWO = """module top;
+  initial begin
+    $display("FAIL edge 3: hold is 0, expected 1");
+    $display("failures = 2");
+    $finish;
+  end
+endmodule
+"""
+
+ENDS_SILENT = """module top;
+  initial #10 $finish;
+endmodule
+"""
+
+FATAL_AFTER_FIGURE = """module top;
+  initial begin
+    $display("failures = 0");
+    $fatal(1, "crash after the figure");
+  end
+endmodule
+"""
+
+# Stand-ins for the netlist: hold undriven and ready unknown, or every output stuck low.
+PARTLY_UNKNOWN = """module sagpulse_seq (input clk, input rst_n, input en, output core_en, output ref_en,
+                    output hold, output ready);
+  assign core_en = 1'b0;
+  assign ref_en = rst_n;
+  assign ready = 1'bx;
+endmodule
+"""
+
+STUCK_LOW = """module sagpulse_seq (input clk, input rst_n, input en, output core_en, output ref_en,
+                    output hold, output ready);
+  assign {core_en, ref_en, hold, ready} = 4'b0000;
+endmodule
+"""
+
+
+def source(folder, name, text):
+    path = Path(folder) / name
+    path.write_text(text)
+    return str(path)
+
+
+# FIGURE LINE
+def test_figure_known_answers():
+    assert logic_run.figure("checked 10 edges\nfailures = 3\n$finish called\n", "failures") == 3
+    assert logic_run.figure("unknown_outputs = 12\n", "unknown_outputs") == 12
+    assert logic_run.figure("failures = 0\n", "failures") == 0
+
+
+@pytest.mark.parametrize("text", ["", "checked 10 edges\n", "unknown_outputs = 0\n"])
+def test_figure_missing_fails(text):
+    with pytest.raises(logic_run.RunError, match="did not reach its end"):
+        logic_run.figure(text, "failures")
+
+
+@pytest.mark.parametrize("line", ["failures = three", "failures = -1", "failures = 2.5", "failures =", "failures = 1 2"])
+def test_figure_garbled_fails(line):
+    with pytest.raises(logic_run.RunError, match="unreadable"):
+        logic_run.figure(f"checked 10 edges\n{line}\n", "failures")
+
+
+def test_figure_twice_fails():
+    with pytest.raises(logic_run.RunError, match="2 times"):
+        logic_run.figure("failures = 0\nfailures = 4\n", "failures")
+
+
+# ICARUS RUNS
+def test_simulate_returns_the_printed_count(tmp_path):
+    output, value = logic_run.simulate("top", [source(tmp_path, "top.sv", PRINTS_TWO)], "failures", tmp_path)
+    assert value == 2
+    assert "FAIL edge 3" in output
+
+
+def test_testbench_without_its_end_fails(tmp_path):
+    with pytest.raises(logic_run.RunError, match="did not reach its end"):
+        logic_run.simulate("top", [source(tmp_path, "top.sv", ENDS_SILENT)], "failures", tmp_path)
+
+
+def test_crash_after_the_figure_fails(tmp_path):
+    with pytest.raises(logic_run.RunError, match="vvp exited"):
+        logic_run.simulate("top", [source(tmp_path, "top.sv", FATAL_AFTER_FIGURE)], "failures", tmp_path)
+
+
+def test_compile_error_fails(tmp_path):
+    broken = source(tmp_path, "top.sv", PRINTS_TWO.replace("endmodule", ""))
+    with pytest.raises(logic_run.RunError, match="iverilog exited"):
+        logic_run.simulate("top", [broken], "failures", tmp_path)
+
+
+def test_missing_source_fails(tmp_path):
+    with pytest.raises(logic_run.RunError, match="missing"):
+        logic_run.simulate("top", [str(tmp_path / "absent.sv")], "failures", tmp_path)
+
+
+def test_missing_icarus_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(logic_run.RunError, match="iverilog is not on the PATH"):
+        logic_run.simulate("top", [source(tmp_path, "top.sv", PRINTS_TWO)], "failures", tmp_path)
+
+
+def test_main_prints_no_figure_on_error(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic_run.main(["bench"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "error: logic bench: missing" in captured.err
+
+
+# RESET TESTBENCH
+def test_reset_counts_each_unknown_output(tmp_path):
+    sources = [str(ROOT / "benches/logic_reset.sv"), source(tmp_path, "seq.v", PARTLY_UNKNOWN)]
+    output, value = logic_run.simulate("logic_reset", sources, "unknown_outputs", tmp_path)
+    assert value == 2
+    assert "UNKNOWN hold is z" in output
+    assert "UNKNOWN ready is x" in output
+
+
+def test_reset_without_a_wake_fails(tmp_path):
+    sources = [str(ROOT / "benches/logic_reset.sv"), source(tmp_path, "seq.v", STUCK_LOW)]
+    with pytest.raises(logic_run.RunError, match="vvp exited"):
+        logic_run.simulate("logic_reset", sources, "unknown_outputs", tmp_path)
+
+
+# LOGIC BENCH ON THE RTL AND ON THE PLANTED FAULT
+def copy_for_bench(folder):
+    """The files that the logic bench reads, with the kit cells stripped as make cosim does."""
+    shutil.copytree(ROOT / "rtl", folder / "rtl")
+    shutil.copytree(ROOT / "benches", folder / "benches")
+    (folder / "build/seq").mkdir(parents=True)
+    cells = (logic_run.KIT_VERILOG / "sg13g2_stdcell.v").read_text().splitlines(keepends=True)
+    kept = [line for line in cells if line.strip() != "ifnone"]
+    (folder / "build/seq/sg13g2_stdcell_cosim.v").write_text("".join(kept))
+
+
+def bench_failures(folder, monkeypatch):
+    monkeypatch.chdir(folder)
+    top, sources, name = logic_run.RUNS["bench"]
+    return logic_run.simulate(top, sources + logic_run.CELLS, name, folder)[1]
+
+
+def test_bench_passes_the_rtl(tmp_path, monkeypatch):
+    copy_for_bench(tmp_path)
+    assert bench_failures(tmp_path, monkeypatch) == 0
+
+
+def test_bench_catches_the_planted_fault(tmp_path, monkeypatch):
+    copy_for_bench(tmp_path)
+    patch = ROOT / "tests/faults/hold_two_cycles.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    assert bench_failures(tmp_path, monkeypatch) > 0
