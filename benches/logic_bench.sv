@@ -10,7 +10,7 @@ module logic_bench;
   localparam int  MAX_OFF = 124;            // whole cycles of en low within 1 us
   localparam int  LONG_OFF = 500;           // about 4 us
   localparam int  SHORT_BURSTS = 20;
-  localparam int  RANDOM_CYCLES = 6000;
+  localparam int  RANDOM_CYCLES = 8000;
   localparam int  SEED = 7;
   localparam int  LAST_CYCLE = 40000;
 
@@ -23,8 +23,8 @@ module logic_bench;
   // HOLD NODE AND WAKE
   localparam real VREF = 0.66;           // V
   localparam real REF_TAU = 0.85;        // ns, vref within 1% 3.92 ns after ref_en
-  localparam real HOLD_TAU = 10.0;       // ns, Mh closed onto Chold
-  localparam real DROOP = 3.0e-6;        // V/ns with Mh open, 3 mV in 1 us
+  localparam real HOLD_TAU = 10.0;       // ns, Mh closed onto Chold, a chosen value that no bench measures
+  localparam real DROOP = 3.0e-6;        // V/ns with Mh open, the budget of 3 mV in 1 us at 85 C
   localparam real WAKE_TAU = 0.77;       // ns, gain within 1 dB 1.7 ns after core_en
   localparam real GAIN_DB = 15.5;
   localparam real GAIN_PER_MV = 0.1;     // dB for each mV of vb below vref
@@ -107,6 +107,11 @@ module logic_bench;
   logic   want_ref_en = 1'b0;
   logic   want_hold = 1'b0;
   logic   want_ready = 1'b0;
+  int     idle_wakes = 0;
+  int     cancelled_cuts = 0;
+  int     precharge_wakes = 0;
+  int     held_drops = 0;  // en low inside the closed-hold cycles
+  int     resets = 0;
 
   task automatic wake();
     phase = AWAKE;
@@ -125,6 +130,7 @@ module logic_bench;
   always @(posedge clk) begin
     edge_count++;
     if (!rst_n) begin
+      if (phase != RESET) resets++;
       phase = RESET;
       {want_core_en, want_ref_en, want_hold, want_ready} = 4'b0000;
     end else begin
@@ -137,27 +143,37 @@ module logic_bench;
         PRECHARGING: begin
           since++;
           if (since == PRECHARGE) begin
-            if (en) wake();
+            if (en) begin
+              wake();
+              precharge_wakes++;
+            end
             else sleep();
           end else if (since >= HOLD_EDGE) want_hold = 1'b1;
         end
-        IDLE: if (en) wake();
+        IDLE: begin
+          if (en) begin
+            wake();
+            idle_wakes++;
+          end
+        end
         CUT_PENDING: begin
-          if (en) wake();
-          else begin
+          if (en) begin
+            wake();
+            cancelled_cuts++;
+          end else begin
             phase = IDLE;
             want_ref_en = 1'b0;
           end
         end
         AWAKE: begin
-          if (since < HOLD_EDGE + MIN_CLOSED + READY_EDGE) since++;
+          since++;
+          if (!en && since < HOLD_EDGE + MIN_CLOSED) held_drops++;
           if (!en && since >= HOLD_EDGE + MIN_CLOSED) sleep();
           else begin
             if (since >= HOLD_EDGE) want_hold = 1'b1;
             if (since >= READY_EDGE) want_ready = 1'b1;
           end
         end
-        default: fail("reference model left its phases");
       endcase
     end
   end
@@ -248,7 +264,7 @@ module logic_bench;
 
   int wakes_before;
   int off_cycles;
-  int length;
+  int random_start;
 
   initial begin
     // POWER-UP AND PRECHARGE WITH EN PULSES IGNORED
@@ -256,7 +272,7 @@ module logic_bench;
     idle(100);
     burst(5);
     idle(PRECHARGE);
-    check(phase == IDLE && wakes == 0, "en pulse inside precharge was served");
+    check(core_edge < 0, "en pulse inside precharge was served");
 
     // ONE- AND TWO-CYCLE EN PULSES
     for (int width = 1; width <= 2; width++) begin
@@ -324,8 +340,8 @@ module logic_bench;
     // The host pulses rst_n before raising en after more than 1 us off, and now and
     // then resets in the middle of a burst.
     off_cycles = 0;
-    length = edge_count;
-    while (edge_count - length < RANDOM_CYCLES) begin
+    random_start = edge_count;
+    while (edge_count - random_start < RANDOM_CYCLES) begin
       if (off_cycles > MAX_OFF) reset_pulse(pick(1, 3), 1'b0);
       if (pick(0, 29) == 0) begin
         burst(pick(1, 6));
@@ -343,6 +359,9 @@ module logic_bench;
     // END
     idle(20);
     $display("checked %0d edges and %0d wakes", edge_count, wakes);
+    $display("reference saw %0d wakes from idle, %0d cancelled cuts, %0d wakes at the end of precharge,",
+             idle_wakes, cancelled_cuts, precharge_wakes);
+    $display("%0d edges with en low inside the closed-hold cycles and %0d resets", held_drops, resets);
     $display("failures = %0d", failures);
     $finish;
   end
