@@ -3,7 +3,7 @@
 
 module logic_bench;
 
-  // HOST
+  // CLOCK, HOST AND RUN LENGTH
   localparam real PERIOD = 1000.0 / 124.8;  // ns
   localparam real LAUNCH = 1.0;             // ns after a rising edge, as a synchronous host
   localparam real SAMPLE = 0.5;             // ns after a rising edge
@@ -183,7 +183,7 @@ module logic_bench;
   logic last_ready = 1'b0;
   int   closed_cycles = 0;
   int   last_closed = 0;
-  int   wakes = 0;
+  int   sleeps = 0;
   int   core_edge = -1;   // first core_en rise since cleared
   int   ready_edge = -1;  // first ready rise since cleared
   real  vb_at_ready = 0.0;
@@ -207,7 +207,7 @@ module logic_bench;
     if (core_en === 1'b1 && hold === 1'b1) closed_cycles++;
     if (core_en !== 1'b1 && last_core_en === 1'b1) begin
       last_closed = closed_cycles;
-      wakes++;
+      sleeps++;
     end
 
     if (ready === 1'b1 && last_ready !== 1'b1) begin
@@ -262,7 +262,7 @@ module logic_bench;
     return low + int'($unsigned($random(seed)) % (high - low + 1));
   endfunction
 
-  int wakes_before;
+  int sleeps_before;
   int off_cycles;
   int random_start;
 
@@ -277,12 +277,12 @@ module logic_bench;
     // ONE- AND TWO-CYCLE EN PULSES
     for (int width = 1; width <= 2; width++) begin
       idle(20);
-      wakes_before = wakes;
+      sleeps_before = sleeps;
       burst(width);
       idle(12);
-      check(wakes == wakes_before + 1 && last_closed >= MIN_CLOSED,
-            $sformatf("%0d-cycle en pulse: %0d wakes, hold closed for %0d cycles", width,
-                      wakes - wakes_before, last_closed));
+      check(sleeps == sleeps_before + 1 && last_closed >= MIN_CLOSED,
+            $sformatf("%0d-cycle en pulse gave %0d sleeps and hold closed for %0d cycles", width,
+                      sleeps - sleeps_before, last_closed));
     end
 
     // TWENTY SHORT BURSTS, EACH FOLLOWED BY 1 US OFF
@@ -297,12 +297,12 @@ module logic_bench;
 
     // EN LOW FOR EXACTLY ONE CYCLE
     ref_dropped = 1'b0;
-    wakes_before = wakes;
+    sleeps_before = sleeps;
     ready_edge = -1;
     step(1'b0, 1'b1);
     burst(READY_EDGE + 4);
     check(!ref_dropped, "ref_en fell with en low for one cycle");
-    check(wakes == wakes_before + 1 && ready_edge > 0, "en low for one cycle did not sleep and wake again");
+    check(sleeps == sleeps_before + 1 && ready_edge > 0, "en low for one cycle did not sleep and wake again");
 
     // EN LOW FOR ONE CYCLE INSIDE THE CLOSED-HOLD CYCLES
     idle(20);
@@ -358,7 +358,7 @@ module logic_bench;
 
     // END
     idle(20);
-    $display("checked %0d edges and %0d wakes", edge_count, wakes);
+    $display("checked %0d edges and %0d sleeps", edge_count, sleeps);
     $display("reference saw %0d wakes from idle, %0d cancelled cuts, %0d wakes at the end of precharge,",
              idle_wakes, cancelled_cuts, precharge_wakes);
     $display("%0d edges with en low inside the closed-hold cycles and %0d resets", held_drops, resets);
