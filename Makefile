@@ -40,10 +40,17 @@ build/xschem/sagpulse_core.spice: $(SCHEMATICS)
 # SEQUENCER
 seq: build/seq/sagpulse_seq.spice build/seq/sagpulse_seq_on.spice
 
-build/seq/sagpulse_seq.v: rtl/sagpulse_seq.sv flow/synth_seq.ys
+# The stock OpenROAD flow synthesises, places and routes the sequencer, and its final netlist is
+# the one netlist that the transistor decks and the co-simulation read. The flow leaves fill
+# cells out of 6_final.v, and the copy is checked for them because they have no SPICE devices.
+FLOW_SOURCES := rtl/sagpulse_seq.sv flow/logic_flow.sh flow/flow_report.py $(wildcard flow/orfs/*)
+
+build/seq/sagpulse_seq.v: $(FLOW_SOURCES)
+	rm -rf build/flow
+	flow/logic_flow.sh build/flow
 	mkdir -p build/seq
-	ln -sf $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/seq/stdcell_typ.lib
-	yosys -q -s flow/synth_seq.ys -l build/seq/synth.log
+	cp build/flow/results/ihp-sg13g2/sagpulse_seq/base/6_final.v $@
+	! grep -Eq 'sg13g2_(fill|decap)' $@
 
 build/seq/sagpulse_seq.cdl: build/seq/sagpulse_seq.v flow/seq_cdl.tcl
 	openroad -exit -no_init flow/seq_cdl.tcl > build/seq/cdl.log 2>&1 || (cat build/seq/cdl.log; exit 1)

@@ -32,9 +32,11 @@ def kit_subckts(text):
     return pins
 
 
-def plain(net):
-    net = net.strip().replace("\\", "")
-    return re.sub(r"\[(\d+)\]", r"_\1", net)
+def plain(name):
+    # The flow's names keep Yosys's cell suffix ($_DFFE_PN0P_), and ngspice may read a $ as a comment.
+    name = name.strip().replace("\\", "")
+    name = re.sub(r"\[(\d+)\]", r"_\1", name)
+    return re.sub(r"\W", "_", name)
 
 
 def verilog_instances(text):
@@ -71,7 +73,9 @@ def convert(cdl_text, verilog_text, kit_text, source):
             continue
         if not key.startswith("X"):
             raise PinError(f"unexpected CDL line: {line}")
-        name, nets, master = words[0][1:], [plain(n) for n in words[1:-1]], words[-1]
+        name, nets, master = plain(words[0][1:]), [plain(n) for n in words[1:-1]], words[-1]
+        if name in seen:
+            raise PinError(f"{name}: two instances have this name once made plain")
         if master not in kit:
             raise PinError(f"{name}: cell {master} has no subcircuit in the kit SPICE")
         order = kit[master]

@@ -1,4 +1,4 @@
-"""Generates the small broken wrdata files in tests/cases/. Run it from anywhere: python tests/make_cases.py"""
+"""Generates the small broken wrdata files and the planted clock netlist in tests/cases/. Run it from anywhere: python tests/make_cases.py"""
 
 from pathlib import Path
 
@@ -17,6 +17,25 @@ CASES = {
                " 0.0000000000e+00  1.0000000000e-03  2.0000000000e-03 \n"
                " 1.0000000000e-12  nan               2.0000000000e-03 \n"
                " 2.0000000000e-12  1.0000000000e-03  2.0000000000e-03 \n",
+    # A clock buffer ahead of the clock gate, as clock-tree synthesis could place it
+    "clk_buffer.v": "module sagpulse_seq (clk, rst_n, en, core_en);\n"
+                    " input clk;\n"
+                    " input rst_n;\n"
+                    " input en;\n"
+                    " output core_en;\n"
+                    " wire clknet_0_clk;\n"
+                    " wire gclk;\n"
+                    "\n"
+                    " sg13g2_buf_2 clkbuf_0_clk (.A(clk),\n"
+                    "    .X(clknet_0_clk));\n"
+                    " sg13g2_lgcp_1 clock_gate (.GATE(en),\n"
+                    "    .CLK(clknet_0_clk),\n"
+                    "    .GCLK(gclk));\n"
+                    " sg13g2_dfrbpq_1 \\core_en$_DFF_PN0_  (.RESET_B(rst_n),\n"
+                    "    .D(en),\n"
+                    "    .Q(core_en),\n"
+                    "    .CLK(gclk));\n"
+                    "endmodule\n",
 }
 
 

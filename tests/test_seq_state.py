@@ -45,3 +45,21 @@ def test_flop_without_known_latch_node_fails():
 def test_netlist_without_flops_fails():
     with pytest.raises(seq_state.StateError, match="no flip-flops"):
         seq_state.initial_conditions(".SUBCKT sagpulse_seq a\n.ENDS\n", "xdut.xseq", "on")
+
+
+def test_flop_output_is_followed_through_port_buffers():
+    buffered = NETLIST.replace("X_5_ ready gclk", "X_5_ net4 gclk").replace(
+        ".ENDS", "X_7_ net7 net4 VDD VSS sg13g2_buf_1\nX_8_ ready net7 VDD VSS sg13g2_buf_1\n.ENDS")
+    assert levels(seq_state.initial_conditions(buffered, "xdut.xseq", "on"))["x_5_"] == "{vdd}"
+
+
+def test_inverter_is_not_followed():
+    inverted = NETLIST.replace("X_5_ ready gclk", "X_5_ net4 gclk").replace(
+        ".ENDS", "X_7_ ready net4 VDD VSS sg13g2_inv_1\n.ENDS")
+    with pytest.raises(seq_state.StateError, match="net4"):
+        seq_state.initial_conditions(inverted, "xdut.xseq", "on")
+
+
+def test_delay_cell_is_not_a_flop():
+    delayed = NETLIST.replace(".ENDS", "X_9_ net9 rst_n VDD VSS sg13g2_dlygate4sd3_1\n.ENDS")
+    assert len(levels(seq_state.initial_conditions(delayed, "xdut.xseq", "on"))) == 5
