@@ -71,8 +71,10 @@ build/seq/sg13g2_stdcell_cosim.v: $(CELL_VERILOG)/sg13g2_stdcell.v
 	sed '/^[[:space:]]*ifnone[[:space:]]*$$/d' $< > $@
 	! grep -q ifnone $@
 
-build/seq/sagpulse_seq_cosim.vvp: build/seq/sagpulse_seq.v build/seq/sg13g2_stdcell_cosim.v
-	iverilog -g2012 -s sagpulse_seq -o $@ $^ $(CELL_VERILOG)/sg13g2_udp.v
+# d_cosim maps its vectors onto the top module's ports in their order, and the flow writes them
+# sorted by name, so a small top restores the order of the RTL.
+build/seq/sagpulse_seq_cosim.vvp: flow/sagpulse_seq_cosim.v build/seq/sagpulse_seq.v build/seq/sg13g2_stdcell_cosim.v
+	iverilog -g2012 -s sagpulse_seq_cosim -o $@ $^ $(CELL_VERILOG)/sg13g2_udp.v
 
 # CORE LAYOUT
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc

@@ -66,3 +66,13 @@ def test_aliased_clk_fails():
 def test_netlist_without_cells_fails():
     with pytest.raises(ValueError, match="no kit cell"):
         clock_loads("module sagpulse_seq (clk);\n input clk;\nendmodule\n")
+
+
+def test_cosimulation_top_follows_the_bridge_order():
+    deck = (ROOT / "spice/sagpulse_cosim.spice").read_text()
+    vectors = re.search(r"(?m)^aseq\s+\[([^\]]*)\]\s+\[([^\]]*)\]", deck)
+    assert vectors, "no aseq line in spice/sagpulse_cosim.spice"
+    bridged = [net.removesuffix("_d") for net in (vectors[1] + " " + vectors[2]).split()]
+    top = (ROOT / "flow/sagpulse_seq_cosim.v").read_text()
+    ports = re.findall(r"(?m)^\s*(?:input|output)\s+(\w+)", top)
+    assert ports == bridged

@@ -143,7 +143,7 @@ from $PDK_ROOT (default /opt/pdk).
 | spice/ | inductor model, RF top (sagpulse_rf), whole top with the transistor sequencer (sagpulse) and with the co-simulated one (sagpulse_cosim) |
 | rtl/sagpulse_seq.sv | sequencer |
 | layout/ | core layout script, the EXTBlock step and the layout plot |
-| flow/ | synthesis script, CDL writer and the SPICE and initial-state generators for the sequencer, and the finger merge of the extracted core |
+| flow/ | the sequencer's OpenROAD flow (logic_flow.sh, its settings and constraints in flow/orfs/, the report reader), CDL writer and the SPICE and initial-state generators for the sequencer, and the finger merge of the extracted core |
 | benches/ | ngspice decks and the configurations of the runs outside CI (crossings, transistor burst) |
 | meas/ | measurements run as the benches' post steps |
 | tests/ | tests of the measurements and netlist steps, with cases in tests/cases/ written by tests/make_cases.py and the planted layout fault in tests/faults/ |
