@@ -6,6 +6,11 @@ if [ $# -lt 1 ] || [ $# -gt 2 ]; then
     exit 2
 fi
 
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
+    echo "logic_flow: FLOW_HOME must name the OpenROAD flow scripts" >&2
+    exit 2
+fi
+
 root="$(cd "$(dirname "$0")/.." && pwd)"
 mkdir -p "$1"
 work="$(cd "$1" && pwd)"

@@ -133,7 +133,9 @@ Netgen, KLayout with its Python module (through $PYTHON_EXE), Yosys, OpenROAD an
 project's sign-off command, which judges the benches against the specification's limits in
 signoff/sagpulse.limits.toml. Only a last line SIGNOFF PASS from `signoff run` is signed off.
 SIGNOFF OPEN means that every failure is listed in signoff/pending. The IHP SG13G2 kit is read
-from $PDK_ROOT (default /opt/pdk).
+from $PDK_ROOT (default /opt/pdk), and the OpenROAD flow scripts with their ihp-sg13g2 platform
+from $FLOW_HOME (default /opt/orfs/flow in CI). `make build` runs that flow on the sequencer, and
+its final netlist is the one that the decks and the co-simulation read.
 
 ## Files
 
