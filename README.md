@@ -133,7 +133,9 @@ Netgen, KLayout with its Python module (through $PYTHON_EXE), Yosys, OpenROAD an
 project's sign-off command, which judges the benches against the specification's limits in
 signoff/sagpulse.limits.toml. Only a last line SIGNOFF PASS from `signoff run` is signed off.
 SIGNOFF OPEN means that every failure is listed in signoff/pending. The IHP SG13G2 kit is read
-from $PDK_ROOT (default /opt/pdk).
+from $PDK_ROOT (default /opt/pdk), and the OpenROAD flow scripts with their ihp-sg13g2 platform
+from $FLOW_HOME (default /opt/orfs/flow in CI). `make build` runs that flow on the sequencer, and
+its final netlist is the one that the decks and the co-simulation read.
 
 ## Files
 
@@ -143,7 +145,7 @@ from $PDK_ROOT (default /opt/pdk).
 | spice/ | inductor model, RF top (sagpulse_rf), whole top with the transistor sequencer (sagpulse) and with the co-simulated one (sagpulse_cosim) |
 | rtl/sagpulse_seq.sv | sequencer |
 | layout/ | core layout script, the EXTBlock step and the layout plot |
-| flow/ | synthesis script, CDL writer and the SPICE and initial-state generators for the sequencer, and the finger merge of the extracted core |
+| flow/ | the sequencer's OpenROAD flow (logic_flow.sh, its settings and constraints in flow/orfs/, the report reader), CDL writer and the SPICE and initial-state generators for the sequencer, and the finger merge of the extracted core |
 | benches/ | ngspice decks and the configurations of the runs outside CI (crossings, transistor burst) |
 | meas/ | measurements run as the benches' post steps |
 | tests/ | tests of the measurements and netlist steps, with cases in tests/cases/ written by tests/make_cases.py and the planted layout fault in tests/faults/ |
