@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all setup netlist seq cosim layout plot build bench burst burst-transistors crossings test signoff clean
+.PHONY: all setup netlist seq cosim layout model plot build bench burst burst-transistors crossings test signoff clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -91,7 +91,14 @@ plot: doc/sagpulse_core_layout.png
 doc/sagpulse_core_layout.png: build/layout/sagpulse_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
-build: setup netlist seq cosim layout
+# BEHAVIOURAL MODEL
+model: build/model/sagpulse.osdi
+
+build/model/sagpulse.osdi: model/sagpulse.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+build: setup netlist seq cosim layout model
 
 # BENCHES
 bench: build
@@ -141,7 +148,7 @@ build/crossings/%.log: build
 	  echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with local changes')"; \
 	  $$command; echo "exit status $$?"; } > $@ 2>&1
 
-test: setup
+test: setup model
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

@@ -1,0 +1,26 @@
+sagpulse_rf held bias in the on state
+.include dut.spice
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vbench vbench 0 {vdd}
+
+* CONTROL, HELD ON THROUGH KIT INVERTERS
+xcore_en core_en 0 vbench 0 sg13g2_inv_1
+xref_en ref_en 0 vbench 0 sg13g2_inv_1
+xhold hold 0 vbench 0 sg13g2_inv_1
+
+* PORTS
+rsrc rf_in 0 50
+rload rf_out 0 50
+cmixer rf_out 0 100f
+
+.nodeset v(xdut.xcore.vref)=0.6 v(xdut.xcore.vb)=0.6
+
+.control
+op
+let held = v(xdut.xcore.vb)
+let reference = v(xdut.xcore.vref)
+print held reference > held.txt
+.endc
+.end

@@ -1,0 +1,37 @@
+sagpulse pulse fidelity for the model comparison, one channel 2 reference pulse
+.include dut.spice
+.include on.spice
+
+.param tp = {1/499.2e6}
+.param fc = 3993.6e6
+.param tc = 320n
+.param apulse = 10m
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vbench vbench 0 {vdd}
+
+* CONTROL, ON FROM THE START
+xcore_en core_en 0 vbench 0 sg13g2_inv_1
+xref_en ref_en 0 vbench 0 sg13g2_inv_1
+xhold hold 0 vbench 0 sg13g2_inv_1
+
+* SOURCE AND LOAD
+* RRC pulse (roll-off 0.6, peak 1, cut at 6 Tp) on a cosine carrier, offset by 1e-7 to miss the
+* removable singularity.
+bx x 0 v = '(time - tc)/tp + 1e-7'
+bsrc src 0 v = 'apulse * (abs(v(x)) < 6 ? (cos(1.6*pi*v(x)) + sin(0.4*pi*v(x))/(2.4*v(x))) / (1 - 5.76*v(x)*v(x)) / (1 + pi/6) : 0) * cos(2*pi*fc*(time - tc))'
+rsrc src rf_in 50
+rload rf_out 0 50
+cmixer rf_out 0 100f
+
+.control
+save src rf_out
+tran 2p 360n 290n 5p
+let source = v(src)
+let output = v(rf_out)
+set wr_singlescale
+set wr_vecnames
+wrdata pulse.txt source output
+.endc
+.end

@@ -1,0 +1,26 @@
+sagpulse S-parameters for the model fit, 0.1 to 20 GHz
+.include dut.spice
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vbench vbench 0 {vdd}
+
+* CONTROL, HELD ON THROUGH KIT INVERTERS
+xcore_en core_en 0 vbench 0 sg13g2_inv_1
+xref_en ref_en 0 vbench 0 sg13g2_inv_1
+xhold hold 0 vbench 0 sg13g2_inv_1
+
+* PORTS
+v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+cmixer rf_out 0 100f
+
+.control
+sp dec 200 0.1G 20.5G
+set wr_singlescale
+set wr_vecnames
+let s11 = s_1_1
+let s21 = s_2_1
+wrdata sparams.txt s11 s21
+.endc
+.end

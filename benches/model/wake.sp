@@ -1,0 +1,44 @@
+sagpulse wake and sleep of sagpulse_rf, 4 GHz tone, Chold at its on-state value
+.include dut.spice
+.include held.spice
+
+.param tclk = 8.0128n
+.param fc = 3993.6e6
+.param atone = 10m
+.param twake = 20n
+.param tsleep = 180n
+.param tstop = 230n
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vbench vbench 0 {vdd}
+
+* CONTROL THROUGH KIT BUFFERS
+* core_en and ref_en rise together and hold closes two cycles later. At sleep, core_en and
+* hold fall together and ref_en one cycle later.
+vcore_en core_en_src 0 pwl(0 0 {twake} 0 {twake + 100p} {vdd} {tsleep} {vdd} {tsleep + 100p} 0)
+vref_en ref_en_src 0 pwl(0 0 {twake} 0 {twake + 100p} {vdd} {tsleep + tclk} {vdd} {tsleep + tclk + 100p} 0)
+vhold hold_src 0 pwl(0 0 {twake + 2*tclk} 0 {twake + 2*tclk + 100p} {vdd} {tsleep} {vdd} {tsleep + 100p} 0)
+xcore_en core_en core_en_src vbench 0 sg13g2_buf_1
+xref_en ref_en ref_en_src vbench 0 sg13g2_buf_1
+xhold hold hold_src vbench 0 sg13g2_buf_1
+
+* SOURCE AND LOAD
+vamp amp 0 pwl(0 0 2n {atone})
+bsrc src 0 v = 'v(amp) * cos(2*pi*fc*time)'
+rsrc src rf_in 50
+rload rf_out 0 50
+cmixer rf_out 0 100f
+
+.tran 2p {tstop} 0 10p
+.control
+save src rf_out core_en
+run
+let source = v(src)
+let output = v(rf_out)
+let enable = v(core_en)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt source output enable
+.endc
+.end

@@ -1,0 +1,42 @@
+sagpulse reference pulse on the wake transient, Chold at its on-state value
+.include dut.spice
+.include held.spice
+
+.param tclk = 8.0128n
+.param tp = {1/499.2e6}
+.param fc = 3993.6e6
+.param twake = 20n
+.param tc = {twake + 0.5n}
+.param apulse = 10m
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vbench vbench 0 {vdd}
+
+* CONTROL THROUGH KIT BUFFERS
+vcore_en core_en_src 0 pwl(0 0 {twake} 0 {twake + 100p} {vdd})
+vref_en ref_en_src 0 pwl(0 0 {twake} 0 {twake + 100p} {vdd})
+vhold hold_src 0 pwl(0 0 {twake + 2*tclk} 0 {twake + 2*tclk + 100p} {vdd})
+xcore_en core_en core_en_src vbench 0 sg13g2_buf_1
+xref_en ref_en ref_en_src vbench 0 sg13g2_buf_1
+xhold hold hold_src vbench 0 sg13g2_buf_1
+
+* SOURCE AND LOAD
+bx x 0 v = '(time - tc)/tp + 1e-7'
+bsrc src 0 v = 'apulse * (abs(v(x)) < 6 ? (cos(1.6*pi*v(x)) + sin(0.4*pi*v(x))/(2.4*v(x))) / (1 - 5.76*v(x)*v(x)) / (1 + pi/6) : 0) * cos(2*pi*fc*(time - tc))'
+rsrc src rf_in 50
+rload rf_out 0 50
+cmixer rf_out 0 100f
+
+.tran 2p {tc + 40n} 0 5p
+.control
+save src rf_out core_en
+run
+let source = v(src)
+let output = v(rf_out)
+let enable = v(core_en)
+set wr_singlescale
+set wr_vecnames
+wrdata wake_pulse.txt source output enable
+.endc
+.end

@@ -1,0 +1,255 @@
+import math
+import warnings
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from .rf import BAND_HIGH, BAND_LOW
+from .waveform import CARRIER_HZ, MeasureError, envelope, uniform
+
+FIT_LOW = 2e9
+FIT_HIGH = 7e9
+MAX_PAIRS = 3
+FIT_GOAL_DB = 0.05  # largest in-band error that a fit may leave, a tenth of the model_s21 row
+CHECK_POINTS = (BAND_LOW, CARRIER_HZ, BAND_HIGH)
+OMEGA_SCALE = 2.5e10
+
+# Tolerances of the settling-time fits, in dB from the settled level.
+WAKE_TOLERANCES_DB = np.linspace(0.7, 1.4, 8)
+SLEEP_DEPTHS_DB = np.linspace(10.0, 30.0, 9)
+KICK_SPAN = (2e-9, 10e-9)  # before and after the en edge
+KICK_STEP = 1 / CARRIER_HZ / 32
+
+
+@dataclass
+class Rational:
+    """direct + sum over pairs of r / (s - p) + conj(r) / (s - conj(p)), with every p in the upper half plane."""
+
+    direct: float
+    poles: np.ndarray
+    residues: np.ndarray
+
+    def response(self, frequency):
+        s = 2j * math.pi * np.asarray(frequency, dtype=float)[:, None]
+        terms = self.residues / (s - self.poles) + np.conj(self.residues) / (s - np.conj(self.poles))
+        return self.direct + np.sum(terms, axis=1)
+
+
+def in_band_error_db(frequency, measured, fitted):
+    band = (frequency >= BAND_LOW) & (frequency <= BAND_HIGH)
+    if not np.any(band):
+        raise MeasureError("the sweep holds no point in the channel")
+    return float(np.max(np.abs(20 * np.log10(np.abs(fitted[band]) / np.abs(measured[band])))))
+
+
+# VECTOR FITTING
+
+def _vector_fit(frequency, response, pairs, direct):
+    import skrf
+    from skrf.vectorFitting import VectorFitting
+
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=response.reshape(-1, 1, 1), z0=50)
+    fitting = VectorFitting(network)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        fitting.vector_fit(n_poles_real=0, n_poles_cmplx=pairs, fit_constant=direct, enforce_dc=False)
+    poles, residues = np.asarray(fitting.poles), np.asarray(fitting.residues)[0]
+    # Pole relocation can turn a pair into two real poles, which the model has no state for.
+    if np.any(np.abs(poles.imag) <= 1e-6 * np.abs(poles)) or np.any(poles.real >= 0):
+        return None
+    return Rational(float(np.real(fitting.constant_coeff[0])), poles, residues)
+
+
+def fit_rational(frequency, response, what):
+    """Best vector fit of at most MAX_PAIRS complex pole pairs, over FIT_LOW to FIT_HIGH."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response)
+    if frequency.ndim != 1 or response.shape != frequency.shape or not np.iscomplexobj(response):
+        raise MeasureError(f"{what} must be one complex value at every frequency")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise MeasureError(f"{what} holds nan or inf")
+    if frequency[0] > FIT_LOW or frequency[-1] < FIT_HIGH or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{what} must rise through {FIT_LOW / 1e9:g} to {FIT_HIGH / 1e9:g} GHz")
+    kept = (frequency >= FIT_LOW) & (frequency <= FIT_HIGH)
+    if np.count_nonzero(kept) < 8 * MAX_PAIRS:
+        raise MeasureError(f"{what} has only {np.count_nonzero(kept)} points in the fit range")
+
+    best = None
+    for pairs in range(1, MAX_PAIRS + 1):
+        for direct in (False, True):
+            fitted = _vector_fit(frequency[kept], response[kept], pairs, direct)
+            if fitted is None:
+                continue
+            error = in_band_error_db(frequency, response, fitted.response(frequency))
+            if best is None or error < best[0] - 1e-4:
+                best = (error, fitted)
+    if best is None:
+        raise MeasureError(f"no vector fit of {what} with complex pole pairs alone")
+    if best[0] > FIT_GOAL_DB:
+        raise MeasureError(f"the best fit of {what} is {best[0]:.3g} dB off in the channel, more than {FIT_GOAL_DB:g} dB")
+    return best[1]
+
+
+# SETTLING TIME CONSTANTS
+
+def settling_times(centres, level, start, limits_db, above):
+    """For each limit, the time from start to the last point where 20 log10(level) is outside it.
+
+    With above set the level must settle within +-limit of 0 dB, and otherwise fall below -limit.
+    """
+    after = centres >= start
+    if np.count_nonzero(after) < 2:
+        raise MeasureError("the envelope has no points after the edge")
+    times, decibels = centres[after], 20 * np.log10(np.maximum(level[after], 1e-30))
+    found = []
+    for limit in limits_db:
+        outside = np.abs(decibels) > limit if above else decibels > -limit
+        if not np.any(outside):
+            raise MeasureError(f"the envelope is already within {limit:.3g} dB at the edge")
+        last = int(np.nonzero(outside)[0][-1])
+        if last == len(times) - 1:
+            raise MeasureError(f"the envelope is still outside {limit:.3g} dB at the end of the run")
+        found.append(times[last] - start)
+    return np.array(found)
+
+
+def fit_tau(times, factors):
+    """Least-squares time constant of times = tau * factors."""
+    if np.any(times <= 0):
+        raise MeasureError("a settling time is not positive, so the envelope moved before the edge")
+    fitted, _ = optimize.curve_fit(lambda factor, tau: tau * factor, factors, times, p0=[float(np.mean(times / factors))])
+    tau = float(fitted[0])
+    if not tau > 0:
+        raise MeasureError(f"the fitted time constant is {tau:.3g} s")
+    return tau
+
+
+def rise_factors(limits_db):
+    """A first-order rise 1 - exp(-t / tau) stays within limit dB after tau times these."""
+    return np.log(1 / (1 - 10 ** (-np.asarray(limits_db) / 20)))
+
+
+def fall_factors(depths_db):
+    """A first-order decay exp(-t / tau) falls below -depth dB after tau times these."""
+    return np.asarray(depths_db) / (20 * math.log10(math.e))
+
+
+def wake_taus(time, output, woken, asleep, delay, settle_start, settle_stop):
+    """Rise and fall time constants of the gain from a tone's output envelope, delay after the en edges."""
+    centres, amplitude = envelope(time, output)
+    inside = (centres >= settle_start) & (centres <= settle_stop)
+    if not np.any(inside):
+        raise MeasureError("the settling window holds no envelope point")
+    settled = float(np.mean(amplitude[inside]))
+    if settled <= 0:
+        raise MeasureError("the output carries no tone")
+    # Stop 2 ns short of the sleep edge, as the settling window does, so that the sleep kick stays out.
+    awake = centres < asleep - 2e-9
+    rise = settling_times(centres[awake], amplitude[awake] / settled, woken + delay, WAKE_TOLERANCES_DB, above=True)
+    fall = settling_times(centres, amplitude / settled, asleep + delay, SLEEP_DEPTHS_DB, above=False)
+    return fit_tau(rise, rise_factors(WAKE_TOLERANCES_DB)), fit_tau(fall, fall_factors(SLEEP_DEPTHS_DB))
+
+
+# ENABLE KICK
+
+def kick_shape(grid, edge, volts, rise, decay, delay):
+    """The model's kick for an en step at edge: a rise of rise after delay, high-passed by decay."""
+    elapsed = np.maximum(np.asarray(grid, dtype=float) - edge - delay, 0.0)
+    if abs(decay - rise) < 1e-6 * decay:
+        return volts * elapsed / rise * np.exp(-elapsed / rise)
+    return volts * decay / (decay - rise) * (np.exp(-elapsed / decay) - np.exp(-elapsed / rise))
+
+
+def carrier_average(values):
+    count = int(round(1 / CARRIER_HZ / KICK_STEP))
+    return np.convolve(values, np.ones(count) / count, mode="valid")
+
+
+def fit_kick(time, output, woken):
+    """Volts, rise, decay and delay of the kick, fitted to the carrier-averaged output around the en edge.
+
+    The model's kick is averaged on the same grid as the output, so that both carry the same smear.
+    """
+    start, stop = woken - KICK_SPAN[0], woken + KICK_SPAN[1]
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError("the run does not hold the span of the enable kick")
+    grid, sampled = uniform(time, output, KICK_STEP, start, stop)
+    averaged = carrier_average(sampled)
+    centres = grid[:len(averaged)] + (len(grid) - len(averaged)) * KICK_STEP / 2
+    measured = averaged - np.mean(averaged[grid_before(centres, woken)])
+    peak = int(np.argmax(np.abs(measured)))
+    if abs(measured[peak]) <= 0:
+        raise MeasureError("the output shows no enable kick")
+    onset = centres[np.nonzero(np.abs(measured) > 0.1 * abs(measured[peak]))[0][0]] - woken
+    rising = max(centres[peak] - woken - onset, 1e-11)
+
+    # The times are fitted in ns, so that every parameter is of order one.
+    def model(_, volts, rise, decay, delay):
+        return carrier_average(kick_shape(grid, woken, volts, rise * 1e-9, decay * 1e-9, delay * 1e-9))
+
+    bounds = ([-10.0, 1e-3, 1e-3, 0.0], [10.0, 5.0, 5.0, 2.0])
+    best = None
+    for share in (0.2, 0.5, 0.8):
+        guess = [2 * float(measured[peak]), rising * 1e9, 2 * rising * 1e9, min(max(onset - share * rising, 0.0), 1.9e-9) * 1e9]
+        try:
+            fitted, _ = optimize.curve_fit(model, centres, measured, p0=guess, bounds=bounds)
+        except RuntimeError:
+            continue
+        residual = float(np.sum((measured - model(centres, *fitted)) ** 2) / np.sum(measured ** 2))
+        if best is None or residual < best[1]:
+            best = (fitted, residual)
+    if best is None:
+        raise MeasureError("the kick fit does not converge")
+    volts, rise, decay, delay = (float(value) for value in best[0])
+    return volts, rise * 1e-9, decay * 1e-9, delay * 1e-9, best[1]
+
+
+def grid_before(grid, woken):
+    before = grid < woken - 0.2e-9
+    if not np.any(before):
+        raise MeasureError("the kick span holds no point before the en edge")
+    return before
+
+
+# PARAMETER CARD
+
+def model_card(name, gain, match, wake_tau, sleep_tau, kick, threshold):
+    """An ngspice .model card of sagpulse_model, with kick as volts, rise, decay and delay."""
+    values = {"omega_scale": OMEGA_SCALE}
+    for prefix, rational in (("gain", gain), ("match", match)):
+        if len(rational.poles) > MAX_PAIRS:
+            raise MeasureError(f"the {prefix} fit has {len(rational.poles)} pole pairs, more than {MAX_PAIRS}")
+        values[f"{prefix}_direct"] = rational.direct
+        for index, (pole, residue) in enumerate(zip(rational.poles, rational.residues), 1):
+            values |= {f"{prefix}_pole_re{index}": pole.real, f"{prefix}_pole_im{index}": abs(pole.imag),
+                       f"{prefix}_residue_re{index}": residue.real,
+                       f"{prefix}_residue_im{index}": residue.imag if pole.imag > 0 else -residue.imag}
+    values |= {"wake_tau": wake_tau, "sleep_tau": sleep_tau, "kick_volts": kick[0], "kick_rise": kick[1],
+               "kick_decay": kick[2], "enable_delay": kick[3], "enable_threshold": threshold}
+    lines = [f".model {name} sagpulse_model"] + [f"+ {key}={value:.10g}" for key, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def read_card(path):
+    """Parameters of a .model card written by model_card."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    words = path.read_text().split()
+    if len(words) < 3 or words[0] != ".model" or words[2] != "sagpulse_model":
+        raise MeasureError(f"{path} is not a .model card of sagpulse_model")
+    values = {}
+    for word in words[3:]:
+        if word == "+":
+            continue
+        key, _, text = word.partition("=")
+        try:
+            values[key] = float(text)
+        except ValueError:
+            raise MeasureError(f"{path} has an unreadable parameter {word!r}") from None
+    for key in ("wake_tau", "sleep_tau", "gain_pole_re1", "gain_residue_re1"):
+        if key not in values:
+            raise MeasureError(f"{path} sets no {key}")
+    return values

@@ -1,0 +1,249 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT, write_table
+from meas import model, model_bench
+from meas.waveform import CARRIER_HZ, MeasureError
+
+OSDI = ROOT / "build" / "model" / "sagpulse.osdi"
+
+
+def known_gain():
+    return model.Rational(0.0, np.array([-8.8e9 + 31.0e9j, -8.8e9 + 22.6e9j]),
+                          np.array([4.0e9 - 9.0e9j, -2.5e9 + 6.0e9j]))
+
+
+def sweep():
+    return np.geomspace(0.1e9, 20.5e9, 463)
+
+
+# VECTOR FIT
+
+def test_known_rational_is_recovered():
+    frequency, known = sweep(), known_gain()
+    fitted = model.fit_rational(frequency, known.response(frequency), "S21")
+    assert len(fitted.poles) == 2
+    order = np.argsort(fitted.poles.imag)
+    assert np.allclose(fitted.poles[order], known.poles[::-1], rtol=1e-4)
+    assert np.allclose(fitted.residues[order], known.residues[::-1], rtol=1e-3)
+    assert model.in_band_error_db(frequency, known.response(frequency), fitted.response(frequency)) < 1e-3
+
+
+def test_halved_response_is_not_the_known_one():
+    frequency, known = sweep(), known_gain()
+    fitted = model.fit_rational(frequency, 0.5 * known.response(frequency), "S21")
+    error = model.in_band_error_db(frequency, known.response(frequency), fitted.response(frequency))
+    assert error == pytest.approx(20 * math.log10(2), abs=1e-3)
+
+
+def test_response_with_nan_fails():
+    frequency, known = sweep(), known_gain()
+    response = known.response(frequency)
+    response[100] = np.nan
+    with pytest.raises(MeasureError):
+        model.fit_rational(frequency, response, "S21")
+
+
+def test_real_response_fails():
+    frequency = sweep()
+    with pytest.raises(MeasureError):
+        model.fit_rational(frequency, np.abs(known_gain().response(frequency)), "S21")
+
+
+def test_sweep_short_of_the_fit_range_fails():
+    frequency = np.geomspace(3e9, 5e9, 200)
+    with pytest.raises(MeasureError):
+        model.fit_rational(frequency, known_gain().response(frequency), "S21")
+
+
+def test_noise_that_no_fit_follows_fails():
+    frequency = sweep()
+    noise = np.random.default_rng(3).normal(size=(2, len(frequency)))
+    with pytest.raises(MeasureError):
+        model.fit_rational(frequency, noise[0] + 1j * noise[1], "S21")
+
+
+# S21 COMPARISON
+
+@pytest.mark.parametrize("low, high", [(0.3, -0.1), (-0.1, 0.3), (0.1, -0.3)])
+def test_s21_error_is_the_worst_point_in_either_order(low, high):
+    frequency = sweep()
+    known = known_gain().response(frequency)
+    edges = model.CHECK_POINTS[0], model.CHECK_POINTS[2]
+    tilt = low + (high - low) * (frequency - edges[0]) / (edges[1] - edges[0])
+    other = known * 10 ** (tilt / 20)
+    assert model_bench.s21_error_db(frequency, known, frequency, other) == pytest.approx(0.3, abs=1e-6)
+    assert model_bench.s21_error_db(frequency, other, frequency, known) == pytest.approx(0.3, abs=1e-6)
+
+
+# SETTLING TIME CONSTANTS
+
+def tone_run(rise, fall, delay, woken=20e-9, asleep=180e-9, stop=230e-9):
+    time = np.arange(0, stop, 2e-12)
+    gain = np.where(time < woken + delay, 0.0, 1 - np.exp(-np.maximum(time - woken - delay, 0) / rise))
+    at_sleep = 1 - math.exp(-(asleep - woken - delay) / rise)
+    decay = at_sleep * np.exp(-np.maximum(time - asleep - delay, 0) / fall)
+    gain = np.where(time < asleep + delay, gain, decay)
+    return time, 0.03 * gain * np.cos(2 * math.pi * CARRIER_HZ * time)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.5e-9, 0.25e-9), (2e-9, 4e-9)])
+def test_known_time_constants_are_recovered(rise, fall):
+    time, output = tone_run(rise, fall, 0.2e-9)
+    wake_tau, sleep_tau = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9)
+    assert wake_tau == pytest.approx(rise, rel=0.02)
+    assert sleep_tau == pytest.approx(fall, rel=0.02)
+
+
+def test_settling_times_follow_the_limit():
+    # a first-order rise settles within 1 dB after tau ln(1 / (1 - 10^(-1/20)))
+    time, output = tone_run(1e-9, 1e-9, 0.0)
+    centres = time[::8]
+    level = 1 - np.exp(-np.maximum(centres - 20e-9, 0) / 1e-9)
+    times = model.settling_times(centres, level, 20e-9, [1.0], above=True)
+    assert times[0] == pytest.approx(1e-9 * math.log(1 / (1 - 10 ** (-1 / 20))), rel=0.01)
+
+
+def test_envelope_that_never_settles_fails():
+    centres = np.linspace(0, 100e-9, 1000)
+    with pytest.raises(MeasureError):
+        model.settling_times(centres, np.full_like(centres, 0.5), 10e-9, [1.0], above=True)
+
+
+def test_flat_output_fails():
+    time = np.arange(0, 230e-9, 2e-12)
+    with pytest.raises(MeasureError):
+        model.wake_taus(time, 0 * time, 20e-9, 180e-9, 0.0, 120e-9, 170e-9)
+
+
+# ENABLE KICK
+
+def test_known_kick_is_recovered():
+    time = np.arange(0, 40e-9, model.KICK_STEP)
+    kick = model.kick_shape(time, 20e-9, 0.5, 0.1e-9, 0.22e-9, 0.2e-9)
+    output = kick + 0.03 * np.cos(2 * math.pi * CARRIER_HZ * time)
+    volts, rise, decay, delay, residual = model.fit_kick(time, output, 20e-9)
+    assert volts == pytest.approx(0.5, rel=0.02)
+    assert rise == pytest.approx(0.1e-9, rel=0.02)
+    assert decay == pytest.approx(0.22e-9, rel=0.02)
+    assert delay == pytest.approx(0.2e-9, abs=2e-12)
+    assert residual < 1e-3
+
+
+def test_negative_kick_keeps_its_sign():
+    time = np.arange(0, 40e-9, model.KICK_STEP)
+    volts, rise, decay, delay, _ = model.fit_kick(time, model.kick_shape(time, 20e-9, -0.3, 0.05e-9, 0.4e-9, 0.5e-9), 20e-9)
+    assert volts == pytest.approx(-0.3, rel=0.02)
+    assert delay == pytest.approx(0.5e-9, abs=2e-12)
+
+
+def test_run_too_short_for_the_kick_fails():
+    time = np.arange(0, 25e-9, model.KICK_STEP)
+    with pytest.raises(MeasureError):
+        model.fit_kick(time, model.kick_shape(time, 20e-9, 0.5, 0.1e-9, 0.2e-9, 0.2e-9), 20e-9)
+
+
+# PARAMETER CARD
+
+def test_card_round_trip(tmp_path):
+    path = tmp_path / "card.spice"
+    path.write_text(model.model_card("fitted", known_gain(), known_gain(), 0.5e-9, 0.4e-9, (0.5, 1e-10, 2e-10, 2e-10), 0.6))
+    values = model.read_card(path)
+    assert values["gain_pole_im1"] == pytest.approx(31.0e9)
+    assert values["gain_residue_im2"] == pytest.approx(6.0e9)
+    assert values["wake_tau"] == pytest.approx(0.5e-9)
+    assert values["enable_delay"] == pytest.approx(2e-10)
+
+
+def test_missing_card_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.read_card(tmp_path / "card.spice")
+
+
+@pytest.mark.parametrize("case", ["empty.txt", "garbled.txt", "nan.txt"])
+def test_garbled_card_fails(tmp_path, case):
+    shutil.copy(CASES / case, tmp_path / "card.spice")
+    with pytest.raises(MeasureError):
+        model.read_card(tmp_path / "card.spice")
+
+
+# BENCH INPUTS
+
+@pytest.mark.parametrize("case", ["empty.txt", "header_only.txt", "garbled.txt", "short_row.txt", "nan.txt"])
+def test_garbled_sparams_fail(tmp_path, case):
+    shutil.copy(CASES / case, tmp_path / "sparams.txt")
+    with pytest.raises(MeasureError):
+        model_bench.sparams(tmp_path)
+
+
+def test_bench_without_its_environment_fails(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "meas.model_bench"], cwd=ROOT, capture_output=True, text=True,
+                          env={"PATH": os.environ["PATH"], "SIGNOFF_DIR": str(tmp_path)}, timeout=60)
+    assert done.returncode != 0
+    assert "error: model:" in done.stderr and done.stdout == ""
+
+
+# VERILOG-A MODEL IN NGSPICE
+
+def run_model_deck(tmp_path, card, body):
+    (tmp_path / "card.spice").write_text(card)
+    (tmp_path / "run.sp").write_text("sagpulse_model check\n.include card.spice\n" + body + "\n.end\n")
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "error" not in (done.stdout + done.stderr).lower(), done.stdout
+
+
+def test_compiled_model_gives_the_fitted_s21_and_s11(tmp_path):
+    assert OSDI.is_file(), "build/model/sagpulse.osdi is missing: run make model"
+    gain = known_gain()
+    match = model.Rational(0.2, np.array([-5e9 + 24e9j]), np.array([-2e9 + 1e9j]))
+    card = model.model_card("fitted", gain, match, 1e-9, 1e-9, (0.0, 1e-10, 1e-10, 1e-11), 0.6)
+    run_model_deck(tmp_path, card, """ven en 0 1.2
+v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+cmixer rf_out 0 100f
+nmodel rf_in rf_out en 0 fitted
+.control
+sp lin 41 1G 9G
+set wr_singlescale
+set wr_vecnames
+let s11 = s_1_1
+let s21 = s_2_1
+wrdata sparams.txt s11 s21
+.endc""")
+    frequency, s11, s21 = model_bench.sparams(tmp_path)
+    assert np.allclose(s21, gain.response(frequency), rtol=1e-6, atol=1e-9)
+    assert np.allclose(s11, match.response(frequency), rtol=1e-6, atol=1e-9)
+
+
+def test_compiled_model_settles_with_its_time_constant(tmp_path):
+    assert OSDI.is_file(), "build/model/sagpulse.osdi is missing: run make model"
+    flat = model.Rational(0.0, np.array([-1e10 + 1e6j]), np.array([0.0 + 0.0j]))
+    card = model.model_card("fitted", flat, flat, 2e-9, 1e-9, (0.0, 1e-10, 1e-10, 1e-11), 0.6)
+    card = card.replace("gain_direct=0", "gain_direct=1")
+    run_model_deck(tmp_path, card, """ven en 0 pwl(0 0 10n 0 10.01n 1.2 30n 1.2 30.01n 0)
+vin rf_in 0 dc 0.1
+rload rf_out 0 50
+nmodel rf_in rf_out en 0 fitted
+.control
+tran 10p 50n 0 20p
+set wr_singlescale
+set wr_vecnames
+let output = v(rf_out)
+wrdata step.txt output
+.endc""")
+    from meas.waveform import read_table
+    data = read_table(tmp_path / "step.txt", ["output"])
+    time, output = data["scale"], data["output"]
+    # vin is the whole port voltage and S11 = 0, so a1 = 0.1 V and the settled output is 0.1 V
+    assert np.interp(10.005e-9 + 2e-9, time, output) == pytest.approx(0.1 * (1 - math.exp(-1)), rel=0.02)
+    assert np.interp(10.005e-9 + 10e-9, time, output) == pytest.approx(0.1, rel=0.01)
+    assert np.interp(30.005e-9 + 1e-9, time, output) == pytest.approx(0.1 * math.exp(-1), rel=0.03)
