@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all setup netlist seq cosim layout model plot build bench burst burst-transistors crossings test signoff clean
+.PHONY: all setup netlist seq cosim layout model plot build bench burst burst-transistors burst-train crossings test signoff clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -119,6 +119,29 @@ build/transistors/burst.sp: benches/burst.sp
 
 burst-transistors: build build/transistors/burst.sp
 	signoff sim $(TRANSISTOR_CONFIG) burst --corner tt,ss_cold -j 2 --out build/burst-transistors
+
+# BURST TRAIN ON THE MODEL
+# The model bench fits the extracted core at each corner, then the fitted model runs 204 bursts with off
+# times from one cycle to 1.0016 us. ss_rc_bcs_hot has the least pulse fidelity of the six corners. A
+# bench that misses one of its own rows still leaves its fit, so its status is logged and the train
+# goes on. The summary is written even when a corner fails, and the target fails after it.
+BURST_TRAIN_CORNERS ?= tt ss_rc_bcs_hot
+
+burst-train: build
+	mkdir -p build/burst-train runs
+	status=0; for corner in $(BURST_TRAIN_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/burst-train/$$corner \
+	        > build/burst-train/$$corner.bench.log 2>&1; \
+	    echo "exit status $$?" >> build/burst-train/$$corner.bench.log; \
+	    rm -f build/burst-train/$$corner.csv; \
+	    $(PYTHON) -m meas.burst_train run --corner $$corner --bench build/burst-train/$$corner/spec/model/$$corner \
+	        --init build/burst-train/$$corner/spice --work build/burst-train/$$corner/train \
+	        --csv build/burst-train/$$corner.csv > build/burst-train/$$corner.train.log 2>&1 || status=1; \
+	    tail -1 build/burst-train/$$corner.train.log; \
+	done; \
+	$(PYTHON) -m meas.burst_train summary --build build/burst-train --csv runs/burst_train.csv \
+	    --markdown runs/burst_train.md $(BURST_TRAIN_CORNERS) || status=1; \
+	exit $$status
 
 # CROSSINGS
 # Each block's shortest bench at the corners that cross the specification's ranges, outside CI.

@@ -215,7 +215,7 @@ def grid_before(grid, woken):
 
 # PARAMETER CARD
 
-def model_card(name, gain, match, wake_tau, sleep_tau, kick, threshold):
+def model_card(name, gain, match, wake_tau, sleep_tau, kick, threshold, enable_load):
     """An ngspice .model card of sagpulse_model, with kick as volts, rise, decay and delay."""
     values = {"omega_scale": OMEGA_SCALE}
     for prefix, rational in (("gain", gain), ("match", match)):
@@ -227,7 +227,8 @@ def model_card(name, gain, match, wake_tau, sleep_tau, kick, threshold):
                        f"{prefix}_residue_re{index}": residue.real,
                        f"{prefix}_residue_im{index}": residue.imag if pole.imag > 0 else -residue.imag}
     values |= {"wake_tau": wake_tau, "sleep_tau": sleep_tau, "kick_volts": kick[0], "kick_rise": kick[1],
-               "kick_decay": kick[2], "enable_delay": kick[3], "enable_threshold": threshold}
+               "kick_decay": kick[2], "enable_delay": kick[3], "enable_threshold": threshold,
+               "enable_capacitance": enable_load}
     lines = [f".model {name} sagpulse_model"] + [f"+ {key}={value:.10g}" for key, value in values.items()]
     return "\n".join(lines) + "\n"
 

@@ -16,6 +16,7 @@ CARD_NAME = "sagpulse_fitted"
 CARD_FILE = "sagpulse_model.spice"
 RUN_MINUTES = 10
 HELD_RANGE = (0.2, 1.0)  # V, a plausible on-state vb
+LOAD_RANGE = (1e-15, 1e-12)  # F, a plausible load of core_en
 
 
 def environment_path(name):
@@ -52,15 +53,32 @@ def run_deck(folder, deck, outputs):
             raise MeasureError(f"{folder.name}/{deck} wrote no {name}")
 
 
-def read_held(path):
-    words = path.read_text().split()
+def read_number(path, name):
+    words = path.read_text().split() if path.is_file() else []
     try:
-        held = float(words[words.index("held") + 2])
+        return float(words[words.index(name) + 2])
     except (ValueError, IndexError):
-        raise MeasureError(f"{path} gives no held bias") from None
+        raise MeasureError(f"{path} gives no {name}") from None
+
+
+def read_held(path):
+    held = read_number(path, "held")
     if not HELD_RANGE[0] <= held <= HELD_RANGE[1]:
         raise MeasureError(f"the on-state vb is {held:.4g} V, outside {HELD_RANGE[0]} to {HELD_RANGE[1]} V")
     return held
+
+
+def enable_load(folder, vdd):
+    """Mean capacitance of core_en with the core off and on."""
+    loads = []
+    for level in (0.0, vdd):
+        (folder / "enable_level.spice").write_text(f".param enable_level={level:.6g}\n")
+        run_deck(folder, "enable_load.sp", ["enable_load.txt"])
+        loads.append(read_number(folder / "enable_load.txt", "load"))
+    if not all(LOAD_RANGE[0] <= load <= LOAD_RANGE[1] for load in loads):
+        raise MeasureError(f"core_en loads {loads[0] * 1e15:.4g} fF off and {loads[1] * 1e15:.4g} fF on, outside "
+                           f"{LOAD_RANGE[0] * 1e15:g} to {LOAD_RANGE[1] * 1e15:g} fF")
+    return float(np.mean(loads))
 
 
 def transistor_folder(root, header, netlist):
@@ -136,6 +154,7 @@ def main():
     run_deck(transistors, "held.sp", ["held.txt"])
     held = read_held(transistors / "held.txt")
     (transistors / "held.spice").write_text(f".ic v(xdut.xcore.vb)={held:.10g}\n")
+    load = enable_load(transistors, vdd)
     run_deck(transistors, "sparams.sp", ["sparams.txt"])
     run_deck(transistors, "wake.sp", ["wake.txt"])
 
@@ -145,10 +164,12 @@ def main():
     match = model.fit_rational(frequency, s11, "S11")
     time, data, woken, asleep, wake_transistors, settle_start = wake_run(transistors)
     kick = model.fit_kick(time, data["output"], woken)
-    wake_tau, sleep_tau = model.wake_taus(time, data["output"], woken, asleep, kick[3], settle_start, settle_start + 50e-9)
+    # The model adds its kick apart from the gain, so the gain is fitted with the kick taken out.
+    gain_only = data["output"] - model.kick_shape(time, woken, *kick[:4]) + model.kick_shape(time, asleep, *kick[:4])
+    wake_tau, sleep_tau = model.wake_taus(time, gain_only, woken, asleep, kick[3], settle_start, settle_start + 50e-9)
     card = root / CARD_FILE
-    card.write_text(model.model_card(CARD_NAME, gain, match, wake_tau, sleep_tau, kick[:4], 0.5 * vdd))
-    figures |= {"held_v": held, "gain_pairs": len(gain.poles), "match_pairs": len(match.poles),
+    card.write_text(model.model_card(CARD_NAME, gain, match, wake_tau, sleep_tau, kick[:4], 0.5 * vdd, load))
+    figures |= {"held_v": held, "enable_load_ff": load * 1e15, "gain_pairs": len(gain.poles), "match_pairs": len(match.poles),
                 "wake_tau_ns": wake_tau * 1e9, "sleep_tau_ns": sleep_tau * 1e9, "kick_mv": kick[0] * 1e3,
                 "kick_rise_ns": kick[1] * 1e9, "kick_decay_ns": kick[2] * 1e9, "enable_delay_ns": kick[3] * 1e9,
                 "kick_residual": kick[4]}

@@ -54,6 +54,7 @@ module sagpulse_model(rf_in, rf_out, en, ref);
     parameter real kick_decay = 1e-10 from (0:inf);    // s, high-pass onto the 50 ohm load
     parameter real enable_delay = 1e-12 from (0:inf);  // s, from the en crossing to the core's switches
     parameter real enable_threshold = 0.6;             // V
+    parameter real enable_capacitance = 0 from [0:inf);  // F, load of the core's enable drivers
     parameter real enable_slope = 0.02 from (0:inf);   // V, width of the logistic threshold
 
     real a1, b1, b2, enabled, tau;
@@ -112,6 +113,7 @@ module sagpulse_model(rf_in, rf_out, en, ref);
         I(enable_filtered, ref) <+ ddt(V(enable_filtered, ref)) / omega_scale
             - (V(en, ref) - V(enable_filtered, ref)) * `M_LN2 / (enable_delay * omega_scale);
         enabled = 1 / (1 + exp(-(V(enable_filtered, ref) - enable_threshold) / enable_slope));
+        I(en, ref) <+ ddt(enable_capacitance * V(en, ref));
         tau = sleep_tau + (wake_tau - sleep_tau) * enabled;
         I(awake, ref) <+ ddt(V(awake, ref)) / omega_scale - (enabled - V(awake, ref)) / (tau * omega_scale);
 

@@ -153,12 +153,13 @@ def test_run_too_short_for_the_kick_fails():
 
 def test_card_round_trip(tmp_path):
     path = tmp_path / "card.spice"
-    path.write_text(model.model_card("fitted", known_gain(), known_gain(), 0.5e-9, 0.4e-9, (0.5, 1e-10, 2e-10, 2e-10), 0.6))
+    path.write_text(model.model_card("fitted", known_gain(), known_gain(), 0.5e-9, 0.4e-9, (0.5, 1e-10, 2e-10, 2e-10), 0.6, 30e-15))
     values = model.read_card(path)
     assert values["gain_pole_im1"] == pytest.approx(31.0e9)
     assert values["gain_residue_im2"] == pytest.approx(6.0e9)
     assert values["wake_tau"] == pytest.approx(0.5e-9)
     assert values["enable_delay"] == pytest.approx(2e-10)
+    assert values["enable_capacitance"] == pytest.approx(30e-15)
 
 
 def test_missing_card_fails(tmp_path):
@@ -205,7 +206,7 @@ def test_compiled_model_gives_the_fitted_s21_and_s11(tmp_path):
     assert OSDI.is_file(), "build/model/sagpulse.osdi is missing: run make model"
     gain = known_gain()
     match = model.Rational(0.2, np.array([-5e9 + 24e9j]), np.array([-2e9 + 1e9j]))
-    card = model.model_card("fitted", gain, match, 1e-9, 1e-9, (0.0, 1e-10, 1e-10, 1e-11), 0.6)
+    card = model.model_card("fitted", gain, match, 1e-9, 1e-9, (0.0, 1e-10, 1e-10, 1e-11), 0.6, 0.0)
     run_model_deck(tmp_path, card, """ven en 0 1.2
 v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
@@ -227,7 +228,7 @@ wrdata sparams.txt s11 s21
 def test_compiled_model_settles_with_its_time_constant(tmp_path):
     assert OSDI.is_file(), "build/model/sagpulse.osdi is missing: run make model"
     flat = model.Rational(0.0, np.array([-1e10 + 1e6j]), np.array([0.0 + 0.0j]))
-    card = model.model_card("fitted", flat, flat, 2e-9, 1e-9, (0.0, 1e-10, 1e-10, 1e-11), 0.6)
+    card = model.model_card("fitted", flat, flat, 2e-9, 1e-9, (0.0, 1e-10, 1e-10, 1e-11), 0.6, 30e-15)
     card = card.replace("gain_direct=0", "gain_direct=1")
     run_model_deck(tmp_path, card, """ven en 0 pwl(0 0 10n 0 10.01n 1.2 30n 1.2 30.01n 0)
 vin rf_in 0 dc 0.1

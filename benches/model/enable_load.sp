@@ -1,0 +1,25 @@
+sagpulse_rf load on core_en at one level
+.include dut.spice
+.include enable_level.spice
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+
+* CONTROL
+ven core_en 0 dc {enable_level} ac 1
+vref_en ref_en 0 {enable_level}
+vhold hold 0 {enable_level}
+
+* PORTS
+rsrc rf_in 0 50
+rload rf_out 0 50
+cmixer rf_out 0 100f
+
+.nodeset v(xdut.xcore.vref)=0.6 v(xdut.xcore.vb)=0.6
+
+.control
+ac lin 1 100meg 100meg
+let load = -imag(i(ven)) / (2*pi*100e6)
+print load > enable_load.txt
+.endc
+.end
