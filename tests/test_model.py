@@ -248,3 +248,59 @@ wrdata step.txt output
     assert np.interp(10.005e-9 + 2e-9, time, output) == pytest.approx(0.1 * (1 - math.exp(-1)), rel=0.02)
     assert np.interp(10.005e-9 + 10e-9, time, output) == pytest.approx(0.1, rel=0.01)
     assert np.interp(30.005e-9 + 1e-9, time, output) == pytest.approx(0.1 * math.exp(-1), rel=0.03)
+
+
+# BURST TRAIN
+
+def test_schedule_spans_one_cycle_to_a_microsecond():
+    from meas import burst_train
+    rises, falls, offs = burst_train.schedule()
+    assert len(rises) == burst_train.BURSTS >= 200
+    assert math.isnan(offs[0])
+    assert np.nanmin(offs) == pytest.approx(8.0128e-9)
+    assert np.nanmax(offs) == pytest.approx(1.0016e-6)
+    assert np.allclose(rises[1:] - falls[:-1], offs[1:])
+
+
+def test_train_measures_every_burst(tmp_path):
+    from meas import burst_train
+    from meas.pulse import reference
+    rises = np.array([100e-9, 300e-9])
+    falls = rises + 104e-9
+    time = np.arange(0, 420e-9, 2e-12)
+    source = sum(reference(time - rise - burst_train.PULSE_DELAY) for rise in rises) * 0.01
+    # the second burst is amplified half as much, so it must read 6 dB lower
+    output = 2.5 * 0.01 * reference(time - rises[0] - burst_train.PULSE_DELAY - 0.3e-9)
+    output += 1.25 * 0.01 * reference(time - rises[1] - burst_train.PULSE_DELAY - 0.3e-9)
+    enable = 1.2 * np.any([(time >= rise + 100e-12) & (time < fall) for rise, fall in zip(rises, falls)], axis=0)
+    write_table(tmp_path / "train.txt", ("time", time), {"source": source, "output": output, "enable": enable})
+    rows = burst_train.measure(tmp_path, rises, falls, np.array([math.nan, 96e-9]), 1.2)
+    assert [row["fidelity"] for row in rows] == pytest.approx([1, 1], abs=1e-3)
+    assert rows[0]["gain_db"] == pytest.approx(10 * math.log10(4 * 2.5 ** 2), abs=0.01)
+    assert rows[0]["gain_db"] - rows[1]["gain_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_train_with_a_missing_wake_fails(tmp_path):
+    from meas import burst_train
+    time = np.arange(0, 420e-9, 2e-12)
+    enable = 1.2 * ((time >= 100e-9) & (time < 204e-9))
+    write_table(tmp_path / "train.txt", ("time", time), {"source": 0 * time, "output": 0 * time, "enable": enable})
+    with pytest.raises(MeasureError):
+        burst_train.measure(tmp_path, np.array([100e-9, 300e-9]), np.array([204e-9, 404e-9]),
+                            np.array([math.nan, 96e-9]), 1.2)
+
+
+def test_train_without_a_finished_bench_fails(tmp_path):
+    from meas import burst_train
+    with pytest.raises(MeasureError):
+        burst_train.main(["run", "--corner", "tt", "--bench", str(tmp_path), "--init", str(tmp_path),
+                          "--work", str(tmp_path / "work"), "--csv", str(tmp_path / "tt.csv")])
+
+
+def test_summary_of_a_corner_that_did_not_run_fails(tmp_path):
+    from meas import burst_train
+    (tmp_path / "tt.train.log").write_text("error: burst_train: the train run failed\n")
+    code = burst_train.main(["summary", "--build", str(tmp_path), "--csv", str(tmp_path / "all.csv"),
+                             "--markdown", str(tmp_path / "summary.md"), "tt"])
+    assert code == 1
+    assert "did not run to its end" in (tmp_path / "summary.md").read_text()
