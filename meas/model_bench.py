@@ -169,7 +169,9 @@ def main():
     wake_tau, sleep_tau = model.wake_taus(time, gain_only, woken, asleep, kick[3], settle_start, settle_start + 50e-9)
     card = root / CARD_FILE
     card.write_text(model.model_card(CARD_NAME, gain, match, wake_tau, sleep_tau, kick[:4], 0.5 * vdd, load))
-    figures |= {"held_v": held, "enable_load_ff": load * 1e15, "gain_pairs": len(gain.poles), "match_pairs": len(match.poles),
+    figures |= {"fit_error_db": max(model.in_band_error_db(frequency, s21, gain.response(frequency)),
+                                    model.in_band_error_db(frequency, s11, match.response(frequency))),
+                "held_v": held, "enable_load_ff": load * 1e15, "gain_pairs": len(gain.poles), "match_pairs": len(match.poles),
                 "wake_tau_ns": wake_tau * 1e9, "sleep_tau_ns": sleep_tau * 1e9, "kick_mv": kick[0] * 1e3,
                 "kick_rise_ns": kick[1] * 1e9, "kick_decay_ns": kick[2] * 1e9, "enable_delay_ns": kick[3] * 1e9,
                 "kick_residual": kick[4]}
@@ -182,6 +184,7 @@ def main():
     wake_model = wake_run(behavioural)[4]
     figures |= {"s21_centre_db_transistors": s21_at(frequency, s21)[1],
                 "s21_centre_db_model": s21_at(model_frequency, model_s21)[1],
+                "s21_min_db_model": float(np.min(s21_at(model_frequency, model_s21))),
                 "s21_error_db": s21_error_db(model_frequency, model_s21, frequency, s21),
                 "wake_ns_transistors": wake_transistors, "wake_ns_model": wake_model,
                 "wake_error_ns": abs(wake_model - wake_transistors)}
