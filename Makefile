@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all setup netlist seq cosim layout model plot build bench burst burst-transistors burst-train crossings test signoff clean
+.PHONY: all setup netlist seq cosim layout model plot build bench burst burst-transistors burst-train datasheet-plots crossings test signoff clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -149,8 +149,18 @@ burst-train: build
 	    tail -1 build/burst-train/$$corner.train.log; \
 	done; \
 	$(PYTHON) -m meas.burst_train summary --build build/burst-train --csv runs/burst_train.csv \
-	    --markdown runs/burst_train.md $(BURST_TRAIN_CORNERS) || status=1; \
+	    --markdown runs/burst_train.md --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with local changes')" \
+	    $(BURST_TRAIN_CORNERS) || status=1; \
 	exit $$status
+
+# DATASHEET PLOTS
+# The small-signal benches, the reference pulse and the wake at the five corners, on the extracted
+# core, drawn with the burst train recorded in runs/. About seven minutes on three cores.
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+datasheet-plots: build
+	signoff sim $(CONFIG) sparams noise pulse wake --corner $(DATASHEET_CORNERS) --samples 0 -j 3 --out build/datasheet
+	PYTHONPATH=. $(PYTHON) doc/plot_datasheet.py build/datasheet runs/burst_train.csv doc
 
 # CROSSINGS
 # Each block's shortest bench at the corners that cross the specification's ranges, outside CI.

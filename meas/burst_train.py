@@ -167,7 +167,10 @@ def read_rows(path):
 
 def summarise(arguments):
     lines = ["# Burst train on the fitted model", "",
-             "Written by `make burst-train` (meas/burst_train.py). Do not edit by hand.", ""]
+             "Written by `make burst-train` (meas/burst_train.py). Do not edit by hand.", "",
+             f"Sources of commit {arguments.commit}. At each corner the model bench fits the model to the extracted "
+             "core, and the fitted model then runs the train. The model holds no bias node, so the droop of the held "
+             "bias over an off time is not in these runs. The transistor burst benches carry it.", ""]
     every, failed = [], False
     for corner in arguments.corners:
         rows = read_rows(arguments.build / f"{corner}.csv")
@@ -232,6 +235,7 @@ def main(argv=None):
     summary.add_argument("--build", required=True, type=Path)
     summary.add_argument("--csv", required=True, type=Path)
     summary.add_argument("--markdown", required=True, type=Path)
+    summary.add_argument("--commit", required=True, help="the commit of the sources that ran")
     summary.add_argument("corners", nargs="+")
     arguments = parser.parse_args(argv)
     return run_corner(arguments) if arguments.step == "run" else summarise(arguments)

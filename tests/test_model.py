@@ -301,6 +301,6 @@ def test_summary_of_a_corner_that_did_not_run_fails(tmp_path):
     from meas import burst_train
     (tmp_path / "tt.train.log").write_text("error: burst_train: the train run failed\n")
     code = burst_train.main(["summary", "--build", str(tmp_path), "--csv", str(tmp_path / "all.csv"),
-                             "--markdown", str(tmp_path / "summary.md"), "tt"])
+                             "--markdown", str(tmp_path / "summary.md"), "--commit", "0000000", "tt"])
     assert code == 1
     assert "did not run to its end" in (tmp_path / "summary.md").read_text()
