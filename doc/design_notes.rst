@@ -207,7 +207,8 @@ of wiring in all). The RF nets:
 
 The 36 fF from g1 to vss, most of it under the bottom plate of Cin, and 17 fF from g1 to src add
 to Cgs of M1. They lower Re(Zin) and pull the input resonance down, which costs about 4 dB of S11
-against the schematic (table below).
+against the schematic. At tt the schematic gives -12.17 dB and the extracted core -8.01 dB
+(``signoff sim sparams`` with and without ``--schematic`` on commit d76ab2b).
 
 Magic extracts every finger as its own device, 672 fingers for 37 devices of the schematic, which
 made a whole-circuit run about fifteen times slower. ``make layout`` therefore merges the equal
@@ -318,6 +319,47 @@ with Chold empty. runs/burst_transistors.md keeps the same table.
      - 1.1 min
 
 The co-simulated fidelity is 0.00025 lower at both corners and the gains agree within 0.01 dB.
+
+Sequencer flow
+--------------
+
+``make build`` runs the kit's stock OpenROAD flow on rtl/sagpulse_seq.sv through
+flow/logic_flow.sh, with the settings in flow/orfs/, and copies its final netlist into
+build/seq/sagpulse_seq.v. That one netlist is written as SPICE for the power and standby decks,
+compiled for the co-simulation and read by the reset test, and the logic_flow bench runs the flow
+again and fails when its netlist differs. The flow times the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with a 5% derate and 0.1 ns of clock uncertainty.
+
+On commit 1cb690b the flow gave a setup slack of 4.70 ns (slow) and a hold slack of 0.085 ns
+(fast), no routing, antenna, slew, fanout or capacitance violation, and 119 cells. The Yosys
+netlist that the decks read before had 83. The extra cells are buffers from the repair steps and
+one delay cell on the en input for hold. clk still drives only sg13g2_lgcp_1, which
+tests/test_clock_load.py checks on every build. The power-down current at ff_hot rose from 3.20 uA
+with the Yosys netlist (CI of commit ba82f96) to 3.41 uA with the routed one (``signoff sim
+standby ff_hot`` on commit d76ab2b), and the active power at tt stays 12.56 mW.
+
+Three settings are not the flow's defaults. The stock report gives setup slack over all corners
+and no hold slack, so flow/orfs/final_checks.tcl writes the worst path of each kind at each
+corner. Timing is repaired after the clock tree with the constraints sourced again, because the
+port budgets count from the built tree. Decap cells are kept out of the fill, because their gate
+leakage would count in the power-down current.
+
+Behavioural model
+-----------------
+
+The model bench (meas/model_bench.py) runs at every corner on the extracted core. It runs
+sagpulse_rf with its control pins driven through kit cells: an operating point for the held vb, a
+small-signal run for the load of core_en, an S-parameter sweep from 0.1 to 20.5 GHz and a 230 ns
+wake and sleep with a 4 GHz tone. S21 and S11 are each fitted by scikit-rf's vector fitting over
+2 to 7 GHz with one to three complex pole pairs, with and without a constant, and the fit with the
+least error in the channel is kept. The kick that the buffer's bias step puts on rf_out, its delay
+after core_en, and the wake and sleep time constants are fitted to the wake run with scipy. The
+card is then run on the same decks, and both views are compared on the reference pulse and on a
+pulse centred 0.5 ns after core_en rises. A run takes about 1.5 minutes on one core.
+
+The wake time constant of the model is 0.24 ns at tt. The analog wake of the core after core_en is
+about 1.2 ns, because M1 and M4 are biased from Chold as soon as their switches close. The wake of
+the whole circuit (8.7 ns at tt) is mostly the clock cycle that en waits before it is sampled.
 
 Crossings
 ---------
@@ -479,6 +521,9 @@ Whole-circuit benches blind to a core that stays on
    before the en edge. The test now amplifies throughout.
 
 Bench writing
+   - ``signoff run --only faults`` runs the whole clean configuration before the faulted copies,
+     so a single fault is checked faster by applying its patch to a copy by hand and running its
+     bench there with ``signoff sim``.
    - A ``.sp`` analysis with save lines gave no data. The sparams deck saves nothing.
    - Braces inside a ``.control`` tran line are not evaluated. Times are given in the netlist's
      .tran line.
@@ -498,6 +543,29 @@ Mref headroom under mismatch at ss with bcs resistors
    level with d1. On the extracted core the least sample is 0.102 V (M1) and S21 at tt fell from
    15.31 to 15.20 dB. The case is kept in CI as the corner ss_rc_bcs_hot of signoff/sagpulse.toml
    with the own row headroom_mismatch.
+
+Model: wake transient on the extracted core
+   The first model fitted its wake time constants to the transistor output with the enable kick
+   still in it, and its en input drew no current. On the schematic its pulse on the wake transient
+   agreed with the transistors within 0.0063, but on the extracted core the difference was 0.110
+   at tt, 0.055 at ss_hot and 0.099 at ff_hot, against the own row's 0.03. The time constants are
+   now fitted with the model's own kick taken out of the transistor output, and en is loaded with
+   the capacitance of core_en measured on the same core (about 32 fF, benches/model/enable_load.sp),
+   so that the kit buffer's edge into the model is as slow as into the core. The difference is
+   0.014 at tt and 0.0028 at ss_rc_bcs_hot (model benches of ``make burst-train`` on commit
+   a8b6f72).
+
+Model: a poor fit stopped the bench
+   The fit code stopped the bench when the best fit was more than 0.05 dB off in the channel. With
+   the planted Lpk fault the fit was 0.36 dB off, so the bench printed no figure at all and the
+   fitted gain could not be judged. A fit error up to 3 dB is now printed as the own row model_fit
+   (at most 0.05 dB), and the bench only stops above that. The faulted run at tt then gave
+   model_fit 0.36 dB and model_gain 1.67 dB, both missed.
+
+Co-simulation port order after the flow
+   d_cosim maps its digital vectors onto the ports of the top module in order. The flow writes the
+   ports of its netlist sorted by name, so the deck's vectors no longer met the ports they were
+   written for. flow/sagpulse_seq_cosim.v is a small top that restores the order of the RTL.
 
 Layout: clashes, shorts and opens met while drawing
    - Both rows of the bias block dropped to the channel tracks on metal3 and shorted core_en to the

@@ -56,14 +56,18 @@ and a review of the first landed circuit added R10 to R18.
      - Every wake keeps hold closed for at least four cycles in the
        sequencer.
      - short_bursts bench at ff_hot (own row short_bursts, wake_ns after the
-       twentieth off time, and vb_drift_mv). The logic bench with one- and
-       two-cycle en pulses is not built yet and is listed in signoff/pending.
+       twentieth off time, and vb_drift_mv); logic bench (row logic_bench,
+       benches/logic_bench.sv), cases with one- and two-cycle en pulses and
+       twenty short bursts each followed by 1 us off. The planted fault
+       hold_two_cycles (an early en drop opens hold after two closed cycles)
+       gives 355 failures there.
    * - R6
      - With en low for exactly one cycle, the sleep row cut the reference
        while the wake row kept it.
      - minor
      - A wake sampled at j+1 cancels the pending cut of the reference.
-     - Sequencer RTL. The logic bench case is not built yet (pending).
+     - Logic bench (row logic_bench), cases with en low for exactly one
+       cycle and for one cycle inside the closed-hold cycles.
    * - R7
      - A reset synchroniser or clock buffer on the free-running clock breaks
        the 5 uA power-down limit at ff_hot.
@@ -111,8 +115,10 @@ and a review of the first landed circuit added R10 to R18.
      - The port table states a maximum off time of 1 us. After a longer
        one the host pulses rst_n, raises en and waits for ready, which
        follows a full precharge.
-     - The logic bench case is not built yet and is listed in
-       signoff/pending.
+     - Logic bench (row logic_bench), case of an off time above 1 us
+       followed by a reset pulse, where ready must wait for a full
+       precharge; its hold node model also shows the droop that a wake
+       taken without the reset would see.
    * - C4
      - Fidelity is normalised, so a burst with lost gain still passes.
      - serious
@@ -171,14 +177,23 @@ and a review of the first landed circuit added R10 to R18.
      - serious
      - One netlist for simulation, timing and routing once the flow exists,
        with a check that clk drives only the clock gate.
-     - Not built yet: the logic flow is listed in signoff/pending.
+     - make build runs the stock flow (flow/logic_flow.sh) and copies its
+       final netlist into the decks and the co-simulation;
+       tests/test_clock_load.py fails when clk drives anything but
+       sg13g2_lgcp_1 in it (planted case tests/cases/clk_buffer.v); the
+       logic_flow bench checks that the netlist it routes is the one
+       simulated (rows logic_setup, logic_hold, logic_route); row
+       pd_current on the routed netlist.
    * - R15
      - model_agreement cannot fail, since fidelity is near 0.999 for any
        smooth band-pass.
      - serious
      - Own rows compare S21 at the channel centre and edges, wake_ns and the
        fidelity of a pulse on the wake transient.
-     - Not built yet: the model bench is listed in signoff/pending.
+     - Model bench (meas/model_bench.py) at every corner, own rows
+       model_s21, model_wake, model_wake_pulse, model_wake_ns, model_fit
+       and model_gain; tests/test_model.py. The planted fault lpk_tenth
+       moves the fitted gain and fails model_gain.
    * - R16
      - Capacitance-only extraction cannot show a shared ground under the
        mirror, where 2.1 ohm uses up the load-drop margin at ff_hot.

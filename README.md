@@ -122,6 +122,8 @@ make layout             # core layout in Magic and its extraction, in build/layo
 make plot               # doc/sagpulse_core_layout.png from the GDS
 make crossings          # the short benches at the crossings of the corners (outside CI)
 make burst-transistors  # the burst bench with the transistor sequencer at tt and ss_cold (outside CI)
+make burst-train        # the fitted model on 204 bursts at tt and ss_rc_bcs_hot, into runs/ (outside CI)
+make datasheet-plots    # the datasheet's plots in doc/, from their own runs at the five corners (outside CI)
 ```
 
 `make bench BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the
@@ -144,11 +146,12 @@ its final netlist is the one that the decks and the co-simulation read.
 | xschem/ | core schematics and symbols |
 | spice/ | inductor model, RF top (sagpulse_rf), whole top with the transistor sequencer (sagpulse) and with the co-simulated one (sagpulse_cosim) |
 | rtl/sagpulse_seq.sv | sequencer |
+| model/sagpulse.va | behavioural model, compiled by OpenVAF |
 | layout/ | core layout script, the EXTBlock step and the layout plot |
 | flow/ | the sequencer's OpenROAD flow (logic_flow.sh, its settings and constraints in flow/orfs/, the report reader), CDL writer and the SPICE and initial-state generators for the sequencer, and the finger merge of the extracted core |
-| benches/ | ngspice decks and the configurations of the runs outside CI (crossings, transistor burst) |
-| meas/ | measurements run as the benches' post steps |
-| tests/ | tests of the measurements and netlist steps, with cases in tests/cases/ written by tests/make_cases.py and the planted layout fault in tests/faults/ |
+| benches/ | ngspice decks, the model bench's decks in benches/model/, the sequencer's testbench and reset test with their runner (logic_bench.sv, logic_reset.sv, logic_run.py), and the configurations of the runs outside CI (crossings, transistor burst) |
+| meas/ | measurements run as the benches' post steps, the model fit and the model bench, and the burst train |
+| tests/ | tests of the measurements, the fit and the netlist steps, with cases in tests/cases/ written by tests/make_cases.py and the four planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (sagpulse.toml, core.toml), locked limits and the pending list |
-| doc/ | design review, design notes and the layout plot |
-| runs/ | recorded runs outside CI |
+| doc/ | datasheet with its plots and their script, design review, design notes and the layout plot |
+| runs/ | recorded runs outside CI (transistor burst, burst train) |
