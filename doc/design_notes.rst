@@ -269,10 +269,12 @@ dip. ff_cold gives the same picture (mu 1.008 at 0.1 GHz, above 1.24 from 1 GHz)
 Two views of the sequencer
 --------------------------
 
-The wake, burst and short_bursts benches co-simulate the synthesised sequencer in Icarus. ``make
-burst-transistors`` runs the same burst deck with the sequencer as 844 kit transistors (outside CI).
-Both views below are from the schematic of the core, on the sources of commit 782ea87, from reset
-with Chold empty. runs/burst_transistors.md keeps the same table.
+The wake, burst and short_bursts benches co-simulate the routed sequencer in Icarus. ``make
+burst-transistors`` runs the same burst deck with the sequencer as kit transistors (outside CI).
+Both views below are from the schematic of the core, on the sources of commit 1cb690b, from reset
+with Chold empty, and both read the final netlist of the flow. The co-simulated columns are from
+``signoff sim signoff/sagpulse.toml burst --corner tt,ss_cold --schematic``. runs/burst_transistors.md
+keeps the same table.
 
 .. list-table:: Burst bench, transistor and co-simulated sequencer, schematic
    :header-rows: 1
@@ -283,42 +285,44 @@ with Chold empty. runs/burst_transistors.md keeps the same table.
      - ss_cold, transistors
      - ss_cold, co-simulated
    * - first_fidelity
-     - 0.99915
-     - 0.99890
-     - 0.99907
-     - 0.99883
+     - 0.99918
+     - 0.99888
+     - 0.99909
+     - 0.99882
    * - first_gain_db
-     - 16.298
-     - 16.302
-     - 14.796
-     - 14.805
+     - 16.199
+     - 16.199
+     - 14.681
+     - 14.688
    * - burst_fidelity
-     - 0.99912
-     - 0.99886
+     - 0.99915
+     - 0.99885
      - 0.99903
-     - 0.99879
+     - 0.99878
    * - burst_gain_db
-     - 15.974
-     - 15.975
-     - 14.510
-     - 14.518
+     - 15.865
+     - 15.863
+     - 14.387
+     - 14.393
    * - vb_wake_error_mv
-     - -15.06
-     - -15.06
-     - -10.27
-     - -10.26
+     - -15.09
+     - -15.09
+     - -10.30
+     - -10.29
    * - off_current_ua
      - 0.0190
      - 0.0190
      - 0.0021
      - 0.0021
    * - Wall time
-     - 26.6 min
+     - 40.0 min
      - 1.1 min
-     - 28.7 min
-     - 1.1 min
+     - 45.1 min
+     - 1.2 min
 
-The co-simulated fidelity is 0.00025 lower at both corners and the gains agree within 0.01 dB.
+The co-simulated fidelity is 0.00025 to 0.00030 lower at both corners and the gains agree within
+0.01 dB. The transistor runs took 26.6 and 28.7 minutes with the Yosys netlist of 83 cells (commit
+782ea87), and 40 and 45 minutes with the routed one.
 
 Sequencer flow
 --------------
