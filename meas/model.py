@@ -17,7 +17,9 @@ CHECK_POINTS = (BAND_LOW, CARRIER_HZ, BAND_HIGH)
 OMEGA_SCALE = 2.5e10
 
 # Tolerances of the settling-time fits, in dB from the settled level.
-WAKE_TOLERANCES_DB = np.linspace(0.7, 1.4, 8)
+# The rise starts at the wake criterion's 1 dB. Below it the kick on g1 leaves a slow tail
+# (0.8 dB high for 17 ns at ff_cold), which a first-order fit cannot follow with the fast part.
+WAKE_TOLERANCES_DB = np.linspace(1.0, 2.0, 8)
 SLEEP_DEPTHS_DB = np.linspace(10.0, 30.0, 9)
 KICK_SPAN = (2e-9, 10e-9)  # before and after the en edge
 KICK_STEP = 1 / CARRIER_HZ / 32
