@@ -83,7 +83,7 @@ testbench. The corners are tt (1.2 V, 25 C), ss_cold (1.08 V, -20 C), ss_hot (1.
 ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C). ss_rc_bcs_hot (1.08 V, 85 C, slow MOS with
 low-resistance passives) is the least favourable crossing for pulse fidelity and is given where it
 was run. Gain, match, noise, fidelity and wake-up come from ``make datasheet-plots`` on commit
-a8b6f72 (``signoff sim signoff/sagpulse.toml sparams noise pulse wake`` at the five corners). Power
+db3497a (``signoff sim signoff/sagpulse.toml sparams noise pulse wake`` at the five corners). Power
 and power-down current come from ``signoff sim signoff/sagpulse.toml power --corner tt`` and
 ``standby --corner ff_hot`` on commit d76ab2b, with the routed sequencer as kit transistors.
 
@@ -188,7 +188,7 @@ same corner. Its gain settles with a first-order time constant after en rises, b
 and an output kick through Cout, all fitted to a transistor wake run of sagpulse_rf with core_en
 driven directly. The model bench (``signoff sim signoff/sagpulse.toml model``) writes the fitted
 card into its run folder at each corner. The figures below are from the model benches that ``make
-burst-train`` ran on commit a8b6f72.
+burst-train`` ran on commit db3497a.
 
 .. list-table::
    :header-rows: 1
@@ -216,14 +216,14 @@ burst-train`` ran on commit a8b6f72.
      - 13.91 dB
    * - Wake-up after core_en
      - 1.16 ns
+     - 1.22 ns
      - 1.23 ns
-     - 1.23 ns
-     - 1.43 ns
+     - 1.44 ns
    * - Fidelity of a pulse centred 0.5 ns after core_en
      - 0.0844
-     - 0.0702
+     - 0.0711
      - 0.0766
-     - 0.0793
+     - 0.0765
 
 The model holds no bias node, so the droop of the held bias over an off time is not in it. Noise
 is not modelled.
@@ -234,8 +234,8 @@ Burst train
 ``make burst-train`` runs the fitted model on 204 bursts of 13 clock cycles with off times from
 one cycle (8.01 ns) to 1.0016 us, with one reference pulse 60 ns after each en edge, the first
 after power-up included. runs/burst_train.md keeps the summary and runs/burst_train.csv every
-burst, from commit a8b6f72. At tt every burst has a fidelity of 0.99981 and a gain of 15.49 dB,
-and at ss_rc_bcs_hot 0.99958 to 0.99959 and 13.89 dB. The gain moves by less than 0.001 dB over
+burst, from commit db3497a. At tt every burst has a fidelity of 0.99981 and a gain of 15.49 dB,
+and at ss_rc_bcs_hot 0.99959 and 13.89 dB. The gain moves by less than 0.001 dB over
 the off times, since the model's wake is over long before its pulse.
 
 .. figure:: datasheet_burst_train.png

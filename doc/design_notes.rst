@@ -273,8 +273,8 @@ The wake, burst and short_bursts benches co-simulate the routed sequencer in Ica
 burst-transistors`` runs the same burst deck with the sequencer as kit transistors (outside CI).
 Both views below are from the schematic of the core, on the sources of commit 1cb690b, from reset
 with Chold empty, and both read the final netlist of the flow. The co-simulated columns are from
-``signoff sim signoff/sagpulse.toml burst --corner tt,ss_cold --schematic``. runs/burst_transistors.md
-keeps the same table.
+``signoff sim signoff/sagpulse.toml burst --corner tt,ss_cold --schematic``.
+runs/burst_transistors.md keeps the same table.
 
 .. list-table:: Burst bench, transistor and co-simulated sequencer, schematic
    :header-rows: 1
@@ -361,7 +361,7 @@ after core_en, and the wake and sleep time constants are fitted to the wake run 
 card is then run on the same decks, and both views are compared on the reference pulse and on a
 pulse centred 0.5 ns after core_en rises. A run takes about 1.5 minutes on one core.
 
-The wake time constant of the model is 0.24 ns at tt. The analog wake of the core after core_en is
+The wake time constant of the model is 0.23 ns at tt (``make burst-train`` on commit db3497a). The analog wake of the core after core_en is
 about 1.2 ns, because M1 and M4 are biased from Chold as soon as their switches close. The wake of
 the whole circuit (8.7 ns at tt) is mostly the clock cycle that en waits before it is sampled.
 
@@ -565,6 +565,17 @@ Model: a poor fit stopped the bench
    fitted gain could not be judged. A fit error up to 3 dB is now printed as the own row model_fit
    (at most 0.05 dB), and the bench only stops above that. The faulted run at tt then gave
    model_fit 0.36 dB and model_gain 1.67 dB, both missed.
+
+Model: wake time constant at ff_cold
+   The CI run of commit 11ebab4 missed model_wake_pulse at ff_cold (0.0352 against 0.03), with
+   model_wake at 1.93 ns of its 2 ns. The wake time constant was fitted to the settling times for
+   0.7 to 1.4 dB. At ff_cold the kick on g1 holds the gain about 0.8 dB high for 17 ns after the
+   fast part has settled, as it decays through Rb (Cin + Cgs), so the 0.7 dB time pulled the fitted
+   constant to 1.43 ns against 0.22 to 0.42 ns at the other corners. The fit now takes 1 to 2 dB,
+   from the wake criterion up, which gives 0.27 ns at ff_cold and moves the others by less than
+   0.05 ns. The model bench at each of the six corners on the sources of commit db3497a gave at
+   most 0.019 for model_wake_pulse (ff_cold) and 0.36 ns for model_wake. The slow tail itself stays
+   out of the model, since it is below the 1 dB of the wake criterion and the model is first order.
 
 Co-simulation port order after the flow
    d_cosim maps its digital vectors onto the ports of the top module in order. The flow writes the
