@@ -2,7 +2,7 @@
 
 Written by `make burst-train` (meas/burst_train.py). Do not edit by hand.
 
-Sources of commit db3497a, with local changes. At each corner the model bench fits the model to the extracted core, and the fitted model then runs the train. The model holds no bias node, so the droop of the held bias over an off time is not in these runs. The transistor burst benches carry it.
+Sources of commit bb3411e. At each corner the model bench fits the model to the extracted core, and the fitted model then runs the train. The model holds no bias node, so the droop of the held bias over an off time is not in these runs. The transistor burst benches carry it.
 
 ## tt
 
