@@ -60,7 +60,7 @@ and a review of the first landed circuit added R10 to R18.
        benches/logic_bench.sv), cases with one- and two-cycle en pulses and
        twenty short bursts each followed by 1 us off. The planted fault
        hold_two_cycles (an early en drop opens hold after two closed cycles)
-       gives 355 failures there.
+       gives 355 failures there in the CI run of commit 60885e3.
    * - R6
      - With en low for exactly one cycle, the sleep row cut the reference
        while the wake row kept it.

@@ -49,15 +49,15 @@ pulse rst_n, raise en and wait for ready, which then follows a full precharge.
 
 ## Results
 
-Every figure below is from the extracted layout of the core (Magic, capacitance only, with the
-equal fingers of each device merged) with the lumped inductors and the wiring outside the core.
-They come from `.ci/run` on a clean clone of commit ba82f96, whose `signoff run
+Every transistor figure below is from the extracted layout of the core (Magic, capacitance only,
+with the equal fingers of each device merged) with the lumped inductors and the wiring outside the
+core. They come from `.ci/run` on a clean clone of commit 60885e3, whose `signoff run
 signoff/sagpulse.toml` ran every row at the five corners of the lock and at the crossing
-ss_rc_bcs_hot (ss, 1.08 V, 85 C, low-resistance passives), which the project keeps in CI. The
-typical corner is tt, 1.2 V, 25 C. The worst corner is given where the row runs at all six. No
-figure comes from the model, which is not built yet. signoff's report calls these figures "met on
-the schematic" because the kit cells of the testbenches (clock inverters, buffers, the sequencer)
-are simulated from their SPICE netlists. The core itself is the extracted one.
+ss_rc_bcs_hot (ss, 1.08 V, 85 C, low-resistance passives), which the project keeps in CI, and
+ended SIGNOFF PASS. The typical corner is tt, 1.2 V, 25 C. The worst corner is given where the
+row runs at all six. signoff's report calls the transistor figures "met on the schematic" because
+the kit cells of the testbenches (clock inverters, buffers, the sequencer) are simulated from
+their SPICE netlists. The core itself is the extracted one.
 
 | Row | Limit | tt | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ are simulated from their SPICE netlists. The core itself is the extracted one.
 | nf | at most 4.5 dB at the channel edges | 2.12 dB | 2.78 dB (ss_hot) | noise | extracted |
 | wake | at most 50 ns | 8.71 ns | 9.08 ns (ss_hot) | wake | extracted |
 | power | at most 18 mW at tt | 12.56 mW | tt only | power | extracted |
-| pd_current | at most 5 uA at ff_hot | ff_hot only | 3.20 uA (ff_hot) | standby | extracted |
+| pd_current | at most 5 uA at ff_hot | ff_hot only | 3.41 uA (ff_hot) | standby | extracted |
 | nf_typical (stretch) | at most 3.5 dB at tt | 2.12 dB | tt only | noise | extracted |
 | p1db (stretch) | at least -20 dBm | -18.97 dBm | -19.96 dBm (ss_cold) | p1db | extracted |
 | burst_typical | at least 0.9 at tt | 0.99981 | tt only | burst | extracted |
@@ -75,34 +75,54 @@ are simulated from their SPICE netlists. The core itself is the extracted one.
 | startup | at most 16 ns | 3.92 ns | 9.43 ns (ss_cold) | startup | extracted |
 | stability | mu at least 1, 0.1 to 20 GHz | 1.0127 | 1.0085 (ff_hot) | sparams | extracted |
 | s21_mismatch | at least 10 dB, 10 samples at tt | 14.87 dB (lowest sample) | tt only | sparams | extracted |
-| model_agreement | at most 0.03 | not built | | | |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | see the limits | not built | | | |
+| model_agreement | at most 0.03 | 0.00006 | 0.00010 (ss_cold) | model | model against extracted |
+| logic_bench | 0 failed checks | 0 | no corner | logic_bench | RTL in Icarus |
+| logic_reset | 0 unknown outputs | 0 | no corner | logic_reset | routed netlist in Icarus |
+| logic_setup | slack at least 0, slow and fast, 5% derate | | 4.70 ns (slow) | logic_flow | OpenROAD flow |
+| logic_hold | slack at least 0, slow and fast, 5% derate | | 0.085 ns (fast) | logic_flow | OpenROAD flow |
+| logic_route | no violation | | 0 | logic_flow | OpenROAD flow |
 | first_burst (own row) | at least 0.9 | 0.99984 | 0.99968 (ss_rc_bcs_hot) | burst | extracted |
 | headroom (own row) | at least 0.08 V | 0.253 V | 0.110 V (ss_rc_bcs_hot) | op | extracted |
 | load_drop (own row) | at most 0.3 V | 0.191 V | 0.263 V (ff_hot) | op | extracted |
 | short_bursts (own row) | at most 50 ns at ff_hot | ff_hot only | 8.53 ns (ff_hot) | short_bursts | extracted |
 | headroom_mismatch (own row) | at least 0.08 V, 10 samples at ss_rc_bcs_hot | ss_rc_bcs_hot only | 0.102 V (lowest sample) | op | extracted |
+| model_s21 (own row) | at most 0.5 dB at 3743.6, 3993.6 and 4243.6 MHz | 0.016 dB | 0.020 dB (ff_hot) | model | model against extracted |
+| model_wake (own row) | at most 2 ns | 0.06 ns | 0.36 ns (ff_cold) | model | model against extracted |
+| model_wake_pulse (own row) | at most 0.03 | 0.013 | 0.019 (ff_cold) | model | model against extracted |
+| model_wake_ns (own row) | at most 50 ns | 1.22 ns | 1.67 ns (ss_hot) | model | model |
+| model_fit (own row) | at most 0.05 dB | 0.019 dB | 0.019 dB (ss_cold) | model | fit against extracted |
+| model_gain (own row) | at least 10 dB | 15.18 dB | 13.10 dB (ss_hot) | model | model |
 
-The wake, burst and short_bursts benches run the synthesised sequencer co-simulated in Icarus, and
-the power and standby benches run it as kit transistors. The pulse gain is 15.50 dB at tt and
-13.32 dB at ss_hot. After the wake from 1 us off the burst bench amplifies its pulse by 15.52 dB at
-tt. wake_ns holds the whole clock cycle that en waits before it is sampled. The extracted core
-alone (`signoff run signoff/core.toml`, Magic's netlist as extracted) ends SIGNOFF PASS with zero
-DRC errors, an LVS match, S21 of at least 10 dB at the five corners and its planted layout fault
-caught.
+The wake, burst and short_bursts benches run the routed sequencer co-simulated in Icarus, and the
+power and standby benches run it as kit transistors. The pulse gain is 15.50 dB at tt and
+13.32 dB at ss_hot. wake_ns holds the whole clock cycle that en waits before it is sampled. The
+model's figures compare the Verilog-A model, fitted at each corner to the extracted core, with
+that core on sagpulse_rf with core_en driven directly, so its wake (about 1.2 ns) holds no clock
+wait. The extracted core alone (`signoff run signoff/core.toml`, Magic's netlist as extracted) ends
+SIGNOFF PASS with zero DRC errors, an LVS match, S21 of at least 10 dB at the five corners and its
+planted layout fault caught.
 
-Against the schematic, the layout costs about 4 dB of S11 (-12.26 dB at tt on the schematic),
-because g1 gains 71 fF of wiring capacitance, and about 0.3 dB of pulse gain. The design notes give
-the layout, the stability over frequency, the crossings of the corners and the two views of the
-sequencer.
+Four planted faults are patches in tests/faults/ that signoff applies to a copy. Each was caught
+in the same run.
 
-The same `.ci/run` took 13.5 minutes on 8 cores and ended SIGNOFF PASS for core.toml and SIGNOFF
-OPEN for sagpulse.toml, with every failure listed in signoff/pending. Its sign-off runs took 12
-minutes of wall time and 40 CPU minutes in all. A second `.ci/run` on a clean clone of commit
-a15b910, which changes only comments, documents and a target outside CI, gave the same figures and
-verdicts in 21 minutes, of which sign-off took 19 minutes and 59 CPU minutes, because the machine
-ran slower (short_bursts took 13 minutes against 8). A 2-core machine therefore needs about 20 to
-30 minutes for the sign-off runs. The longest single run is short_bursts at ff_hot.
+| Fault | Slip | Caught by | Figure of the faulted copy |
+|---|---|---|---|
+| rl_narrow (core.toml) | RL drawn 1 um wide | s21 of the core | -0.65 to 1.64 dB at the five corners |
+| ls_tenfold | Ls entered as 3.8 nH | s21 | 4.05 to 5.88 dB at the six corners |
+| lpk_tenth | Lpk entered as 0.3 nH, which moves the model's fitted gain | model_gain | -0.60 to 2.49 dB at the six corners |
+| hold_two_cycles | sequencer opens hold after two closed cycles on an early en drop | logic_bench | 355 failed checks |
+
+The datasheet (doc/datasheet.rst) gives the same figures with their plots, and the burst train of
+the model in runs/burst_train.md. Against the schematic, the layout costs about 4 dB of S11
+(-12.17 dB at tt on the schematic), because g1 gains 71 fF of wiring capacitance. The design notes
+give the layout, the stability over frequency, the crossings of the corners, the two views of the
+sequencer, its flow and the model.
+
+The same `.ci/run` took 21 minutes on 8 cores and ended SIGNOFF PASS for both configurations with
+signoff/pending empty. `signoff run signoff/sagpulse.toml` took 18.4 minutes of wall time and
+62 CPU minutes, of which the planted faults took 4 minutes of wall time. Its sign-off runs took
+64 CPU minutes in all, so a 2-core machine needs about 35 minutes for them. The longest single
+run is short_bursts at ff_hot.
 
 ## Layout
 
