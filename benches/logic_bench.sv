@@ -42,15 +42,7 @@ module logic_bench;
   int edge_count = 0;
   int seed = SEED;
 
-  sagpulse_seq dut (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .en     (en),
-    .core_en(core_en),
-    .ref_en (ref_en),
-    .hold   (hold),
-    .ready  (ready)
-  );
+  sagpulse_seq dut (.*);
 
   always #(PERIOD / 2.0) clk = !clk;
 

@@ -15,15 +15,7 @@ module logic_reset;
   logic en = 1'b0;
   wire  core_en, ref_en, hold, ready;
 
-  sagpulse_seq dut (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .en     (en),
-    .core_en(core_en),
-    .ref_en (ref_en),
-    .hold   (hold),
-    .ready  (ready)
-  );
+  sagpulse_seq dut (.*);
 
   always #(PERIOD / 2.0) clk = !clk;
 

@@ -9,14 +9,6 @@ module sagpulse_seq_cosim (
   output ready
 );
 
-  sagpulse_seq sequencer (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .en     (en),
-    .core_en(core_en),
-    .ref_en (ref_en),
-    .hold   (hold),
-    .ready  (ready)
-  );
+  sagpulse_seq sequencer (.*);
 
 endmodule
