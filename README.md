@@ -114,7 +114,8 @@ in the same run.
 
 The datasheet (doc/datasheet.rst) gives the same figures with their plots, and the burst train of
 the model in runs/burst_train.md. Against the schematic, the layout costs about 4 dB of S11
-(-12.17 dB at tt on the schematic), because g1 gains 71 fF of wiring capacitance. The design notes
+(-12.17 dB at tt on the schematic, from `signoff sim signoff/sagpulse.toml sparams --corner tt
+--schematic` on commit d76ab2b), because g1 gains 71 fF of wiring capacitance. The design notes
 give the layout, the stability over frequency, the crossings of the corners, the two views of the
 sequencer, its flow and the model.
 
