@@ -1,10 +1,12 @@
 sagpulse first pulse after a wake from 1 us off, from reset with Chold empty
 .include spice/sagpulse_cosim.spice
 
+.param channel = 2
+
 .param tclk = 8.0128n
 .param tlaunch = 1n
 .param tp = {1/499.2e6}
-.param fc = 3993.6e6
+.param fc = {3993.6e6 + 499.2e6*(channel - 2)}
 .param tfirst = {260*tclk + tlaunch + 60n}
 .param twake = {410*tclk + tlaunch}
 .param tc = {twake + 60n}
@@ -33,6 +35,12 @@ ven en_src 0 pwl(0 0 {260*tclk + tlaunch} 0 {260*tclk + tlaunch + 100p} {vdd} {2
 xen1 en_b en_src vbench 0 sg13g2_inv_1
 xen2 en en_b vbench 0 sg13g2_inv_1
 
+* CHANNEL CODE, 01 CHANNEL 1, 10 CHANNEL 2, 11 CHANNEL 3
+vch_1 ch_1_b 0 {channel == 1 ? vdd : 0}
+xch_1 ch_1 ch_1_b vbench 0 sg13g2_inv_1
+vch_0 ch_0_b 0 {channel == 2 ? vdd : 0}
+xch_0 ch_0 ch_0_b vbench 0 sg13g2_inv_1
+
 * REFERENCE PULSES, CENTRED 60 NS AFTER EACH EN EDGE
 * The first follows the precharge and the second the wake from 1 us off.
 * RRC pulse (roll-off 0.6, peak 1, cut at 6 Tp) on a cosine carrier, zero outside its 24 ns.
@@ -48,7 +56,7 @@ cmixer rf_out 0 100f
 * Chold starts empty.
 .ic v(xdut.xrf.xcore.vb)=0
 
-xdut rf_in rf_out clk rst_n en ready vdda vddd 0 sagpulse_cosim
+xdut rf_in rf_out clk rst_n en ch_1 ch_0 ready vdda vddd 0 sagpulse_cosim
 
 .tran 100p {tc + 40n} 0 1n
 .control

@@ -1,6 +1,8 @@
 sagpulse_rf noise figure, 3.5 to 4.5 GHz
 .include spice/sagpulse_rf.spice
 
+.param channel = 2
+
 * KLU gives wrong .noise results, so the Sparse solver is chosen here
 .option sparse
 
@@ -13,13 +15,19 @@ xcore_en core_en 0 vbench 0 sg13g2_inv_1
 xref_en ref_en 0 vbench 0 sg13g2_inv_1
 xhold hold 0 vbench 0 sg13g2_inv_1
 
+* CHANNEL SELECT
+vsel1 sel1_b 0 {channel == 1 ? 0 : vdd}
+xsel1 sel1 sel1_b vbench 0 sg13g2_inv_1
+vsel3 sel3_b 0 {channel == 3 ? 0 : vdd}
+xsel3 sel3 sel3_b vbench 0 sg13g2_inv_1
+
 * SOURCE AND LOAD
 vsrc src 0 dc 0 ac 1
 rsrc src rf_in 50
 rload rf_out 0 50 noisy=0
 cmixer rf_out 0 100f
 
-xdut rf_in rf_out core_en ref_en hold vdda 0 sagpulse_rf
+xdut rf_in rf_out core_en ref_en hold sel1 sel3 vdda 0 sagpulse_rf
 
 .control
 noise v(rf_out) vsrc lin 101 3.5G 4.5G

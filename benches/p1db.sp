@@ -1,7 +1,9 @@
 sagpulse_rf input 1 dB compression at 3993.6 MHz
 .include spice/sagpulse_rf.spice
 
-.param fc = 3993.6e6
+.param channel = 2
+
+.param fc = {3993.6e6 + 499.2e6*(channel - 2)}
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -11,6 +13,12 @@ vbench vbench 0 {vdd}
 xcore_en core_en 0 vbench 0 sg13g2_inv_1
 xref_en ref_en 0 vbench 0 sg13g2_inv_1
 xhold hold 0 vbench 0 sg13g2_inv_1
+
+* CHANNEL SELECT
+vsel1 sel1_b 0 {channel == 1 ? 0 : vdd}
+xsel1 sel1 sel1_b vbench 0 sg13g2_inv_1
+vsel3 sel3_b 0 {channel == 3 ? 0 : vdd}
+xsel3 sel3 sel3_b vbench 0 sg13g2_inv_1
 
 * STEPPED TONE
 * Open-circuit amplitude of the 50 ohm source, -40 to -5 dBm available in 1 dB steps of 5 ns from 300 ns.
@@ -34,7 +42,7 @@ rsrc src rf_in 50
 rload rf_out 0 50
 cmixer rf_out 0 100f
 
-xdut rf_in rf_out core_en ref_en hold vdda 0 sagpulse_rf
+xdut rf_in rf_out core_en ref_en hold sel1 sel3 vdda 0 sagpulse_rf
 
 .nodeset v(xdut.xcore.vref)=0.6 v(xdut.xcore.vb)=0.6
 

@@ -1,8 +1,10 @@
 sagpulse_rf pulse fidelity, one channel 2 reference pulse
 .include spice/sagpulse_rf.spice
 
+.param channel = 2
+
 .param tp = {1/499.2e6}
-.param fc = 3993.6e6
+.param fc = {3993.6e6 + 499.2e6*(channel - 2)}
 .param tc = 320n
 .param apulse = 10m
 
@@ -16,6 +18,12 @@ xcore_en core_en 0 vbench 0 sg13g2_inv_1
 xref_en ref_en 0 vbench 0 sg13g2_inv_1
 xhold hold 0 vbench 0 sg13g2_inv_1
 
+* CHANNEL SELECT
+vsel1 sel1_b 0 {channel == 1 ? 0 : vdd}
+xsel1 sel1 sel1_b vbench 0 sg13g2_inv_1
+vsel3 sel3_b 0 {channel == 3 ? 0 : vdd}
+xsel3 sel3 sel3_b vbench 0 sg13g2_inv_1
+
 * SOURCE AND LOAD
 * RRC pulse (roll-off 0.6, peak 1, cut at 6 Tp) on a cosine carrier. Its argument x is offset by 1e-7 so that it never
 * lands on a removable singularity.
@@ -25,7 +33,7 @@ rsrc src rf_in 50
 rload rf_out 0 50
 cmixer rf_out 0 100f
 
-xdut rf_in rf_out core_en ref_en hold vdda 0 sagpulse_rf
+xdut rf_in rf_out core_en ref_en hold sel1 sel3 vdda 0 sagpulse_rf
 
 .nodeset v(xdut.xcore.vref)=0.6 v(xdut.xcore.vb)=0.6
 

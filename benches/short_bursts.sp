@@ -1,9 +1,11 @@
 sagpulse wake after 20 short bursts, each followed by 1 us off, from reset with Chold empty
 .include spice/sagpulse_cosim.spice
 
+.param channel = 2
+
 .param tclk = 8.0128n
 .param tlaunch = 1n
-.param fc = 3993.6e6
+.param fc = {3993.6e6 + 499.2e6*(channel - 2)}
 .param t1 = {262*tclk + tlaunch}
 .param period = {133*tclk}
 .param twake = {t1 + 20*period}
@@ -53,6 +55,12 @@ ven en_src 0 pwl(0 0
 xen1 en_b en_src vbench 0 sg13g2_inv_1
 xen2 en en_b vbench 0 sg13g2_inv_1
 
+* CHANNEL CODE, 01 CHANNEL 1, 10 CHANNEL 2, 11 CHANNEL 3
+vch_1 ch_1_b 0 {channel == 1 ? vdd : 0}
+xch_1 ch_1 ch_1_b vbench 0 sg13g2_inv_1
+vch_0 ch_0_b 0 {channel == 2 ? vdd : 0}
+xch_0 ch_0 ch_0_b vbench 0 sg13g2_inv_1
+
 * RF WINDOW
 * A 10 mV tone from 50 ns before the last en edge to 250 ns after it, with 2 ns ramps, and zero elsewhere.
 vamp amp 0 pwl(0 0 {twake - 52n} 0 {twake - 50n} {atone} {twake + 248n} {atone} {twake + 250n} 0)
@@ -64,7 +72,7 @@ cmixer rf_out 0 100f
 * Chold starts empty.
 .ic v(xdut.xrf.xcore.vb)=0
 
-xdut rf_in rf_out clk rst_n en ready vdda vddd 0 sagpulse_cosim
+xdut rf_in rf_out clk rst_n en ch_1 ch_0 ready vdda vddd 0 sagpulse_cosim
 
 .tran 100p {twake + 251n} 0 1n
 .control

@@ -1,6 +1,8 @@
 sagpulse_rf S-parameters, 0.1 to 20 GHz
 .include spice/sagpulse_rf.spice
 
+.param channel = 2
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vbench vbench 0 {vdd}
@@ -10,12 +12,18 @@ xcore_en core_en 0 vbench 0 sg13g2_inv_1
 xref_en ref_en 0 vbench 0 sg13g2_inv_1
 xhold hold 0 vbench 0 sg13g2_inv_1
 
+* CHANNEL SELECT
+vsel1 sel1_b 0 {channel == 1 ? 0 : vdd}
+xsel1 sel1 sel1_b vbench 0 sg13g2_inv_1
+vsel3 sel3_b 0 {channel == 3 ? 0 : vdd}
+xsel3 sel3 sel3_b vbench 0 sg13g2_inv_1
+
 * PORTS
 v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 cmixer rf_out 0 100f
 
-xdut rf_in rf_out core_en ref_en hold vdda 0 sagpulse_rf
+xdut rf_in rf_out core_en ref_en hold sel1 sel3 vdda 0 sagpulse_rf
 
 .control
 

@@ -2,6 +2,8 @@ sagpulse power-down current, 1 us after the sleep edge with the clock running
 .include spice/sagpulse.spice
 .include build/seq/sagpulse_seq_on.spice
 
+.param channel = 2
+
 .param tclk = 8.0128n
 
 * SUPPLIES
@@ -24,6 +26,12 @@ ven en_src 0 pwl(0 {vdd} {10.5*tclk} {vdd} {10.5*tclk + 100p} 0)
 xen1 en_b en_src vbench 0 sg13g2_inv_1
 xen2 en en_b vbench 0 sg13g2_inv_1
 
+* CHANNEL CODE, 01 CHANNEL 1, 10 CHANNEL 2, 11 CHANNEL 3
+vch_1 ch_1_b 0 {channel == 1 ? vdd : 0}
+xch_1 ch_1 ch_1_b vbench 0 sg13g2_inv_1
+vch_0 ch_0_b 0 {channel == 2 ? vdd : 0}
+xch_0 ch_0 ch_0_b vbench 0 sg13g2_inv_1
+
 * PORTS
 rsrc rf_in 0 50
 rload rf_out 0 50
@@ -31,7 +39,7 @@ cmixer rf_out 0 100f
 
 .nodeset v(xdut.xrf.xcore.vref)=0.5 v(xdut.xrf.xcore.vb)=0.5
 
-xdut rf_in rf_out clk rst_n en ready vdda vddd 0 sagpulse
+xdut rf_in rf_out clk rst_n en ch_1 ch_0 ready vdda vddd 0 sagpulse
 
 .tran 100p {10.5*tclk + 1.01u} {10.5*tclk - 50n} 1n
 .control

@@ -556,6 +556,9 @@ foreach {n xl} {core_en 157.1 ref_en 157.8 hold 158.5} {
     wire $xl $top $Y($n) $n
     pin $n metal3 [expr {$xl - 0.15}] [expr {$top - 1}] [expr {$xl + 0.15}] $top input
 }
+foreach {n xl} {sel1 155.7 sel3 156.4} {
+    pin $n metal3 [expr {$xl - 0.15}] [expr {$top - 1}] [expr {$xl + 0.15}] $top input
+}
 
 # cg to the top plate of CCG, vb to the top plate of CH
 cut via3 167.5 $Y(cg)

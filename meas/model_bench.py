@@ -85,7 +85,7 @@ def transistor_folder(root, header, netlist):
     folder = root / "transistors"
     folder.mkdir(exist_ok=True)
     (folder / "dut.spice").write_text(f".include {header}\n.include {netlist}\n.include {RF_TOP}\n"
-                                      "xdut rf_in rf_out core_en ref_en hold vdda 0 sagpulse_rf\n")
+                                      "xdut rf_in rf_out core_en ref_en hold sel1 sel3 vdda 0 sagpulse_rf\n")
     (folder / "on.spice").write_text(".nodeset v(xdut.xcore.vref)=0.6 v(xdut.xcore.vb)=0.6\n")
     return folder
 

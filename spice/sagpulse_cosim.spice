@@ -2,8 +2,8 @@
 
 .include sagpulse_rf.spice
 
-.subckt sagpulse_cosim rf_in rf_out clk rst_n en ready vdda vddd vss
-xrf rf_in rf_out core_en ref_en hold vdda vss sagpulse_rf
+.subckt sagpulse_cosim rf_in rf_out clk rst_n en ch_1 ch_0 ready vdda vddd vss
+xrf rf_in rf_out core_en ref_en hold vss vss vdda vss sagpulse_rf
 
 * SEQUENCER IN ICARUS
 * The kit cells run with zero delay in Icarus, so the output delay of d_cosim stands in for the

@@ -2,8 +2,8 @@
 
 .include inductor_q10.spice
 
-.subckt sagpulse_rf rf_in rf_out core_en ref_en hold vdda vss
-xcore lna_in src ld rf_out core_en ref_en hold vdda vss sagpulse_core
+.subckt sagpulse_rf rf_in rf_out core_en ref_en hold sel1 sel3 vdda vss
+xcore lna_in src ld rf_out core_en ref_en hold sel1 sel3 vdda vss sagpulse_core
 
 * INDUCTORS
 xlg rf_in lna_in inductor_q10 l=4.5n

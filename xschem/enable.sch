@@ -7,6 +7,8 @@ E {}
 C {ipin.sym} -600 -600 0 0 {name=p1 lab=core_en}
 C {ipin.sym} -600 -560 0 0 {name=p2 lab=ref_en}
 C {ipin.sym} -600 -520 0 0 {name=p3 lab=hold}
+C {ipin.sym} -600 -160 0 0 {name=p70 lab=sel1}
+C {ipin.sym} -600 -120 0 0 {name=p71 lab=sel3}
 C {opin.sym} -600 -480 0 0 {name=p4 lab=cg}
 C {opin.sym} -600 -440 0 0 {name=p5 lab=sw_b}
 C {opin.sym} -600 -400 0 0 {name=p6 lab=ref_on}

@@ -44,5 +44,11 @@ T {vdda} 75 174 0 1 0.2 0.2 {}
 B 5 97.5 197.5 102.5 202.5 {name=vss dir=inout}
 L 4 80 200 100 200 {}
 T {vss} 75 194 0 1 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=sel1 dir=in}
+L 4 -100 60 -80 60 {}
+T {sel1} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=sel3 dir=in}
+L 4 -100 80 -80 80 {}
+T {sel3} -75 74 0 0 0.2 0.2 {}
 T {@symname} -30 -40 0 0 0.2 0.2 {}
 T {@name} -30 -60 0 0 0.2 0.2 {}

@@ -11,6 +11,8 @@ C {iopin.sym} -400 -210 0 0 {name=p4 lab=rf_out}
 C {ipin.sym} -400 -180 0 0 {name=p5 lab=core_en}
 C {ipin.sym} -400 -150 0 0 {name=p6 lab=ref_en}
 C {ipin.sym} -400 -120 0 0 {name=p7 lab=hold}
+C {ipin.sym} -400 -105 0 0 {name=p10 lab=sel1}
+C {ipin.sym} -400 -100 0 0 {name=p11 lab=sel3}
 C {iopin.sym} -400 -90 0 0 {name=p8 lab=vdda}
 C {iopin.sym} -400 -60 0 0 {name=p9 lab=vss}
 T {input stage and load} -60 -40 0 0 0.3 0.3 {}
@@ -45,6 +47,8 @@ C {enable.sym} 500 400 0 0 {name=xen}
 C {lab_pin.sym} 400 400 0 0 {name=l22 sig_type=std_logic lab=core_en}
 C {lab_pin.sym} 400 420 0 0 {name=l23 sig_type=std_logic lab=ref_en}
 C {lab_pin.sym} 400 440 0 0 {name=l24 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 400 460 0 0 {name=l39 sig_type=std_logic lab=sel1}
+C {lab_pin.sym} 400 480 0 0 {name=l40 sig_type=std_logic lab=sel3}
 C {lab_pin.sym} 600 460 0 1 {name=l25 sig_type=std_logic lab=cg}
 C {lab_pin.sym} 600 480 0 1 {name=l26 sig_type=std_logic lab=sw_b}
 C {lab_pin.sym} 600 500 0 1 {name=l27 sig_type=std_logic lab=ref_on}

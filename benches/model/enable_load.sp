@@ -9,6 +9,8 @@ vdda vdda 0 {vdd}
 ven core_en 0 dc {enable_level} ac 1
 vref_en ref_en 0 {enable_level}
 vhold hold 0 {enable_level}
+vsel1 sel1 0 0
+vsel3 sel3 0 0
 
 * PORTS
 rsrc rf_in 0 50

@@ -10,6 +10,10 @@ xcore_en core_en 0 vbench 0 sg13g2_inv_1
 xref_en ref_en 0 vbench 0 sg13g2_inv_1
 xhold hold 0 vbench 0 sg13g2_inv_1
 
+* CHANNEL 2, BOTH SELECTS LOW
+xsel1 sel1 vbench vbench 0 sg13g2_inv_1
+xsel3 sel3 vbench vbench 0 sg13g2_inv_1
+
 * PORTS
 rsrc rf_in 0 50
 rload rf_out 0 50

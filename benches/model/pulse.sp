@@ -16,6 +16,10 @@ xcore_en core_en 0 vbench 0 sg13g2_inv_1
 xref_en ref_en 0 vbench 0 sg13g2_inv_1
 xhold hold 0 vbench 0 sg13g2_inv_1
 
+* CHANNEL 2, BOTH SELECTS LOW
+xsel1 sel1 vbench vbench 0 sg13g2_inv_1
+xsel3 sel3 vbench vbench 0 sg13g2_inv_1
+
 * SOURCE AND LOAD
 * RRC pulse (roll-off 0.6, peak 1, cut at 6 Tp) on a cosine carrier, offset by 1e-7 to miss the
 * removable singularity.

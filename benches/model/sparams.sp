@@ -10,6 +10,10 @@ xcore_en core_en 0 vbench 0 sg13g2_inv_1
 xref_en ref_en 0 vbench 0 sg13g2_inv_1
 xhold hold 0 vbench 0 sg13g2_inv_1
 
+* CHANNEL 2, BOTH SELECTS LOW
+xsel1 sel1 vbench vbench 0 sg13g2_inv_1
+xsel3 sel3 vbench vbench 0 sg13g2_inv_1
+
 * PORTS
 v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50

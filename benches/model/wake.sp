@@ -23,6 +23,10 @@ xcore_en core_en core_en_src vbench 0 sg13g2_buf_1
 xref_en ref_en ref_en_src vbench 0 sg13g2_buf_1
 xhold hold hold_src vbench 0 sg13g2_buf_1
 
+* CHANNEL 2, BOTH SELECTS LOW
+xsel1 sel1 vbench vbench 0 sg13g2_inv_1
+xsel3 sel3 vbench vbench 0 sg13g2_inv_1
+
 * SOURCE AND LOAD
 vamp amp 0 pwl(0 0 2n {atone})
 bsrc src 0 v = 'v(amp) * cos(2*pi*fc*time)'

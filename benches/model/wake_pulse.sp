@@ -21,6 +21,10 @@ xcore_en core_en core_en_src vbench 0 sg13g2_buf_1
 xref_en ref_en ref_en_src vbench 0 sg13g2_buf_1
 xhold hold hold_src vbench 0 sg13g2_buf_1
 
+* CHANNEL 2, BOTH SELECTS LOW
+xsel1 sel1 vbench vbench 0 sg13g2_inv_1
+xsel3 sel3 vbench vbench 0 sg13g2_inv_1
+
 * SOURCE AND LOAD
 bx x 0 v = '(time - tc)/tp + 1e-7'
 bsrc src 0 v = 'apulse * (abs(v(x)) < 6 ? (cos(1.6*pi*v(x)) + sin(0.4*pi*v(x))/(2.4*v(x))) / (1 - 5.76*v(x)*v(x)) / (1 + pi/6) : 0) * cos(2*pi*fc*(time - tc))'
