@@ -2,6 +2,7 @@ sagpulse_rf noise figure, 3.5 to 4.5 GHz
 .include spice/sagpulse_rf.spice
 
 .param channel = 2
+.param fc = {3993.6e6 + 499.2e6*(channel - 2)}
 
 * KLU gives wrong .noise results, so the Sparse solver is chosen here
 .option sparse

@@ -2,6 +2,7 @@ sagpulse_rf operating point of M1 to M4 and Mref, read at the end of a short tra
 .include spice/sagpulse_rf.spice
 
 .param channel = 2
+.param fc = {3993.6e6 + 499.2e6*(channel - 2)}
 
 * SUPPLIES
 vdda vdda 0 {vdd}

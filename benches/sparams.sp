@@ -2,6 +2,7 @@ sagpulse_rf S-parameters, 0.1 to 20 GHz
 .include spice/sagpulse_rf.spice
 
 .param channel = 2
+.param fc = {3993.6e6 + 499.2e6*(channel - 2)}
 
 * SUPPLIES
 vdda vdda 0 {vdd}

@@ -3,6 +3,7 @@ sagpulse power-down current, 1 us after the sleep edge with the clock running
 .include build/seq/sagpulse_seq_on.spice
 
 .param channel = 2
+.param fc = {3993.6e6 + 499.2e6*(channel - 2)}
 
 .param tclk = 8.0128n
 

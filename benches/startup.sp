@@ -2,6 +2,7 @@ sagpulse_rf reference start-up from ref_en
 .include spice/sagpulse_rf.spice
 
 .param channel = 2
+.param fc = {3993.6e6 + 499.2e6*(channel - 2)}
 
 * SUPPLIES
 vdda vdda 0 {vdd}

@@ -2,6 +2,9 @@ sagpulse_rf load on core_en at one level
 .include dut.spice
 .include enable_level.spice
 
+.param channel = 2
+.param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 

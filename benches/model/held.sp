@@ -1,6 +1,9 @@
 sagpulse_rf held bias in the on state
 .include dut.spice
 
+.param channel = 2
+.param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vbench vbench 0 {vdd}

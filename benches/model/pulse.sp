@@ -3,7 +3,8 @@ sagpulse pulse fidelity for the model comparison, one channel 2 reference pulse
 .include on.spice
 
 .param tp = {1/499.2e6}
-.param fc = 3993.6e6
+.param channel = 2
+.param fc = {3993.6e6 + 499.2e6*(channel - 2)}
 .param tc = 320n
 .param apulse = 10m
 

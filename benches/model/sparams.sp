@@ -1,6 +1,9 @@
 sagpulse S-parameters for the model fit, 0.1 to 20 GHz
 .include dut.spice
 
+.param channel = 2
+.param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vbench vbench 0 {vdd}

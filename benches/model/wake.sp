@@ -3,7 +3,8 @@ sagpulse wake and sleep of sagpulse_rf, 4 GHz tone, Chold at its on-state value
 .include held.spice
 
 .param tclk = 8.0128n
-.param fc = 3993.6e6
+.param channel = 2
+.param fc = {3993.6e6 + 499.2e6*(channel - 2)}
 .param atone = 10m
 .param twake = 20n
 .param tsleep = 180n

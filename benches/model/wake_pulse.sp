@@ -4,7 +4,8 @@ sagpulse reference pulse on the wake transient, Chold at its on-state value
 
 .param tclk = 8.0128n
 .param tp = {1/499.2e6}
-.param fc = 3993.6e6
+.param channel = 2
+.param fc = {3993.6e6 + 499.2e6*(channel - 2)}
 .param twake = 20n
 .param tc = {twake + 0.5n}
 .param apulse = 10m
