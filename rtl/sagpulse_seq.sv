@@ -2,13 +2,16 @@
 module sagpulse_seq #(
   parameter int PRECHARGE = 256  // cycles of Chold precharge after reset
 ) (
-  input  logic clk,
-  input  logic rst_n,
-  input  logic en,
-  output logic core_en,
-  output logic ref_en,
-  output logic hold,
-  output logic ready
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       en,
+  input  logic [1:0] ch,       // 01 channel 1, 11 channel 3, 10 or 00 channel 2
+  output logic       core_en,
+  output logic       ref_en,
+  output logic       hold,
+  output logic       ready,
+  output logic       sel1,
+  output logic       sel3
 );
 
   localparam int WIDTH = $clog2(PRECHARGE + 1);
@@ -19,10 +22,12 @@ module sagpulse_seq #(
   logic [WIDTH-1:0] count;
   logic             gate;
   logic             gclk;
+  logic             wake;     // this edge starts a wake
 
   // CLOCK GATE
   // Open while precharging, while a wake is counting or a sleep is pending, and
-  // whenever en differs from the state. clk must see no other load.
+  // whenever en differs from the state. ch plays no part, so moving it in power-down
+  // toggles nothing. clk must see no other load.
   assign gate = !charged || (core_en ? (!ready || !en) : (ref_en || en));
 
   sg13g2_lgcp_1 clock_gate (
@@ -69,6 +74,21 @@ module sagpulse_seq #(
       count   <= '0;
     end else begin
       ref_en <= 1'b0;
+    end
+  end
+
+  // CHANNEL REGISTER
+  // ch is taken only on the edge that starts a wake, from sleep or at the end of precharge, so
+  // the input network never changes inside a burst. Reset leaves channel 2.
+  assign wake = en && (charged ? !core_en : count == WIDTH'(PRECHARGE));
+
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) begin
+      sel1 <= 1'b0;
+      sel3 <= 1'b0;
+    end else if (wake) begin
+      sel1 <= ch == 2'b01;
+      sel3 <= ch == 2'b11;
     end
   end
 
