@@ -36,7 +36,8 @@ module logic_bench;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic en = 1'b0;
-  wire  core_en, ref_en, hold, ready;
+  logic [1:0] ch = 2'b11;  // channel 3 before the first reset
+  wire  core_en, ref_en, hold, ready, sel1, sel3;
 
   int failures = 0;
   int edge_count = 0;
@@ -105,11 +106,37 @@ module logic_bench;
   int     held_drops = 0;  // en low inside the closed-hold cycles
   int     resets = 0;
 
+  // CHANNEL REFERENCE
+  logic [1:0] last_ch = 2'b11;        // ch at the edge before
+  int         want_channel = 2;
+  bit         reset_since_wake = 1'b0;
+  int         channel_before_reset = 2;
+  int         code_wakes[4] = '{0, 0, 0, 0};
+  int         edge_moves = 0;         // wakes with ch moved at the launch just before them
+  int         moves_on = 0;           // edges awake with ch asking for another channel
+  int         precharge_moves = 0;
+  int         reset_clears = 0;       // first wakes after a reset that followed channel 1 or 3
+  int         quiet_moves = 0;        // edges in sleep with ch moved and the gate shut
+  bit         gate_shut = 1'b0;       // no gated edge is due at this edge
+
+  function automatic int channel_of(input logic [1:0] code);
+    case (code)
+      2'b01: return 1;
+      2'b11: return 3;
+      default: return 2;
+    endcase
+  endfunction
+
   task automatic wake();
     phase = AWAKE;
     since = 0;
     want_core_en = 1'b1;
     want_ref_en = 1'b1;
+    want_channel = channel_of(ch);
+    code_wakes[ch]++;
+    if (ch != last_ch) edge_moves++;
+    if (reset_since_wake && channel_before_reset != 2) reset_clears++;
+    reset_since_wake = 1'b0;
   endtask
 
   task automatic sleep();
@@ -121,10 +148,17 @@ module logic_bench;
 
   always @(posedge clk) begin
     edge_count++;
+    gate_shut = rst_n && phase == IDLE && !en;
+    if (gate_shut && ch != last_ch) quiet_moves++;
+    if (phase == AWAKE && channel_of(ch) != want_channel) moves_on++;
+    if (phase == PRECHARGING && ch != last_ch) precharge_moves++;
     if (!rst_n) begin
       if (phase != RESET) resets++;
+      if (!reset_since_wake) channel_before_reset = want_channel;
+      reset_since_wake = 1'b1;
       phase = RESET;
       {want_core_en, want_ref_en, want_hold, want_ready} = 4'b0000;
+      want_channel = 2;
     end else begin
       case (phase)
         RESET: begin
@@ -168,6 +202,7 @@ module logic_bench;
         end
       endcase
     end
+    last_ch = ch;
   end
 
   // CHECKS AFTER EVERY EDGE
@@ -180,6 +215,11 @@ module logic_bench;
   int   ready_edge = -1;  // first ready rise since cleared
   real  vb_at_ready = 0.0;
   bit   ref_dropped = 1'b0;
+  logic [1:0] last_sel = 2'b00;
+  int   gated_edges = 0;
+  int   last_gated_edges = 0;
+
+  always @(posedge dut.gclk) gated_edges++;
 
   task automatic compare(input string name, input logic seen, input logic wanted);
     if (seen !== wanted) fail($sformatf("%s is %b, expected %b", name, seen, wanted));
@@ -191,6 +231,16 @@ module logic_bench;
     compare("ref_en", ref_en, want_ref_en);
     compare("hold", hold, want_hold);
     compare("ready", ready, want_ready);
+    compare("sel1", sel1, want_channel == 1);
+    compare("sel3", sel3, want_channel == 3);
+
+    // The selects may move only where core_en rises or in reset, and never both high.
+    if (sel1 === 1'b1 && sel3 === 1'b1) fail("sel1 and sel3 both high");
+    if ({sel1, sel3} !== last_sel && rst_n !== 1'b0 && !(core_en === 1'b1 && last_core_en !== 1'b1))
+      fail($sformatf("sel1 sel3 moved from %b to %b without a wake", last_sel, {sel1, sel3}));
+    if (gate_shut && gated_edges != last_gated_edges) fail("the clock gate opened in sleep with en low");
+    last_sel = {sel1, sel3};
+    last_gated_edges = gated_edges;
 
     if (core_en === 1'b1 && last_core_en !== 1'b1) begin
       closed_cycles = 0;
@@ -226,12 +276,22 @@ module logic_bench;
 
   // HOST
   // Every call waits for the next rising edge and launches LAUNCH later, so the
-  // outputs read after it returns are those of that edge.
+  // outputs read after it returns are those of that edge. ch goes out with en.
+  logic [1:0] next_ch = 2'b11;
+  int         roam = 0;  // ch moves at random on one launch in roam, never when zero
+
   task automatic step(input logic next_en, input logic next_rst_n);
     @(posedge clk);
     #(LAUNCH);
+    if (roam > 0 && $unsigned($random(seed)) % roam == 0) next_ch = 2'($unsigned($random(seed)));
     en = next_en;
     rst_n = next_rst_n;
+    ch = next_ch;
+  endtask
+
+  task automatic expect_channel(input int channel, input string what);
+    check(sel1 === (channel == 1) && sel3 === (channel == 3),
+          $sformatf("sel1 sel3 are %b%b %s, expected channel %0d", sel1, sel3, what, channel));
   endtask
 
   task automatic idle(input int count);
@@ -260,11 +320,18 @@ module logic_bench;
 
   initial begin
     // POWER-UP AND PRECHARGE WITH EN PULSES IGNORED
+    // ch asks for channel 3 in reset and moves in precharge, which ends with en low.
     reset_pulse(3, 1'b0);
+    expect_channel(2, "after reset");
+    next_ch = 2'b01;
     idle(100);
+    next_ch = 2'b11;
     burst(5);
+    next_ch = 2'b01;
     idle(PRECHARGE);
     check(core_edge < 0, "en pulse inside precharge was served");
+    expect_channel(2, "after a precharge that ended with en low");
+    next_ch = 2'b10;
 
     // ONE- AND TWO-CYCLE EN PULSES
     for (int width = 1; width <= 2; width++) begin
@@ -303,6 +370,100 @@ module logic_bench;
     burst(READY_EDGE + 4);
     idle(20);
 
+    // EACH CHANNEL CODE FROM SLEEP
+    for (int code = 0; code < 4; code++) begin
+      next_ch = 2'(code);
+      burst(READY_EDGE + 4);
+      expect_channel(channel_of(2'(code)), $sformatf("on with code %b", 2'(code)));
+      idle(20);
+      expect_channel(channel_of(2'(code)), $sformatf("asleep after code %b", 2'(code)));
+    end
+
+    // CHANNEL CHANGE WHILE ON, TAKEN AT THE NEXT WAKE
+    next_ch = 2'b01;
+    burst(3);
+    next_ch = 2'b11;
+    burst(READY_EDGE + 4);
+    expect_channel(1, "on, after ch moved to 11");
+    idle(20);
+    expect_channel(1, "asleep, after ch moved to 11 while on");
+    burst(READY_EDGE + 4);
+    expect_channel(3, "at the wake after ch moved to 11");
+    idle(20);
+
+    // CHANNEL CHANGE ON THE WAKE EDGE
+    // ch launched after edge k-1 with en is taken at the wake edge k, and ch launched after k is not.
+    next_ch = 2'b01;
+    step(1'b1, 1'b1);
+    check(core_en === 1'b0, "core_en rose before the wake edge");
+    expect_channel(3, "before the wake edge");
+    next_ch = 2'b11;
+    step(1'b1, 1'b1);
+    check(core_en === 1'b1, "core_en low after the wake edge");
+    expect_channel(1, "at the wake edge, with 01 launched before it");
+    burst(READY_EDGE + 4);
+    expect_channel(1, "on, with 11 launched just after the wake edge");
+
+    // CHANNEL CHANGE AT A CANCELLED CUT
+    // en low for one cycle sleeps at j, and the wake at j+1 takes the code launched with en.
+    step(1'b0, 1'b1);
+    next_ch = 2'b10;
+    ref_dropped = 1'b0;
+    step(1'b1, 1'b1);
+    burst(READY_EDGE + 4);
+    check(!ref_dropped, "ref_en fell at the cancelled cut");
+    expect_channel(2, "after a wake at j+1 with 10");
+    idle(20);
+
+    // CHANNEL CODE DURING PRECHARGE
+    // en is high through precharge while ch moves. The code launched just before the end of
+    // precharge is taken there, and the one launched just after it is not.
+    next_ch = 2'b01;
+    burst(4);
+    reset_pulse(2, 1'b1);
+    expect_channel(2, "in reset after channel 1");
+    core_edge = -1;
+    for (int index = 0; index < PRECHARGE - 1; index++) begin
+      if (index % 16 == 0) next_ch = 2'(index / 16);
+      burst(1);
+    end
+    expect_channel(2, "in precharge with en high");
+    next_ch = 2'b11;
+    burst(1);
+    next_ch = 2'b01;
+    burst(READY_EDGE + 4);
+    check(core_edge == release_edge + PRECHARGE,
+          $sformatf("core_en rose %0d edges after release, expected %0d", core_edge - release_edge, PRECHARGE));
+    expect_channel(3, "after the end of precharge with 11 launched before it");
+    idle(20);
+
+    // LONG SLEEP AFTER CHANNEL 1, RESET, THEN 00 AND 01
+    // The host leaves channel 1, drives 00 and pulses rst_n after the long off time. The wake at
+    // the end of precharge must take channel 2. The second run keeps 01 and wakes from sleep.
+    next_ch = 2'b01;
+    burst(READY_EDGE + 4);
+    expect_channel(1, "before the long sleep");
+    next_ch = 2'b00;
+    idle(LONG_OFF);
+    expect_channel(1, "after the long sleep");
+    reset_pulse(2, 1'b0);
+    expect_channel(2, "after the reset pulse");
+    burst(PRECHARGE + READY_EDGE + 4);
+    expect_channel(2, "at the first wake after the reset, with 00");
+    idle(20);
+    next_ch = 2'b01;
+    burst(READY_EDGE + 4);
+    expect_channel(1, "before the second long sleep");
+    idle(LONG_OFF);
+    reset_pulse(2, 1'b0);
+    expect_channel(2, "after the second reset pulse");
+    idle(PRECHARGE + 4);
+    expect_channel(2, "after the precharge with en low");
+    burst(READY_EDGE + 4);
+    expect_channel(1, "at the first wake after the reset, with 01");
+    idle(20);
+    next_ch = 2'b10;
+
     // EN RISING DURING PRECHARGE
     reset_pulse(2, 1'b0);
     idle(100);
@@ -330,9 +491,10 @@ module logic_bench;
 
     // RANDOM EN SEQUENCES
     // The host pulses rst_n before raising en after more than 1 us off, and now and
-    // then resets in the middle of a burst.
+    // then resets in the middle of a burst. ch moves at random, on and off.
     off_cycles = 0;
     random_start = edge_count;
+    roam = 12;
     while (edge_count - random_start < RANDOM_CYCLES) begin
       if (off_cycles > MAX_OFF) reset_pulse(pick(1, 3), 1'b0);
       if (pick(0, 29) == 0) begin
@@ -349,11 +511,18 @@ module logic_bench;
     end
 
     // END
+    roam = 0;
     idle(20);
     $display("checked %0d edges and %0d sleeps", edge_count, sleeps);
     $display("reference saw %0d wakes from idle, %0d cancelled cuts, %0d wakes at the end of precharge,",
              idle_wakes, cancelled_cuts, precharge_wakes);
     $display("%0d edges with en low inside the closed-hold cycles and %0d resets", held_drops, resets);
+    $display("wakes with ch 00, 01, 10 and 11: %0d, %0d, %0d and %0d, of which %0d with ch moved just before",
+             code_wakes[0], code_wakes[1], code_wakes[2], code_wakes[3], edge_moves);
+    $display("%0d edges on with ch asking for another channel, %0d ch moves in precharge,", moves_on,
+             precharge_moves);
+    $display("%0d ch moves in sleep with the gate shut and %0d first wakes after a reset that left channel 1 or 3",
+             quiet_moves, reset_clears);
     $display("failures = %0d", failures);
     $finish;
   end

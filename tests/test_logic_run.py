@@ -31,18 +31,26 @@ FATAL_AFTER_FIGURE = """module top;
 endmodule
 """
 
-# Stand-ins for the netlist: hold undriven and ready unknown, or every output stuck low.
-PARTLY_UNKNOWN = """module sagpulse_seq (input clk, input rst_n, input en, output core_en, output ref_en,
-                    output hold, output ready);
-  assign core_en = 1'b0;
+# Stand-ins for the netlist: hold undriven and ready unknown, every output stuck low, or outputs
+# that follow en and ch with one select given by SEL1 and SEL3.
+PORTS = """module sagpulse_seq (input clk, input rst_n, input en, input [1:0] ch, output core_en,
+                    output ref_en, output hold, output ready, output sel1, output sel3);
+"""
+
+PARTLY_UNKNOWN = PORTS + """  assign core_en = 1'b0;
   assign ref_en = rst_n;
   assign ready = 1'bx;
+  assign {sel1, sel3} = 2'b00;
 endmodule
 """
 
-STUCK_LOW = """module sagpulse_seq (input clk, input rst_n, input en, output core_en, output ref_en,
-                    output hold, output ready);
-  assign {core_en, ref_en, hold, ready} = 4'b0000;
+STUCK_LOW = PORTS + """  assign {core_en, ref_en, hold, ready, sel1, sel3} = 6'b000000;
+endmodule
+"""
+
+FOLLOWS = PORTS + """  assign {core_en, ref_en, hold, ready} = {4{en}};
+  assign sel1 = SEL1;
+  assign sel3 = SEL3;
 endmodule
 """
 
@@ -135,6 +143,29 @@ def test_reset_without_a_wake_fails(tmp_path):
         logic_run.simulate("logic_reset", sources, "unknown_outputs", tmp_path)
 
 
+def test_reset_passes_known_selects(tmp_path):
+    stand_in = FOLLOWS.replace("SEL1", "en && ch == 2'b01").replace("SEL3", "en && ch == 2'b11")
+    sources = [str(ROOT / "benches/logic_reset.sv"), source(tmp_path, "seq.v", stand_in)]
+    assert logic_run.simulate("logic_reset", sources, "unknown_outputs", tmp_path)[1] == 0
+
+
+@pytest.mark.parametrize("sel1, sel3, name", [("1'bx", "en && ch == 2'b11", "sel1"),
+                                              ("en && ch == 2'b01", "1'bz", "sel3")])
+def test_reset_counts_an_unknown_select(tmp_path, sel1, sel3, name):
+    stand_in = FOLLOWS.replace("SEL1", sel1).replace("SEL3", sel3)
+    sources = [str(ROOT / "benches/logic_reset.sv"), source(tmp_path, "seq.v", stand_in)]
+    output, value = logic_run.simulate("logic_reset", sources, "unknown_outputs", tmp_path)
+    assert value == 1
+    assert f"UNKNOWN {name} is" in output
+
+
+def test_reset_without_channel_3_fails(tmp_path):
+    stand_in = FOLLOWS.replace("SEL1", "en && ch == 2'b01").replace("SEL3", "1'b0")
+    sources = [str(ROOT / "benches/logic_reset.sv"), source(tmp_path, "seq.v", stand_in)]
+    with pytest.raises(logic_run.RunError, match="channels 1 and 3"):
+        logic_run.simulate("logic_reset", sources, "unknown_outputs", tmp_path)
+
+
 # LOGIC BENCH ON THE RTL AND ON THE PLANTED FAULT
 def copy_for_bench(folder):
     """The files that the logic bench reads, with the kit cells stripped as make cosim does."""
@@ -161,4 +192,29 @@ def test_bench_catches_the_planted_fault(tmp_path, monkeypatch):
     copy_for_bench(tmp_path)
     patch = ROOT / "tests/faults/hold_two_cycles.patch"
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    assert bench_failures(tmp_path, monkeypatch) > 0
+
+
+# Slips in the channel register that the bench must catch, written into the copy of the RTL.
+SLIPS = {
+    "decode swapped": ("sel1 <= ch == 2'b01;\n      sel3 <= ch == 2'b11;",
+                       "sel1 <= ch == 2'b11;\n      sel3 <= ch == 2'b01;"),
+    "ch on every gated edge": ("assign wake = en && (charged ? !core_en : count == WIDTH'(PRECHARGE));",
+                               "assign wake = 1'b1;"),
+    "not at the end of precharge": ("assign wake = en && (charged ? !core_en : count == WIDTH'(PRECHARGE));",
+                                    "assign wake = en && charged && !core_en;"),
+    "not at a cancelled cut": ("assign wake = en && (charged ? !core_en : count == WIDTH'(PRECHARGE));",
+                               "assign wake = en && (charged ? !core_en && !ref_en : count == WIDTH'(PRECHARGE));"),
+    "ch opens the gate": ("assign gate = !charged ||", "assign gate = ch[0] || !charged ||"),
+}
+
+
+@pytest.mark.parametrize("slip", sorted(SLIPS))
+def test_bench_catches_a_channel_slip(tmp_path, monkeypatch, slip):
+    copy_for_bench(tmp_path)
+    rtl = tmp_path / "rtl/sagpulse_seq.sv"
+    old, new = SLIPS[slip]
+    text = rtl.read_text()
+    assert old in text
+    rtl.write_text(text.replace(old, new))
     assert bench_failures(tmp_path, monkeypatch) > 0
