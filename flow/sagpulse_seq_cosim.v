@@ -3,12 +3,17 @@ module sagpulse_seq_cosim (
   input  clk,
   input  rst_n,
   input  en,
+  input  ch_1,
+  input  ch_0,
   output core_en,
   output ref_en,
   output hold,
-  output ready
+  output ready,
+  output sel1,
+  output sel3
 );
 
-  sagpulse_seq sequencer (.*);
+  // ch crosses the bridge as two scalar ports, so each line of the vector lands on one bit.
+  sagpulse_seq sequencer (.*, .ch({ch_1, ch_0}));
 
 endmodule

@@ -4,7 +4,7 @@ import os
 import re
 import sys
 
-PORTS = ["clk", "rst_n", "en", "core_en", "ref_en", "hold", "ready", "VDD", "VSS"]
+PORTS = ["clk", "rst_n", "en", "ch_1", "ch_0", "core_en", "ref_en", "hold", "ready", "sel1", "sel3", "VDD", "VSS"]
 SUPPLIES = {"VDD", "VSS"}
 
 
@@ -67,7 +67,7 @@ def convert(cdl_text, verilog_text, kit_text, source):
         if key == ".SUBCKT":
             if words[1] != "sagpulse_seq":
                 raise PinError(f"unexpected subcircuit {words[1]}")
-            ports = words[2:]
+            ports = [plain(word) for word in words[2:]]
             continue
         if key == ".ENDS":
             continue

@@ -4,6 +4,6 @@
 .include ../build/seq/sagpulse_seq.spice
 
 .subckt sagpulse rf_in rf_out clk rst_n en ch_1 ch_0 ready vdda vddd vss
-xrf rf_in rf_out core_en ref_en hold vss vss vdda vss sagpulse_rf
-xseq clk rst_n en core_en ref_en hold ready vddd vss sagpulse_seq
+xrf rf_in rf_out core_en ref_en hold sel1 sel3 vdda vss sagpulse_rf
+xseq clk rst_n en ch_1 ch_0 core_en ref_en hold ready sel1 sel3 vddd vss sagpulse_seq
 .ends sagpulse

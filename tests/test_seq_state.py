@@ -6,14 +6,16 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "flow"))
 import seq_state  # noqa: E402
 
-NETLIST = """* sequencer cut down to five flops and an inverter
-.SUBCKT sagpulse_seq clk rst_n en core_en ref_en hold ready VDD VSS
+NETLIST = """* sequencer cut down to seven flops and an inverter
+.SUBCKT sagpulse_seq clk rst_n en ch_1 ch_0 core_en ref_en hold ready sel1 sel3 VDD VSS
 X_1_ count_0 gclk _1_ rst_n VDD VSS sg13g2_dfrbpq_1
 X_2_ count_1 gclk _2_ rst_n VDD VSS sg13g2_dfrbpq_1
 X_3_ count_2 gclk _3_ rst_n VDD VSS sg13g2_dfrbpq_1
 X_4_ charged gclk _4_ rst_n VDD VSS sg13g2_dfrbpq_1
 X_5_ ready gclk _5_ rst_n VDD VSS sg13g2_dfrbpq_1
 X_6_ _1_ count_0 VDD VSS sg13g2_inv_1
+X_7_ sel1 gclk _7_ rst_n VDD VSS sg13g2_dfrbpq_1
+X_8_ sel3 gclk _8_ rst_n VDD VSS sg13g2_dfrbpq_1
 .ENDS sagpulse_seq
 """
 
@@ -22,9 +24,10 @@ def levels(text):
     return {line.split("(")[1].split(".")[2]: line.split("=")[-1] for line in text.splitlines() if line.startswith(".ic")}
 
 
-def test_on_state_sets_count_five():
+def test_on_state_sets_count_five_at_channel_2():
     got = levels(seq_state.initial_conditions(NETLIST, "xdut.xseq", "on"))
-    assert got == {"x_1_": "{vdd}", "x_2_": "0", "x_3_": "{vdd}", "x_4_": "{vdd}", "x_5_": "{vdd}"}
+    assert got == {"x_1_": "{vdd}", "x_2_": "0", "x_3_": "{vdd}", "x_4_": "{vdd}", "x_5_": "{vdd}",
+                   "x_7_": "0", "x_8_": "0"}
 
 
 def test_node_is_the_slave_latch_under_the_prefix():
@@ -62,4 +65,4 @@ def test_inverter_is_not_followed():
 
 def test_delay_cell_is_not_a_flop():
     delayed = NETLIST.replace(".ENDS", "X_9_ net9 rst_n VDD VSS sg13g2_dlygate4sd3_1\n.ENDS")
-    assert len(levels(seq_state.initial_conditions(delayed, "xdut.xseq", "on"))) == 5
+    assert len(levels(seq_state.initial_conditions(delayed, "xdut.xseq", "on"))) == 7
