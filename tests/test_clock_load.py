@@ -29,6 +29,31 @@ def clock_loads(text):
     return loads
 
 
+def gate_sources(text):
+    """Ports and flop outputs in the logic cone of the clock gate's GATE pin."""
+    driver, cells = {}, {}
+    for cell, name, body in INSTANCE.findall(text):
+        pins = dict(PIN.findall(body))
+        cells[name] = (cell, pins)
+        for pin in ("X", "Y", "Q", "GCLK"):
+            if pin in pins:
+                driver[pins[pin]] = name
+    gates = [pins["GATE"] for cell, pins in cells.values() if cell == "sg13g2_lgcp_1"]
+    if len(gates) != 1:
+        raise ValueError(f"{len(gates)} clock gates in the netlist")
+    sources, seen, pending = set(), set(), gates
+    while pending:
+        net = pending.pop()
+        if net in seen:
+            continue
+        seen.add(net)
+        if net not in driver or cells[driver[net]][0].startswith("sg13g2_dfrbpq"):
+            sources.add(driver.get(net, net))
+            continue
+        pending += [value for pin, value in cells[driver[net]][1].items() if pin not in ("X", "Y")]
+    return sources
+
+
 def only_clock_gate(text):
     loads = clock_loads(text)
     return len(loads) == 1 and loads[0][0] == "sg13g2_lgcp_1" and loads[0][2] == "CLK"
@@ -43,6 +68,21 @@ def test_routed_netlist_has_only_the_clock_gate_on_clk():
 def test_routed_netlist_has_no_physical_only_cells():
     assert NETLIST.is_file(), f"{NETLIST} is missing: run make build first"
     assert not re.search(r"\bsg13g2_(fill|decap)", NETLIST.read_text())
+
+
+def test_routed_clock_gate_never_sees_ch():
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run make build first"
+    sources = gate_sources(NETLIST.read_text())
+    assert "en" in sources
+    assert not [source for source in sources if re.match(r"ch\[|\\?sel[13]\$", source)], sources
+
+
+def test_ch_on_the_gate_is_found():
+    text = ("sg13g2_nor2_1 _1_ (.A(en), .B(ch[0]), .Y(_2_));\n"
+            "sg13g2_lgcp_1 clock_gate (.GATE(_2_), .CLK(clk), .GCLK(gclk));\n"
+            "sg13g2_dfrbpq_1 \\sel1$_DFFE_PN0P_  (.RESET_B(rst_n), .D(_3_), .Q(sel1), .CLK(gclk));\n")
+    assert gate_sources(text) == {"en", "ch[0]"}
+    assert gate_sources(text.replace(".B(ch[0])", ".B(sel1)")) == {"en", "\\sel1$_DFFE_PN0P_"}
 
 
 def test_buffer_on_clk_is_rejected():
