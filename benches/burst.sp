@@ -7,6 +7,8 @@ sagpulse first pulse after a wake from 1 us off, from reset with Chold empty
 .param tlaunch = 1n
 .param tp = {1/499.2e6}
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+.csparam channel = {channel}
+.csparam fc = {fc}
 .param tfirst = {260*tclk + tlaunch + 60n}
 .param twake = {410*tclk + tlaunch}
 .param tc = {twake + 60n}
@@ -60,6 +62,10 @@ xdut rf_in rf_out clk rst_n en ch_1 ch_0 ready vdda vddd 0 sagpulse_cosim
 
 .tran 100p {tc + 40n} 0 1n
 .control
+let lg_ohms = @r.xdut.xrf.xlg.r1[resistance]
+let lg_henry = @l.xdut.xrf.xlg.l1[inductance]
+print channel fc lg_ohms lg_henry > channel.txt
+
 save src rf_out clk en rst_n i(vdda) xdut.xrf.xcore.vb xdut.xrf.xcore.vref xdut.core_en xdut.ref_en xdut.hold xdut.xrf.xcore.cg
 run
 let source = v(src)

@@ -1,8 +1,10 @@
-sagpulse_rf noise figure, 3.5 to 4.5 GHz
+sagpulse_rf noise figure over the channel and 250 MHz either side
 .include spice/sagpulse_rf.spice
 
 .param channel = 2
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+.csparam channel = {channel}
+.csparam fc = {fc}
 
 * KLU gives wrong .noise results, so the Sparse solver is chosen here
 .option sparse
@@ -31,7 +33,13 @@ cmixer rf_out 0 100f
 xdut rf_in rf_out core_en ref_en hold sel1 sel3 vdda 0 sagpulse_rf
 
 .control
-noise v(rf_out) vsrc lin 101 3.5G 4.5G
+let lg_ohms = @r.xdut.xlg.r1[resistance]
+let lg_henry = @l.xdut.xlg.l1[inductance]
+print channel fc lg_ohms lg_henry > channel.txt
+
+let noise_start = fc - 500e6
+let noise_stop = fc + 500e6
+noise v(rf_out) vsrc lin 101 $&noise_start $&noise_stop
 setplot noise1
 let inoise = inoise_spectrum
 set wr_singlescale

@@ -3,6 +3,8 @@ sagpulse_rf operating point of M1 to M4 and Mref, read at the end of a short tra
 
 .param channel = 2
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+.csparam channel = {channel}
+.csparam fc = {fc}
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -56,6 +58,10 @@ xpmref pdref pgref 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 .tran 1n 300n
 
 .control
+let lg_ohms = @r.xdut.xlg.r1[resistance]
+let lg_henry = @l.xdut.xlg.l1[inductance]
+print channel fc lg_ohms lg_henry > channel.txt
+
 save vdda xdut.xcore.d2
 save @n.xpm1.nsg13_lv_nmos[vds] @n.xpm1.nsg13_lv_nmos[vdss] @n.xpm1.nsg13_lv_nmos[ids]
 save @n.xpm2.nsg13_lv_nmos[vds] @n.xpm2.nsg13_lv_nmos[vdss] @n.xpm2.nsg13_lv_nmos[ids]

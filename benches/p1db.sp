@@ -1,9 +1,11 @@
-sagpulse_rf input 1 dB compression at 3993.6 MHz
+sagpulse_rf input 1 dB compression at the channel's centre
 .include spice/sagpulse_rf.spice
 
 .param channel = 2
 
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+.csparam channel = {channel}
+.csparam fc = {fc}
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -47,6 +49,10 @@ xdut rf_in rf_out core_en ref_en hold sel1 sel3 vdda 0 sagpulse_rf
 .nodeset v(xdut.xcore.vref)=0.6 v(xdut.xcore.vb)=0.6
 
 .control
+let lg_ohms = @r.xdut.xlg.r1[resistance]
+let lg_henry = @l.xdut.xlg.l1[inductance]
+print channel fc lg_ohms lg_henry > channel.txt
+
 save src rf_out
 tran 2p 481n 295n 5p
 let source = v(src)

@@ -4,6 +4,8 @@ sagpulse active power, whole circuit on with the clock running
 
 .param channel = 2
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+.csparam channel = {channel}
+.csparam fc = {fc}
 
 .param tclk = 8.0128n
 
@@ -44,6 +46,10 @@ xdut rf_in rf_out clk rst_n en ch_1 ch_0 ready vdda vddd 0 sagpulse
 .tran 100p 200n 50n 1n
 
 .control
+let lg_ohms = @r.xdut.xrf.xlg.r1[resistance]
+let lg_henry = @l.xdut.xrf.xlg.l1[inductance]
+print channel fc lg_ohms lg_henry > channel.txt
+
 save vdda vddd en ready i(vdda) i(vddd)
 run
 let idda = i(vdda)

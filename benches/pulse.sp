@@ -1,10 +1,12 @@
-sagpulse_rf pulse fidelity, one channel 2 reference pulse
+sagpulse_rf pulse fidelity, one reference pulse on the channel's centre
 .include spice/sagpulse_rf.spice
 
 .param channel = 2
 
 .param tp = {1/499.2e6}
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+.csparam channel = {channel}
+.csparam fc = {fc}
 .param tc = 320n
 .param apulse = 10m
 
@@ -38,6 +40,10 @@ xdut rf_in rf_out core_en ref_en hold sel1 sel3 vdda 0 sagpulse_rf
 .nodeset v(xdut.xcore.vref)=0.6 v(xdut.xcore.vb)=0.6
 
 .control
+let lg_ohms = @r.xdut.xlg.r1[resistance]
+let lg_henry = @l.xdut.xlg.l1[inductance]
+print channel fc lg_ohms lg_henry > channel.txt
+
 save src rf_out
 tran 2p 360n 290n 5p
 let source = v(src)

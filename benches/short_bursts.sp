@@ -6,6 +6,8 @@ sagpulse wake after 20 short bursts, each followed by 1 us off, from reset with 
 .param tclk = 8.0128n
 .param tlaunch = 1n
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+.csparam channel = {channel}
+.csparam fc = {fc}
 .param t1 = {262*tclk + tlaunch}
 .param period = {133*tclk}
 .param twake = {t1 + 20*period}
@@ -76,6 +78,10 @@ xdut rf_in rf_out clk rst_n en ch_1 ch_0 ready vdda vddd 0 sagpulse_cosim
 
 .tran 100p {twake + 251n} 0 1n
 .control
+let lg_ohms = @r.xdut.xrf.xlg.r1[resistance]
+let lg_henry = @l.xdut.xrf.xlg.l1[inductance]
+print channel fc lg_ohms lg_henry > channel.txt
+
 save src rf_out clk en rst_n i(vdda) xdut.xrf.xcore.vb xdut.core_en xdut.ref_en xdut.hold xdut.xrf.xcore.cg
 run
 let source = v(src)

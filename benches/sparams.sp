@@ -3,6 +3,8 @@ sagpulse_rf S-parameters, 0.1 to 20 GHz
 
 .param channel = 2
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+.csparam channel = {channel}
+.csparam fc = {fc}
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -27,6 +29,9 @@ cmixer rf_out 0 100f
 xdut rf_in rf_out core_en ref_en hold sel1 sel3 vdda 0 sagpulse_rf
 
 .control
+let lg_ohms = @r.xdut.xlg.r1[resistance]
+let lg_henry = @l.xdut.xlg.l1[inductance]
+print channel fc lg_ohms lg_henry > channel.txt
 
 sp dec 200 0.1G 20.5G
 set wr_singlescale

@@ -3,6 +3,8 @@ sagpulse_rf reference start-up from ref_en
 
 .param channel = 2
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+.csparam channel = {channel}
+.csparam fc = {fc}
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -29,6 +31,10 @@ cmixer rf_out 0 100f
 xdut rf_in rf_out core_en ref_en hold sel1 sel3 vdda 0 sagpulse_rf
 
 .control
+let lg_ohms = @r.xdut.xlg.r1[resistance]
+let lg_henry = @l.xdut.xlg.l1[inductance]
+print channel fc lg_ohms lg_henry > channel.txt
+
 save ref_en xdut.xcore.vref
 tran 10p 160n
 let ref_en = v(ref_en)

@@ -1,4 +1,4 @@
-sagpulse wake-up after 1 us off, from reset with Chold empty, 4 GHz tone around the en edge
+sagpulse wake-up after 1 us off into the channel, from reset with Chold empty, tone at the channel's centre around the en edge
 .include spice/sagpulse_cosim.spice
 
 .param channel = 2
@@ -6,6 +6,10 @@ sagpulse wake-up after 1 us off, from reset with Chold empty, 4 GHz tone around 
 .param tclk = 8.0128n
 .param tlaunch = 1n
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+.csparam channel = {channel}
+.csparam fc = {fc}
+.param first_channel = {channel == 1 ? 3 : (channel == 3 ? 1 : 2)}
+.csparam first_channel = {first_channel}
 .param twake = {410*tclk + tlaunch}
 .param atone = 10m
 
@@ -34,13 +38,21 @@ xen1 en_b en_src vbench 0 sg13g2_inv_1
 xen2 en en_b vbench 0 sg13g2_inv_1
 
 * CHANNEL CODE, 01 CHANNEL 1, 10 CHANNEL 2, 11 CHANNEL 3
-vch_1 ch_1_b 0 {channel == 1 ? vdd : 0}
-xch_1 ch_1 ch_1_b vbench 0 sg13g2_inv_1
-vch_0 ch_0_b 0 {channel == 2 ? vdd : 0}
-xch_0 ch_0 ch_0_b vbench 0 sg13g2_inv_1
+* ch selects first_channel from reset and the channel itself from twake, launched and buffered as en.
+* Channels 1 and 3 thus start on each other, and every switch of the bank moves on the wake edge.
+.param ch_1_first = {first_channel == 1 ? 0 : vdd}
+.param ch_0_first = {first_channel == 2 ? 0 : vdd}
+.param ch_1_wake = {channel == 1 ? 0 : vdd}
+.param ch_0_wake = {channel == 2 ? 0 : vdd}
+vch_1 ch_1_src 0 pwl(0 {ch_1_first} {twake} {ch_1_first} {twake + 100p} {ch_1_wake})
+xch_1a ch_1_b ch_1_src vbench 0 sg13g2_inv_1
+xch_1b ch_1 ch_1_b vbench 0 sg13g2_inv_1
+vch_0 ch_0_src 0 pwl(0 {ch_0_first} {twake} {ch_0_first} {twake + 100p} {ch_0_wake})
+xch_0a ch_0_b ch_0_src vbench 0 sg13g2_inv_1
+xch_0b ch_0 ch_0_b vbench 0 sg13g2_inv_1
 
 * RF WINDOW
-* A 10 mV tone from 50 ns before the en edge to 250 ns after it, with 2 ns ramps, and zero elsewhere.
+* A 10 mV tone at fc from 50 ns before the en edge to 250 ns after it, with 2 ns ramps, and zero elsewhere.
 vamp amp 0 pwl(0 0 {twake - 52n} 0 {twake - 50n} {atone} {twake + 248n} {atone} {twake + 250n} 0)
 bsrc src 0 v = 'v(amp) * cos(2*pi*fc*time)'
 rsrc src rf_in 50
@@ -54,9 +66,14 @@ xdut rf_in rf_out clk rst_n en ch_1 ch_0 ready vdda vddd 0 sagpulse_cosim
 
 .tran 100p {twake + 251n} {250*tclk} 1n
 .control
-save src rf_out en i(vdda) xdut.xrf.xcore.g1 xdut.xrf.xcore.vb xdut.core_en xdut.ref_en xdut.hold xdut.xrf.xcore.cg
+let lg_ohms = @r.xdut.xrf.xlg.r1[resistance]
+let lg_henry = @l.xdut.xrf.xlg.l1[inductance]
+print channel fc lg_ohms lg_henry first_channel > channel.txt
+
+save src rf_in rf_out en ch_1 ch_0 i(vdda) xdut.xrf.xcore.g1 xdut.xrf.xcore.vb xdut.core_en xdut.ref_en xdut.hold xdut.xrf.xcore.cg
 run
 let source = v(src)
+let input = v(rf_in)
 let output = v(rf_out)
 let idda = i(vdda)
 let g1 = v(xdut.xrf.xcore.g1)
@@ -67,6 +84,6 @@ let hold = v(xdut.hold)
 let cg = v(xdut.xrf.xcore.cg)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt source output en idda g1 vb core_en ref_en hold cg
+wrdata wake.txt source input output en ch_1 ch_0 idda g1 vb core_en ref_en hold cg
 .endc
 .end

@@ -3,8 +3,9 @@ import math
 import numpy as np
 
 from . import pulse, rf
-from .waveform import (CARRIER_HZ, CLOCK_PERIOD, MeasureError, boxcar, crossings, edge, envelope, environment_number,
-                       read_table, run_file, value_at, window_mean)
+from .channel import PRINT_FILE, Channel, evaluated, read_print
+from .waveform import (CLOCK_PERIOD, MeasureError, boxcar, crossings, edge, envelope, environment_number, phasor,
+                       read_table, run_file, uniform, value_at, window_mean)
 
 PRECHARGE_CYCLES = 256
 BURST_PULSE_DELAY = 60e-9
@@ -35,6 +36,11 @@ class Incomplete(MeasureError):
 def _table(name, columns):
     data = read_table(run_file(name), columns)
     return data["scale"], data
+
+
+def _channel(**options):
+    """The channel that the deck ran, checked against the one asked for, and its printed figures."""
+    return evaluated(run_file(PRINT_FILE).parent, **options)
 
 
 def _high_throughout(time, value, start, stop, level, name):
@@ -92,36 +98,41 @@ def _judge_off_state(figures, faults, current, judged):
 # SMALL-SIGNAL BENCHES
 
 def sparams():
+    channel, figures = _channel()
     frequency, data = _table("sparams.txt", ["s11", "s21", "s12", "s22"])
     for name in ("s11", "s21", "s12", "s22"):
         if not np.iscomplexobj(data[name]):
             raise MeasureError(f"{name} in sparams.txt is not complex")
     net = rf.network(frequency, data["s11"], data["s21"], data["s12"], data["s22"])
     net.write_touchstone(str(run_file("sagpulse_rf")))
-    return rf.sparams_figures(net)
+    return figures | rf.sparams_figures(net, channel.band)
 
 
 def noise():
+    channel, figures = _channel()
     frequency, data = _table("noise.txt", ["inoise"])
-    return rf.noise_figures(frequency, np.abs(data["inoise"]), environment_number("SIGNOFF_TEMP"))
+    return figures | rf.noise_figures(frequency, np.abs(data["inoise"]), environment_number("SIGNOFF_TEMP"), channel.band)
 
 
 # RF TRANSIENTS
 
 def pulse_bench():
+    channel, figures = _channel()
     time, data = _table("pulse.txt", ["source", "output"])
-    fidelity, gain = pulse.measure(time, data["source"], data["output"])
-    return {"fidelity": fidelity, "pulse_gain_db": gain}
+    fidelity, gain = pulse.measure(time, data["source"], data["output"], channel.centre)
+    return figures | {"fidelity": fidelity, "pulse_gain_db": gain}
 
 
 def p1db():
+    channel, figures = _channel()
     time, data = _table("p1db.txt", ["source", "output"])
-    return rf.p1db(time, data["source"], data["output"])
+    return figures | rf.p1db(time, data["source"], data["output"], channel.centre)
 
 
 # SUPPLY CURRENT
 
 def power():
+    _, figures = _channel()
     time, data = _table("power.txt", ["vdda", "idda", "vddd", "iddd", "en", "ready"])
     vdd = environment_number("SIGNOFF_VDD")
     stop = time[-1]
@@ -132,10 +143,11 @@ def power():
     watts = window_mean(time, drawn, start, stop)
     if watts <= 0:
         raise MeasureError(f"the supplies deliver {watts * 1e3:.4g} mW, so their currents are read with the wrong sign")
-    return {"power_mw": watts * 1e3}
+    return figures | {"power_mw": watts * 1e3}
 
 
 def standby():
+    _, figures = _channel()
     time, data = _table("standby.txt", ["idda", "iddd", "en", "ready"])
     vdd = environment_number("SIGNOFF_VDD")
     sleep = edge(time, data["en"], "en", rising=False, which=-1)
@@ -145,14 +157,14 @@ def standby():
         raise MeasureError(f"the run ends {(stop - time[-1]) * 1e9:.4g} ns before 1 us after the sleep edge")
     _low_throughout(time, data["en"], start, stop, 0.5 * vdd, "en")
     _low_throughout(time, data["ready"], start, stop, 0.5 * vdd, "ready")
-    return {"pd_current_ua": -window_mean(time, data["idda"] + data["iddd"], start, stop) * 1e6}
+    return figures | {"pd_current_ua": -window_mean(time, data["idda"] + data["iddd"], start, stop) * 1e6}
 
 
 # WAKE AND START-UP
 
-def _step(time, value, when):
+def _step(time, value, when, carrier):
     """Signed largest excursion of a carrier-averaged node in the 40 ns after when, from its level just before."""
-    centres, averaged = boxcar(time, value, 1 / CARRIER_HZ, 1 / CARRIER_HZ / 32)
+    centres, averaged = boxcar(time, value, 1 / carrier, 1 / carrier / 32)
     before = window_mean(centres, averaged, when - 10e-9, when - 1e-9)
     after = (centres >= when) & (centres <= when + 40e-9)
     if not np.any(after):
@@ -161,15 +173,15 @@ def _step(time, value, when):
     return float(excursion[np.argmax(np.abs(excursion))])
 
 
-def _wake_figures(time, source, output, woken):
-    centres, tone = envelope(time, source)
+def _wake_figures(time, source, output, woken, carrier):
+    centres, tone = envelope(time, source, carrier)
     on = centres[tone > 0.5 * np.max(tone)]
     if len(on) == 0 or on[0] > woken or on[-1] < woken + WAKE_SETTLED + 50e-9:
-        raise MeasureError("the 4 GHz tone does not span the en edge and the following 100 ns")
+        raise MeasureError(f"the {carrier / 1e6:.6g} MHz tone does not span the en edge and the following 100 ns")
     settle_stop = on[-1] - 2e-9
     settle_start = settle_stop - WAKE_SETTLED
 
-    _, amplitude = envelope(time, output)
+    _, amplitude = envelope(time, output, carrier)
     settled = window_mean(centres, amplitude, settle_start, settle_stop)
     if settled <= 0:
         raise MeasureError("the output carries no tone")
@@ -187,18 +199,64 @@ def _wake_figures(time, source, output, woken):
     return {"wake_ns": (last - woken) * 1e9, "wake_gain_db": 20 * math.log10(2 * settled / tone_level)}, settle_start
 
 
+def reflection_db(time, source, port, carrier, start, stop):
+    """|2 v(port) / v(source) - 1| of a tone through a 50 ohm source, in dB, over whole carrier periods."""
+    incident = phasor(time, source, carrier, start, stop)
+    _, sampled = uniform(time, source, 1 / carrier / 64, start, stop)
+    if abs(incident) < 0.99 * math.sqrt(2 * np.mean(sampled ** 2)):
+        raise MeasureError(f"the source in the settled window is not a tone at {carrier / 1e6:.6g} MHz")
+    return 20 * math.log10(max(abs(2 * phasor(time, port, carrier, start, stop) / incident - 1), 1e-30))
+
+
+def code_channel(ch_1, ch_0, vdd, when):
+    """The channel that the levels of ch[1:0] select: 01 channel 1, 11 channel 3, 10 and 00 channel 2."""
+    bits = []
+    for name, level in (("ch_1", ch_1), ("ch_0", ch_0)):
+        if RAIL_TOLERANCE * vdd < level < (1 - RAIL_TOLERANCE) * vdd:
+            raise MeasureError(f"{name} is at {level * 1e3:.4g} mV at {when * 1e9:.5g} ns, off both rails")
+        bits.append(level > 0.5 * vdd)
+    return {(False, True): 1, (True, True): 3}.get(tuple(bits), 2)
+
+
+# At channel 1 or 3 the wake deck precharges and runs its first on phase on the other outer channel, so
+# that every switch of the bank moves at the wake edge.
+FIRST_CHANNEL = {1: 3, 2: 2, 3: 1}
+
+
+def _check_codes(time, data, vdd, spans):
+    for expected, what, start, stop in spans:
+        for when in (start, stop):
+            found = code_channel(value_at(time, data["ch_1"], when), value_at(time, data["ch_0"], when), vdd, when)
+            if found != expected:
+                raise MeasureError(f"ch[1:0] selects channel {found} at {when * 1e9:.5g} ns, in the {what}, "
+                                   f"where channel {expected} is wanted")
+
+
 def wake():
-    time, data = _table("wake.txt", ["source", "output", "en", "g1", "vb", "idda", *CONTROL_NETS])
+    channel, figures = _channel()
+    first = Channel(int(read_print(run_file(PRINT_FILE), ["first_channel"])["first_channel"]))
+    if first.number != FIRST_CHANNEL[channel.number]:
+        raise MeasureError(f"the deck runs its first on phase at channel {first.number}, where a wake into channel "
+                           f"{channel.number} needs channel {FIRST_CHANNEL[channel.number]} before it")
+    time, data = _table("wake.txt", ["source", "input", "output", "en", "ch_1", "ch_0", "g1", "vb", "idda", *CONTROL_NETS])
     vdd = environment_number("SIGNOFF_VDD")
     woken = edge(time, data["en"], "en", rising=True, which=-1)
     sleep = edge(time, data["en"], "en", rising=False, which=-1)
+    started = edge(time, data["en"], "en", rising=True, which=0)
     if not sleep < woken - SHORT_OFF_TIME:
         raise MeasureError(f"en is low for {(woken - sleep) * 1e9:.5g} ns before the wake, not at least 1 us")
-    if sleep - edge(time, data["en"], "en", rising=True, which=0) < 100e-9:
+    if sleep - started < 100e-9:
         raise MeasureError("the on phase before sleep is shorter than 100 ns")
+    _check_codes(time, data, vdd, [(first.number, "first on phase and off time", started - CLOCK_PERIOD / 2,
+                                    woken - CLOCK_PERIOD / 2),
+                                   (channel.number, "wake", woken + CLOCK_PERIOD / 2, time[-1])])
 
-    figures, settle_start = _wake_figures(time, data["source"], data["output"], woken)
-    figures |= {"g1_step_mv": _step(time, data["g1"], woken) * 1e3, "vb_step_mv": _step(time, data["vb"], woken) * 1e3}
+    wake_figures, settle_start = _wake_figures(time, data["source"], data["output"], woken, channel.centre)
+    figures |= {"first_channel": first.number} | wake_figures
+    figures["wake_match_db"] = reflection_db(time, data["source"], data["input"], channel.centre, settle_start,
+                                             settle_start + WAKE_SETTLED)
+    figures |= {"g1_step_mv": _step(time, data["g1"], woken, channel.centre) * 1e3,
+                "vb_step_mv": _step(time, data["vb"], woken, channel.centre) * 1e3}
     faults = (_rail_faults(time, data, vdd, sleep - ON_WINDOW, sleep, True, "on phase before sleep")
               + _rail_faults(time, data, vdd, woken - OFF_WINDOW, woken, False, "off time")
               + _rail_faults(time, data, vdd, settle_start, settle_start + WAKE_SETTLED, True, "on phase after the wake"))
@@ -206,6 +264,7 @@ def wake():
 
 
 def short_bursts():
+    channel, figures = _channel()
     time, data = _table("short_bursts.txt", ["source", "output", "clk", "en", "rst_n", "vb", "idda", *CONTROL_NETS])
     vdd = environment_number("SIGNOFF_VDD")
     released = edge(time, data["rst_n"], "rst_n", rising=True)
@@ -226,7 +285,8 @@ def short_bursts():
         raise MeasureError(f"an off time lasts only {np.min(rises[1:] - falls) * 1e9:.5g} ns, not at least 1 us")
 
     woken = float(rises[-1])
-    figures, settle_start = _wake_figures(time, data["source"], data["output"], woken)
+    wake_figures, settle_start = _wake_figures(time, data["source"], data["output"], woken, channel.centre)
+    figures |= wake_figures
     figures["vb_drift_mv"] = (value_at(time, data["vb"], woken) - value_at(time, data["vb"], rises[0])) * 1e3
     faults = _rail_faults(time, data, vdd, settle_start, settle_start + WAKE_SETTLED, True, "on phase after the last wake")
     for index, rise in enumerate(rises[1:], 1):
@@ -236,6 +296,7 @@ def short_bursts():
 
 
 def startup():
+    _, figures = _channel()
     time, data = _table("startup.txt", ["ref_en", "vref"])
     started = edge(time, data["ref_en"], "ref_en", rising=True)
     vref = data["vref"]
@@ -254,12 +315,13 @@ def startup():
         raise MeasureError("vref is outside 1% of its final value at the end of the run")
     level = final * (1.01 if vref[index] > final else 0.99)
     crossing = time[index] + (level - vref[index]) / (vref[index + 1] - vref[index]) * (time[index + 1] - time[index])
-    return {"startup_ns": (crossing - started) * 1e9}
+    return figures | {"startup_ns": (crossing - started) * 1e9}
 
 
 # WHOLE-CIRCUIT BURST
 
 def burst():
+    channel, figures = _channel()
     time, data = _table("burst.txt", ["source", "output", "clk", "en", "rst_n", "idda", "vb", "vref", *CONTROL_NETS])
     vdd = environment_number("SIGNOFF_VDD")
     released = edge(time, data["rst_n"], "rst_n", rising=True)
@@ -275,7 +337,7 @@ def burst():
 
     vb_end = value_at(time, data["vb"], precharged)
     vb_on = window_mean(time, data["vb"], fall - ON_WINDOW, fall - 1e-9)
-    figures = {"vb_minus_vref_mv": (vb_end - value_at(time, data["vref"], precharged)) * 1e3,
+    figures |= {"vb_minus_vref_mv": (vb_end - value_at(time, data["vref"], precharged)) * 1e3,
                "vb_precharge_error_mv": (vb_end - vb_on) * 1e3,
                "vb_wake_error_mv": (value_at(time, data["vb"], rises[1]) - vb_on) * 1e3}
 
@@ -283,7 +345,7 @@ def burst():
     for prefix, rise in (("first", rises[0]), ("burst", rises[1])):
         centre = rise + BURST_PULSE_DELAY
         near = (time >= centre - 30e-9) & (time <= centre + 40e-9)
-        fidelity, gain = pulse.measure(time[near], data["source"][near], data["output"][near], centre)
+        fidelity, gain = pulse.measure(time[near], data["source"][near], data["output"][near], channel.centre, centre)
         figures[f"{prefix}_gain_db"] = gain
         if gain < BURST_MIN_GAIN_DB:
             low.append(f"the {prefix} pulse gain is {gain:.3g} dB")
@@ -304,6 +366,7 @@ def burst():
 # OPERATING POINT
 
 def op():
+    _, printed = _channel()
     columns = ["load_drop"] + [f"{device}_{quantity}" for device in OP_DEVICES for quantity in ("vds", "vdss", "ids")]
     _, data = _table("op.txt", columns)
     last = {name: float(data[name][-1]) for name in columns}
@@ -314,7 +377,7 @@ def op():
     figures["headroom_min_v"] = min(figures.values())
     figures |= {"id1_over_iref": last["m1_ids"] / reference, "id4_over_iref": last["m4_ids"] / reference,
                 "load_drop_v": last["load_drop"]}
-    return figures
+    return printed | figures
 
 
 BENCHES = {"sparams": sparams, "noise": noise, "pulse": pulse_bench, "p1db": p1db, "power": power, "standby": standby,

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import pulse
+from .channel import CHANNELS, PRINT_FILE, Channel, evaluated
 from .model import read_card
 from .model_bench import CARD_FILE, CARD_NAME
 from .waveform import CLOCK_PERIOD, MeasureError, crossings, read_table
@@ -22,7 +23,7 @@ FIRST_WAKE = 100e-9
 PULSE_SPAN = 6 * pulse.PULSE_PERIOD
 FIDELITY_LIMIT = 0.9
 RUN_MINUTES = 20
-COLUMNS = ["corner", "burst", "off_ns", "wake_ns", "fidelity", "gain_db"]
+COLUMNS = ["corner", "channel", "burst", "off_ns", "wake_ns", "fidelity", "gain_db"]
 
 
 def schedule():
@@ -41,7 +42,7 @@ def schedule():
     return np.array(rises), np.array(falls), np.array(offs)
 
 
-def deck(header, card, rises, falls):
+def deck(header, card, rises, falls, channel):
     centres = rises + PULSE_DELAY
     enable = ["0 0"] + [f"{rise:.12e} 0 {rise + 100e-12:.12e} {{vdd}} {fall:.12e} {{vdd}} {fall + 100e-12:.12e} 0"
                         for rise, fall in zip(rises, falls)]
@@ -56,7 +57,10 @@ def deck(header, card, rises, falls):
         f".include {header}",
         f".include {card}",
         ".param tp = {1/499.2e6}",
-        ".param fc = 3993.6e6",
+        f".param channel = {channel.number}",
+        ".param fc = {3993.6e6 + 499.2e6*(channel - 2)}",
+        ".csparam channel = {channel}",
+        ".csparam fc = {fc}",
         ".param apulse = 10m",
         "vbench vbench 0 {vdd}",
         "ven en_src 0 pwl(" + "\n+ ".join(enable) + ")",
@@ -71,6 +75,7 @@ def deck(header, card, rises, falls):
         f"nmodel rf_in rf_out en 0 {CARD_NAME}",
         f".tran 10p {stop:.6e} 0 20n",
         ".control",
+        f"print channel fc > {PRINT_FILE}",
         "save src rf_out en",
         "run",
         "let source = v(src)",
@@ -89,7 +94,8 @@ def run(folder, text, init):
     if not (init / ".spiceinit").is_file():
         raise MeasureError(f"{init} holds no .spiceinit, so ngspice would load neither the kit's models nor this one")
     (folder / "train.sp").write_text(text)
-    (folder / "train.txt").unlink(missing_ok=True)
+    for name in ("train.txt", PRINT_FILE):
+        (folder / name).unlink(missing_ok=True)
     try:
         done = subprocess.run(["ngspice", "-b", "train.sp"], cwd=folder, capture_output=True, text=True,
                               timeout=RUN_MINUTES * 60, env={**os.environ, "SPICE_USERINIT_DIR": str(init.resolve())})
@@ -102,7 +108,7 @@ def run(folder, text, init):
         raise MeasureError(f"the train run failed (exit {done.returncode}): {' | '.join(errors[:3])}")
 
 
-def measure(folder, rises, falls, offs, vdd):
+def measure(folder, rises, falls, offs, vdd, channel):
     data = read_table(folder / "train.txt", ["source", "output", "enable"])
     time = data["scale"]
     seen_rises = crossings(time, data["enable"], 0.5 * vdd, rising=True)
@@ -115,44 +121,59 @@ def measure(folder, rises, falls, offs, vdd):
         first = max(int(np.searchsorted(time, centre - 30e-9)) - 1, 0)
         last = int(np.searchsorted(time, centre + 40e-9)) + 1
         near = slice(first, last)
-        fidelity, gain = pulse.measure(time[near], data["source"][near], data["output"][near], centre)
+        fidelity, gain = pulse.measure(time[near], data["source"][near], data["output"][near], channel.centre, centre)
         rows.append({"burst": index + 1, "off_ns": off * 1e9, "wake_ns": rise * 1e9, "fidelity": fidelity,
                      "gain_db": gain})
     return rows
 
 
-def run_corner(arguments):
-    bench = arguments.bench
+def bench_channel(bench, header_text, channel):
+    """Fail unless the model bench in this folder fitted and compared at the channel."""
     log = bench / "command.log"
-    if not log.is_file() or not re.search(r"(?m)^fidelity_error = ", log.read_text()):
-        raise MeasureError(f"{log} holds no fidelity_error, so the model bench did not finish at {arguments.corner}")
-    card = bench / CARD_FILE
-    read_card(card)
+    text = log.read_text() if log.is_file() else ""
+    if not re.search(r"(?m)^fidelity_error = ", text):
+        raise MeasureError(f"{log} holds no fidelity_error, so the model bench did not finish")
+    printed = re.findall(r"(?m)^channel = (\S+)$", text)
+    if [float(number) for number in printed] != [channel.number]:
+        raise MeasureError(f"{log} prints channel {', '.join(printed) or 'nowhere'}, not {channel.number}")
+    asked = re.findall(r"(?m)^\.param channel=(\S+)$", header_text)
+    if [float(number) for number in asked] not in ([], [channel.number]) or not asked and channel.number != 2:
+        raise MeasureError(f"the header of {bench} sets channel {', '.join(asked) or 'nowhere'}, not {channel.number}")
+
+
+def run_corner(arguments):
+    bench, channel = arguments.bench, Channel(arguments.channel)
     header = bench / "header.spice"
-    match = re.search(r"(?m)^\.param vdd=(\S+)", header.read_text()) if header.is_file() else None
+    header_text = header.read_text() if header.is_file() else ""
+    match = re.search(r"(?m)^\.param vdd=(\S+)", header_text)
     if not match:
         raise MeasureError(f"{header} sets no vdd")
     vdd = float(match[1])
+    bench_channel(bench, header_text, channel)
+    card = bench / CARD_FILE
+    read_card(card)
+    case = f"{arguments.corner} channel {channel.number}"
 
     arguments.work.mkdir(parents=True, exist_ok=True)
     rises, falls, offs = schedule()
-    run(arguments.work, deck(header.resolve(), card.resolve(), rises, falls), arguments.init)
-    rows = measure(arguments.work, rises, falls, offs, vdd)
+    run(arguments.work, deck(header.resolve(), card.resolve(), rises, falls, channel), arguments.init)
+    evaluated(arguments.work, channel, inductor=False)
+    rows = measure(arguments.work, rises, falls, offs, vdd, channel)
 
     arguments.csv.parent.mkdir(parents=True, exist_ok=True)
     with arguments.csv.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=COLUMNS)
         writer.writeheader()
         for row in rows:
-            writer.writerow({"corner": arguments.corner, "burst": row["burst"],
+            writer.writerow({"corner": arguments.corner, "channel": channel.number, "burst": row["burst"],
                              "off_ns": "" if math.isnan(row["off_ns"]) else f"{row['off_ns']:.4f}",
                              "wake_ns": f"{row['wake_ns']:.4f}", "fidelity": f"{row['fidelity']:.6f}",
                              "gain_db": f"{row['gain_db']:.4f}"})
     for row in rows:
-        print(f"{arguments.corner} burst {row['burst']:3d} off {row['off_ns']:8.2f} ns fidelity {row['fidelity']:.6f} "
+        print(f"{case} burst {row['burst']:3d} off {row['off_ns']:8.2f} ns fidelity {row['fidelity']:.6f} "
               f"gain {row['gain_db']:.4f} dB")
     worst = min(rows, key=lambda row: row["fidelity"])
-    print(f"{arguments.corner}: {len(rows)} bursts, least fidelity {worst['fidelity']:.6f} (burst {worst['burst']})")
+    print(f"{case}: {len(rows)} bursts, least fidelity {worst['fidelity']:.6f} (burst {worst['burst']})")
     return 0 if all(row["fidelity"] >= FIDELITY_LIMIT for row in rows) else 1
 
 
@@ -165,54 +186,62 @@ def read_rows(path):
         return list(csv.DictReader(handle))
 
 
+def case_name(corner, number):
+    return f"{corner}_channel_{number}"
+
+
 def summarise(arguments):
     lines = ["# Burst train on the fitted model", "",
              "Written by `make burst-train` (meas/burst_train.py). Do not edit by hand.", "",
-             f"Sources of commit {arguments.commit}. At each corner the model bench fits the model to the extracted "
-             "core, and the fitted model then runs the train. The model holds no bias node, so the droop of the held "
-             "bias over an off time is not in these runs. The transistor burst benches carry it.", ""]
+             f"Sources of commit {arguments.commit}. At each corner and channel the model bench fits the model to the "
+             "extracted core, and the fitted model then runs the train on that channel's reference pulse. The model "
+             "holds no bias node, so the droop of the held bias over an off time is not in these runs. The transistor "
+             "burst benches carry it.", ""]
     every, failed = [], False
     for corner in arguments.corners:
-        rows = read_rows(arguments.build / f"{corner}.csv")
         bench_log = arguments.build / f"{corner}.bench.log"
-        train_log = arguments.build / f"{corner}.train.log"
         lines += [f"## {corner}", ""]
         bench_rows = [line for line in bench_log.read_text().splitlines() if line.startswith("row ")] \
             if bench_log.is_file() else []
         if bench_rows:
-            lines += ["The model bench at this corner, whose fit the train uses, gave:", ""]
+            lines += ["The model bench at this corner, whose fits the trains use, gave:", ""]
             lines += [f"- {line[4:]}" for line in bench_rows] + [""]
-        if not rows:
-            failed = True
-            reason = train_log.read_text().strip().splitlines()[-1] if train_log.is_file() else "no log"
-            lines += [f"The train did not run to its end: {reason}", ""]
-            continue
-        every += rows
-        fidelity = np.array([float(row["fidelity"]) for row in rows])
-        gain = np.array([float(row["gain_db"]) for row in rows])
-        low = [row for row in rows if float(row["fidelity"]) < FIDELITY_LIMIT]
-        failed |= bool(low)
-        first = rows[0]
-        lines += [f"{len(rows)} bursts ran. The first, after power-up, has fidelity {float(first['fidelity']):.6f} and "
-                  f"gain {float(first['gain_db']):.4f} dB. The least fidelity is {fidelity.min():.6f} and the gain runs "
-                  f"from {gain.min():.4f} to {gain.max():.4f} dB. "
-                  + (f"{len(low)} bursts are below {FIDELITY_LIMIT}." if low else
-                     f"No burst is below {FIDELITY_LIMIT}."), "",
-                  "| Off time before the burst (ns) | Bursts | Least fidelity | Least gain (dB) | Most gain (dB) |",
-                  "|---|---|---|---|---|"]
-        groups = {}
-        for row in rows:
-            groups.setdefault(row["off_ns"] or "power-up", []).append(row)
-        for off, members in sorted(groups.items(), key=lambda item: -1 if item[0] == "power-up" else float(item[0])):
-            values = [float(row["fidelity"]) for row in members]
-            gains = [float(row["gain_db"]) for row in members]
-            lines.append(f"| {off if off == 'power-up' else f'{float(off):.2f}'} | {len(members)} | {min(values):.6f} | "
-                         f"{min(gains):.4f} | {max(gains):.4f} |")
-        lines.append("")
-        for row in low:
-            lines.append(f"- burst {row['burst']} after {row['off_ns']} ns off: fidelity {row['fidelity']}")
-        if low:
+        for number in CHANNELS:
+            rows = read_rows(arguments.build / f"{case_name(corner, number)}.csv")
+            train_log = arguments.build / f"{case_name(corner, number)}.train.log"
+            lines += [f"### Channel {number}", ""]
+            if not rows:
+                failed = True
+                text = train_log.read_text().strip() if train_log.is_file() else ""
+                reason = text.splitlines()[-1] if text else "no log"
+                lines += [f"The train did not run to its end: {reason}", ""]
+                continue
+            every += rows
+            fidelity = np.array([float(row["fidelity"]) for row in rows])
+            gain = np.array([float(row["gain_db"]) for row in rows])
+            low = [row for row in rows if float(row["fidelity"]) < FIDELITY_LIMIT]
+            failed |= bool(low)
+            first = rows[0]
+            lines += [f"{len(rows)} bursts ran. The first, after power-up, has fidelity {float(first['fidelity']):.6f} and "
+                      f"gain {float(first['gain_db']):.4f} dB. The least fidelity is {fidelity.min():.6f} and the gain "
+                      f"runs from {gain.min():.4f} to {gain.max():.4f} dB. "
+                      + (f"{len(low)} bursts are below {FIDELITY_LIMIT}." if low else
+                         f"No burst is below {FIDELITY_LIMIT}."), "",
+                      "| Off time before the burst (ns) | Bursts | Least fidelity | Least gain (dB) | Most gain (dB) |",
+                      "|---|---|---|---|---|"]
+            groups = {}
+            for row in rows:
+                groups.setdefault(row["off_ns"] or "power-up", []).append(row)
+            for off, members in sorted(groups.items(), key=lambda item: -1 if item[0] == "power-up" else float(item[0])):
+                values = [float(row["fidelity"]) for row in members]
+                gains = [float(row["gain_db"]) for row in members]
+                lines.append(f"| {off if off == 'power-up' else f'{float(off):.2f}'} | {len(members)} | "
+                             f"{min(values):.6f} | {min(gains):.4f} | {max(gains):.4f} |")
             lines.append("")
+            for row in low:
+                lines.append(f"- burst {row['burst']} after {row['off_ns']} ns off: fidelity {row['fidelity']}")
+            if low:
+                lines.append("")
     arguments.markdown.write_text("\n".join(lines))
     with arguments.csv.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=COLUMNS)
@@ -227,7 +256,8 @@ def main(argv=None):
     steps = parser.add_subparsers(dest="step", required=True)
     one = steps.add_parser("run")
     one.add_argument("--corner", required=True)
-    one.add_argument("--bench", required=True, type=Path, help="the model bench's run folder at this corner")
+    one.add_argument("--channel", required=True, type=int, choices=CHANNELS)
+    one.add_argument("--bench", required=True, type=Path, help="the model bench's run folder at this corner and channel")
     one.add_argument("--init", required=True, type=Path, help="the folder of that run's .spiceinit")
     one.add_argument("--work", required=True, type=Path)
     one.add_argument("--csv", required=True, type=Path)

@@ -6,14 +6,12 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from .rf import BAND_HIGH, BAND_LOW
-from .waveform import CARRIER_HZ, MeasureError, envelope, uniform
+from .waveform import MeasureError, envelope, uniform
 
-FIT_LOW = 2e9
-FIT_HIGH = 7e9
+FIT_BELOW = 1993.6e6  # the fit runs from 2 to 7 GHz at channel 2, and moves with the channel's centre
+FIT_ABOVE = 3006.4e6
 MAX_PAIRS = 3
 FIT_FAIL_DB = 3.0  # a fit further off than this in the channel follows nothing, and the bench stops
-CHECK_POINTS = (BAND_LOW, CARRIER_HZ, BAND_HIGH)
 OMEGA_SCALE = 2.5e10
 
 # Tolerances of the settling-time fits, in dB from the settled level.
@@ -22,7 +20,7 @@ OMEGA_SCALE = 2.5e10
 WAKE_TOLERANCES_DB = np.linspace(1.0, 2.0, 8)
 SLEEP_DEPTHS_DB = np.linspace(10.0, 30.0, 9)
 KICK_SPAN = (2e-9, 10e-9)  # before and after the en edge
-KICK_STEP = 1 / CARRIER_HZ / 32
+KICK_STEPS = 32  # a carrier period
 
 
 @dataclass
@@ -39,8 +37,17 @@ class Rational:
         return self.direct + np.sum(terms, axis=1)
 
 
-def in_band_error_db(frequency, measured, fitted):
-    band = (frequency >= BAND_LOW) & (frequency <= BAND_HIGH)
+def check_points(channel):
+    """Where S21 of the model and the transistors are compared: the channel's edges and centre."""
+    return channel.low, channel.centre, channel.high
+
+
+def fit_window(channel):
+    return channel.centre - FIT_BELOW, channel.centre + FIT_ABOVE
+
+
+def in_band_error_db(frequency, measured, fitted, channel):
+    band = (frequency >= channel.low) & (frequency <= channel.high)
     if not np.any(band):
         raise MeasureError("the sweep holds no point in the channel")
     return float(np.max(np.abs(20 * np.log10(np.abs(fitted[band]) / np.abs(measured[band])))))
@@ -64,17 +71,18 @@ def _vector_fit(frequency, response, pairs, direct):
     return Rational(float(np.real(fitting.constant_coeff[0])), poles, residues)
 
 
-def fit_rational(frequency, response, what):
-    """Best vector fit of at most MAX_PAIRS complex pole pairs, over FIT_LOW to FIT_HIGH."""
+def fit_rational(frequency, response, what, channel):
+    """Best vector fit of at most MAX_PAIRS complex pole pairs over the channel's fit window."""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response)
     if frequency.ndim != 1 or response.shape != frequency.shape or not np.iscomplexobj(response):
         raise MeasureError(f"{what} must be one complex value at every frequency")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
         raise MeasureError(f"{what} holds nan or inf")
-    if frequency[0] > FIT_LOW or frequency[-1] < FIT_HIGH or np.any(np.diff(frequency) <= 0):
-        raise MeasureError(f"{what} must rise through {FIT_LOW / 1e9:g} to {FIT_HIGH / 1e9:g} GHz")
-    kept = (frequency >= FIT_LOW) & (frequency <= FIT_HIGH)
+    low, high = fit_window(channel)
+    if frequency[0] > low or frequency[-1] < high or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{what} must rise through {low / 1e9:.5g} to {high / 1e9:.5g} GHz")
+    kept = (frequency >= low) & (frequency <= high)
     if np.count_nonzero(kept) < 8 * MAX_PAIRS:
         raise MeasureError(f"{what} has only {np.count_nonzero(kept)} points in the fit range")
 
@@ -84,7 +92,7 @@ def fit_rational(frequency, response, what):
             fitted = _vector_fit(frequency[kept], response[kept], pairs, direct)
             if fitted is None:
                 continue
-            error = in_band_error_db(frequency, response, fitted.response(frequency))
+            error = in_band_error_db(frequency, response, fitted.response(frequency), channel)
             if best is None or error < best[0] - 1e-4:
                 best = (error, fitted)
     if best is None:
@@ -138,9 +146,9 @@ def fall_factors(depths_db):
     return np.asarray(depths_db) / (20 * math.log10(math.e))
 
 
-def wake_taus(time, output, woken, asleep, delay, settle_start, settle_stop):
+def wake_taus(time, output, woken, asleep, delay, settle_start, settle_stop, carrier):
     """Rise and fall time constants of the gain from a tone's output envelope, delay after the en edges."""
-    centres, amplitude = envelope(time, output)
+    centres, amplitude = envelope(time, output, carrier)
     inside = (centres >= settle_start) & (centres <= settle_stop)
     if not np.any(inside):
         raise MeasureError("the settling window holds no envelope point")
@@ -165,11 +173,10 @@ def kick_shape(grid, edge, volts, rise, decay, delay):
 
 
 def carrier_average(values):
-    count = int(round(1 / CARRIER_HZ / KICK_STEP))
-    return np.convolve(values, np.ones(count) / count, mode="valid")
+    return np.convolve(values, np.ones(KICK_STEPS) / KICK_STEPS, mode="valid")
 
 
-def fit_kick(time, output, woken):
+def fit_kick(time, output, woken, carrier):
     """Volts, rise, decay and delay of the kick, fitted to the carrier-averaged output around the en edge.
 
     The model's kick is averaged on the same grid as the output, so that both carry the same smear.
@@ -177,9 +184,10 @@ def fit_kick(time, output, woken):
     start, stop = woken - KICK_SPAN[0], woken + KICK_SPAN[1]
     if time[0] > start or time[-1] < stop:
         raise MeasureError("the run does not hold the span of the enable kick")
-    grid, sampled = uniform(time, output, KICK_STEP, start, stop)
+    step = 1 / carrier / KICK_STEPS
+    grid, sampled = uniform(time, output, step, start, stop)
     averaged = carrier_average(sampled)
-    centres = grid[:len(averaged)] + (len(grid) - len(averaged)) * KICK_STEP / 2
+    centres = grid[:len(averaged)] + (len(grid) - len(averaged)) * step / 2
     measured = averaged - np.mean(averaged[grid_before(centres, woken)])
     peak = int(np.argmax(np.abs(measured)))
     if abs(measured[peak]) <= 0:

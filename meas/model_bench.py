@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,15 +9,26 @@ import numpy as np
 
 from . import model, pulse
 from .benches import _wake_figures
+from .channel import PRINT_FILE, evaluated, requested
 from .waveform import MeasureError, edge, environment_number, read_table
 
 DECKS = Path(__file__).resolve().parent.parent / "benches" / "model"
 RF_TOP = Path(__file__).resolve().parent.parent / "spice" / "sagpulse_rf.spice"
 CARD_NAME = "sagpulse_fitted"
 CARD_FILE = "sagpulse_model.spice"
+TRANSISTORS = "transistors"  # the folder of the transistor runs, the only ones with an Lg
 RUN_MINUTES = 10
 HELD_RANGE = (0.2, 1.0)  # V, a plausible on-state vb
 LOAD_RANGE = (1e-15, 1e-12)  # F, a plausible load of core_en
+CHANNEL_LINE = re.compile(r"(?m)^\.param channel = 2$")
+
+# Each deck prints the channel and fc that ngspice evaluated, and the transistor decks the R of Lg too.
+PROBE = """
+.control
+{lg}print channel fc{lg_names} > channel.txt
+.endc
+"""
+PROBE_LG = "let lg_ohms = @r.xdut.xlg.r1[resistance]\nlet lg_henry = @l.xdut.xlg.l1[inductance]\n"
 
 
 def environment_path(name):
@@ -31,11 +43,22 @@ def environment_path(name):
 
 # NGSPICE RUNS
 
-def run_deck(folder, deck, outputs):
-    """Run one deck of benches/model in folder, and fail on any error or missing output."""
-    text = (DECKS / deck).read_text()
+def channel_deck(text, channel, deck="the deck"):
+    """A deck of benches/model set to the channel in use.
+
+    signoff's header comes first in dut.spice, and a later .param wins, so the deck's own line is
+    rewritten and never left at its default.
+    """
+    if len(CHANNEL_LINE.findall(text)) != 1 or len(re.findall(r"(?im)^\.param\s+channel\b", text)) != 1:
+        raise MeasureError(f"{deck} must set the channel exactly once, with the line '.param channel = 2'")
+    return CHANNEL_LINE.sub(f".param channel = {channel.number}", text)
+
+
+def run_deck(folder, deck, outputs, channel):
+    """Run one deck of benches/model in folder on the channel, and fail on any error, missing output or other channel."""
+    text = channel_deck((DECKS / deck).read_text(), channel, deck)
     (folder / deck).write_text(text)
-    for name in outputs:
+    for name in [*outputs, PRINT_FILE]:
         (folder / name).unlink(missing_ok=True)
     log = folder / (Path(deck).stem + ".log")
     try:
@@ -51,6 +74,10 @@ def run_deck(folder, deck, outputs):
     for name in outputs:
         if not (folder / name).is_file():
             raise MeasureError(f"{folder.name}/{deck} wrote no {name}")
+    try:
+        return evaluated(folder, channel, inductor=folder.name == TRANSISTORS)[1]
+    except MeasureError as error:
+        raise MeasureError(f"{folder.name}/{deck}: {error}") from None
 
 
 def read_number(path, name):
@@ -68,12 +95,12 @@ def read_held(path):
     return held
 
 
-def enable_load(folder, vdd):
+def enable_load(folder, vdd, channel):
     """Mean capacitance of core_en with the core off and on."""
     loads = []
     for level in (0.0, vdd):
         (folder / "enable_level.spice").write_text(f".param enable_level={level:.6g}\n")
-        run_deck(folder, "enable_load.sp", ["enable_load.txt"])
+        run_deck(folder, "enable_load.sp", ["enable_load.txt"], channel)
         loads.append(read_number(folder / "enable_load.txt", "load"))
     if not all(LOAD_RANGE[0] <= load <= LOAD_RANGE[1] for load in loads):
         raise MeasureError(f"core_en loads {loads[0] * 1e15:.4g} fF off and {loads[1] * 1e15:.4g} fF on, outside "
@@ -82,10 +109,11 @@ def enable_load(folder, vdd):
 
 
 def transistor_folder(root, header, netlist):
-    folder = root / "transistors"
+    folder = root / TRANSISTORS
     folder.mkdir(exist_ok=True)
     (folder / "dut.spice").write_text(f".include {header}\n.include {netlist}\n.include {RF_TOP}\n"
-                                      "xdut rf_in rf_out core_en ref_en hold sel1 sel3 vdda 0 sagpulse_rf\n")
+                                      "xdut rf_in rf_out core_en ref_en hold sel1 sel3 vdda 0 sagpulse_rf\n"
+                                      + PROBE.format(lg=PROBE_LG, lg_names=" lg_ohms lg_henry"))
     (folder / "on.spice").write_text(".nodeset v(xdut.xcore.vref)=0.6 v(xdut.xcore.vb)=0.6\n")
     return folder
 
@@ -93,7 +121,8 @@ def transistor_folder(root, header, netlist):
 def model_folder(root, header, card):
     folder = root / "model"
     folder.mkdir(exist_ok=True)
-    (folder / "dut.spice").write_text(f".include {header}\n.include {card}\nnmodel rf_in rf_out core_en 0 {CARD_NAME}\n")
+    (folder / "dut.spice").write_text(f".include {header}\n.include {card}\nnmodel rf_in rf_out core_en 0 {CARD_NAME}\n"
+                                      + PROBE.format(lg="", lg_names=""))
     for name in ("on.spice", "held.spice"):
         (folder / name).write_text("* the model holds no bias\n")
     return folder
@@ -108,19 +137,20 @@ def sparams(folder):
     return data["scale"], data["s11"], data["s21"]
 
 
-def s21_at(frequency, s21, points=model.CHECK_POINTS):
+def s21_at(frequency, s21, points):
     if frequency[0] > min(points) or frequency[-1] < max(points):
         raise MeasureError("the sweep does not hold the channel")
     magnitude = 20 * np.log10(np.abs(s21))
     return np.interp(points, frequency, magnitude)
 
 
-def s21_error_db(frequency, s21, other_frequency, other_s21):
+def s21_error_db(frequency, s21, other_frequency, other_s21, channel):
     """Worst absolute difference in dB at the channel's centre and edges."""
-    return float(np.max(np.abs(s21_at(frequency, s21) - s21_at(other_frequency, other_s21))))
+    points = model.check_points(channel)
+    return float(np.max(np.abs(s21_at(frequency, s21, points) - s21_at(other_frequency, other_s21, points))))
 
 
-def wake_run(folder):
+def wake_run(folder, carrier):
     data = read_table(folder / "wake.txt", ["source", "output", "enable"])
     time = data["scale"]
     woken = edge(time, data["enable"], "enable", rising=True)
@@ -128,14 +158,13 @@ def wake_run(folder):
     if not woken < asleep:
         raise MeasureError(f"{folder.name}/wake.txt: en falls before it rises")
     awake = time < asleep
-    figures, settle_start = _wake_figures(time[awake], data["source"][awake], data["output"][awake], woken)
+    figures, settle_start = _wake_figures(time[awake], data["source"][awake], data["output"][awake], woken, carrier)
     return time, data, woken, asleep, figures["wake_ns"], settle_start
 
 
-def pulse_fidelity(folder, name, edge_name=None):
-    columns = ["source", "output"] + ([edge_name] if edge_name else [])
-    data = read_table(folder / name, columns)
-    return pulse.measure(data["scale"], data["source"], data["output"])
+def pulse_fidelity(folder, name, carrier):
+    data = read_table(folder / name, ["source", "output"])
+    return pulse.measure(data["scale"], data["source"], data["output"], carrier)
 
 
 # BENCH
@@ -147,30 +176,31 @@ def main():
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
     vdd = environment_number("SIGNOFF_VDD")
-    figures = {}
+    channel = requested()
+    carrier, points = channel.centre, model.check_points(channel)
 
     # TRANSISTOR RUNS FOR THE FIT
     transistors = transistor_folder(root, header, netlist)
-    run_deck(transistors, "held.sp", ["held.txt"])
+    figures = run_deck(transistors, "held.sp", ["held.txt"], channel)
     held = read_held(transistors / "held.txt")
     (transistors / "held.spice").write_text(f".ic v(xdut.xcore.vb)={held:.10g}\n")
-    load = enable_load(transistors, vdd)
-    run_deck(transistors, "sparams.sp", ["sparams.txt"])
-    run_deck(transistors, "wake.sp", ["wake.txt"])
+    load = enable_load(transistors, vdd, channel)
+    run_deck(transistors, "sparams.sp", ["sparams.txt"], channel)
+    run_deck(transistors, "wake.sp", ["wake.txt"], channel)
 
     # FIT
     frequency, s11, s21 = sparams(transistors)
-    gain = model.fit_rational(frequency, s21, "S21")
-    match = model.fit_rational(frequency, s11, "S11")
-    time, data, woken, asleep, wake_transistors, settle_start = wake_run(transistors)
-    kick = model.fit_kick(time, data["output"], woken)
+    gain = model.fit_rational(frequency, s21, "S21", channel)
+    match = model.fit_rational(frequency, s11, "S11", channel)
+    time, data, woken, asleep, wake_transistors, settle_start = wake_run(transistors, carrier)
+    kick = model.fit_kick(time, data["output"], woken, carrier)
     # The model adds its kick apart from the gain, so the gain is fitted with the kick taken out.
     gain_only = data["output"] - model.kick_shape(time, woken, *kick[:4]) + model.kick_shape(time, asleep, *kick[:4])
-    wake_tau, sleep_tau = model.wake_taus(time, gain_only, woken, asleep, kick[3], settle_start, settle_start + 50e-9)
+    wake_tau, sleep_tau = model.wake_taus(time, gain_only, woken, asleep, kick[3], settle_start, settle_start + 50e-9, carrier)
     card = root / CARD_FILE
     card.write_text(model.model_card(CARD_NAME, gain, match, wake_tau, sleep_tau, kick[:4], 0.5 * vdd, load))
-    figures |= {"fit_error_db": max(model.in_band_error_db(frequency, s21, gain.response(frequency)),
-                                    model.in_band_error_db(frequency, s11, match.response(frequency))),
+    figures |= {"fit_error_db": max(model.in_band_error_db(frequency, s21, gain.response(frequency), channel),
+                                    model.in_band_error_db(frequency, s11, match.response(frequency), channel)),
                 "held_v": held, "enable_load_ff": load * 1e15, "gain_pairs": len(gain.poles), "match_pairs": len(match.poles),
                 "wake_tau_ns": wake_tau * 1e9, "sleep_tau_ns": sleep_tau * 1e9, "kick_mv": kick[0] * 1e3,
                 "kick_rise_ns": kick[1] * 1e9, "kick_decay_ns": kick[2] * 1e9, "enable_delay_ns": kick[3] * 1e9,
@@ -178,25 +208,25 @@ def main():
 
     # MODEL RUNS
     behavioural = model_folder(root, header, card)
-    run_deck(behavioural, "sparams.sp", ["sparams.txt"])
-    run_deck(behavioural, "wake.sp", ["wake.txt"])
+    run_deck(behavioural, "sparams.sp", ["sparams.txt"], channel)
+    run_deck(behavioural, "wake.sp", ["wake.txt"], channel)
     model_frequency, _, model_s21 = sparams(behavioural)
-    wake_model = wake_run(behavioural)[4]
-    figures |= {"s21_centre_db_transistors": s21_at(frequency, s21)[1],
-                "s21_centre_db_model": s21_at(model_frequency, model_s21)[1],
-                "s21_min_db_model": float(np.min(s21_at(model_frequency, model_s21))),
-                "s21_error_db": s21_error_db(model_frequency, model_s21, frequency, s21),
+    wake_model = wake_run(behavioural, carrier)[4]
+    figures |= {"s21_centre_db_transistors": s21_at(frequency, s21, points)[1],
+                "s21_centre_db_model": s21_at(model_frequency, model_s21, points)[1],
+                "s21_min_db_model": float(np.min(s21_at(model_frequency, model_s21, points))),
+                "s21_error_db": s21_error_db(model_frequency, model_s21, frequency, s21, channel),
                 "wake_ns_transistors": wake_transistors, "wake_ns_model": wake_model,
                 "wake_error_ns": abs(wake_model - wake_transistors)}
 
     # PULSES ON BOTH
     for folder in (transistors, behavioural):
-        run_deck(folder, "pulse.sp", ["pulse.txt"])
-        run_deck(folder, "wake_pulse.sp", ["wake_pulse.txt"])
-    fidelity_transistors, gain_transistors = pulse_fidelity(transistors, "pulse.txt")
-    fidelity_model, gain_model = pulse_fidelity(behavioural, "pulse.txt")
-    wake_fidelity_transistors, _ = pulse_fidelity(transistors, "wake_pulse.txt")
-    wake_fidelity_model, _ = pulse_fidelity(behavioural, "wake_pulse.txt")
+        run_deck(folder, "pulse.sp", ["pulse.txt"], channel)
+        run_deck(folder, "wake_pulse.sp", ["wake_pulse.txt"], channel)
+    fidelity_transistors, gain_transistors = pulse_fidelity(transistors, "pulse.txt", carrier)
+    fidelity_model, gain_model = pulse_fidelity(behavioural, "pulse.txt", carrier)
+    wake_fidelity_transistors, _ = pulse_fidelity(transistors, "wake_pulse.txt", carrier)
+    wake_fidelity_model, _ = pulse_fidelity(behavioural, "wake_pulse.txt", carrier)
     figures |= {"fidelity_transistors": fidelity_transistors, "fidelity_model": fidelity_model,
                 "fidelity_error": abs(fidelity_model - fidelity_transistors),
                 "pulse_gain_db_transistors": gain_transistors, "pulse_gain_db_model": gain_model,

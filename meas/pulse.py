@@ -3,9 +3,9 @@ import math
 import numpy as np
 from scipy import signal
 
-from .waveform import CARRIER_HZ, MeasureError, envelope, uniform
+from .waveform import MeasureError, envelope, uniform
 
-PULSE_PERIOD = 1 / 499.2e6  # Tp of channel 2
+PULSE_PERIOD = 1 / 499.2e6  # Tp of channels 1 to 3
 ROLL_OFF = 0.6
 SPAN = 6  # the pulse is cut at +-SPAN Tp, as in the decks
 SOURCE_OHMS = 50.0
@@ -34,19 +34,19 @@ def rrc(time):
     return np.where(np.abs(x) <= SPAN, shape / peak, 0.0)
 
 
-def reference(time):
+def reference(time, carrier):
     """The RF reference pulse centred at time 0, on a cosine carrier in phase at its centre."""
-    return rrc(time) * np.cos(2 * math.pi * CARRIER_HZ * np.asarray(time, dtype=float))
+    return rrc(time) * np.cos(2 * math.pi * carrier * np.asarray(time, dtype=float))
 
 
-def fidelity(time, value):
-    """Peak over lag of |normalised cross-correlation| of a waveform with the reference pulse."""
+def fidelity(time, value, carrier):
+    """Peak over lag of |normalised cross-correlation| of a waveform with the reference pulse on carrier."""
     grid, sampled = uniform(time, value, STEP)
     sampled = sampled - np.mean(sampled)
     energy = float(np.dot(sampled, sampled))
     if energy <= 0:
         raise MeasureError("the output is flat, so it has no fidelity")
-    pulse = reference(np.arange(-SPAN * PULSE_PERIOD, SPAN * PULSE_PERIOD + STEP / 2, STEP))
+    pulse = reference(np.arange(-SPAN * PULSE_PERIOD, SPAN * PULSE_PERIOD + STEP / 2, STEP), carrier)
     correlation = signal.correlate(sampled, pulse, mode="full", method="fft")
     peak = int(np.argmax(np.abs(correlation)))
     best = abs(correlation[peak])
@@ -59,9 +59,9 @@ def fidelity(time, value):
     return float(best / math.sqrt(energy * float(np.dot(pulse, pulse))))
 
 
-def pulse_centre(time, source):
+def pulse_centre(time, source, carrier):
     """Centre of the pulse in a source waveform, from the peak of its envelope."""
-    centres, amplitude = envelope(time, source)
+    centres, amplitude = envelope(time, source, carrier)
     if np.max(amplitude) <= 0:
         raise MeasureError("the source carries no pulse")
     return float(centres[np.argmax(amplitude)])
@@ -72,12 +72,12 @@ def energy(time, value, start, stop):
     return float(np.trapezoid(sampled ** 2, grid))
 
 
-def measure(time, source, output, expected_centre=None):
+def measure(time, source, output, carrier, expected_centre=None):
     """Fidelity and pulse gain (output energy into 50 ohm over the available energy of the source).
 
-    source is the open-circuit voltage of the 50 ohm source, which must be the reference pulse itself.
+    source is the open-circuit voltage of the 50 ohm source, which must be the reference pulse on carrier itself.
     """
-    centre = pulse_centre(time, source)
+    centre = pulse_centre(time, source, carrier)
     if expected_centre is not None and abs(centre - expected_centre) > 1e-9:
         raise MeasureError(f"the source pulse is centred at {centre * 1e9:.4g} ns, not at {expected_centre * 1e9:.4g} ns")
     start, stop = centre - (SPAN + 2) * PULSE_PERIOD, centre + (SPAN + 2) * PULSE_PERIOD + 20e-9
@@ -86,7 +86,7 @@ def measure(time, source, output, expected_centre=None):
                            f"{start * 1e9:.4g} to {stop * 1e9:.4g} ns around the pulse")
 
     inside = (time >= start) & (time <= stop)
-    match = fidelity(time[inside], source[inside])
+    match = fidelity(time[inside], source[inside], carrier)
     if match < 0.999:
         raise MeasureError(f"the source is not the reference pulse (fidelity {match:.4f} against it)")
 
@@ -94,4 +94,4 @@ def measure(time, source, output, expected_centre=None):
     delivered = energy(time, output - np.mean(output[inside]), start, stop) / LOAD_OHMS
     if delivered <= 0:
         raise MeasureError("the output carries no energy")
-    return fidelity(time[inside], output[inside]), 10 * math.log10(delivered / available)
+    return fidelity(time[inside], output[inside], carrier), 10 * math.log10(delivered / available)

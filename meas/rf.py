@@ -1,20 +1,19 @@
 import numpy as np
 
-from .waveform import BOLTZMANN, CARRIER_HZ, MeasureError, envelope
+from .waveform import BOLTZMANN, MeasureError, envelope
 
-BAND_LOW = 3743.6e6
-BAND_HIGH = 4243.6e6
 SOURCE_OHMS = 50.0
 REFERENCE_KELVIN = 290.0
 
 
-def _in_band(frequency, values, what):
+def _in_band(frequency, values, what, band):
     """Values at the band's two edges (interpolated) and at every point between them."""
-    if frequency[0] > BAND_LOW or frequency[-1] < BAND_HIGH:
+    low, high = band
+    if frequency[0] > low or frequency[-1] < high:
         raise MeasureError(f"{what} covers {frequency[0] / 1e6:.6g} to {frequency[-1] / 1e6:.6g} MHz, "
-                           f"not the band {BAND_LOW / 1e6:.6g} to {BAND_HIGH / 1e6:.6g} MHz")
-    inside = (frequency > BAND_LOW) & (frequency < BAND_HIGH)
-    edges = np.interp([BAND_LOW, BAND_HIGH], frequency, values)
+                           f"not the band {low / 1e6:.6g} to {high / 1e6:.6g} MHz")
+    inside = (frequency > low) & (frequency < high)
+    edges = np.interp([low, high], frequency, values)
     return edges, np.concatenate((edges, values[inside]))
 
 
@@ -34,15 +33,15 @@ def mu_factor(s):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
-def sparams_figures(net, low=0.1e9, high=20e9):
+def sparams_figures(net, band, low=0.1e9, high=20e9):
     frequency = net.f
     if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
         raise MeasureError(f"the sweep covers {frequency[0] / 1e9:.4g} to {frequency[-1] / 1e9:.4g} GHz, "
                            f"not {low / 1e9:.4g} to {high / 1e9:.4g} GHz")
     s21_db = 20 * np.log10(np.abs(net.s[:, 1, 0]))
     s11_db = 20 * np.log10(np.abs(net.s[:, 0, 0]))
-    _, s21_band = _in_band(frequency, s21_db, "S21")
-    _, s11_band = _in_band(frequency, s11_db, "S11")
+    _, s21_band = _in_band(frequency, s21_db, "S21", band)
+    _, s11_band = _in_band(frequency, s11_db, "S11", band)
     inside = (frequency >= low * 0.999) & (frequency <= high * 1.001)
     return {"s21_min_db": float(np.min(s21_band)), "s11_max_db": float(np.max(s11_band)),
             "mu_min": float(np.min(mu_factor(net.s[inside])))}
@@ -60,10 +59,10 @@ def noise_factor(input_noise, celsius):
     return 1 + (input_noise ** 2 - source) / (4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHMS)
 
 
-def noise_figures(frequency, input_noise, celsius):
+def noise_figures(frequency, input_noise, celsius, band):
     nf_db = 10 * np.log10(noise_factor(input_noise, celsius))
-    edges, band = _in_band(frequency, nf_db, "the noise sweep")
-    return {"nf_edge_db": float(np.max(edges)), "nf_band_db": float(np.max(band))}
+    edges, inside = _in_band(frequency, nf_db, "the noise sweep", band)
+    return {"nf_edge_db": float(np.max(edges)), "nf_band_db": float(np.max(inside))}
 
 
 # COMPRESSION
@@ -82,26 +81,26 @@ def delivered_dbm(amplitude):
     return 10 * np.log10(amplitude ** 2 / (2 * SOURCE_OHMS) / 1e-3)
 
 
-def step_amplitudes(time, value):
+def step_amplitudes(time, value, carrier):
     """Carrier amplitude over the last whole periods of every step."""
-    span = P1DB_PERIODS / CARRIER_HZ
+    span = P1DB_PERIODS / carrier
     stop = P1DB_START + P1DB_STEP * len(P1DB_LEVELS_DBM)
     if time[0] > P1DB_START - span or time[-1] < stop:
         raise MeasureError(f"the run ({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns) does not hold the steps "
                            f"{P1DB_START * 1e9:.4g} to {stop * 1e9:.4g} ns")
-    centres, amplitude = envelope(time, value, periods=P1DB_PERIODS)
+    centres, amplitude = envelope(time, value, carrier, periods=P1DB_PERIODS)
     ends = P1DB_START + P1DB_STEP * np.arange(1, len(P1DB_LEVELS_DBM) + 1)
     return np.interp(ends - span / 2, centres, amplitude)
 
 
-def p1db(time, source, output):
-    available = available_dbm(step_amplitudes(time, source))
+def p1db(time, source, output, carrier):
+    available = available_dbm(step_amplitudes(time, source, carrier))
     wrong = np.abs(available - P1DB_LEVELS_DBM) > 0.1
     if np.any(wrong):
         first = int(np.argmax(wrong))
         raise MeasureError(f"the source gives {available[first]:.3g} dBm in step {first}, where {P1DB_LEVELS_DBM[first]:.3g} dBm "
                            "is expected: the deck's steps do not match the measurement's")
-    gain = delivered_dbm(step_amplitudes(time, output)) - available
+    gain = delivered_dbm(step_amplitudes(time, output, carrier)) - available
     compressed = np.nonzero(gain <= gain[0] - 1)[0]
     if len(compressed) == 0:
         raise MeasureError(f"the gain never falls 1 dB below its small-signal {gain[0]:.3g} dB up to "

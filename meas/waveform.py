@@ -4,7 +4,6 @@ from pathlib import Path
 
 import numpy as np
 
-CARRIER_HZ = 3993.6e6
 CLOCK_PERIOD = 8.0128e-9
 BOLTZMANN = 1.380649e-23
 
@@ -127,7 +126,7 @@ def uniform(time, value, step, start=None, stop=None):
     return grid, np.interp(grid, time, value)
 
 
-def envelope(time, value, frequency=CARRIER_HZ, periods=1, step=None):
+def envelope(time, value, frequency, periods=1, step=None):
     """Amplitude of the tone at frequency, by IQ demodulation and a boxcar over whole carrier periods."""
     period = 1 / frequency
     step = step or period / 64
@@ -146,3 +145,17 @@ def boxcar(time, value, width, step):
     count = max(1, int(round(width / step)))
     averaged = np.convolve(sampled, np.ones(count) / count, mode="valid")
     return grid[:len(averaged)] + (count - 1) * step / 2, averaged
+
+
+def phasor(time, value, frequency, start, stop):
+    """Complex amplitude of the tone at frequency, over the whole carrier periods from start that fit before stop."""
+    period = 1 / frequency
+    count = int(math.floor((stop - start) / period * (1 + 1e-9)))
+    if count < 1:
+        raise MeasureError(f"the window {start * 1e9:.4g} to {stop * 1e9:.4g} ns holds no whole carrier period")
+    if not time[0] <= start or start + count * period > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"the window {start * 1e9:.4g} to {stop * 1e9:.4g} ns is not inside the run "
+                           f"({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")
+    grid = start + np.arange(count * 64) * period / 64
+    sampled = np.interp(grid, time, value)
+    return complex(2 * np.mean(sampled * np.exp(-2j * math.pi * frequency * grid)))

@@ -1,5 +1,6 @@
 import contextlib
 import io
+import math
 import os
 import re
 import subprocess
@@ -10,6 +11,7 @@ import numpy as np
 import pytest
 
 from meas.__main__ import main
+from meas.channel import Channel
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -32,6 +34,16 @@ def write_table(path, scale, columns):
     Path(path).write_text(text)
 
 
+def write_channel(folder, channel=2, fc=None, lg_henry=4.5e-9, quality=10.0, first_channel=None, lines=None):
+    """Write channel.txt as a deck's 'print channel fc lg_ohms lg_henry first_channel > channel.txt' does."""
+    fc = Channel(channel).centre if fc is None else fc
+    first_channel = {1: 3, 2: 2, 3: 1}[channel] if first_channel is None else first_channel
+    values = {"channel": channel, "fc": fc, "lg_ohms": 2 * math.pi * fc * lg_henry / quality, "lg_henry": lg_henry,
+              "first_channel": first_channel}
+    text = "".join(f"{name} = {value:.6e}\n" for name, value in values.items()) if lines is None else lines
+    (Path(folder) / "channel.txt").write_text(text)
+
+
 class Result:
     def __init__(self, code, stdout, stderr):
         self.code = code
@@ -40,13 +52,20 @@ class Result:
         self.figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", stdout)}
 
 
-def run_meas(bench, folder, temp=25, vdd=1.2):
-    """Run python -m meas BENCH in this process, with the environment that signoff gives a post step."""
+def run_meas(bench, folder, temp=25, vdd=1.2, channel=None):
+    """Run python -m meas BENCH in this process, with the environment that signoff gives a post step.
+
+    channel sets SIGNOFF_CHANNEL, as a row with at = {channel = [...]} does, and None leaves it out.
+    """
     environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt",
-                   "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp)}
+                   "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp), "SIGNOFF_CHANNEL": None if channel is None else str(channel)}
     saved = {name: os.environ.get(name) for name in environment}
     stdout, stderr = io.StringIO(), io.StringIO()
-    os.environ.update(environment)
+    for name, value in environment.items():
+        if value is None:
+            os.environ.pop(name, None)
+        else:
+            os.environ[name] = value
     try:
         with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
             try:
@@ -77,6 +96,9 @@ def assert_failed(result):
 
 @pytest.fixture
 def run(tmp_path):
+    """Run a post step in tmp_path. Where no channel.txt is there, one is written for the channel asked for."""
     def runner(bench, **kwargs):
+        if not (tmp_path / "channel.txt").exists():
+            write_channel(tmp_path, kwargs.get("channel") or 2)
         return run_meas(bench, tmp_path, **kwargs)
     return runner

@@ -1,4 +1,4 @@
-"""Generates the small broken wrdata files and the planted clock netlist in tests/cases/. Run it from anywhere: python tests/make_cases.py"""
+"""Generates the small broken wrdata files, the broken channel prints and the planted clock netlist in tests/cases/. Run it from anywhere: python tests/make_cases.py"""
 
 from pathlib import Path
 
@@ -17,6 +17,13 @@ CASES = {
                " 0.0000000000e+00  1.0000000000e-03  2.0000000000e-03 \n"
                " 1.0000000000e-12  nan               2.0000000000e-03 \n"
                " 2.0000000000e-12  1.0000000000e-03  2.0000000000e-03 \n",
+    # Prints of a deck's channel, fc and Lg: one cut short before Lg, one with a garbled number
+    "channel_short.txt": "channel = 1.0000000000e+00\n"
+                         "fc = 3.4944000000e+09\n",
+    "channel_garbled.txt": "channel = 1.0000000000e+00\n"
+                           "fc = 3.4944000000e+09\n"
+                           "lg_ohms = 9.88#@!1832318e+00\n"
+                           "lg_henry = 4.5000000000e-09\n",
     # A clock buffer ahead of the clock gate, as clock-tree synthesis could place it
     "clk_buffer.v": "module sagpulse_seq (clk, rst_n, en, core_en);\n"
                     " input clk;\n"

@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from conftest import CASES, assert_failed, run_module
+from conftest import CASES, assert_failed, run_module, write_channel
 
 FILES = {"sparams": "sparams.txt", "noise": "noise.txt", "pulse": "pulse.txt", "p1db": "p1db.txt", "power": "power.txt",
          "standby": "standby.txt", "wake": "wake.txt", "startup": "startup.txt", "burst": "burst.txt",
@@ -28,5 +28,7 @@ def test_unknown_bench_fails(tmp_path):
 
 def test_module_prints_figures(tmp_path):
     shutil.copy(CASES / "garbled.txt", tmp_path / "pulse.txt")
+    write_channel(tmp_path, 2)
     result = run_module(tmp_path, "pulse")
     assert result.code == 1 and result.stderr.startswith("error: pulse:") and result.stdout == ""
+    assert "not numbers" in result.stderr

@@ -7,9 +7,10 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, write_table
+from conftest import CASES, ROOT, write_channel, write_table
 from meas import model, model_bench
-from meas.waveform import CARRIER_HZ, MeasureError
+from meas.channel import Channel
+from meas.waveform import MeasureError
 
 OSDI = ROOT / "build" / "model" / "sagpulse.osdi"
 
@@ -19,26 +20,34 @@ def known_gain():
                           np.array([4.0e9 - 9.0e9j, -2.5e9 + 6.0e9j]))
 
 
+CHANNEL = Channel(2)
+CARRIER = CHANNEL.centre
+
+
 def sweep():
     return np.geomspace(0.1e9, 20.5e9, 463)
+
+
+def kick_step(carrier=CARRIER):
+    return 1 / carrier / model.KICK_STEPS
 
 
 # VECTOR FIT
 
 def test_known_rational_is_recovered():
     frequency, known = sweep(), known_gain()
-    fitted = model.fit_rational(frequency, known.response(frequency), "S21")
+    fitted = model.fit_rational(frequency, known.response(frequency), "S21", CHANNEL)
     assert len(fitted.poles) == 2
     order = np.argsort(fitted.poles.imag)
     assert np.allclose(fitted.poles[order], known.poles[::-1], rtol=1e-4)
     assert np.allclose(fitted.residues[order], known.residues[::-1], rtol=1e-3)
-    assert model.in_band_error_db(frequency, known.response(frequency), fitted.response(frequency)) < 1e-3
+    assert model.in_band_error_db(frequency, known.response(frequency), fitted.response(frequency), CHANNEL) < 1e-3
 
 
 def test_halved_response_is_not_the_known_one():
     frequency, known = sweep(), known_gain()
-    fitted = model.fit_rational(frequency, 0.5 * known.response(frequency), "S21")
-    error = model.in_band_error_db(frequency, known.response(frequency), fitted.response(frequency))
+    fitted = model.fit_rational(frequency, 0.5 * known.response(frequency), "S21", CHANNEL)
+    error = model.in_band_error_db(frequency, known.response(frequency), fitted.response(frequency), CHANNEL)
     assert error == pytest.approx(20 * math.log10(2), abs=1e-3)
 
 
@@ -47,26 +56,26 @@ def test_response_with_nan_fails():
     response = known.response(frequency)
     response[100] = np.nan
     with pytest.raises(MeasureError):
-        model.fit_rational(frequency, response, "S21")
+        model.fit_rational(frequency, response, "S21", CHANNEL)
 
 
 def test_real_response_fails():
     frequency = sweep()
     with pytest.raises(MeasureError):
-        model.fit_rational(frequency, np.abs(known_gain().response(frequency)), "S21")
+        model.fit_rational(frequency, np.abs(known_gain().response(frequency)), "S21", CHANNEL)
 
 
 def test_sweep_short_of_the_fit_range_fails():
     frequency = np.geomspace(3e9, 5e9, 200)
     with pytest.raises(MeasureError):
-        model.fit_rational(frequency, known_gain().response(frequency), "S21")
+        model.fit_rational(frequency, known_gain().response(frequency), "S21", CHANNEL)
 
 
 def test_noise_that_no_fit_follows_fails():
     frequency = sweep()
     noise = np.random.default_rng(3).normal(size=(2, len(frequency)))
     with pytest.raises(MeasureError):
-        model.fit_rational(frequency, noise[0] + 1j * noise[1], "S21")
+        model.fit_rational(frequency, noise[0] + 1j * noise[1], "S21", CHANNEL)
 
 
 # S21 COMPARISON
@@ -75,28 +84,28 @@ def test_noise_that_no_fit_follows_fails():
 def test_s21_error_is_the_worst_point_in_either_order(low, high):
     frequency = sweep()
     known = known_gain().response(frequency)
-    edges = model.CHECK_POINTS[0], model.CHECK_POINTS[2]
+    edges = CHANNEL.band
     tilt = low + (high - low) * (frequency - edges[0]) / (edges[1] - edges[0])
     other = known * 10 ** (tilt / 20)
-    assert model_bench.s21_error_db(frequency, known, frequency, other) == pytest.approx(0.3, abs=1e-6)
-    assert model_bench.s21_error_db(frequency, other, frequency, known) == pytest.approx(0.3, abs=1e-6)
+    assert model_bench.s21_error_db(frequency, known, frequency, other, CHANNEL) == pytest.approx(0.3, abs=1e-6)
+    assert model_bench.s21_error_db(frequency, other, frequency, known, CHANNEL) == pytest.approx(0.3, abs=1e-6)
 
 
 # SETTLING TIME CONSTANTS
 
-def tone_run(rise, fall, delay, woken=20e-9, asleep=180e-9, stop=230e-9):
+def tone_run(rise, fall, delay, woken=20e-9, asleep=180e-9, stop=230e-9, carrier=CARRIER):
     time = np.arange(0, stop, 2e-12)
     gain = np.where(time < woken + delay, 0.0, 1 - np.exp(-np.maximum(time - woken - delay, 0) / rise))
     at_sleep = 1 - math.exp(-(asleep - woken - delay) / rise)
     decay = at_sleep * np.exp(-np.maximum(time - asleep - delay, 0) / fall)
     gain = np.where(time < asleep + delay, gain, decay)
-    return time, 0.03 * gain * np.cos(2 * math.pi * CARRIER_HZ * time)
+    return time, 0.03 * gain * np.cos(2 * math.pi * carrier * time)
 
 
 @pytest.mark.parametrize("rise, fall", [(0.5e-9, 0.25e-9), (2e-9, 4e-9)])
 def test_known_time_constants_are_recovered(rise, fall):
     time, output = tone_run(rise, fall, 0.2e-9)
-    wake_tau, sleep_tau = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9)
+    wake_tau, sleep_tau = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9, CARRIER)
     assert wake_tau == pytest.approx(rise, rel=0.02)
     assert sleep_tau == pytest.approx(fall, rel=0.02)
 
@@ -119,16 +128,16 @@ def test_envelope_that_never_settles_fails():
 def test_flat_output_fails():
     time = np.arange(0, 230e-9, 2e-12)
     with pytest.raises(MeasureError):
-        model.wake_taus(time, 0 * time, 20e-9, 180e-9, 0.0, 120e-9, 170e-9)
+        model.wake_taus(time, 0 * time, 20e-9, 180e-9, 0.0, 120e-9, 170e-9, CARRIER)
 
 
 # ENABLE KICK
 
 def test_known_kick_is_recovered():
-    time = np.arange(0, 40e-9, model.KICK_STEP)
+    time = np.arange(0, 40e-9, kick_step())
     kick = model.kick_shape(time, 20e-9, 0.5, 0.1e-9, 0.22e-9, 0.2e-9)
-    output = kick + 0.03 * np.cos(2 * math.pi * CARRIER_HZ * time)
-    volts, rise, decay, delay, residual = model.fit_kick(time, output, 20e-9)
+    output = kick + 0.03 * np.cos(2 * math.pi * CARRIER * time)
+    volts, rise, decay, delay, residual = model.fit_kick(time, output, 20e-9, CARRIER)
     assert volts == pytest.approx(0.5, rel=0.02)
     assert rise == pytest.approx(0.1e-9, rel=0.02)
     assert decay == pytest.approx(0.22e-9, rel=0.02)
@@ -137,16 +146,17 @@ def test_known_kick_is_recovered():
 
 
 def test_negative_kick_keeps_its_sign():
-    time = np.arange(0, 40e-9, model.KICK_STEP)
-    volts, rise, decay, delay, _ = model.fit_kick(time, model.kick_shape(time, 20e-9, -0.3, 0.05e-9, 0.4e-9, 0.5e-9), 20e-9)
+    time = np.arange(0, 40e-9, kick_step())
+    volts, rise, decay, delay, _ = model.fit_kick(time, model.kick_shape(time, 20e-9, -0.3, 0.05e-9, 0.4e-9, 0.5e-9), 20e-9,
+                                                  CARRIER)
     assert volts == pytest.approx(-0.3, rel=0.02)
     assert delay == pytest.approx(0.5e-9, abs=2e-12)
 
 
 def test_run_too_short_for_the_kick_fails():
-    time = np.arange(0, 25e-9, model.KICK_STEP)
+    time = np.arange(0, 25e-9, kick_step())
     with pytest.raises(MeasureError):
-        model.fit_kick(time, model.kick_shape(time, 20e-9, 0.5, 0.1e-9, 0.2e-9, 0.2e-9), 20e-9)
+        model.fit_kick(time, model.kick_shape(time, 20e-9, 0.5, 0.1e-9, 0.2e-9, 0.2e-9), 20e-9, CARRIER)
 
 
 # PARAMETER CARD
@@ -262,22 +272,27 @@ def test_schedule_spans_one_cycle_to_a_microsecond():
     assert np.allclose(rises[1:] - falls[:-1], offs[1:])
 
 
-def test_train_measures_every_burst(tmp_path):
+@pytest.mark.parametrize("number", [1, 2, 3])
+def test_train_measures_every_burst(tmp_path, number):
     from meas import burst_train
     from meas.pulse import reference
+    carrier = Channel(number).centre
     rises = np.array([100e-9, 300e-9])
     falls = rises + 104e-9
     time = np.arange(0, 420e-9, 2e-12)
-    source = sum(reference(time - rise - burst_train.PULSE_DELAY) for rise in rises) * 0.01
+    source = sum(reference(time - rise - burst_train.PULSE_DELAY, carrier) for rise in rises) * 0.01
     # the second burst is amplified half as much, so it must read 6 dB lower
-    output = 2.5 * 0.01 * reference(time - rises[0] - burst_train.PULSE_DELAY - 0.3e-9)
-    output += 1.25 * 0.01 * reference(time - rises[1] - burst_train.PULSE_DELAY - 0.3e-9)
+    output = 2.5 * 0.01 * reference(time - rises[0] - burst_train.PULSE_DELAY - 0.3e-9, carrier)
+    output += 1.25 * 0.01 * reference(time - rises[1] - burst_train.PULSE_DELAY - 0.3e-9, carrier)
     enable = 1.2 * np.any([(time >= rise + 100e-12) & (time < fall) for rise, fall in zip(rises, falls)], axis=0)
     write_table(tmp_path / "train.txt", ("time", time), {"source": source, "output": output, "enable": enable})
-    rows = burst_train.measure(tmp_path, rises, falls, np.array([math.nan, 96e-9]), 1.2)
+    rows = burst_train.measure(tmp_path, rises, falls, np.array([math.nan, 96e-9]), 1.2, Channel(number))
     assert [row["fidelity"] for row in rows] == pytest.approx([1, 1], abs=1e-3)
     assert rows[0]["gain_db"] == pytest.approx(10 * math.log10(4 * 2.5 ** 2), abs=0.01)
     assert rows[0]["gain_db"] - rows[1]["gain_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+    if number != 2:
+        with pytest.raises(MeasureError):
+            burst_train.measure(tmp_path, rises, falls, np.array([math.nan, 96e-9]), 1.2, Channel(2))
 
 
 def test_train_with_a_missing_wake_fails(tmp_path):
@@ -287,20 +302,149 @@ def test_train_with_a_missing_wake_fails(tmp_path):
     write_table(tmp_path / "train.txt", ("time", time), {"source": 0 * time, "output": 0 * time, "enable": enable})
     with pytest.raises(MeasureError):
         burst_train.measure(tmp_path, np.array([100e-9, 300e-9]), np.array([204e-9, 404e-9]),
-                            np.array([math.nan, 96e-9]), 1.2)
+                            np.array([math.nan, 96e-9]), 1.2, CHANNEL)
+
+
+def test_train_deck_follows_its_channel():
+    from meas import burst_train
+    rises, falls, _ = burst_train.schedule()
+    text = burst_train.deck("header.spice", "card.spice", rises[:2], falls[:2], Channel(3))
+    assert ".param channel = 3\n" in text
+    assert "print channel fc > channel.txt" in text
+    assert "3993.6e6" not in text.replace(".param fc = {3993.6e6 + 499.2e6*(channel - 2)}", "")
 
 
 def test_train_without_a_finished_bench_fails(tmp_path):
     from meas import burst_train
     with pytest.raises(MeasureError):
-        burst_train.main(["run", "--corner", "tt", "--bench", str(tmp_path), "--init", str(tmp_path),
+        burst_train.main(["run", "--corner", "tt", "--channel", "1", "--bench", str(tmp_path), "--init", str(tmp_path),
                           "--work", str(tmp_path / "work"), "--csv", str(tmp_path / "tt.csv")])
+
+
+BENCH_LOG = "channel = {channel}\nfc_mhz = 3494.4\nfidelity_error = 0.0001\n"
+
+
+@pytest.mark.parametrize("printed, header, asked", [(2, "", 1), (1, "", 1), (1, ".param channel=3\n", 1), (3, ".param channel=3\n", 1),
+                                                    (2, ".param channel=1\n", 2)])
+def test_train_on_a_bench_of_another_channel_fails(tmp_path, printed, header, asked):
+    from meas import burst_train
+    (tmp_path / "command.log").write_text(BENCH_LOG.format(channel=printed))
+    with pytest.raises(MeasureError, match="channel"):
+        burst_train.bench_channel(tmp_path, ".param vdd=1.2\n" + header, Channel(asked))
+
+
+@pytest.mark.parametrize("printed, header, asked", [(1, ".param channel=1\n", 1), (2, "", 2), (3, ".param channel=3\n", 3)])
+def test_train_on_a_bench_of_its_channel(tmp_path, printed, header, asked):
+    from meas import burst_train
+    (tmp_path / "command.log").write_text(BENCH_LOG.format(channel=printed))
+    burst_train.bench_channel(tmp_path, ".param vdd=1.2\n" + header, Channel(asked))
 
 
 def test_summary_of_a_corner_that_did_not_run_fails(tmp_path):
     from meas import burst_train
-    (tmp_path / "tt.train.log").write_text("error: burst_train: the train run failed\n")
+    (tmp_path / "tt_channel_1.train.log").write_text("error: burst_train: the train run failed\n")
     code = burst_train.main(["summary", "--build", str(tmp_path), "--csv", str(tmp_path / "all.csv"),
                              "--markdown", str(tmp_path / "summary.md"), "--commit", "0000000", "tt"])
     assert code == 1
-    assert "did not run to its end" in (tmp_path / "summary.md").read_text()
+    summary = (tmp_path / "summary.md").read_text()
+    assert summary.count("did not run to its end") == 3
+    assert "the train run failed" in summary and "### Channel 3" in summary
+
+
+# CHANNELS
+
+@pytest.mark.parametrize("number", [1, 3])
+def test_check_points_and_fit_window_follow_the_channel(number):
+    channel = Channel(number)
+    assert model.check_points(channel) == pytest.approx((channel.centre - 249.6e6, channel.centre, channel.centre + 249.6e6))
+    low, high = model.fit_window(channel)
+    assert low == pytest.approx(2e9 + 499.2e6 * (number - 2)) and high == pytest.approx(7e9 + 499.2e6 * (number - 2))
+
+
+@pytest.mark.parametrize("number", [1, 3])
+def test_s21_error_at_the_outer_channels(number):
+    # the model is 0.4 dB off at the channel's own outer edge only, where channel 2 never looks
+    frequency = sweep()
+    known = known_gain().response(frequency)
+    edge = Channel(number).band[0 if number == 1 else 1]
+    other = known * 10 ** (np.interp(frequency, [edge - 160e6, edge - 150e6, edge + 150e6, edge + 160e6], [0, 0.4, 0.4, 0]) / 20)
+    assert model_bench.s21_error_db(frequency, other, frequency, known, Channel(number)) == pytest.approx(0.4, abs=1e-6)
+    assert model_bench.s21_error_db(frequency, other, frequency, known, CHANNEL) == pytest.approx(0, abs=1e-6)
+
+
+def test_fit_error_is_read_in_the_channel():
+    # a halved response is 6.02 dB off everywhere, and one halved above 4.3 GHz only in channel 3
+    frequency, known = sweep(), known_gain()
+    measured = known.response(frequency) * np.where(frequency > 4.3e9, 0.5, 1.0)
+    assert model.in_band_error_db(frequency, measured, known.response(frequency), Channel(3)) == pytest.approx(6.0206, abs=1e-3)
+    assert model.in_band_error_db(frequency, measured, known.response(frequency), CHANNEL) == pytest.approx(0, abs=1e-9)
+
+
+def test_fit_on_a_sweep_that_stops_short_of_the_channel_3_window_fails():
+    frequency = np.geomspace(0.1e9, 7.2e9, 300)
+    known = known_gain()
+    model.fit_rational(frequency, known.response(frequency), "S21", CHANNEL)
+    with pytest.raises(MeasureError):
+        model.fit_rational(frequency, known.response(frequency), "S21", Channel(3))
+
+
+@pytest.mark.parametrize("number", [1, 3])
+def test_kick_and_taus_on_the_outer_carriers(number):
+    carrier = Channel(number).centre
+    time = np.arange(0, 40e-9, kick_step(carrier))
+    output = model.kick_shape(time, 20e-9, 0.5, 0.1e-9, 0.22e-9, 0.2e-9) + 0.03 * np.cos(2 * math.pi * carrier * time)
+    volts, rise, decay, delay, _ = model.fit_kick(time, output, 20e-9, carrier)
+    assert volts == pytest.approx(0.5, rel=0.02) and delay == pytest.approx(0.2e-9, abs=2e-12)
+    time, output = tone_run(2e-9, 4e-9, 0.2e-9, carrier=carrier)
+    wake_tau, sleep_tau = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9, carrier)
+    assert wake_tau == pytest.approx(2e-9, rel=0.02) and sleep_tau == pytest.approx(4e-9, rel=0.02)
+
+
+def test_kick_on_the_channel_2_grid_misses_a_channel_3_carrier():
+    # averaged over a channel 2 period, the channel 3 carrier leaves a ripple that the fit takes for kick
+    carrier = Channel(3).centre
+    time = np.arange(0, 40e-9, kick_step(carrier))
+    output = model.kick_shape(time, 20e-9, 0.05, 0.1e-9, 0.22e-9, 0.2e-9) + 0.3 * np.cos(2 * math.pi * carrier * time)
+    right = model.fit_kick(time, output, 20e-9, carrier)
+    wrong = model.fit_kick(time, output, 20e-9, CARRIER)
+    assert right[0] == pytest.approx(0.05, rel=0.05)
+    assert wrong[4] > 10 * right[4]
+
+
+@pytest.mark.parametrize("number", [1, 2, 3])
+def test_model_decks_are_written_for_the_channel(number):
+    for deck in sorted(model_bench.DECKS.glob("*.sp")):
+        text = model_bench.channel_deck(deck.read_text(), Channel(number), deck.name)
+        assert f"\n.param channel = {number}\n" in text, deck.name
+        assert ".param channel = 2" not in text or number == 2, deck.name
+        assert ".csparam channel = {channel}" in text and ".csparam fc = {fc}" in text, deck.name
+
+
+@pytest.mark.parametrize("text", ["title\n.param channel=2\n", "title\n", "title\n.param channel = 2\n.param channel = 3\n",
+                                  "title\n.param channel = 2\n.PARAM Channel=2\n"])
+def test_model_deck_without_its_one_channel_line_fails(text):
+    with pytest.raises(MeasureError):
+        model_bench.channel_deck(text, Channel(3))
+
+
+@pytest.mark.parametrize("folder, inductor", [("transistors", True), ("model", False)])
+def test_model_runs_on_another_channel_fail(tmp_path, folder, inductor):
+    place = tmp_path / folder
+    place.mkdir()
+    write_channel(place, 2)
+    assert model_bench.evaluated(place, Channel(2), inductor=inductor)[0] == Channel(2)
+    with pytest.raises(MeasureError):
+        model_bench.evaluated(place, Channel(3), inductor=inductor)
+
+
+@pytest.mark.parametrize("text", ["one", "4", "1.5"])
+def test_bench_with_a_garbled_channel_fails(tmp_path, text):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    done = subprocess.run([sys.executable, "-m", "meas.model_bench"], cwd=ROOT, capture_output=True, text=True, timeout=60,
+                          env={"PATH": os.environ["PATH"], "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2",
+                               "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                               "SIGNOFF_CHANNEL": text})
+    assert done.returncode != 0
+    assert "SIGNOFF_CHANNEL" in done.stderr and done.stdout == ""
+    assert not (tmp_path / "transistors").exists()

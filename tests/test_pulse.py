@@ -3,11 +3,17 @@ import math
 import numpy as np
 import pytest
 
-from conftest import assert_failed, write_table
+from conftest import assert_failed, write_channel, write_table
 from meas import pulse
-from meas.pulse import PULSE_PERIOD, SPAN, reference
+from meas.channel import Channel
+from meas.pulse import PULSE_PERIOD, SPAN
 
 STEP = 1e-12
+CARRIER = Channel(2).centre
+
+
+def reference(time, carrier=CARRIER):
+    return pulse.reference(time, carrier)
 
 
 def grid(start, stop):
@@ -18,18 +24,18 @@ def grid(start, stop):
 
 def test_identical_pulse_gives_one():
     time = grid(-20e-9, 40e-9)
-    assert pulse.fidelity(time, reference(time)) == pytest.approx(1, abs=1e-4)
+    assert pulse.fidelity(time, reference(time), CARRIER) == pytest.approx(1, abs=1e-4)
 
 
 def test_delayed_inverted_scaled_pulse_gives_one():
     time = grid(-20e-9, 40e-9)
-    assert pulse.fidelity(time, -3 * reference(time - 0.37e-9)) == pytest.approx(1, abs=1e-3)
+    assert pulse.fidelity(time, -3 * reference(time - 0.37e-9), CARRIER) == pytest.approx(1, abs=1e-3)
 
 
 def test_equal_echo_gives_one_over_root_two():
     # y = r(t) + r(t - 30 ns): the two copies do not overlap, so the peak is 1 / sqrt(2)
     time = grid(-20e-9, 60e-9)
-    assert pulse.fidelity(time, reference(time) + reference(time - 30e-9)) == pytest.approx(1 / math.sqrt(2), abs=2e-3)
+    assert pulse.fidelity(time, reference(time) + reference(time - 30e-9), CARRIER) == pytest.approx(1 / math.sqrt(2), abs=2e-3)
 
 
 def test_stretched_pulse_gives_its_correlation():
@@ -42,20 +48,20 @@ def test_stretched_pulse_gives_its_correlation():
     expected = max(abs(np.trapezoid(stretched * reference(fine - lag), fine)) for lag in lags) / norm
     assert 0.5 < expected < 0.98
     time = grid(-30e-9, 30e-9)
-    assert pulse.fidelity(time, reference(time / stretch)) == pytest.approx(expected, abs=3e-3)
+    assert pulse.fidelity(time, reference(time / stretch), CARRIER) == pytest.approx(expected, abs=3e-3)
 
 
 def test_flat_output_fails():
     time = grid(0, 20e-9)
     with pytest.raises(pulse.MeasureError):
-        pulse.fidelity(time, np.full_like(time, 0.3))
+        pulse.fidelity(time, np.full_like(time, 0.3), CARRIER)
 
 
 # PULSE BENCH
 
-def pulse_case(folder, output_of, centre=320e-9, source_of=None):
+def pulse_case(folder, output_of, centre=320e-9, source_of=None, carrier=CARRIER):
     time = np.concatenate((np.arange(290e-9, 300e-9, 50e-12), np.arange(300e-9, 360e-9, 2e-12)))
-    source = (source_of or (lambda t: 0.01 * reference(t - centre)))(time)
+    source = (source_of or (lambda t: 0.01 * reference(t - centre, carrier)))(time)
     write_table(folder / "pulse.txt", ("time", time), {"source": source, "output": output_of(time, source)})
 
 
@@ -86,3 +92,31 @@ def test_pulse_bench_short_run_fails(tmp_path, run):
     source = 0.01 * reference(time - 320e-9)
     write_table(tmp_path / "pulse.txt", ("time", time), {"source": source, "output": source})
     assert_failed(run("pulse"))
+
+
+# CHANNELS
+
+@pytest.mark.parametrize("number", [1, 3])
+def test_pulse_bench_on_the_channel_asked_for(tmp_path, run, number):
+    pulse_case(tmp_path, lambda t, s: 2 * np.interp(t - 0.5e-9, t, s), carrier=Channel(number).centre)
+    write_channel(tmp_path, number)
+    result = run("pulse", channel=number)
+    assert result.code == 0, result.stderr
+    assert result.figures["fidelity"] == pytest.approx(1, abs=1e-3)
+    assert result.figures["channel"] == number
+    assert result.figures["fc_mhz"] == pytest.approx(Channel(number).centre / 1e6)
+
+
+@pytest.mark.parametrize("number", [1, 3])
+def test_pulse_on_channel_2_fails_where_the_channel_is_asked_for(tmp_path, run, number):
+    # the deck printed the channel asked for, but its source stayed on the channel 2 carrier
+    pulse_case(tmp_path, lambda t, s: 2 * s)
+    write_channel(tmp_path, number)
+    assert_failed(run("pulse", channel=number))
+
+
+def test_fidelity_against_the_wrong_channel_is_low():
+    time = grid(-20e-9, 40e-9)
+    outer = reference(time, Channel(3).centre)
+    assert pulse.fidelity(time, outer, Channel(3).centre) == pytest.approx(1, abs=1e-4)
+    assert pulse.fidelity(time, outer, Channel(2).centre) < 0.5

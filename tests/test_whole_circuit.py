@@ -3,9 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from conftest import assert_failed, write_table
-from meas.pulse import reference
-from meas.waveform import CARRIER_HZ, CLOCK_PERIOD
+from conftest import assert_failed, write_channel, write_table
+from meas import pulse
+from meas.channel import Channel
+from meas.waveform import CLOCK_PERIOD
 
 VDD = 1.2
 LAUNCH = 1e-9
@@ -13,6 +14,11 @@ CLOCK_DELAY = 0.2e-9
 RELEASE = 2 * CLOCK_PERIOD + LAUNCH
 NETS = ("core_en", "ref_en", "hold", "cg")
 ON_AMPS = -5e-3
+CARRIER = Channel(2).centre
+
+
+def reference(time):
+    return pulse.reference(time, CARRIER)
 
 
 def step(time, when, rising=True):
@@ -54,9 +60,22 @@ def supply(time, nets, off_amps):
     return np.where(nets["core_en"] > 0.5 * VDD, ON_AMPS, -np.asarray(off_amps) + 0 * time)
 
 
-def tone_window(time, woken):
-    amplitude = np.interp(time, [woken - 52e-9, woken - 50e-9, woken + 248e-9, woken + 250e-9], [0, 0.01, 0.01, 0])
-    return amplitude * np.cos(2 * math.pi * CARRIER_HZ * time)
+def tone_window(time, woken, carrier=CARRIER, phase=0.0, lead=50e-9):
+    """The decks' 10 mV tone from lead before the en edge to 250 ns after it, with 2 ns ramps."""
+    amplitude = np.interp(time, [woken - lead - 2e-9, woken - lead, woken + 248e-9, woken + 250e-9], [0, 0.01, 0.01, 0])
+    return amplitude * np.cos(2 * math.pi * carrier * time + phase)
+
+
+def code_levels(time, changes):
+    """ch_1 and ch_0 for a list of (time, channel) from which each code holds, with 100 ps edges."""
+    bits = {1: (0, 1), 2: (1, 0), 3: (1, 1)}
+    levels = []
+    for index in range(2):
+        level = 0 * time + VDD * bits[changes[0][1]][index]
+        for (_, before), (when, after) in zip(changes[:-1], changes[1:]):
+            level = level + (bits[after][index] - bits[before][index]) * step(time, when)
+        levels.append(level)
+    return {"ch_1": levels[0], "ch_0": levels[1]}
 
 
 def first_order(tau):
@@ -73,18 +92,26 @@ def wake_ns_of_first_order(tau):
 WAKE_ON, WAKE_SLEEP, WAKE = 100e-9, 250e-9, 1300e-9
 
 
-def wake_case(folder, gain_of, g1_kick=8e-3, vb_kick=-3e-3, off_amps=1e-6, stuck=None, sleep=WAKE_SLEEP, amplifies_off=False):
+def wake_case(folder, gain_of, g1_kick=8e-3, vb_kick=-3e-3, off_amps=1e-6, stuck=None, sleep=WAKE_SLEEP, amplifies_off=False,
+              channel=2, first_channel=None, codes=None, reflection=0.2j, carrier=None):
+    """A wake into channel from first_channel (the deck's choice where None), with the code change at the wake."""
+    first_channel = {1: 3, 2: 2, 3: 1}[channel] if first_channel is None else first_channel
+    carrier = Channel(channel).centre if carrier is None else carrier
     time = np.concatenate((np.arange(0, WAKE - 60e-9, 0.5e-9), np.arange(WAKE - 60e-9, WAKE + 251e-9, 4e-12)))
-    source = tone_window(time, WAKE)
+    source = tone_window(time, WAKE, carrier)
+    reflected = abs(reflection) * tone_window(time, WAKE, carrier, np.angle(reflection))
     after = np.maximum(time - WAKE, 0)
     output = gain_of(after) * source * ((time > WAKE) | amplifies_off)
     kicked = time > WAKE + 5e-9
     decay = np.exp(-np.maximum(time - WAKE - 5e-9, 0) / 12e-9)
     edges = [(WAKE_ON, sleep), (WAKE, None)]
     nets = control_nets(time, edges, stuck)
+    codes = code_levels(time, codes or [(0, first_channel), (WAKE, channel)])
     write_table(folder / "wake.txt", ("time", time),
-                {"source": source, "output": output, "en": pulse_train(time, edges), "idda": supply(time, nets, off_amps),
-                 "g1": 0.6 + g1_kick * decay * kicked + 2e-3 * source, "vb": 0.61 + vb_kick * decay * kicked, **nets})
+                {"source": source, "input": 0.5 * (source + reflected), "output": output, "en": pulse_train(time, edges),
+                 **codes, "idda": supply(time, nets, off_amps), "g1": 0.6 + g1_kick * decay * kicked + 2e-3 * source,
+                 "vb": 0.61 + vb_kick * decay * kicked, **nets})
+    write_channel(folder, channel, first_channel=first_channel)
 
 
 def test_wake_rising_envelope(tmp_path, run):
@@ -150,6 +177,67 @@ def test_wake_with_control_nets_near_their_rails(tmp_path, run):
     wake_case(tmp_path, first_order(10e-9), stuck=("cg", 0.1, WAKE - 200e-9, WAKE - 10e-9))
     result = run("wake")
     assert result.code == 0, result.stderr
+
+
+def test_wake_reflection_and_channel_prints(tmp_path, run):
+    wake_case(tmp_path, first_order(10e-9), reflection=-0.3 + 0.4j)
+    result = run("wake")
+    assert result.code == 0, result.stderr
+    assert result.figures["wake_match_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert result.figures["channel"] == 2 and result.figures["first_channel"] == 2
+    assert result.figures["fc_mhz"] == pytest.approx(3993.6)
+
+
+@pytest.mark.parametrize("number", [1, 3])
+def test_wake_into_an_outer_channel(tmp_path, run, number):
+    # the tone at the channel's centre, which a channel 2 envelope would not follow
+    wake_case(tmp_path, first_order(6e-9), channel=number, reflection=0.1)
+    result = run("wake", channel=number)
+    assert result.code == 0, result.stderr
+    assert result.figures["wake_ns"] == pytest.approx(wake_ns_of_first_order(6e-9), abs=0.4)
+    assert result.figures["wake_gain_db"] == pytest.approx(20 * math.log10(10), abs=0.05)
+    assert result.figures["wake_match_db"] == pytest.approx(-20, abs=0.01)
+    assert result.figures["first_channel"] == {1: 3, 3: 1}[number]
+    assert result.figures["g1_step_mv"] == pytest.approx(8, abs=0.4)
+
+
+@pytest.mark.parametrize("number", [1, 3])
+def test_wake_with_a_channel_2_tone_fails_at_an_outer_channel(tmp_path, run, number):
+    wake_case(tmp_path, first_order(6e-9), channel=number, carrier=Channel(2).centre)
+    assert_failed(run("wake", channel=number))
+
+
+@pytest.mark.parametrize("number, first", [(1, 2), (1, 1), (3, 3), (2, 1)])
+def test_wake_from_the_wrong_first_channel_fails(tmp_path, run, number, first):
+    wake_case(tmp_path, first_order(6e-9), channel=number, first_channel=first)
+    result = run("wake", channel=number)
+    assert_failed(result)
+    assert "first on phase" in result.stderr
+
+
+@pytest.mark.parametrize("codes", [[(0, 3), (WAKE, 3)], [(0, 1), (WAKE, 1)], [(0, 3), (WAKE + 20e-9, 1)],
+                                   [(0, 3), (WAKE_SLEEP + 50e-9, 1), (WAKE, 1), (WAKE + 100e-9, 3)]])
+def test_wake_with_codes_other_than_printed_fails(tmp_path, run, codes):
+    # a wake into channel 1 from channel 3, whose ch[1:0] does not follow that
+    wake_case(tmp_path, first_order(6e-9), channel=1, codes=codes)
+    result = run("wake", channel=1)
+    assert_failed(result)
+    assert "ch[1:0]" in result.stderr
+
+
+def test_wake_with_a_code_off_its_rails_fails(tmp_path, run):
+    wake_case(tmp_path, first_order(6e-9), channel=3)
+    text = (tmp_path / "wake.txt").read_text().splitlines()
+    names = text[0].split()
+    column = names.index("ch_1")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        if float(row[0]) > WAKE + 100e-9:
+            row[column] = "6.0e-01"
+    (tmp_path / "wake.txt").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    result = run("wake", channel=3)
+    assert_failed(result)
+    assert "off both rails" in result.stderr
 
 
 # BURST

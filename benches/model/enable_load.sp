@@ -4,6 +4,8 @@ sagpulse_rf load on core_en at one level
 
 .param channel = 2
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+.csparam channel = {channel}
+.csparam fc = {fc}
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -12,8 +14,8 @@ vdda vdda 0 {vdd}
 ven core_en 0 dc {enable_level} ac 1
 vref_en ref_en 0 {enable_level}
 vhold hold 0 {enable_level}
-vsel1 sel1 0 0
-vsel3 sel3 0 0
+vsel1 sel1 0 {channel == 1 ? vdd : 0}
+vsel3 sel3 0 {channel == 3 ? vdd : 0}
 
 * PORTS
 rsrc rf_in 0 50

@@ -3,6 +3,8 @@ sagpulse_rf held bias in the on state
 
 .param channel = 2
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+.csparam channel = {channel}
+.csparam fc = {fc}
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -13,9 +15,11 @@ xcore_en core_en 0 vbench 0 sg13g2_inv_1
 xref_en ref_en 0 vbench 0 sg13g2_inv_1
 xhold hold 0 vbench 0 sg13g2_inv_1
 
-* CHANNEL 2, BOTH SELECTS LOW
-xsel1 sel1 vbench vbench 0 sg13g2_inv_1
-xsel3 sel3 vbench vbench 0 sg13g2_inv_1
+* CHANNEL SELECT
+vsel1 sel1_b 0 {channel == 1 ? 0 : vdd}
+xsel1 sel1 sel1_b vbench 0 sg13g2_inv_1
+vsel3 sel3_b 0 {channel == 3 ? 0 : vdd}
+xsel3 sel3 sel3_b vbench 0 sg13g2_inv_1
 
 * PORTS
 rsrc rf_in 0 50

@@ -1,10 +1,12 @@
-sagpulse pulse fidelity for the model comparison, one channel 2 reference pulse
+sagpulse pulse fidelity for the model comparison, one reference pulse on the channel's centre
 .include dut.spice
 .include on.spice
 
 .param tp = {1/499.2e6}
 .param channel = 2
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+.csparam channel = {channel}
+.csparam fc = {fc}
 .param tc = 320n
 .param apulse = 10m
 
@@ -17,9 +19,11 @@ xcore_en core_en 0 vbench 0 sg13g2_inv_1
 xref_en ref_en 0 vbench 0 sg13g2_inv_1
 xhold hold 0 vbench 0 sg13g2_inv_1
 
-* CHANNEL 2, BOTH SELECTS LOW
-xsel1 sel1 vbench vbench 0 sg13g2_inv_1
-xsel3 sel3 vbench vbench 0 sg13g2_inv_1
+* CHANNEL SELECT
+vsel1 sel1_b 0 {channel == 1 ? 0 : vdd}
+xsel1 sel1 sel1_b vbench 0 sg13g2_inv_1
+vsel3 sel3_b 0 {channel == 3 ? 0 : vdd}
+xsel3 sel3 sel3_b vbench 0 sg13g2_inv_1
 
 * SOURCE AND LOAD
 * RRC pulse (roll-off 0.6, peak 1, cut at 6 Tp) on a cosine carrier, offset by 1e-7 to miss the

@@ -1,10 +1,12 @@
-sagpulse wake and sleep of sagpulse_rf, 4 GHz tone, Chold at its on-state value
+sagpulse wake and sleep of sagpulse_rf, tone at the channel's centre, Chold at its on-state value
 .include dut.spice
 .include held.spice
 
 .param tclk = 8.0128n
 .param channel = 2
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+.csparam channel = {channel}
+.csparam fc = {fc}
 .param atone = 10m
 .param twake = 20n
 .param tsleep = 180n
@@ -24,9 +26,11 @@ xcore_en core_en core_en_src vbench 0 sg13g2_buf_1
 xref_en ref_en ref_en_src vbench 0 sg13g2_buf_1
 xhold hold hold_src vbench 0 sg13g2_buf_1
 
-* CHANNEL 2, BOTH SELECTS LOW
-xsel1 sel1 vbench vbench 0 sg13g2_inv_1
-xsel3 sel3 vbench vbench 0 sg13g2_inv_1
+* CHANNEL SELECT
+vsel1 sel1_b 0 {channel == 1 ? 0 : vdd}
+xsel1 sel1 sel1_b vbench 0 sg13g2_inv_1
+vsel3 sel3_b 0 {channel == 3 ? 0 : vdd}
+xsel3 sel3 sel3_b vbench 0 sg13g2_inv_1
 
 * SOURCE AND LOAD
 vamp amp 0 pwl(0 0 2n {atone})

@@ -6,6 +6,8 @@ sagpulse reference pulse on the wake transient, Chold at its on-state value
 .param tp = {1/499.2e6}
 .param channel = 2
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
+.csparam channel = {channel}
+.csparam fc = {fc}
 .param twake = 20n
 .param tc = {twake + 0.5n}
 .param apulse = 10m
@@ -22,9 +24,11 @@ xcore_en core_en core_en_src vbench 0 sg13g2_buf_1
 xref_en ref_en ref_en_src vbench 0 sg13g2_buf_1
 xhold hold hold_src vbench 0 sg13g2_buf_1
 
-* CHANNEL 2, BOTH SELECTS LOW
-xsel1 sel1 vbench vbench 0 sg13g2_inv_1
-xsel3 sel3 vbench vbench 0 sg13g2_inv_1
+* CHANNEL SELECT
+vsel1 sel1_b 0 {channel == 1 ? 0 : vdd}
+xsel1 sel1 sel1_b vbench 0 sg13g2_inv_1
+vsel3 sel3_b 0 {channel == 3 ? 0 : vdd}
+xsel3 sel3 sel3_b vbench 0 sg13g2_inv_1
 
 * SOURCE AND LOAD
 bx x 0 v = '(time - tc)/tp + 1e-7'
