@@ -130,11 +130,13 @@ burst-transistors: build build/transistors/burst.sp
 	signoff sim $(TRANSISTOR_CONFIG) burst --corner tt,ss_cold -j 2 --out build/burst-transistors
 
 # BURST TRAIN ON THE MODEL
-# The model bench fits the extracted core at each corner, then the fitted model runs 204 bursts with off
-# times from one cycle to 1.0016 us. ss_rc_bcs_hot has the least pulse fidelity of the six corners. A
-# bench that misses one of its own rows still leaves its fit, so its status is logged and the train
-# goes on. The summary is written even when a corner fails, and the target fails after it.
+# At each corner the model bench fits the extracted core on channels 2, 1 and 3 (its rows without at,
+# and those at channel 1 and 3), then each fitted model runs 204 bursts with off times from one cycle
+# to 1.0016 us on its channel. ss_rc_bcs_hot has the least pulse fidelity of the six corners. A bench
+# that misses one of its own rows still leaves its fits, so its status is logged and the trains go on.
+# The summary is written even when a corner or channel fails, and the target fails after it.
 BURST_TRAIN_CORNERS ?= tt ss_rc_bcs_hot
+BURST_TRAIN_CHANNELS := 1 2 3
 
 burst-train: build
 	mkdir -p build/burst-train runs
@@ -142,11 +144,16 @@ burst-train: build
 	    signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/burst-train/$$corner \
 	        > build/burst-train/$$corner.bench.log 2>&1; \
 	    echo "exit status $$?" >> build/burst-train/$$corner.bench.log; \
-	    rm -f build/burst-train/$$corner.csv; \
-	    $(PYTHON) -m meas.burst_train run --corner $$corner --bench build/burst-train/$$corner/spec/model/$$corner \
-	        --init build/burst-train/$$corner/spice --work build/burst-train/$$corner/train \
-	        --csv build/burst-train/$$corner.csv > build/burst-train/$$corner.train.log 2>&1 || status=1; \
-	    tail -1 build/burst-train/$$corner.train.log; \
+	    for channel in $(BURST_TRAIN_CHANNELS); do \
+	        run=$${corner}_channel_$$channel; \
+	        folder=$$corner; [ $$channel = 2 ] || folder=$$run; \
+	        rm -f build/burst-train/$$run.csv; \
+	        $(PYTHON) -m meas.burst_train run --corner $$corner --channel $$channel \
+	            --bench build/burst-train/$$corner/spec/model/$$folder --init build/burst-train/$$corner/spice \
+	            --work build/burst-train/$$corner/train_channel_$$channel --csv build/burst-train/$$run.csv \
+	            > build/burst-train/$$run.train.log 2>&1 || status=1; \
+	        tail -1 build/burst-train/$$run.train.log; \
+	    done; \
 	done; \
 	$(PYTHON) -m meas.burst_train summary --build build/burst-train --csv runs/burst_train.csv \
 	    --markdown runs/burst_train.md --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with local changes')" \
