@@ -7,7 +7,8 @@ sagpulse_rf pulse fidelity, one reference pulse on the channel's centre
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
 .csparam channel = {channel}
 .csparam fc = {fc}
-.param tc = 320n
+* The transient starts from the operating point, which is settled, so the pulse needs no lead-in.
+.param tc = 40n
 .param apulse = 10m
 
 
@@ -45,7 +46,7 @@ let lg_henry = @l.xdut.xlg.l1[inductance]
 print channel fc lg_ohms lg_henry > channel.txt
 
 save src rf_out
-tran 2p 360n 290n 5p
+tran 2p 80n 10n 5p
 let source = v(src)
 let output = v(rf_out)
 set wr_singlescale

@@ -52,8 +52,9 @@ xch_0a ch_0_b ch_0_src vbench 0 sg13g2_inv_1
 xch_0b ch_0 ch_0_b vbench 0 sg13g2_inv_1
 
 * RF WINDOW
-* A 10 mV tone at fc from 50 ns before the en edge to 250 ns after it, with 2 ns ramps, and zero elsewhere.
-vamp amp 0 pwl(0 0 {twake - 52n} 0 {twake - 50n} {atone} {twake + 248n} {atone} {twake + 250n} 0)
+* A 10 mV tone at fc from 10 ns before the en edge to 250 ns after it, with 2 ns ramps, and zero elsewhere.
+* The tone costs most of the run's time steps, so it starts only just ahead of the edge.
+vamp amp 0 pwl(0 0 {twake - 12n} 0 {twake - 10n} {atone} {twake + 248n} {atone} {twake + 250n} 0)
 bsrc src 0 v = 'v(amp) * cos(2*pi*fc*time)'
 rsrc src rf_in 50
 rload rf_out 0 50

@@ -98,8 +98,8 @@ def wake_case(folder, gain_of, g1_kick=8e-3, vb_kick=-3e-3, off_amps=1e-6, stuck
     first_channel = {1: 3, 2: 2, 3: 1}[channel] if first_channel is None else first_channel
     carrier = Channel(channel).centre if carrier is None else carrier
     time = np.concatenate((np.arange(0, WAKE - 60e-9, 0.5e-9), np.arange(WAKE - 60e-9, WAKE + 251e-9, 4e-12)))
-    source = tone_window(time, WAKE, carrier)
-    reflected = abs(reflection) * tone_window(time, WAKE, carrier, np.angle(reflection))
+    source = tone_window(time, WAKE, carrier, lead=10e-9)
+    reflected = abs(reflection) * tone_window(time, WAKE, carrier, np.angle(reflection), lead=10e-9)
     after = np.maximum(time - WAKE, 0)
     output = gain_of(after) * source * ((time > WAKE) | amplifies_off)
     kicked = time > WAKE + 5e-9

@@ -7,7 +7,8 @@ sagpulse pulse fidelity for the model comparison, one reference pulse on the cha
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
 .csparam channel = {channel}
 .csparam fc = {fc}
-.param tc = 320n
+* The transient starts from the operating point, which is settled, so the pulse needs no lead-in.
+.param tc = 40n
 .param apulse = 10m
 
 * SUPPLIES
@@ -36,7 +37,7 @@ cmixer rf_out 0 100f
 
 .control
 save src rf_out
-tran 2p 360n 290n 5p
+tran 2p 80n 10n 5p
 let source = v(src)
 let output = v(rf_out)
 set wr_singlescale
