@@ -166,7 +166,7 @@ burst-train: build
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 datasheet-plots: build
-	signoff sim $(CONFIG) sparams noise pulse wake --corner $(DATASHEET_CORNERS) --samples 0 -j 3 --out build/datasheet
+	signoff sim $(CONFIG) sparams noise pulse wake p1db --corner $(DATASHEET_CORNERS) --samples 0 -j 3 --out build/datasheet
 	PYTHONPATH=. $(PYTHON) doc/plot_datasheet.py build/datasheet runs/burst_train.csv doc
 
 # CROSSINGS
