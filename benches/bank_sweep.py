@@ -68,9 +68,9 @@ class Candidate:
     wire_lna_in_ff: float = 5.0
     wire_g1_ff: float = 5.0
 
-    def subcircuit(self):
+    def subcircuit(self, pins):
         side = mim_side(self.fixed_pf)
-        lines = [".subckt cin_bank lna_in g1 on12 on1 vss",
+        lines = [f".subckt cin_bank {pins}",
                  "* FIXED MIM, BOTTOM PLATE ON LNA_IN",
                  f"xcfix g1 lna_in cap_cmim w={side:.3f}u l={side:.3f}u m=1",
                  f"cbfix lna_in vss {BOTTOM_PLATE * self.fixed_pf * 1e15:.4g}f"]
@@ -89,17 +89,6 @@ class Candidate:
         return "\n".join(lines) + "\n"
 
 
-# Drivers on vdda as the enable block would hold them: on12 is sel3 inverted, on1 is sel1 buffered.
-DRIVERS = """.subckt bank_drivers sel1 sel3 on12 on1 vdda vss
-xn12 on12 sel3 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
-xp12 on12 sel3 vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 m=1
-xn1b sel1_b sel1 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
-xp1b sel1_b sel1 vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 m=1
-xn1 on1 sel1_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
-xp1 on1 sel1_b vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 m=1
-.ends bank_drivers
-"""
-
 # Each candidate's MIMs centre channels 3, 2 and 1 on the schematic core, with the estimates above.
 CANDIDATES = {
     "lead": Candidate(0.41, [Branch(0.38, 30, "on12"), Branch(3.4, 40, "on1")]),
@@ -110,20 +99,17 @@ NETLIST = "netlist"  # the core as it stands, with no substitution
 
 
 def substitute(netlist, candidate):
-    """The core netlist with its input capacitor replaced by the candidate and its drivers."""
-    pattern = re.compile(r"(?m)^x\S+ (lna_in g1|g1 lna_in) cap_cmim .*\n", re.IGNORECASE)
-    found = pattern.findall(netlist)
-    if not found:
-        raise MeasureError("the core netlist has no cap_cmim between lna_in and g1 to replace")
-    text = pattern.sub("", netlist)
-    top = re.search(r"(?mi)^\.subckt sagpulse_core .*$", text)
-    if not top:
-        raise MeasureError("the core netlist has no subcircuit sagpulse_core")
-    end = re.compile(r"(?mi)^\.ends\b.*$").search(text, top.end())
+    """The core netlist with the body of cin_bank replaced by the candidate; the enable block drives it."""
+    found = list(re.finditer(r"(?mi)^\.subckt cin_bank (.*)$", netlist))
+    if len(found) != 1:
+        raise MeasureError("the core netlist has no subcircuit cin_bank to replace, so candidates need the schematic")
+    pins = found[0][1].split()
+    if sorted(pins) != sorted(["lna_in", "g1", "on12", "on1", "vss"]):
+        raise MeasureError(f"cin_bank has the pins {' '.join(pins)}, not lna_in g1 on12 on1 vss")
+    end = re.compile(r"(?mi)^\.ends\b.*$").search(netlist, found[0].end())
     if not end:
-        raise MeasureError("the subcircuit sagpulse_core has no .ends")
-    instances = "xbank lna_in g1 on12 on1 vss cin_bank\nxbankdrive sel1 sel3 on12 on1 vdda vss bank_drivers\n"
-    return text[:end.start()] + instances + text[end.start():] + candidate.subcircuit() + DRIVERS
+        raise MeasureError("the subcircuit cin_bank has no .ends")
+    return netlist[:found[0].start()] + candidate.subcircuit(" ".join(pins)) + netlist[end.end() + 1:]
 
 
 # NGSPICE RUNS

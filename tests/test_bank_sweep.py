@@ -176,10 +176,21 @@ def test_table_of_an_empty_folder_fails(tmp_path):
         bank.table([tmp_path])
 
 
-def test_substitution_needs_an_input_capacitor():
+def test_substitution_replaces_the_bank_alone():
+    netlist = (".subckt cin_bank lna_in on12 on1 vss g1\nxold g1 lna_in cap_cmim w=1u l=1u m=1\n.ends\n"
+               ".subckt sagpulse_core lna_in vss\nxbank lna_in on12 on1 vss g1 cin_bank\n.ends\n")
+    text = bank.substitute(netlist, bank.CANDIDATES["lead"])
+    assert "xold" not in text
+    assert ".subckt cin_bank lna_in on12 on1 vss g1" in text
+    assert "xbank lna_in on12 on1 vss g1 cin_bank" in text
+    assert text.count(".ends") == 2
+
+
+@pytest.mark.parametrize("netlist", [".subckt sagpulse_core lna_in g1 vss\nxc lna_in g1 cap_cmim w=1u l=1u\n.ends\n",
+                                     ".subckt cin_bank lna_in g1 vss\n.ends\n"])
+def test_substitution_needs_the_bank_with_its_pins(netlist):
     with pytest.raises(MeasureError):
-        bank.substitute(".subckt sagpulse_core lna_in g1 vss\nxr lna_in g1 vss rppd w=1u l=1u\n.ends\n",
-                        bank.CANDIDATES["lead"])
+        bank.substitute(netlist, bank.CANDIDATES["lead"])
 
 
 def test_mim_side_gives_its_capacitance():

@@ -15,6 +15,8 @@ C {opin.sym} -600 -400 0 0 {name=p6 lab=ref_on}
 C {opin.sym} -600 -360 0 0 {name=p7 lab=ref_on_b}
 C {opin.sym} -600 -320 0 0 {name=p8 lab=hold_on}
 C {opin.sym} -600 -280 0 0 {name=p9 lab=hold_on_b}
+C {opin.sym} -600 -80 0 0 {name=p72 lab=on12}
+C {opin.sym} -600 -40 0 0 {name=p73 lab=on1}
 C {iopin.sym} -600 -240 0 0 {name=p10 lab=vdda}
 C {iopin.sym} -600 -200 0 0 {name=p11 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MI1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -98,3 +100,39 @@ C {lab_pin.sym} 1370 690 0 1 {name=p66 sig_type=std_logic lab=hold_on}
 C {lab_pin.sym} 1330 660 0 0 {name=p67 sig_type=std_logic lab=hold_on_b}
 C {lab_pin.sym} 1370 630 0 1 {name=p68 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1370 660 0 1 {name=p69 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MI8N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 850 0 1 {name=p74 sig_type=std_logic lab=on12}
+C {lab_pin.sym} -20 880 0 0 {name=p75 sig_type=std_logic lab=sel3}
+C {lab_pin.sym} 20 910 0 1 {name=p76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 880 0 1 {name=p77 sig_type=std_logic lab=vss}
+T {bank gate of channels 1 and 2, low on channel 3; drives only 20 k into the switch gate, and the minimum length leaks least at ff_hot (0.9 nA, 7 nA at 0.5 um)} 60 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 880 0 0 {name=MI8P l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 910 0 1 {name=p78 sig_type=std_logic lab=on12}
+T {0.5 um long, 0.3 nA off at ff_hot against 4 nA at 0.13 um} 510 860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 430 880 0 0 {name=p79 sig_type=std_logic lab=sel3}
+C {lab_pin.sym} 470 850 0 1 {name=p80 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 470 880 0 1 {name=p81 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 880 0 0 {name=MI9N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 850 0 1 {name=p82 sig_type=std_logic lab=sel1_b}
+C {lab_pin.sym} 880 880 0 0 {name=p83 sig_type=std_logic lab=sel1}
+C {lab_pin.sym} 920 910 0 1 {name=p84 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 880 0 1 {name=p85 sig_type=std_logic lab=vss}
+T {sel1 inverted, as MI8N and MI8P} 960 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 880 0 0 {name=MI9P l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 910 0 1 {name=p86 sig_type=std_logic lab=sel1_b}
+T {as MI8P} 1410 860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1330 880 0 0 {name=p87 sig_type=std_logic lab=sel1}
+C {lab_pin.sym} 1370 850 0 1 {name=p88 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1370 880 0 1 {name=p89 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MI10N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=p90 sig_type=std_logic lab=on1}
+C {lab_pin.sym} -20 1100 0 0 {name=p91 sig_type=std_logic lab=sel1_b}
+C {lab_pin.sym} 20 1130 0 1 {name=p92 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1100 0 1 {name=p93 sig_type=std_logic lab=vss}
+T {bank gate of channel 1, low on channels 2 and 3, as MI8N and MI8P} 60 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 1100 0 0 {name=MI10P l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 1130 0 1 {name=p94 sig_type=std_logic lab=on1}
+T {as MI8P} 510 1080 0 0 0.2 0.2 {}
+C {lab_pin.sym} 430 1100 0 0 {name=p95 sig_type=std_logic lab=sel1_b}
+C {lab_pin.sym} 470 1070 0 1 {name=p96 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 470 1100 0 1 {name=p97 sig_type=std_logic lab=vdda}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 220 80 220 {}
-L 4 -80 -20 -80 220 {}
-L 4 80 -20 80 220 {}
+L 4 -80 260 80 260 {}
+L 4 -80 -20 -80 260 {}
+L 4 80 -20 80 260 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=core_en dir=in}
 L 4 -100 0 -80 0 {}
 T {core_en} -75 -6 0 0 0.2 0.2 {}
@@ -50,5 +50,11 @@ T {sel1} -75 54 0 0 0.2 0.2 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=sel3 dir=in}
 L 4 -100 80 -80 80 {}
 T {sel3} -75 74 0 0 0.2 0.2 {}
+B 5 97.5 217.5 102.5 222.5 {name=on12 dir=out}
+L 4 80 220 100 220 {}
+T {on12} 75 214 0 1 0.2 0.2 {}
+B 5 97.5 237.5 102.5 242.5 {name=on1 dir=out}
+L 4 80 240 100 240 {}
+T {on1} 75 234 0 1 0.2 0.2 {}
 T {@symname} -30 -40 0 0 0.2 0.2 {}
 T {@name} -30 -60 0 0 0.2 0.2 {}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -300 0 0 {name=p1 lab=lna_in}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=src}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=d2}
 C {iopin.sym} -400 -180 0 0 {name=p4 lab=ld}
@@ -13,14 +12,10 @@ C {ipin.sym} -400 -100 0 0 {name=p6 lab=vb}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
 C {opin.sym} -400 -20 0 0 {name=p101 lab=g1}
 C {opin.sym} -400 20 0 0 {name=p102 lab=d1}
-C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=Cin model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -330 0 1 {name=p8 sig_type=std_logic lab=lna_in}
-C {lab_pin.sym} 0 -270 0 1 {name=p9 sig_type=std_logic lab=g1}
-T {2 pF DC block, about 8 times Cgs of M1} 90 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=Rb w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 1 {name=p10 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 0 -70 0 1 {name=p11 sig_type=std_logic lab=g1}
-T {5 k, Rb (Cin + Cgs) near 11 ns for the wake} 90 -120 0 0 0.2 0.2 {}
+T {5 k, Rb (Cin + Cgs) from 4 to 14 ns over the channels for the wake} 90 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1 l=0.13u w=200u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=p12 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 380 0 0 0 {name=p13 sig_type=std_logic lab=g1}

@@ -11,9 +11,6 @@ L 4 -80 -20 80 -20 {}
 L 4 -80 160 80 160 {}
 L 4 -80 -20 -80 160 {}
 L 4 80 -20 80 160 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=lna_in dir=in}
-L 4 -100 0 -80 0 {}
-T {lna_in} -75 -6 0 0 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=src dir=inout}
 L 4 80 20 100 20 {}
 T {src} 75 14 0 1 0.2 0.2 {}

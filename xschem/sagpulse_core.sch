@@ -19,8 +19,8 @@ T {input stage and load} -60 -40 0 0 0.3 0.3 {}
 T {output follower} 440 -40 0 0 0.3 0.3 {}
 T {held bias} -60 360 0 0 0.3 0.3 {}
 T {enable drivers} 440 360 0 0 0.3 0.3 {}
+T {switched input capacitor} -560 -40 0 0 0.3 0.3 {}
 C {lna.sym} 0 0 0 0 {name=xlna}
-C {lab_pin.sym} -100 0 0 0 {name=l1 sig_type=std_logic lab=lna_in}
 C {lab_pin.sym} 100 20 0 1 {name=l2 sig_type=std_logic lab=src}
 C {lab_pin.sym} 100 40 0 1 {name=l3 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 100 60 0 1 {name=l4 sig_type=std_logic lab=ld}
@@ -63,3 +63,11 @@ C {lab_pin.sym} 400 80 0 0 {name=l35 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 400 100 0 0 {name=l36 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 400 120 0 0 {name=l37 sig_type=std_logic lab=s3}
 C {lab_pin.sym} -100 480 0 0 {name=l38 sig_type=std_logic lab=dref}
+C {cin_bank.sym} -500 0 0 0 {name=xbank}
+C {lab_pin.sym} -600 0 0 0 {name=l41 sig_type=std_logic lab=lna_in}
+C {lab_pin.sym} -600 40 0 0 {name=l42 sig_type=std_logic lab=on12}
+C {lab_pin.sym} -600 60 0 0 {name=l43 sig_type=std_logic lab=on1}
+C {lab_pin.sym} -400 80 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -400 0 0 1 {name=l45 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 600 620 0 1 {name=l46 sig_type=std_logic lab=on12}
+C {lab_pin.sym} 600 640 0 1 {name=l47 sig_type=std_logic lab=on1}
