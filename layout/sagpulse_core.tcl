@@ -226,10 +226,6 @@ proc dummy {name} {
 proc width {nf l} {return [expr {$nf * ($l + 0.38) + 0.3}]}
 
 # ==== LNA ====
-set cin [mim xcin 36.5 1 4]
-pin lna_in metal6 0 16 3 30 bidirectional
-r metal6 0 16 [lindex $cin 0] 30
-
 mos xm1 n 2 0.13 100 44 12 bot 1.0
 mos xm2 n 2 0.13 50 56.75 15.8 top 1.0
 
@@ -269,8 +265,79 @@ cut via5 69.65 [lindex $rl 2] 0.4
 plate 65 [expr {[lindex $rl 1] - 0.15}] 74.3 [expr {[lindex $rl 1] + 0.15}] 2 4
 r metal4 65 [expr {[lindex $rl 1] - 0.3}] 74.3 [expr {[lindex $rl 1] + 0.3}]
 r metal4 62 [expr {[lindex $rl 1] - 0.3}] 65 46
-r metal4 0 43.5 65 46
-pin ld metal4 0 43.5 2 46 bidirectional
+pin ld metal4 62 43.5 65 46 bidirectional
+
+# Cpk: d2 to vss under the d2 plate, its bottom plate down to the row tap past the src plate
+set cpk [mim xcpk 5.7 88.0 15.0]
+r metal5 94.5 15.0 96.6 16.5
+r metal5 95.6 6.0 96.6 16.5
+
+# ==== INPUT CAPACITOR BANK ====
+# Every MIM has its top plate on g1, joined on TopMetal1, so no bottom plate sits on g1.
+# The switches sit above their MIMs, so x12 and x1 reach the bottom plates on short Metal5 tabs.
+set c1 [mim xc1 27.65 7.8 4.0]
+set cfix [mim xcfix 14.55 -9.85 4.0]
+set c12 [mim xc12 13.1 -8.0 21.65]
+r metal6 4.8 6.0 8.9 18.0
+r metal6 5.2 23.0 8.9 31.5
+r metal6 35.5 8.0 42.1 10.8
+stack 41.0 9.4 5 6
+
+# lna_in: a TopMetal1 spine on the left and a bar over the switches
+r metal6 -14.6 1.4 -12.4 44.5
+r metal6 -14.6 42.3 18.1 44.5
+pin lna_in metal6 -14.6 16 -12.4 30 bidirectional
+r metal5 -14.8 8.0 -9.5 17.0
+stack -13.5 12.5 5 6
+
+# Switches, x on the metal3 bar over the diffusion and lna_in on the far metal2 bar
+mos xsw12 n 2 0.13 15 -8.0 39.0 bot 1.0
+mos xsw1 n 2 0.13 20 12.0 37.2 bot 1.0
+foreach {name tab} {xsw12 35.6 xsw1 32.5} {
+    set x0 [dget $name x0]
+    set xn [dget $name xn]
+    plate $x0 [expr {[dget $name lo] + 0.07}] $xn [expr {[dget $name hi] - 0.07}] 3 5
+    r metal5 $x0 $tab $xn [dget $name hi]
+}
+foreach {xs name} {-3.5 xsw12 17.0 xsw1} {
+    r metal2 [expr {$xs - 1.0}] [expr {[dget $name fe] + 0.4}] [expr {$xs + 1.0}] 44.5
+    stack $xs 43.4 2 6
+}
+ptap -16.0 43.0 23.0 43.4
+stack 5.0 43.2 1 4
+r metal4 4.5 43.0 5.5 47.25
+
+# Bleeders RP12, RP1 and gate resistors RG12, RG1 in one column, 20 k each
+foreach {name xc} {xrg1 -26.0 xrg12 -23.6 xrp1 -21.2 xrp12 -18.8} {
+    res $name 0.5 38.5 $xc 22.0
+}
+set top_pad [lindex $R(xrp12) 1]
+set bottom_pad [lindex $R(xrp12) 2]
+
+# RP12: x12 at the top, lna_in at the bottom
+cut via2 -18.8 $top_pad
+r metal3 -18.95 39.85 -18.65 [expr {$top_pad + 0.15}]
+r metal3 -18.95 39.85 -7.0 40.15
+r metal2 -18.8 [expr {$bottom_pad - 0.15}] -13.3 [expr {$bottom_pad + 0.15}]
+stack -13.5 $bottom_pad 2 6
+
+# RP1: lna_in at the top, x1 at the bottom along the lower edge into C1
+stack -21.2 $top_pad 2 4
+r metal4 -21.35 [expr {$top_pad - 0.15}] -13.3 [expr {$top_pad + 0.15}]
+stack -13.5 $top_pad 4 6
+cut via2 -21.2 $bottom_pad
+r metal3 -21.35 0.85 -21.05 [expr {$bottom_pad + 0.15}]
+r metal3 -21.35 0.85 10.15 1.15
+stack 10.0 1.0 3 5
+r metal5 9.0 0.5 11.0 4.6
+
+# RG12 and RG1: the gates at the top, on12 and on1 at the bottom
+r metal2 -23.75 38.35 -23.45 [expr {$top_pad + 0.15}]
+r metal2 -23.75 38.35 [expr {[dget xsw12 x0] - 0.8}] 38.65
+r metal2 -26.15 36.55 -25.85 [expr {$top_pad + 0.15}]
+r metal2 -26.15 36.55 [expr {[dget xsw1 x0] - 0.8}] 36.85
+cut via2 -23.6 $bottom_pad
+cut via2 -26.0 $bottom_pad
 
 # ==== BUFFER ====
 set cc [mim xcc 28 98 16]
@@ -382,14 +449,18 @@ pin rf_out metal5 266 20 269 32 output
 
 # ==== BIAS AND ENABLE ====
 # One channel of metal4 tracks between the nMOS row (gate up) and the pMOS row (gate down)
-set nets {vss ns dref vref vr pg ng su shield_lo vb shield_hi ref_on ref_on_b hold_on hold_on_b core_en core_en_b cg sw_b ref_en hold vdda}
+set nets {vss ns dref vref vr pg ng su shield_lo vb shield_hi ref_on ref_on_b hold_on hold_on_b core_en core_en_b cg sw_b ref_en hold vdda on12 on1 sel1_b sel1 sel3}
 set k 0
 foreach n $nets {set Y($n) [expr {58.0 + $k}]; incr k}
 set ptop 56.0
 set pbot [expr {58.0 + [llength $nets] + 0.5}]
 
 # name w l nf gate top-far(T) over(O); w is per finger
+# The bank drivers lead each row, left of the reference, so the other devices keep their places.
 set nrow {
+    xmi8n 0.5 0.13 1 sel3 on12 vss
+    xmi9n 0.5 0.13 1 sel1 sel1_b vss
+    xmi10n 0.5 0.13 1 sel1_b on1 vss
     xdn1 2 0.13 2 - - -
     xmn2a 2 0.13 32 ng pg ns
     xmn1a 2 0.13 2 ng ng vss
@@ -415,6 +486,9 @@ set nrow {
     xmi7n 0.5 0.13 1 hold_on_b hold_on vss
 }
 set prow {
+    xmi8p 1 0.5 1 sel3 on12 vdda
+    xmi9p 1 0.5 1 sel1 sel1_b vdda
+    xmi10p 1 0.5 1 sel1_b on1 vdda
     xmh0 2 0.3 24 ref_on_b vr vdda
     xdp1 2 0.5 2 - - -
     xmp3a 2 0.5 4 pg vref vr
@@ -447,8 +521,12 @@ set prow {
 }
 
 set WIDE {vss vdda ns vr}
-set x 4
+# The drivers end 5 um left of the vb, vss and cg jogs at x 0.8 to 2.2.
+set nstart -12.0
+set pstart -12.0
+set x $nstart
 foreach {name w l nf g t o} $nrow {
+    if {$name eq "xdn1"} {set x 4}
     mos $name n $w $l $nf $x [expr {$ptop - $w}] top
     if {$g eq "-"} {
         dummy $name
@@ -467,10 +545,11 @@ foreach {name w l nf g t o} $nrow {
     }
 }
 set nend $x
-ptap 3 51.4 [expr {$nend - 0.6}] 51.8
+ptap [expr {$nstart - 1}] 51.4 [expr {$nend - 0.6}] 51.8
 
-set x 4
+set x $pstart
 foreach {name w l nf g t o} $prow {
+    if {$name eq "xmh0"} {set x 4}
     mos $name p $w $l $nf $x $pbot bot
     if {$g eq "-"} {
         dummy $name
@@ -483,8 +562,8 @@ foreach {name w l nf g t o} $prow {
     set x [expr {$x + [width $nf $l] + 2.2}]
 }
 set pend $x
-r nwell 3 [expr {$pbot - 0.8}] $pend [expr {$pbot + 4.2}]
-ntap 3.5 [expr {$pbot + 3.3}] [expr {$pend - 0.5}] [expr {$pbot + 3.7}]
+r nwell [expr {$pstart - 1}] [expr {$pbot - 0.8}] $pend [expr {$pbot + 4.2}]
+ntap [expr {$pstart - 0.5}] [expr {$pbot + 3.3}] [expr {$pend - 0.5}] [expr {$pbot + 3.7}]
 
 # RS below the row, at the centre of MN1 and MN2, so that the ns and vss tracks
 # between RS and the sources of MN2 and MN1 stay short
@@ -557,8 +636,13 @@ foreach {n xl} {core_en 157.1 ref_en 157.8 hold 158.5} {
     pin $n metal3 [expr {$xl - 0.15}] [expr {$top - 1}] [expr {$xl + 0.15}] $top input
 }
 foreach {n xl} {sel1 155.7 sel3 156.4} {
+    wire $xl $top $Y($n) $n
     pin $n metal3 [expr {$xl - 0.15}] [expr {$top - 1}] [expr {$xl + 0.15}] $top input
 }
+
+# on12 and on1 down the left edge to the gate resistors of the bank
+wire -23.6 $bottom_pad $Y(on12) on12
+wire -26.0 $bottom_pad $Y(on1) on1
 
 # cg to the top plate of CCG, vb to the top plate of CH
 cut via3 167.5 $Y(cg)

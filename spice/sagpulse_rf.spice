@@ -7,7 +7,7 @@ xcore lna_in src ld rf_out core_en ref_en hold sel1 sel3 vdda vss sagpulse_core
 
 * INDUCTORS
 xlg rf_in lna_in inductor_q10 l=4.5n
-xls src vss inductor_q10 l=0.42n
+xls src vss inductor_q10 l=0.40n
 xlpk ld vdda inductor_q10 l=3n
 
 * ESTIMATED WIRE LOADS

@@ -12,14 +12,14 @@ C {opin.sym} -400 -140 0 0 {name=p5 lab=g1}
 T {fixed MIM} -60 -420 0 0 0.3 0.3 {}
 T {branch of channels 1 and 2} 440 -420 0 0 0.3 0.3 {}
 T {branch of channel 1} 1040 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=Cfix model=cap_cmim w=15.45u l=15.45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=Cfix model=cap_cmim w=14.55u l=14.55u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 1 {name=p6 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 0 -270 0 1 {name=p7 sig_type=std_logic lab=lna_in}
-T {0.36 pF centres channel 3 with both branches open; top plate on g1, so the bottom plate loads lna_in} 90 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -300 0 0 {name=C12 model=cap_cmim w=13.6u l=13.6u m=1 spiceprefix=X}
+T {0.32 pF centres channel 3 on the extracted core with both branches open; top plate on g1, so the bottom plate loads lna_in} 90 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -300 0 0 {name=C12 model=cap_cmim w=13.1u l=13.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -330 0 1 {name=p8 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 500 -270 0 1 {name=p9 sig_type=std_logic lab=x12}
-T {0.28 pF with Cfix centres channel 2; bottom plate on the switch node} 590 -320 0 0 0.2 0.2 {}
+T {0.26 pF with Cfix centres channel 2; bottom plate on the switch node} 590 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 -100 0 0 {name=MS12 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -130 0 1 {name=p10 sig_type=std_logic lab=lna_in}
 C {lab_pin.sym} 460 -100 0 0 {name=p11 sig_type=std_logic lab=gate12}
@@ -34,10 +34,10 @@ C {sg13g2_pr/rppd.sym} 500 300 0 0 {name=RG12 w=0.5u l=38.5u model=rppd body=vss
 C {lab_pin.sym} 500 270 0 1 {name=p16 sig_type=std_logic lab=on12}
 C {lab_pin.sym} 500 330 0 1 {name=p17 sig_type=std_logic lab=gate12}
 T {20 k, so the gate floats at RF and its channel does not load lna_in; slows the switch edge to about 2 ns} 590 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -300 0 0 {name=C1 model=cap_cmim w=29.4u l=29.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 -300 0 0 {name=C1 model=cap_cmim w=27.65u l=27.65u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -330 0 1 {name=p18 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1100 -270 0 1 {name=p19 sig_type=std_logic lab=x1}
-T {1.3 pF with Cfix and C12 centres channel 1; one MIM, under the 30 um of the generator} 1190 -320 0 0 0.2 0.2 {}
+T {1.15 pF with Cfix and C12 centres channel 1; one MIM, under the 30 um of the generator} 1190 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -100 0 0 {name=MS1 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -130 0 1 {name=p20 sig_type=std_logic lab=lna_in}
 C {lab_pin.sym} 1060 -100 0 0 {name=p21 sig_type=std_logic lab=gate1}

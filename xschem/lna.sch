@@ -32,3 +32,7 @@ C {sg13g2_pr/rppd.sym} 400 -500 0 0 {name=RL w=10u l=1.0u model=rppd body=vss sp
 C {lab_pin.sym} 400 -530 0 1 {name=p20 sig_type=std_logic lab=ld}
 C {lab_pin.sym} 400 -470 0 1 {name=p21 sig_type=std_logic lab=d2}
 T {about 34 ohm, so the load drop stays below 0.3 V at ff_hot (7 mA); Lpk sets the gain} 490 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -700 0 0 {name=Cpk model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -730 0 1 {name=p22 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 400 -670 0 1 {name=p23 sig_type=std_logic lab=vss}
+T {50 fF moves the load peak down, so channel 1 keeps 10.6 dB at ss_hot while channel 3 gives up what it has to spare} 490 -720 0 0 0.2 0.2 {}
