@@ -200,9 +200,10 @@ clean:
 	rm -rf build
 
 # INPUT CAPACITOR BANK SWEEP
-# Outside CI. The candidates for the switched input capacitor replace Cin in the schematic core,
-# with their estimated wiring, and the core as it stands runs as drawn. Channels 1 to 3 at tt and
-# ss_hot, then the wake that switches the bank on the wake edge. About ten minutes on two cores.
+# Outside CI. The candidates for the switched input capacitor replace the bank in the schematic
+# core, with their estimated wiring, and the core as drawn runs from its extraction. Channels 1
+# to 3 at tt and ss_hot, then the wake that switches the bank on the wake edge, on the extracted
+# core. About ten minutes on two cores. make bank-sweep BANK_CORNERS=tt,ss_cold,... runs others.
 BANK_CONFIG := benches/bank_sweep.toml
 BANK_CORNERS ?= tt,ss_hot
 
@@ -211,7 +212,7 @@ bank-sweep: build
 	rm -rf build/bank-sweep
 	signoff sim $(BANK_CONFIG) bank --corner $(BANK_CORNERS) --samples 0 --schematic -j 2 --out build/bank-sweep/schematic
 	signoff sim $(BANK_CONFIG) bank_netlist --corner $(BANK_CORNERS) --samples 0 -j 2 --out build/bank-sweep/extracted
-	signoff sim $(BANK_CONFIG) bank_wake --corner $(BANK_CORNERS) --samples 0 --schematic -j 2 --out build/bank-sweep/wake
+	signoff sim $(BANK_CONFIG) bank_wake --corner $(BANK_CORNERS) --samples 0 -j 2 --out build/bank-sweep/wake
 	$(PYTHON) benches/bank_sweep.py table build/bank-sweep/schematic build/bank-sweep/extracted > build/bank-sweep/table.md
 	echo >> build/bank-sweep/table.md
 	$(PYTHON) benches/bank_sweep.py wake-table build/bank-sweep/wake >> build/bank-sweep/table.md

@@ -307,12 +307,13 @@ ptap -16.0 43.0 23.0 43.4
 stack 5.0 43.2 1 4
 r metal4 4.5 43.0 5.5 47.25
 
-# Bleeders RP12, RP1 and gate resistors RG12, RG1 in one column, 20 k each
-foreach {name xc} {xrg1 -26.0 xrg12 -23.6 xrp1 -21.2 xrp12 -18.8} {
+# Bleeders RP12, RP1 and gate resistors RG12, RG1 in one column, with their top pads in line
+foreach {name xc} {xrg12 -23.6 xrp1 -21.2 xrp12 -18.8} {
     res $name 0.5 38.5 $xc 22.0
 }
 set top_pad [lindex $R(xrp12) 1]
 set bottom_pad [lindex $R(xrp12) 2]
+res xrg1 0.5 9.6 -26.0 [expr {$top_pad - 4.8 - 0.24}]
 
 # RP12: x12 at the top, lna_in at the bottom
 cut via2 -18.8 $top_pad
@@ -337,7 +338,7 @@ r metal2 -23.75 38.35 [expr {[dget xsw12 x0] - 0.8}] 38.65
 r metal2 -26.15 36.55 -25.85 [expr {$top_pad + 0.15}]
 r metal2 -26.15 36.55 [expr {[dget xsw1 x0] - 0.8}] 36.85
 cut via2 -23.6 $bottom_pad
-cut via2 -26.0 $bottom_pad
+cut via2 -26.0 [lindex $R(xrg1) 2]
 
 # ==== BUFFER ====
 set cc [mim xcc 28 98 16]
@@ -642,7 +643,7 @@ foreach {n xl} {sel1 155.7 sel3 156.4} {
 
 # on12 and on1 down the left edge to the gate resistors of the bank
 wire -23.6 $bottom_pad $Y(on12) on12
-wire -26.0 $bottom_pad $Y(on1) on1
+wire -26.0 [lindex $R(xrg1) 2] $Y(on1) on1
 
 # cg to the top plate of CCG, vb to the top plate of CH
 cut via3 167.5 $Y(cg)

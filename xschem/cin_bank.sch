@@ -48,7 +48,7 @@ C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=RP1 w=0.5u l=38.5u model=rppd body=vss
 C {lab_pin.sym} 1100 70 0 1 {name=p24 sig_type=std_logic lab=lna_in}
 C {lab_pin.sym} 1100 130 0 1 {name=p25 sig_type=std_logic lab=x1}
 T {20 k, as RP12} 1190 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 300 0 0 {name=RG1 w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 300 0 0 {name=RG1 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 270 0 1 {name=p26 sig_type=std_logic lab=on1}
 C {lab_pin.sym} 1100 330 0 1 {name=p27 sig_type=std_logic lab=gate1}
-T {20 k, as RG12} 1190 280 0 0 0.2 0.2 {}
+T {5 k, so that a wake into channel 1 from channel 3 settles within 1 ns of one without a change at ss_hot (20 k took 1.4 ns longer)} 1190 280 0 0 0.2 0.2 {}
