@@ -5,7 +5,8 @@ The plan was reviewed before design work by readers who had only the
 specification and the plan. Each fault below was shown with a failing case.
 The fixes are in the circuit, the sequencer or the benches, and each fault
 has the run that covers it. A second reading of the plan added cases C1 to C5,
-and a review of the first landed circuit added R10 to R18.
+a review of the first landed circuit added R10 to R18, and the review of the
+plan for channels 1 to 3 added R19 to R25.
 
 .. list-table::
    :header-rows: 1
@@ -213,3 +214,78 @@ and a review of the first landed circuit added R10 to R18.
      - minor
      - Plan text brought up to date.
      - None needed.
+   * - R19
+     - The match was not re-centred after layout: the extracted g1 carries
+       about 71 fF more than the schematic, which left channel 2 at -7.71 dB
+       of S11 at ff_hot and channel 3 near -5 dB at its upper edge.
+     - serious
+     - The switched input capacitor centres each channel on the extracted
+       core. Cfix and both branches were resized on the extracted netlist
+       and Ls went from 0.38 to 0.40 nH (design notes, switched input
+       capacitor).
+     - Rows s11 and s11_channels of the sparams bench on the extracted core
+       at the six corners; the worst channel-2 figure is in the README.
+   * - R20
+     - The inductor model's series R was fixed for Q = 10 at 3993.6 MHz.
+     - serious
+     - spice/inductor_q10.spice takes R = 2 pi f_c L / 10 from the global
+       fc of the channel in use.
+     - Every deck prints channel, fc and the R of Lg as ngspice evaluated
+       them, and its post step fails on a mismatch (meas/channel.py,
+       tests/test_channel.py); tests/test_inductor.py checks Q = 10 at the
+       three centres.
+   * - R21
+     - Shunt switched capacitors cannot reach the S11 budget at channels 1
+       and 3.
+     - serious
+     - Cin split into a fixed MIM and two switched MIM branches in
+       parallel, each with an NMOS on the lna_in side at 0 V and an rppd
+       across it (xschem/cin_bank.sch). The sweep compared this with the
+       shunt bank and a wider switch.
+     - make bank-sweep (benches/bank_sweep.py, tests/test_bank_sweep.py),
+       recorded in the design notes; rows s11_channels and wake_channels
+       with g1_step_mv printed; tests/test_switch_noise.py checks that a
+       fully-on sg13_lv switch makes 4 k T / Ron of noise in .noise.
+   * - R22
+     - No row showed that the whole circuit selects the channel that ch
+       asks for.
+     - serious
+     - The wake bench at channel 1 starts on channel 3 and the reverse, and
+       prints the tone's settled reflection at rf_in and its settled gain.
+     - Own rows wake_match and wake_gain at channels 1 and 3 on the wake
+       bench, at the six corners. The planted fault selects_exchanged (the
+       select lines of channels 1 and 3 exchanged in the enable block) is
+       caught by s11_channels.
+   * - R23
+     - A code that keeps the channel in effect loses it at the reset after
+       a long sleep.
+     - serious
+     - No keep code: ch is sampled at every edge that starts a wake, the
+       end of precharge included; 00 and 10 select channel 2, and reset
+       selects channel 2.
+     - logic_bench cases "each channel code from sleep", "channel change
+       while on", "on the wake edge", "at a cancelled cut", "during
+       precharge" and "long sleep after channel 1, reset, then 00 and 01",
+       with ch moving in the random sequences; logic_reset covers sel1 and
+       sel3.
+   * - R24
+     - The model's channel rows could pass without simulating channel 1 or
+       3.
+     - serious
+     - The model bench takes its channel from SIGNOFF_CHANNEL, rewrites the
+       single ``.param channel = 2`` line of each of its decks, and fails
+       when a deck's printed channel, fc or R of Lg disagrees; its own rows
+       have ``at = {channel = [1, 3]}``.
+     - Model bench at channels 1 and 3 at the six corners. Outside CI, a
+       copy patched with tests/faults/model_decks_channel2.patch (its decks
+       left at channel 2) was run at channel 3, tt (design notes, R24 run).
+   * - R25
+     - The channel rows roughly double the CPU time of the models
+       configuration.
+     - serious
+     - The pulse and P1dB decks dropped their lead-in, the wake tone starts
+       10 ns ahead of the edge, and the model bench's pulse deck dropped its
+       lead-in too;
+       no row was dropped.
+     - .ci/run prints each configuration's time and the CPU total; the
+       README gives the figures of one run and the 2-core estimate.

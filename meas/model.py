@@ -15,9 +15,14 @@ FIT_FAIL_DB = 3.0  # a fit further off than this in the channel follows nothing,
 OMEGA_SCALE = 2.5e10
 
 # Tolerances of the settling-time fits, in dB from the settled level.
-# The rise starts at the wake criterion's 1 dB. Below it the kick on g1 leaves a slow tail
-# (0.8 dB high for 17 ns at ff_cold), which a first-order fit cannot follow with the fast part.
+# The kick on g1 leaves a slow tail after the fast rise (1.1 dB high, falling over tens of ns, at
+# ff_cold on channel 2), which is fitted first and taken out of the envelope before the rise is.
 WAKE_TOLERANCES_DB = np.linspace(1.0, 2.0, 8)
+TAIL_START = 3e-9  # least time after the delayed edge where the tail is fitted
+TAIL_START_TAUS = 5  # and at least this many wake_tau, so that the fast rise is over
+TAIL_ROUNDS = 4  # the rise and the tail are fitted in turn, each with the other taken out
+TAIL_SPAN = 30e-9  # the tail is fitted up to this long after the edge, where the 1 dB crossing falls
+TAIL_TAU_BOUNDS = (1e-9, 200e-9)
 SLEEP_DEPTHS_DB = np.linspace(10.0, 30.0, 9)
 KICK_SPAN = (2e-9, 10e-9)  # before and after the en edge
 KICK_STEPS = 32  # a carrier period
@@ -146,8 +151,36 @@ def fall_factors(depths_db):
     return np.asarray(depths_db) / (20 * math.log10(math.e))
 
 
+def wake_tail(centres, ratio, start, stop, skip=TAIL_START):
+    """Share and time constant of the slow tail, ratio - 1 = share exp(-(t - start) / tau).
+
+    ratio is the envelope over its settled level; the fit runs from skip after start to stop.
+    """
+    chosen = (centres >= start + skip) & (centres <= stop)
+    if np.count_nonzero(chosen) < 8:
+        raise MeasureError("the envelope has too few points between the fast rise and the settled window")
+    times, excess = centres[chosen] - start, ratio[chosen] - 1
+    if not np.all(np.isfinite(excess)):
+        raise MeasureError("the envelope is not finite after the edge")
+
+    def tail(t, share, tau):
+        return share * np.exp(-t / (tau * 1e-9))
+
+    first = float(excess[0])
+    guess = (first, 20.0)
+    bounds = ((-1.0, TAIL_TAU_BOUNDS[0] * 1e9), (1.0, TAIL_TAU_BOUNDS[1] * 1e9))
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            fitted, _ = optimize.curve_fit(tail, times, excess, p0=guess, bounds=bounds)
+    except (RuntimeError, ValueError):
+        raise MeasureError("the fit of the slow tail does not converge") from None
+    return float(fitted[0]), float(fitted[1]) * 1e-9
+
+
 def wake_taus(time, output, woken, asleep, delay, settle_start, settle_stop, carrier):
-    """Rise and fall time constants of the gain from a tone's output envelope, delay after the en edges."""
+    """Rise and fall time constants of the gain from a tone's output envelope, delay after the en edges,
+    with the share and time constant of the slow tail that follows the rise."""
     centres, amplitude = envelope(time, output, carrier)
     inside = (centres >= settle_start) & (centres <= settle_stop)
     if not np.any(inside):
@@ -155,11 +188,23 @@ def wake_taus(time, output, woken, asleep, delay, settle_start, settle_stop, car
     settled = float(np.mean(amplitude[inside]))
     if settled <= 0:
         raise MeasureError("the output carries no tone")
+    ratio = amplitude / settled
+    start = woken + delay
+    after = np.maximum(centres - start, 0)
     # Stop 2 ns short of the sleep edge, as the settling window does, so that the sleep kick stays out.
     awake = centres < asleep - 2e-9
-    rise = settling_times(centres[awake], amplitude[awake] / settled, woken + delay, WAKE_TOLERANCES_DB, above=True)
-    fall = settling_times(centres, amplitude / settled, asleep + delay, SLEEP_DEPTHS_DB, above=False)
-    return fit_tau(rise, rise_factors(WAKE_TOLERANCES_DB)), fit_tau(fall, fall_factors(SLEEP_DEPTHS_DB))
+    share, tail_tau = 0.0, TAIL_TAU_BOUNDS[1]
+    for _ in range(TAIL_ROUNDS):
+        fast = ratio / (1 + share * np.exp(-after / tail_tau))
+        rise = settling_times(centres[awake], fast[awake], start, WAKE_TOLERANCES_DB, above=True)
+        wake_tau = fit_tau(rise, rise_factors(WAKE_TOLERANCES_DB))
+        slow = ratio / np.maximum(1 - np.exp(-after / wake_tau), 1e-12)
+        share, tail_tau = wake_tail(centres, slow, start, min(settle_start, start + TAIL_SPAN),
+                                    max(TAIL_START, TAIL_START_TAUS * wake_tau))
+    fast = ratio / (1 + share * np.exp(-after / tail_tau))
+    rise = settling_times(centres[awake], fast[awake], start, WAKE_TOLERANCES_DB, above=True)
+    fall = settling_times(centres, ratio, asleep + delay, SLEEP_DEPTHS_DB, above=False)
+    return fit_tau(rise, rise_factors(WAKE_TOLERANCES_DB)), fit_tau(fall, fall_factors(SLEEP_DEPTHS_DB)), share, tail_tau
 
 
 # ENABLE KICK
@@ -225,8 +270,9 @@ def grid_before(grid, woken):
 
 # PARAMETER CARD
 
-def model_card(name, gain, match, wake_tau, sleep_tau, kick, threshold, enable_load):
-    """An ngspice .model card of sagpulse_model, with kick as volts, rise, decay and delay."""
+def model_card(name, gain, match, wake_tau, sleep_tau, kick, threshold, enable_load, tail=(0.0, 1e-8)):
+    """An ngspice .model card of sagpulse_model, with kick as volts, rise, decay and delay, and tail
+    as the share and time constant of the slow tail after the rise."""
     values = {"omega_scale": OMEGA_SCALE}
     for prefix, rational in (("gain", gain), ("match", match)):
         if len(rational.poles) > MAX_PAIRS:
@@ -238,7 +284,7 @@ def model_card(name, gain, match, wake_tau, sleep_tau, kick, threshold, enable_l
                        f"{prefix}_residue_im{index}": residue.imag if pole.imag > 0 else -residue.imag}
     values |= {"wake_tau": wake_tau, "sleep_tau": sleep_tau, "kick_volts": kick[0], "kick_rise": kick[1],
                "kick_decay": kick[2], "enable_delay": kick[3], "enable_threshold": threshold,
-               "enable_capacitance": enable_load}
+               "enable_capacitance": enable_load, "tail_share": tail[0], "tail_tau": tail[1]}
     lines = [f".model {name} sagpulse_model"] + [f"+ {key}={value:.10g}" for key, value in values.items()]
     return "\n".join(lines) + "\n"
 

@@ -196,13 +196,16 @@ def main():
     kick = model.fit_kick(time, data["output"], woken, carrier)
     # The model adds its kick apart from the gain, so the gain is fitted with the kick taken out.
     gain_only = data["output"] - model.kick_shape(time, woken, *kick[:4]) + model.kick_shape(time, asleep, *kick[:4])
-    wake_tau, sleep_tau = model.wake_taus(time, gain_only, woken, asleep, kick[3], settle_start, settle_start + 50e-9, carrier)
+    wake_tau, sleep_tau, tail_share, tail_tau = model.wake_taus(time, gain_only, woken, asleep, kick[3], settle_start,
+                                                                settle_start + 50e-9, carrier)
     card = root / CARD_FILE
-    card.write_text(model.model_card(CARD_NAME, gain, match, wake_tau, sleep_tau, kick[:4], 0.5 * vdd, load))
+    card.write_text(model.model_card(CARD_NAME, gain, match, wake_tau, sleep_tau, kick[:4], 0.5 * vdd, load,
+                                     (tail_share, tail_tau)))
     figures |= {"fit_error_db": max(model.in_band_error_db(frequency, s21, gain.response(frequency), channel),
                                     model.in_band_error_db(frequency, s11, match.response(frequency), channel)),
                 "held_v": held, "enable_load_ff": load * 1e15, "gain_pairs": len(gain.poles), "match_pairs": len(match.poles),
-                "wake_tau_ns": wake_tau * 1e9, "sleep_tau_ns": sleep_tau * 1e9, "kick_mv": kick[0] * 1e3,
+                "wake_tau_ns": wake_tau * 1e9, "sleep_tau_ns": sleep_tau * 1e9,
+                "tail_share": tail_share, "tail_tau_ns": tail_tau * 1e9, "kick_mv": kick[0] * 1e3,
                 "kick_rise_ns": kick[1] * 1e9, "kick_decay_ns": kick[2] * 1e9, "enable_delay_ns": kick[3] * 1e9,
                 "kick_residual": kick[4]}
 

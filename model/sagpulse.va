@@ -14,6 +14,7 @@ module sagpulse_model(rf_in, rf_out, en, ref);
     electrical match_re1, match_im1, match_re2, match_im2, match_re3, match_im3;
     electrical awake;                           // share of the gain, 0 off and 1 settled
     electrical enable_filtered, kick_rising, kick_lowpass;
+    electrical tail_lag;                        // follows the delayed enable with tail_tau
 
     // PARAMETERS
     parameter real z0 = 50 from (0:inf);        // reference impedance of the fit
@@ -56,6 +57,8 @@ module sagpulse_model(rf_in, rf_out, en, ref);
     parameter real enable_threshold = 0.6;             // V
     parameter real enable_capacitance = 0 from [0:inf);  // F, load of the core's enable drivers
     parameter real enable_slope = 0.02 from (0:inf);   // V, width of the logistic threshold
+    parameter real tail_share = 0 from (-1:1);         // gain above settled at the end of the rise, a share
+    parameter real tail_tau = 1e-8 from (0:inf);       // s, decay of that slow tail
 
     real a1, b1, b2, enabled, tau;
 
@@ -125,8 +128,14 @@ module sagpulse_model(rf_in, rf_out, en, ref);
         I(kick_lowpass, ref) <+ ddt(V(kick_lowpass, ref)) / omega_scale
             - (V(kick_rising, ref) - V(kick_lowpass, ref)) / (kick_decay * omega_scale);
 
+        // SLOW TAIL
+        // The kick on g1 decays through Rb after the fast rise, and the gain with it: the gain is
+        // 1 + tail_share exp(-t / tail_tau) times its settled value t after the delayed edge.
+        I(tail_lag, ref) <+ ddt(V(tail_lag, ref)) / omega_scale - (enabled - V(tail_lag, ref)) / (tail_tau * omega_scale);
+
         // OUTPUT
         // A stiff source, because the fitted S21 already holds the 50 ohm and 100 fF of its bench.
-        V(rf_out, ref) <+ V(awake, ref) * b2 + kick_volts * (V(kick_rising, ref) - V(kick_lowpass, ref));
+        V(rf_out, ref) <+ V(awake, ref) * (1 + tail_share * (enabled - V(tail_lag, ref))) * b2
+            + kick_volts * (V(kick_rising, ref) - V(kick_lowpass, ref));
     end
 endmodule

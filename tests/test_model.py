@@ -93,9 +93,10 @@ def test_s21_error_is_the_worst_point_in_either_order(low, high):
 
 # SETTLING TIME CONSTANTS
 
-def tone_run(rise, fall, delay, woken=20e-9, asleep=180e-9, stop=230e-9, carrier=CARRIER):
+def tone_run(rise, fall, delay, woken=20e-9, asleep=180e-9, stop=230e-9, carrier=CARRIER, tail=(0.0, 1e-8)):
     time = np.arange(0, stop, 2e-12)
-    gain = np.where(time < woken + delay, 0.0, 1 - np.exp(-np.maximum(time - woken - delay, 0) / rise))
+    after = np.maximum(time - woken - delay, 0)
+    gain = np.where(time < woken + delay, 0.0, (1 - np.exp(-after / rise)) * (1 + tail[0] * np.exp(-after / tail[1])))
     at_sleep = 1 - math.exp(-(asleep - woken - delay) / rise)
     decay = at_sleep * np.exp(-np.maximum(time - asleep - delay, 0) / fall)
     gain = np.where(time < asleep + delay, gain, decay)
@@ -105,9 +106,33 @@ def tone_run(rise, fall, delay, woken=20e-9, asleep=180e-9, stop=230e-9, carrier
 @pytest.mark.parametrize("rise, fall", [(0.5e-9, 0.25e-9), (2e-9, 4e-9)])
 def test_known_time_constants_are_recovered(rise, fall):
     time, output = tone_run(rise, fall, 0.2e-9)
-    wake_tau, sleep_tau = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9, CARRIER)
+    wake_tau, sleep_tau, share, tail_tau = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9, CARRIER)
+    # no tail: what the fit finds is below 0.2 % of the gain once the rise is over
+    assert abs(share) * math.exp(-max(model.TAIL_START, model.TAIL_START_TAUS * rise) / tail_tau) < 0.002
     assert wake_tau == pytest.approx(rise, rel=0.02)
     assert sleep_tau == pytest.approx(fall, rel=0.02)
+
+
+@pytest.mark.parametrize("share, tau", [(0.12, 20e-9), (-0.08, 8e-9)])
+def test_known_slow_tail_is_recovered(share, tau):
+    # the tail keeps its sign, and the fast rise under it is found as if it were alone
+    time, output = tone_run(0.4e-9, 0.3e-9, 0.2e-9, tail=(share, tau))
+    wake_tau, _, fitted_share, fitted_tau = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9, CARRIER)
+    assert fitted_share == pytest.approx(share, rel=0.05)
+    assert fitted_tau == pytest.approx(tau, rel=0.05)
+    assert wake_tau == pytest.approx(0.4e-9, rel=0.05)
+
+
+def test_tail_without_points_before_the_settled_window_fails():
+    centres = np.linspace(0, 100e-9, 1000)
+    with pytest.raises(MeasureError):
+        model.wake_tail(centres, np.ones_like(centres), 20e-9, 22e-9)
+
+
+def test_tail_of_a_garbled_envelope_fails():
+    centres = np.linspace(0, 100e-9, 1000)
+    with pytest.raises(MeasureError):
+        model.wake_tail(centres, np.full_like(centres, np.nan), 20e-9, 90e-9)
 
 
 def test_settling_times_follow_the_limit():
@@ -260,6 +285,32 @@ wrdata step.txt output
     assert np.interp(30.005e-9 + 1e-9, time, output) == pytest.approx(0.1 * math.exp(-1), rel=0.03)
 
 
+def test_compiled_model_follows_its_slow_tail(tmp_path):
+    assert OSDI.is_file(), "build/model/sagpulse.osdi is missing: run make model"
+    flat = model.Rational(0.0, np.array([-1e10 + 1e6j]), np.array([0.0 + 0.0j]))
+    card = model.model_card("fitted", flat, flat, 0.2e-9, 0.2e-9, (0.0, 1e-10, 1e-10, 1e-11), 0.6, 30e-15,
+                            (0.2, 10e-9))
+    card = card.replace("gain_direct=0", "gain_direct=1")
+    run_model_deck(tmp_path, card, """ven en 0 pwl(0 0 10n 0 10.01n 1.2)
+vin rf_in 0 dc 0.1
+rload rf_out 0 50
+nmodel rf_in rf_out en 0 fitted
+.control
+tran 10p 60n 0 20p
+set wr_singlescale
+set wr_vecnames
+let output = v(rf_out)
+wrdata step.txt output
+.endc""")
+    from meas.waveform import read_table
+    data = read_table(tmp_path / "step.txt", ["output"])
+    time, output = data["scale"], data["output"]
+    # 0.1 V settled, 20 % above it as the rise ends, e^-1 of that 10 ns later
+    assert np.interp(10.005e-9 + 2e-9, time, output) == pytest.approx(0.1 * (1 + 0.2 * math.exp(-0.2)), rel=0.02)
+    assert np.interp(10.005e-9 + 10e-9, time, output) == pytest.approx(0.1 * (1 + 0.2 * math.exp(-1)), rel=0.01)
+    assert np.interp(10.005e-9 + 45e-9, time, output) == pytest.approx(0.1, rel=0.01)
+
+
 # BURST TRAIN
 
 def test_schedule_spans_one_cycle_to_a_microsecond():
@@ -396,7 +447,7 @@ def test_kick_and_taus_on_the_outer_carriers(number):
     volts, rise, decay, delay, _ = model.fit_kick(time, output, 20e-9, carrier)
     assert volts == pytest.approx(0.5, rel=0.02) and delay == pytest.approx(0.2e-9, abs=2e-12)
     time, output = tone_run(2e-9, 4e-9, 0.2e-9, carrier=carrier)
-    wake_tau, sleep_tau = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9, carrier)
+    wake_tau, sleep_tau, _, _ = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9, carrier)
     assert wake_tau == pytest.approx(2e-9, rel=0.02) and sleep_tau == pytest.approx(4e-9, rel=0.02)
 
 
@@ -448,3 +499,12 @@ def test_bench_with_a_garbled_channel_fails(tmp_path, text):
     assert done.returncode != 0
     assert "SIGNOFF_CHANNEL" in done.stderr and done.stdout == ""
     assert not (tmp_path / "transistors").exists()
+
+
+def test_slow_tail_under_a_slow_rise_is_read_at_the_edge():
+    # with a 1 ns rise the tail is fitted from 5 ns on, and its share is still given at the edge
+    time, output = tone_run(1e-9, 0.3e-9, 0.2e-9, tail=(0.15, 15e-9))
+    wake_tau, _, share, tau = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9, CARRIER)
+    assert share == pytest.approx(0.15, rel=0.05)
+    assert tau == pytest.approx(15e-9, rel=0.05)
+    assert wake_tau == pytest.approx(1e-9, rel=0.05)
