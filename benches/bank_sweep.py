@@ -12,13 +12,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from meas.channel import Channel  # noqa: E402
 from meas.rf import mu_factor, noise_factor  # noqa: E402
 from meas.waveform import MeasureError, boxcar, edge, envelope, environment_number, read_table, window_mean  # noqa: E402
 
 DECKS = ROOT / "benches" / "bank"
 RF_TOP = ROOT / "spice" / "sagpulse_rf.spice"
 CHANNELS = (1, 2, 3)
-HALF_BAND = 249.6e6
 STABILITY_BAND = (0.1e9, 20e9)
 MATCH_SPAN = (2.5e9, 5.5e9)  # where the S11 minimum is looked for
 GATE_READ = 100e6  # far below the input resonance and far above the pole that Chold gives vb
@@ -35,11 +35,11 @@ RPPD_SQUARE = 260.0  # ohm, rppd sheet resistance at tt
 
 
 def centre(channel):
-    return 3993.6e6 + 499.2e6 * (channel - 2)
+    return Channel(channel).centre
 
 
 def band(channel):
-    return centre(channel) - HALF_BAND, centre(channel) + HALF_BAND
+    return Channel(channel).band
 
 
 def mim_side(picofarads):

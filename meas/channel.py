@@ -7,7 +7,9 @@ from .waveform import MeasureError
 
 CENTRE_OF_CHANNEL_2 = 3993.6e6
 SPACING = 499.2e6
-HALF_WIDTH = 249.6e6
+# The rows of channel 2 span 3743.6 to 4243.6 MHz, 250 MHz either side of the centre and a little
+# wider than half of the 499.2 MHz channel; every channel keeps that span.
+HALF_WIDTH = 250e6
 CHANNELS = (1, 2, 3)
 PLAIN_CHANNEL = 2  # what every deck sets itself, and so a row without at runs
 INDUCTOR_Q = 10

@@ -16,8 +16,9 @@ BENCHES = sorted(FILES)
 
 def test_centres_and_edges():
     assert [Channel(number).centre for number in (1, 2, 3)] == pytest.approx([3494.4e6, 3993.6e6, 4492.8e6])
-    assert Channel(1).band == pytest.approx((3244.8e6, 3744.0e6))
-    assert Channel(3).band == pytest.approx((4243.2e6, 4742.4e6))
+    assert Channel(2).band == pytest.approx((3743.6e6, 4243.6e6))
+    assert Channel(1).band == pytest.approx((3244.4e6, 3744.4e6))
+    assert Channel(3).band == pytest.approx((4242.8e6, 4742.8e6))
 
 
 @pytest.mark.parametrize("number", [0, 4, -1])

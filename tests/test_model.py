@@ -407,7 +407,7 @@ def test_summary_of_a_corner_that_did_not_run_fails(tmp_path):
 @pytest.mark.parametrize("number", [1, 3])
 def test_check_points_and_fit_window_follow_the_channel(number):
     channel = Channel(number)
-    assert model.check_points(channel) == pytest.approx((channel.centre - 249.6e6, channel.centre, channel.centre + 249.6e6))
+    assert model.check_points(channel) == pytest.approx((channel.centre - 250e6, channel.centre, channel.centre + 250e6))
     low, high = model.fit_window(channel)
     assert low == pytest.approx(2e9 + 499.2e6 * (number - 2)) and high == pytest.approx(7e9 + 499.2e6 * (number - 2))
 
