@@ -2,9 +2,10 @@ sagpulse datasheet
 ==================
 
 sagpulse is a duty-cycled low-noise amplifier for the receiver of an IEEE 802.15.4a
-impulse-radio ranging chip on channel 2 (3993.6 MHz, 499.2 MHz wide), built on IHP SG13G2
-1.2 V MOS. Its input stage is an inductively degenerated cascode with a shunt-peaked load, and a
-source follower drives the mixer. The bias of the input stage and the follower's tail is held on
+impulse-radio ranging chip on channels 1 (3494.4 MHz), 2 (3993.6 MHz) and 3 (4492.8 MHz), each
+499.2 MHz wide, built on IHP SG13G2 1.2 V MOS. Its input stage is an inductively degenerated cascode with a shunt-peaked load, and a
+source follower drives the mixer. A switched input capacitor centres the input match on the
+channel that the host selects. The bias of the input stage and the follower's tail is held on
 a MIM capacitor while the amplifier is off, so it amplifies again within about 9 ns of its enable
 edge. A small sequencer in kit standard cells switches the core, the bias reference and the hold
 switch in order.
@@ -34,6 +35,9 @@ Ports
    * - en
      - in
      - amplifier enable, launched by the host just after a rising edge of clk
+   * - ch_1, ch_0
+     - in
+     - channel code ch[1:0], launched like en: 01 channel 1, 11 channel 3, 10 or 00 channel 2
    * - ready
      - out
      - asserted 6 clock edges after en is sampled high, deasserted on sleep
@@ -67,12 +71,18 @@ Operating conditions
    * - Precharge after rst_n is released
      - 256 clock cycles
    * - Inductors Lg, Ls, Lpk (outside the core)
-     - 4.5 nH, 0.38 nH, 3 nH, Q of 10 at 3993.6 MHz
+     - 4.5 nH, 0.40 nH, 3 nH, Q of 10 at the centre of the channel in use
 
 After rst_n is released, Chold is precharged for 256 cycles and en is ignored. An en that rises
 during precharge is served when it ends. Every wake keeps hold closed for at least 4 cycles, so an
 en pulse shorter than that is stretched. After an off time longer than 1 us the host must pulse
 rst_n, raise en and wait for ready, which then follows a full precharge.
+
+The sequencer samples ch on every edge that starts a wake (en sampled high, the end of precharge
+with en high, and a wake that cancels a pending cut) and holds the channel until the next one, so
+the input network never changes inside a burst. A change of ch while the amplifier is on takes
+effect at the next wake. Reset selects channel 2, so after the reset pulse that follows a long
+sleep the host sends its channel again with the next en.
 
 Performance
 -----------
@@ -80,103 +90,125 @@ Performance
 The figures below are from the extracted layout of the core (Magic, capacitance only) with the
 lumped inductors, the estimated wiring outside the core and the kit's cells for the drivers of the
 testbench. The corners are tt (1.2 V, 25 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C),
-ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C). ss_rc_bcs_hot (1.08 V, 85 C, slow MOS with
-low-resistance passives) is the least favourable crossing for pulse fidelity and is given where it
-was run. Gain, match, noise, fidelity and wake-up come from ``make datasheet-plots`` on commit
-db3497a (``signoff sim signoff/sagpulse.toml sparams noise pulse wake`` at the five corners). Power
-and power-down current come from ``signoff sim signoff/sagpulse.toml power --corner tt`` and
-``standby --corner ff_hot`` on commit d76ab2b, with the routed sequencer as kit transistors.
+ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C). Each channel is measured over 250 MHz either
+side of its centre. The table and the plots come from the two commands of ``make
+datasheet-plots`` on commit 6b6a43c (``signoff sim signoff/sagpulse.toml sparams noise pulse wake
+p1db`` at the five corners, which runs the rows of channels 1 and 3 as well, then
+doc/plot_datasheet.py, which writes doc/datasheet_channels.rst from that run). The wake at channels 1 and 3 is a wake into that channel from the other outer channel,
+so the whole bank switches on the wake edge. The README gives every row at the six corners of CI,
+the crossing ss_rc_bcs_hot included.
+
+.. include:: datasheet_channels.rst
+
+Power does not change with the channel: the bias and the buffer are the same, and the bank's
+drivers only hold their gates. The figures below are from ``signoff sim signoff/sagpulse.toml
+power standby --corner tt`` on commit f36a866 and ``signoff sim signoff/sagpulse.toml standby
+--corner ff_hot --at channel=1,2,3`` on commit 6b6a43c, with the routed sequencer as kit
+transistors.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 22 14 14 20 10
+   :widths: 30 30 20 20
 
    * - Parameter
      - Condition
      - Limit
-     - tt
-     - Worst of five corners
-     - Source
-   * - Gain S21
-     - 3743.6 to 4243.6 MHz, 50 ohm
-     - at least 10 dB
-     - 15.20 dB
-     - 13.12 dB (ss_hot)
-     - extracted
-   * - Input match S11
-     - 3743.6 to 4243.6 MHz
-     - at most -6 dB
-     - -8.01 dB
-     - -7.71 dB (ff_hot)
-     - extracted
-   * - Noise figure
-     - channel edges, from .noise
-     - at most 4.5 dB
-     - 2.12 dB
-     - 2.78 dB (ss_hot)
-     - extracted
-   * - Pulse fidelity
-     - one 2 ns RRC reference pulse
-     - at least 0.9
-     - 0.99979
-     - 0.99973 (ff_cold)
-     - extracted
-   * - Pulse gain
-     - same pulse
-     -
-     - 15.50 dB
-     - 13.32 dB (ss_hot)
-     - extracted
-   * - Wake-up
-     - en edge after 1 us off to within 1 dB, 4 GHz tone
-     - at most 50 ns
-     - 8.71 ns
-     - 9.08 ns (ss_hot)
-     - extracted
-   * - Stability mu
-     - 0.1 to 20 GHz
-     - at least 1
-     - 1.0127
-     - 1.0085 (ff_hot)
-     - extracted
+     - Value
    * - Active power
-     - vdda and vddd, on
+     - vdda and vddd, on, tt
      - at most 18 mW at tt
-     - 12.56 mW
-     -
-     - extracted
+     - 12.55 mW
    * - Power-down current
-     - ff_hot
-     - at most 5 uA
+     - clock running, tt
      -
-     - 3.41 uA (ff_hot)
-     - extracted
+     - 1.57 uA, channel 2
+   * - Power-down current
+     - clock running, ff_hot
+     - at most 5 uA
+     - 3.628, 3.625 and 3.632 uA at channels 1, 2 and 3
+
+Figures at the channel centres
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+S21, S11, S22 and S12 at the centre of each channel, and the input-referred 1 dB compression
+point of a tone at that centre, from the same run (doc/datasheet_centres.rst, written by
+doc/plot_datasheet.py). rf_out drives 50 ohm in parallel with 100 fF.
+
+.. include:: datasheet_centres.rst
+
+Average power in the 0.85 Mb/s mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the standard's mandatory 0.85 Mb/s mode a symbol lasts 1025.64 ns and holds two burst windows
+of 32 ns, each opened by a wake. doc/average_power.py counts, for each window, the clock edges
+from the en edge (launched 1 ns after a rising clk edge) through the measured wake and the 32 ns
+window to the edge that samples en low, at least the six edges that every wake keeps core_en
+high, plus the edge by which ref_en follows core_en, at the full active power, and the rest of the
+symbol at the power-down current. ``.venv/bin/python doc/average_power.py
+build/average-power/spec/values.csv build/datasheet/spec/values.csv --corner tt`` on the runs
+named above gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel
+     - Wake at tt
+     - On time a symbol
+     - Average power at tt
+   * - 1
+     - 9.14 ns
+     - 112.2 ns
+     - 1.374 mW
+   * - 2
+     - 8.94 ns
+     - 112.2 ns
+     - 1.374 mW
+   * - 3
+     - 9.10 ns
+     - 112.2 ns
+     - 1.374 mW
+
+with 12.55 mW on and 1.88 uW in power-down. Each window keeps core_en high for six clock periods
+(48.1 ns) and ref_en for one period more: the en edge, the wake and the 32 ns window end within
+about 42 ns, before the least on time that every wake keeps, so the differences of the wake
+between the channels do not show. The amplifier is on for about 11% of the symbol, so the average is set by the
+active power and the least on time of a wake, not by the power-down current.
+
+Area
+~~~~
+
+sagpulse_core measures 296.3 um by 156.6 um (46381 um2), from the GDS that ``make layout`` writes
+on commit 6b6a43c. The sequencer, routed by its OpenROAD flow (``make build`` on the same commit),
+has 2023 um2 of cells in a core of 4349 um2, in a die of 10634 um2 with its pin margin. The
+three inductors are outside the core.
+
+Notes
+~~~~~
 
 The wake-up holds the wait from en, launched 1 ns after a clock edge, to the next sampling edge
 (about 7 ns), so the core itself settles within about 2 ns of core_en. The noise figure is from a
 small-signal analysis of the amplifier held on. ngspice has no periodic noise analysis, so the
-switching of the sequencer adds nothing to it. The schematic of the core gives -12.17 dB of S11,
-15.13 dB of S21 and a pulse fidelity of 0.9988 at tt (``signoff sim signoff/sagpulse.toml sparams
-pulse --corner tt --schematic`` on commit d76ab2b). The layout adds about 71 fF on the gate of M1,
-which costs about 4 dB of match.
+switching of the sequencer adds nothing to it.
 
 .. figure:: datasheet_sparams.png
 
-   S21 and S11 at the five corners, extracted layout, with the channel shaded.
+   S21 and S11 at the five corners, extracted layout, with each curve coloured by the channel it
+   is set to and the three channels shaded.
 
 .. figure:: datasheet_noise.png
 
-   Noise figure at the five corners, extracted layout.
+   Noise figure at the five corners and three channels, extracted layout.
 
 .. figure:: datasheet_pulse.png
 
-   Reference pulse in and out at tt, extracted layout. The output is shifted by its delay and
-   both are normalised.
+   Reference pulse in and out at tt on each channel, extracted layout. The output is shifted by
+   its delay and both are normalised.
 
 .. figure:: datasheet_wake.png
 
-   Output envelope of a 4 GHz tone against its settled level after the en edge that follows 1 us
-   off, extracted layout with the sequencer co-simulated. The dashed lines are the 1 dB band.
+   Output envelope of a tone at the channel's centre against its settled level after the en edge
+   that follows 1 us off, extracted layout with the sequencer co-simulated. The dashed lines are
+   the 1 dB band.
 
 Behavioural model
 -----------------
@@ -184,67 +216,146 @@ Behavioural model
 model/sagpulse.va (module sagpulse_model, ports rf_in, rf_out, en and a reference node) is
 compiled by OpenVAF. Its gain and input match are each a sum of at most three complex pole pairs
 with their residues, fitted by vector fitting to the S-parameters of the extracted core at the
-same corner. Its gain settles with a first-order time constant after en rises, behind a delay
-and an output kick through Cout, all fitted to a transistor wake run of sagpulse_rf with core_en
-driven directly. The model bench (``signoff sim signoff/sagpulse.toml model``) writes the fitted
-card into its run folder at each corner. The figures below are from the model benches that ``make
-burst-train`` ran on commit db3497a.
+same corner and channel. Its gain rises with a first-order time constant after en, behind a delay
+and an output kick through Cout, and then follows a slow tail (a share of the gain that settles
+with its own time constant, from the bank's g1 step), all fitted to a transistor wake run of
+sagpulse_rf with core_en driven directly. The model bench (``signoff sim signoff/sagpulse.toml
+model``) writes the fitted card into its run folder at each corner and channel. The figures below
+are from the model benches that ``make burst-train`` ran on commit 6b6a43c.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 16 16 16
 
-   * - Figure
-     - tt, extracted
-     - tt, model
-     - ss_rc_bcs_hot, extracted
-     - ss_rc_bcs_hot, model
-   * - S21 at 3993.6 MHz
-     - 15.57 dB
-     - 15.56 dB
-     - 13.98 dB
-     - 13.97 dB
-   * - Pulse fidelity
-     - 0.99979
-     - 0.99985
-     - 0.99961
-     - 0.99966
-   * - Pulse gain
-     - 15.50 dB
-     - 15.50 dB
-     - 13.90 dB
-     - 13.91 dB
-   * - Wake-up after core_en
-     - 1.16 ns
-     - 1.22 ns
-     - 1.23 ns
-     - 1.44 ns
-   * - Fidelity of a pulse centred 0.5 ns after core_en
-     - 0.0844
-     - 0.0711
-     - 0.0766
-     - 0.0765
+   * - Channel
+     - Corner
+     - View
+     - S21 at the centre (dB)
+     - Pulse fidelity
+     - Pulse gain (dB)
+     - Wake after core_en (ns)
+     - Fidelity 0.5 ns after core_en
+   * - 1
+     - tt
+     - extracted
+     - 13.53
+     - 0.99891
+     - 13.51
+     - 1.32
+     - 0.0540
+   * - 1
+     - tt
+     - model
+     - 13.51
+     - 0.99888
+     - 13.50
+     - 1.28
+     - 0.0668
+   * - 1
+     - ss_rc_bcs_hot
+     - extracted
+     - 11.49
+     - 0.99874
+     - 11.48
+     - 1.38
+     - 0.0485
+   * - 1
+     - ss_rc_bcs_hot
+     - model
+     - 11.47
+     - 0.99871
+     - 11.47
+     - 1.38
+     - 0.0533
+   * - 2
+     - tt
+     - extracted
+     - 14.29
+     - 0.99880
+     - 14.21
+     - 2.39
+     - 0.0684
+   * - 2
+     - tt
+     - model
+     - 14.28
+     - 0.99885
+     - 14.22
+     - 1.12
+     - 0.0727
+   * - 2
+     - ss_rc_bcs_hot
+     - extracted
+     - 12.36
+     - 0.99819
+     - 12.28
+     - 1.24
+     - 0.0579
+   * - 2
+     - ss_rc_bcs_hot
+     - model
+     - 12.36
+     - 0.99824
+     - 12.30
+     - 1.44
+     - 0.0830
+   * - 3
+     - tt
+     - extracted
+     - 14.40
+     - 0.99887
+     - 14.20
+     - 2.78
+     - 0.0786
+   * - 3
+     - tt
+     - model
+     - 14.39
+     - 0.99892
+     - 14.21
+     - 1.09
+     - 0.0756
+   * - 3
+     - ss_rc_bcs_hot
+     - extracted
+     - 12.56
+     - 0.99930
+     - 12.36
+     - 1.31
+     - 0.0602
+   * - 3
+     - ss_rc_bcs_hot
+     - model
+     - 12.55
+     - 0.99934
+     - 12.36
+     - 1.49
+     - 0.0918
 
-The model holds no bias node, so the droop of the held bias over an off time is not in it. Noise
-is not modelled.
+The model meets its own rows at every corner and channel but one: at ss_rc_bcs_hot channel 3 the
+fidelity of the pulse 0.5 ns after core_en differs by 0.0316 from the transistors' against at most
+0.03 (the design notes give the three attempts). The model holds no bias node, so the droop of
+the held bias over an off time is not in it. Noise is not modelled.
 
 Burst train
 ~~~~~~~~~~~
 
 ``make burst-train`` runs the fitted model on 204 bursts of 13 clock cycles with off times from
 one cycle (8.01 ns) to 1.0016 us, with one reference pulse 60 ns after each en edge, the first
-after power-up included. runs/burst_train.md keeps the summary and runs/burst_train.csv every
-burst, from commit db3497a. At tt every burst has a fidelity of 0.99981 and a gain of 15.49 dB,
-and at ss_rc_bcs_hot 0.99959 and 13.89 dB. The gain moves by less than 0.001 dB over
-the off times, since the model's wake is over long before its pulse.
+after power-up included, at tt and ss_rc_bcs_hot on each channel. runs/burst_train.md keeps the
+summary and runs/burst_train.csv every burst, from commit 6b6a43c. The least fidelity of a burst
+is 0.99868 at tt (channel 2) and 0.99801 at ss_rc_bcs_hot (channel 2). The gain moves by up to
+0.28 dB with the off time (tt, channel 1), because the state of the model's slow tail carries
+over a short off time.
 
 .. figure:: datasheet_burst_train.png
 
-   Pulse fidelity of every burst of the train against the off time before it, model.
+   Pulse fidelity of every burst of the train against the off time before it, model, at each
+   corner and channel.
 
 Layout
 ------
 
 .. figure:: sagpulse_core_layout.png
 
-   sagpulse_core, 269 um by 156.6 um, drawn by layout/sagpulse_core.tcl in Magic.
+   sagpulse_core, 296.3 um by 156.6 um, drawn by layout/sagpulse_core.tcl in Magic. The input
+   capacitor bank is at the left end, beside lna_in and g1.

@@ -94,7 +94,7 @@ Layout of the core
 ------------------
 
 The core is drawn by layout/sagpulse_core.tcl in Magic with the kit's device generators and
-hand-placed wires (``make layout``, a few seconds). It measures 269 um by 156.6 um. The RF devices
+hand-placed wires (``make layout``, a few seconds). It measures 296.3 um by 156.6 um. The RF devices
 sit along the bottom, with M1 and M2 side by side on one d1 bar, lna_in on the left edge, src on
 the bottom edge and rf_out on the right. The bias and enable devices form two rows around one
 channel of metal4 tracks at the top. The lower (nMOS) row reaches the tracks on metal3 and the
@@ -364,6 +364,195 @@ pulse centred 0.5 ns after core_en rises. A run takes about 1.5 minutes on one c
 The wake time constant of the model is 0.23 ns at tt (``make burst-train`` on commit db3497a). The analog wake of the core after core_en is
 about 1.2 ns, because M1 and M4 are biased from Chold as soon as their switches close. The wake of
 the whole circuit (8.7 ns at tt) is mostly the clock cycle that en waits before it is sampled.
+
+Channels 1 to 3
+---------------
+
+sagpulse serves channels 1 (3494.4 MHz), 2 (3993.6 MHz) and 3 (4492.8 MHz). Every row of a
+channel is measured over 250 MHz either side of its centre, as the rows of channel 2 name 3743.6
+to 4243.6 MHz (meas/channel.py). The series resonance of Lg, the input capacitor, Cgs of M1 and
+Ls is moved from channel to channel by a switched input capacitor, and the channel comes from the
+host on ch[1:0] through the sequencer.
+
+Channel register
+~~~~~~~~~~~~~~~~
+
+rtl/sagpulse_seq.sv samples ch[1:0] on every edge that starts a wake: en sampled high from sleep,
+the end of precharge with en high, and a wake that cancels a pending cut. It holds the code until
+the next such edge and drives sel1 for 01 and sel3 for 11. 00 and 10 select channel 2, and so does
+reset, so a long sleep followed by the reset pulse loses no setting that the host has not sent
+again with its next wake. clk still loads only the clock gate. The logic bench runs each code
+from sleep, a change while on (taken at the next wake), a change on the wake edge, a change at a
+cancelled cut, ch moving during precharge and a long sleep after channel 1 followed by the reset
+pulse and wakes with 00 and 01, and ch moves in its random sequences. The reset test covers sel1
+and sel3. The flow (``make build`` on commit 6b6a43c, read by flow/flow_report.py) gives 141
+cells, a setup slack of 4.50 ns (slow), a hold slack of 0.093 ns (fast) and no violation.
+
+Bank sweep
+~~~~~~~~~~
+
+``make bank-sweep`` (benches/bank_sweep.py, outside CI) puts each candidate in place of the
+cin_bank subcircuit of the schematic core, with the wiring estimated (5 fF on lna_in and on g1,
+and 15 fF of bottom plate per pF of MIM), and runs S-parameters, noise and a held operating point
+at channels 1 to 3, then the extracted core as it stands, and a wake that changes channel. The
+candidates are the plan's lead (a fixed MIM and two switched MIM branches in parallel between
+lna_in and g1, each NMOS on the lna_in side at 0 V with an rppd across it and 20 kohm into its
+gate), the same with switches twice as wide, and a shunt bank (the switched branches from g1 to
+vss). Each candidate's MIMs were set to centre channels 3, 2 and 1 on the schematic core. The
+table below is from ``make bank-sweep`` on commit 6b6a43c (tt and ss_hot).
+
+.. table:: Bank sweep, S-parameters and noise
+
+   =========  =========  ======  =======  ==============  ==================  ==============  ====================
+   Core       Bank       Corner  Channel  S11 worst (dB)  S11 least at (MHz)  S21 least (dB)  NF at the edges (dB)
+   =========  =========  ======  =======  ==============  ==================  ==============  ====================
+   schematic  lead       tt      1        -12.98          3467                13.06           2.52
+   schematic  lead       tt      2        -11.22          3981                13.93           2.49
+   schematic  lead       tt      3        -10.34          4467                14.97           2.51
+   schematic  lead       ss_hot  1        -12.98          3508                10.98           3.34
+   schematic  lead       ss_hot  2        -11.11          3936                11.98           3.27
+   schematic  lead       ss_hot  3        -9.41           4416                13.11           3.23
+   schematic  lead_wide  tt      1        -9.69           3467                13.25           2.17
+   schematic  lead_wide  tt      2        -9.22           3981                13.59           2.46
+   schematic  lead_wide  tt      3        -9.02           4467                14.26           2.74
+   schematic  lead_wide  ss_hot  1        -9.24           3467                11.34           2.85
+   schematic  lead_wide  ss_hot  2        -8.55           3936                11.69           3.25
+   schematic  lead_wide  ss_hot  3        -7.99           4365                12.35           3.58
+   schematic  shunt      tt      1        -4.92           3467                4.66            7.10
+   schematic  shunt      tt      2        -6.99           3936                11.65           3.53
+   schematic  shunt      tt      3        -11.07          4416                15.72           2.33
+   schematic  shunt      ss_hot  1        -4.90           3350                2.19            9.50
+   schematic  shunt      ss_hot  2        -6.51           3846                9.40            5.04
+   schematic  shunt      ss_hot  3        -10.44          4365                13.85           2.98
+   schematic  as built   tt      1        -7.83           3890                13.14           2.48
+   schematic  as built   tt      2        -7.61           4365                13.85           2.52
+   schematic  as built   tt      3        -7.08           4898                14.75           2.59
+   schematic  as built   ss_hot  1        -7.62           3890                11.19           3.28
+   schematic  as built   ss_hot  2        -7.96           4315                12.06           3.25
+   schematic  as built   ss_hot  3        -7.65           4842                13.07           3.20
+   extracted  as built   tt      1        -11.92          3508                12.83           2.59
+   extracted  as built   tt      2        -10.87          3981                13.63           2.72
+   extracted  as built   tt      3        -10.69          4519                13.94           2.89
+   extracted  as built   ss_hot  1        -12.31          3508                10.62           3.47
+   extracted  as built   ss_hot  2        -11.11          3981                11.38           3.64
+   extracted  as built   ss_hot  3        -9.96           4416                10.90           3.84
+   =========  =========  ======  =======  ==============  ==================  ==============  ====================
+
+.. table:: Bank sweep, wake of the extracted core with and without a change of channel
+
+   ======  =======  ============  =======================  ======================  ============
+   Corner  Channel  From channel  Wake after core_en (ns)  Against no change (ns)  g1 step (mV)
+   ======  =======  ============  =======================  ======================  ============
+   tt      1        1             1.32                     -                       24.0
+   tt      1        3             1.48                     +0.16                   61.4
+   tt      2        1             1.03                     -1.11                   20.3
+   tt      2        2             2.14                     -                       45.1
+   tt      2        3             1.24                     -0.90                   54.6
+   tt      3        1             1.38                     -1.19                   18.7
+   tt      3        3             2.57                     -                       54.8
+   ss_hot  1        1             1.41                     -                       16.8
+   ss_hot  1        3             2.29                     +0.87                   44.0
+   ss_hot  2        1             1.49                     +0.02                   14.3
+   ss_hot  2        2             1.47                     -                       31.6
+   ss_hot  2        3             1.57                     +0.10                   35.5
+   ss_hot  3        1             1.75                     +0.43                   13.5
+   ss_hot  3        3             1.32                     -                       38.4
+   ======  =======  ============  =======================  ======================  ============
+
+"as built" is the core as it stands, whose MIMs were sized on the extracted netlist: on the
+schematic, without the extracted capacitance on g1, each channel's match sits about 400 MHz high.
+
+The shunt bank cannot reach the match at channel 1: the capacitance that it adds from g1 to vss
+divides the gate drive and lowers Re(Zin), so channel 1 reads -4.92 dB of S11 and 4.66 dB of S21
+at tt. The wide switches lower the noise figure of channel 1 by about 0.35 dB, but their
+junctions on lna_in cost 1.3 to 3.3 dB of S11 at tt and raise the noise of channel 3. The lead
+meets the S11 budget of the plan (-10 dB at tt, -8 dB at the worst corner) on the schematic at
+every channel, so it was built.
+
+The wake table is from sagpulse_rf with core_en driven directly, so it holds no clock wait. A wake
+into channel 1 from channel 3 is the slowest change, 0.87 ns longer than a wake without a change
+at ss_hot, inside the plan's 1 ns. At tt the wakes into channels 2 and 3 from channel 1 are faster than
+those without a change; their g1 step is 19 to 20 mV against 45 to 55 mV.
+
+The extracted rows miss two budgets of the plan that are not limits: S21 at ss_hot is 10.62 dB at
+channel 1 and 10.90 dB at channel 3 against a budget of 12 dB (the row asks for 10 dB), and the
+noise figure at the upper edge of channel 3 at ss_hot is 3.84 dB against a budget of 3.5 dB (the
+row asks for 4.5 dB). Both are at ss_hot, where gm of M1 is lowest. The rows are met there, and
+the budgets were not pursued further.
+
+The bank as built
+~~~~~~~~~~~~~~~~~
+
+xschem/cin_bank.sch, with the reason for every size beside its device:
+
+- Cfix, a 14.55 um MIM (0.32 pF) between lna_in and g1, centres channel 3 on the extracted core
+  with both branches open. Its top plate is on g1, so its bottom plate loads lna_in, where Lg
+  absorbs it, and not the gate.
+- C12, 13.1 um (0.26 pF), in series with MS12 (30 um in 15 fingers, about 22 ohm on), conducts on
+  channels 1 and 2 and with Cfix centres channel 2.
+- C1, 27.65 um (1.15 pF), one MIM under the generator's 30 um, in series with MS1 (40 um in 20
+  fingers, about 16.5 ohm on), conducts on channel 1 alone.
+- RP12 and RP1 (20 kohm rppd) across each switch hold its MIM's bottom plate at 0 V when open, so
+  no node floats, for a loss below 0.1 dB. RG12 (20 kohm) and RG1 (5 kohm) feed the gates, so that
+  a gate floats at RF and the channel of an on switch does not load lna_in.
+- Cpk, a 5.7 um MIM (50 fF) from d2 to vss, moves the peak of the load with Lpk down, so that
+  channel 1 keeps its S21 at ss_hot while channel 3 gives up gain it has to spare.
+- Ls went from 0.38 to 0.40 nH to raise Re(Zin), which the junctions of the switches and the
+  bottom plates pull down.
+
+The gate drivers are in the enable block on vdda (xschem/enable.sch): on12 is high on channels 1
+and 2 and on1 on channel 1 alone. Each inverter drives only a gate resistor, so it is small: a
+0.5 um nMOS of minimum length and a 1 um pMOS 0.5 um long, the lengths that leak least at ff_hot. The selects hold
+their level through sleep, so the power-down current gains only the drivers' leakage: the standby
+bench at ff_hot (``signoff sim signoff/sagpulse.toml standby --corner ff_hot --at
+channel=1,2,3`` on commit 6b6a43c) gives 3.628, 3.625 and 3.632 uA at channels 1, 2 and 3,
+against 3.41 uA before the channel register and the bank (``signoff sim standby ff_hot`` on
+commit d76ab2b), inside the plan's 4 uA and the row's 5 uA.
+
+A fully-on sg13_lv switch makes 4 k T / Ron of thermal noise in .noise (tests/test_switch_noise.py
+runs a 40 um switch with its gate at 1.2 V and compares the output noise with the resistance of
+the operating point), so nf_channels reads the switches' noise.
+
+Inductors and benches per channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+spice/inductor_q10.spice sets the series R of each lumped inductor to 2 pi fc L / 10 from the
+global fc of the channel in use, so Q is 10 at the centre of every channel;
+tests/test_inductor.py checks it at the three centres. Every plain deck sets ``.param channel =
+2``, from which fc, the band edges, the pulse carrier, the wake tone and the selects follow.
+signoff's ``at = {channel = [1, 3]}`` rewrites that line. Each deck prints channel, fc and the R
+of Lg as ngspice evaluated them, and its post step fails when they disagree with SIGNOFF_CHANNEL
+(channel 2 where it is absent). At channel 1 the wake deck precharges and runs its first on phase
+at channel 3, and at channel 3 at channel 1, so the whole bank switches on the wake edge; its
+own rows wake_match and wake_gain read the tone's settled reflection at rf_in and its settled
+gain.
+
+Layout and the re-centred match
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+layout/sagpulse_core.tcl draws the bank at the left end of the core next to lna_in and g1. The
+three MIMs have their top plates on g1, joined on TopMetal1, so no bottom plate sits on g1. The
+switches sit above their MIMs, so x12 and x1 reach the bottom plates on short metal5 tabs, and
+lna_in runs as a TopMetal1 spine on the left edge and a bar over the switches. The bleeders and
+gate resistors stand in one column beside the spine, and the drivers lead the enable rows, so
+on12 and on1 run down the left edge to the gate resistors. The core grew from 269 um by 156.6 um to 296.3 um by
+156.6 um (46381 um2). ``signoff run signoff/core.toml`` gives zero DRC errors and an LVS match.
+The MIMs were resized on the extracted netlist, which re-centred channel 2 as well: its worst S11
+is @@S11CH2@@, against -7.71 dB (ff_hot) before the bank.
+
+Model at channels 1 to 3
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench takes its channel from SIGNOFF_CHANNEL, rewrites the single ``.param channel =
+2`` line of each of its decks, and fails when a deck prints another channel, fc or R of Lg. A
+copy patched with tests/faults/model_decks_channel2.patch, which leaves every deck at channel 2,
+was run outside CI at channel 3 (``signoff sim signoff/sagpulse.toml model --corner tt --at
+channel=3 -j 1`` on commit 6b6a43c): it exited with 1 and gave no model row a value, with
+"transistors/held.sp: the deck ran channel 2, where channel 3 was asked for" (R24).
+
+The bank raised a slow tail on the gain after a wake, which the first-order model could not
+follow. Its three attempts are under the design failures; model_wake_pulse_channels stays
+missed by 0.0016 at ss_rc_bcs_hot channel 3 and is listed in signoff/pending.
 
 Crossings
 ---------
@@ -636,3 +825,47 @@ Sleep kick on the extracted core
    The short_bursts run at ff_hot drifts by -23.6 mV over twenty short bursts and wakes in
    8.53 ns. The half-size dummies on g1 and vb were therefore not added. Figures are from the CI
    run of commit ba82f96.
+
+Bank: a slow gate resistor on channel 1
+   With 20 kohm into the gate of MS1, a wake into channel 1 from channel 3 settled 1.4 ns later
+   than a wake without a change at ss_hot, since the 40 um gate charges through it after the wake
+   edge. RG1 is now 5 kohm, and the same wake settles within 1 ns of one without a change
+   (``make bank-sweep``, wake table). RG12 stays at 20 kohm.
+
+Bank: Re(Zin) pulled down by the switches
+   The junctions of the switches and the bottom plates of the branches load lna_in and lowered
+   the real part of the input impedance. Ls went from 0.38 to 0.42 nH on
+   the schematic, then to 0.40 nH once the MIMs were re-centred on the extracted core with Cpk on
+   d2. The op rows did not move.
+
+Benches: the band of a channel
+   The benches per channel first took each channel's band as half of 499.2 MHz either side of its
+   centre, which left 0.4 MHz at each edge of channel 2 unmeasured against the rows' 3743.6 to
+   4243.6 MHz. meas/channel.py now takes 250 MHz either side on every channel, and the bank sweep
+   reads its band from there.
+
+Model: the slow gain tail of the bank
+   With the bank in the core the transistor wake gained a slow tail: at ff_cold channel 2 the gain
+   stays about 1.1 dB above its settled value until about 16 ns after core_en and decays over tens
+   of ns. That sits right at the 1 dB of the wake criterion, so the wake time of the transistors
+   jumps between about 1.2 ns and 4.4 ns with a small change of the tail. Three attempts were
+   recorded, each with ``signoff sim signoff/sagpulse.toml model`` at channels 1 to 3:
+
+   1. The first-order model as it stood (commit 5bf94e8, ff_cold, tt and ss_rc_bcs_hot): model_wake
+      missed with 2.59 ns at ff_cold channel 2 (transistors 4.44 ns, model 1.85 ns), and
+      model_wake_pulse missed with 0.0458 at ff_cold channel 2, 0.041 at ff_cold channel 1 and
+      0.0308 at ss_rc_bcs_hot channel 3.
+   2. A second, slow exponential on the gain after the wake (tail_share and tail_tau in
+      model/sagpulse.va), fitted from 3 ns after the edge to the settled window: model_wake missed
+      with 5.10 ns at ff_cold channel 1 (transistors 2.22 ns, model 7.32 ns), since the fit over
+      the whole window let the tail cross 1 dB where the transistors do not; model_wake_pulse
+      0.0315 at ss_rc_bcs_hot channel 3.
+   3. The same tail fitted only up to 30 ns after the edge, where it matters to the criterion
+      (commit f36a866, all six corners): model_wake is met everywhere (at most 1.73 ns, ff_cold
+      channel 2), and model_wake_pulse is met at channel 2 (at most 0.025, ss_rc_bcs_hot) but missed
+      at channel 3 of ss_rc_bcs_hot with 0.0316, where the reference pulse 0.5 ns after core_en
+      reads a fidelity of 0.060 on the transistors and 0.092 on the model.
+
+   The third is kept. The pulse 0.5 ns after core_en falls on the first-order turn-on, which the
+   tail does not touch, so the miss at ss_rc_bcs_hot channel 3 is a matter of the model's turn-on
+   shape. model_wake_pulse_channels stays in signoff/pending with its best figure, 0.0316.

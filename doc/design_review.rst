@@ -85,7 +85,8 @@ plan for channels 1 to 3 added R19 to R25.
    * - R9
      - Whole-circuit runs with a 4 GHz tone over 1.5 us take too long for CI.
      - serious
-     - RF only in a 300 ns window around the en edge. The power and standby
+     - RF only in a window of at most 300 ns around the en edge (260 ns in
+       the wake deck). The power and standby
        runs start in the sequencer's on state, set by .ic. The wake, burst
        and short_bursts runs go through the precharge with the sequencer
        co-simulated (R10).

@@ -1,30 +1,39 @@
 # sagpulse
 
 sagpulse is a duty-cycled low-noise amplifier for the receiver of an IEEE 802.15.4a impulse-radio
-ranging chip on channel 2 (3993.6 MHz, 499.2 MHz wide), built on IHP SG13G2 1.2 V MOS. It is
-switched off between bursts and amplifies again within 50 ns of its enable edge, because its bias
-is held on a MIM capacitor while the core is off. A small sequencer in kit standard cells turns the
-core, the bias reference and the hold switch on and off in order.
+ranging chip on channels 1 (3494.4 MHz), 2 (3993.6 MHz) and 3 (4492.8 MHz), each 499.2 MHz wide,
+built on IHP SG13G2 1.2 V MOS. It is switched off between bursts and amplifies again within 50 ns
+of its enable edge, because its bias is held on a MIM capacitor while the core is off. A switched
+input capacitor centres the input match on the channel in use. A small sequencer in kit standard
+cells turns the core, the bias reference and the hold switch on and off in order, and takes the
+channel from the host at every wake.
 
 ## Block diagram
 
 ```
  RF PATH
-   rf_in --Lg 4.5n-- lna_in --Cin-- g1 (M1 gate)     M1 source --src-- Ls 0.38n -- vss
-   M1 drain -- M2 (gate cg) -- d2 -- RL 34 -- ld -- Lpk 3n -- vdda
+   rf_in --Lg 4.5n-- lna_in --[input capacitor bank]-- g1 (M1 gate)   M1 source --src-- Ls 0.40n -- vss
+   M1 drain -- M2 (gate cg) -- d2 -- RL 34 -- ld -- Lpk 3n -- vdda;  d2 -- Cpk 50f -- vss
    d2 --Cc-- g3 (Rg3 to vdda) -- M3 follower (switch in its drain) -- s3 --Cout-- rf_out
    s3 -- M4 tail (gate vb) -- vss
+
+ INPUT CAPACITOR BANK (cin_bank, between lna_in and g1)
+   Cfix 0.32p                                  always in           channel 3
+   C12 0.26p -- MS12 30u (gate on12, 20k) -- lna_in   on at 1 and 2  channel 2
+   C1 1.15p  -- MS1 40u (gate on1, 5k)    -- lna_in   on at 1        channel 1
+   20k rppd across each switch, so no node floats
 
  HELD BIAS
    ref_en -- constant-gm reference -- Mref under a copy of M2 -- vref --Mh (hold)-- vb
    vb -- Chold to vss;  vb --Rb-- g1;  vb -- M4 gate
 
  CONTROL
-   clk, rst_n, en -- sagpulse_seq (kit cells, sg13g2_lgcp_1 clock gate) -- core_en, ref_en, hold, ready
+   clk, rst_n, en, ch[1:0] -- sagpulse_seq (kit cells, sg13g2_lgcp_1 clock gate)
+       -- core_en, ref_en, hold, ready, sel1, sel3 -- enable block drivers on vdda -- on12, on1
 ```
 
 The three inductors are lumped models with Q = 10 outside the core. Everything else is inside
-sagpulse_core (xschem/sagpulse_core.sch with lna, buffer, bias_hold and enable).
+sagpulse_core (xschem/sagpulse_core.sch with lna, cin_bank, buffer, bias_hold and enable).
 
 ## Ports
 
@@ -35,6 +44,7 @@ sagpulse_core (xschem/sagpulse_core.sch with lna, buffer, bias_hold and enable).
 | clk | in | sequencer clock, 124.8 MHz |
 | rst_n | in | reset, asserted low, released synchronously to clk by the host |
 | en | in | amplifier enable, synchronous to clk |
+| ch_1, ch_0 | in | channel code ch[1:0], synchronous to clk and launched like en: 01 channel 1, 11 channel 3, 10 or 00 channel 2 |
 | ready | out | asserted 6 clock edges after en is sampled high, deasserted on sleep |
 | vdda | supply | analog supply, 1.08 to 1.32 V |
 | vddd | supply | sequencer supply, same level as vdda |
@@ -43,6 +53,10 @@ sagpulse_core (xschem/sagpulse_core.sch with lna, buffer, bias_hold and enable).
 After rst_n is released the sequencer precharges Chold for 256 cycles with en ignored. An en that
 rises during precharge is served when it ends. Every wake keeps hold closed for at least 4 cycles,
 so an en pulse shorter than that is stretched.
+
+The sequencer samples ch on every edge that starts a wake (en sampled high, the end of precharge
+with en high, and a wake that cancels a pending cut) and holds it until the next, so the input
+network never changes inside a burst. Reset selects channel 2.
 
 The held bias is specified for an off time of at most 1 us. After a longer off time the host must
 pulse rst_n, raise en and wait for ready, which then follows a full precharge.
@@ -130,7 +144,8 @@ run is short_bursts at ff_hot.
 ![sagpulse_core layout](doc/sagpulse_core_layout.png)
 
 The core is drawn by layout/sagpulse_core.tcl in Magic with the kit's device generators and
-measures 269 um by 156.6 um. M4 and Mref share one row of unit fingers, the reference devices are
+measures 296.3 um by 156.6 um (46381 um2). The input capacitor bank sits at its left end beside
+lna_in and g1, with every MIM's top plate on g1 and the switches on lna_in. M4 and Mref share one row of unit fingers, the reference devices are
 interdigitated, and Mref, M4 and the reference return to one vss landing on separate paths. The
 design notes give the matching, the returns and the extracted capacitance of the RF nets.
 
@@ -143,8 +158,9 @@ make layout             # core layout in Magic and its extraction, in build/layo
 make plot               # doc/sagpulse_core_layout.png from the GDS
 make crossings          # the short benches at the crossings of the corners (outside CI)
 make burst-transistors  # the burst bench with the transistor sequencer at tt and ss_cold (outside CI)
-make burst-train        # the fitted model on 204 bursts at tt and ss_rc_bcs_hot, into runs/ (outside CI)
-make datasheet-plots    # the datasheet's plots in doc/, from their own runs at the five corners (outside CI)
+make burst-train        # the fitted model on 204 bursts at tt and ss_rc_bcs_hot, channels 1 to 3, into runs/ (outside CI)
+make bank-sweep         # candidates for the input capacitor bank at channels 1 to 3, tt and ss_hot (outside CI)
+make datasheet-plots    # the datasheet's plots and tables in doc/, from their own runs at the five corners and three channels (outside CI)
 ```
 
 `make bench BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the
@@ -170,9 +186,9 @@ its final netlist is the one that the decks and the co-simulation read.
 | model/sagpulse.va | behavioural model, compiled by OpenVAF |
 | layout/ | core layout script, the EXTBlock step and the layout plot |
 | flow/ | the sequencer's OpenROAD flow (logic_flow.sh, its settings and constraints in flow/orfs/, the report reader), CDL writer and the SPICE and initial-state generators for the sequencer, and the finger merge of the extracted core |
-| benches/ | ngspice decks, the model bench's decks in benches/model/, the sequencer's testbench and reset test with their runner (logic_bench.sv, logic_reset.sv, logic_run.py), and the configurations of the runs outside CI (crossings, transistor burst) |
+| benches/ | ngspice decks, the model bench's decks in benches/model/, the bank sweep and its decks in benches/bank/, the sequencer's testbench and reset test with their runner (logic_bench.sv, logic_reset.sv, logic_run.py), and the configurations of the runs outside CI (crossings, transistor burst, bank sweep) |
 | meas/ | measurements run as the benches' post steps, the model fit and the model bench, and the burst train |
-| tests/ | tests of the measurements, the fit and the netlist steps, with cases in tests/cases/ written by tests/make_cases.py and the four planted faults in tests/faults/ |
+| tests/ | tests of the measurements, the fit, the channel plan, the inductor and switch models and the netlist steps, with cases in tests/cases/ written by tests/make_cases.py, the five planted faults of CI in tests/faults/, and there too a planted copy of the model bench run outside CI (model_decks_channel2) |
 | signoff/ | sign-off configurations (sagpulse.toml, core.toml), locked limits and the pending list |
-| doc/ | datasheet with its plots and their script, design review, design notes and the layout plot |
-| runs/ | recorded runs outside CI (transistor burst, burst train) |
+| doc/ | datasheet with its plots, its generated tables and their script, the average-power script, design review, design notes and the layout plot |
+| runs/ | recorded runs outside CI (transistor burst, burst train per channel) |
