@@ -324,6 +324,12 @@ The co-simulated fidelity is 0.00025 to 0.00030 lower at both corners and the ga
 0.01 dB. The transistor runs took 26.6 and 28.7 minutes with the Yosys netlist of 83 cells (commit
 782ea87), and 40 and 45 minutes with the routed one.
 
+``make burst-transistors`` was run again with the channel register (141 cells) and the bank, on
+commit f36a866, at channel 2; runs/burst_transistors.md keeps its table beside the co-simulated
+view. The transistor runs took 46.8 and 56.2 minutes. The co-simulated fidelity is 0.00021 to
+0.00034 lower and its gain 0.02 to 0.05 dB lower, and every row of the burst bench is met in
+both views.
+
 Sequencer flow
 --------------
 
