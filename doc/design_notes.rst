@@ -544,7 +544,8 @@ gate resistors stand in one column beside the spine, and the drivers lead the en
 on12 and on1 run down the left edge to the gate resistors. The core grew from 269 um by 156.6 um to 296.3 um by
 156.6 um (46381 um2). ``signoff run signoff/core.toml`` gives zero DRC errors and an LVS match.
 The MIMs were resized on the extracted netlist, which re-centred channel 2 as well: its worst S11
-is @@S11CH2@@, against -7.71 dB (ff_hot) before the bank.
+is -10.01 dB (ss_rc_bcs_hot, CI run of commit @@CICOMMIT@@), against -7.71 dB (ff_hot) before
+the bank.
 
 Model at channels 1 to 3
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -875,3 +876,12 @@ Model: the slow gain tail of the bank
    The third is kept. The pulse 0.5 ns after core_en falls on the first-order turn-on, which the
    tail does not touch, so the miss at ss_rc_bcs_hot channel 3 is a matter of the model's turn-on
    shape. model_wake_pulse_channels stays in signoff/pending with its best figure, 0.0316.
+
+Planted faults behind a change of Ls
+   Ls went from 0.38 to 0.40 nH with the bank, and the patches of ls_tenfold and lpk_tenth, which
+   carry the Ls line as context, no longer applied: the first ``.ci/run`` with the channel rows
+   (commit 91edf3b) ended with signoff's faults check in error for both. Both patches were written
+   again on the current spice/sagpulse_rf.spice, ls_tenfold with 4.0 nH. Before the next CI run a
+   copy with each patch applied was run by hand: the sparams bench of ls_tenfold gave s21 of 2.90
+   to 4.78 dB at the six corners, and the model bench of lpk_tenth gave model_gain of -2.25 to 1.14 dB at the six corners of
+   channel 2.

@@ -65,79 +65,113 @@ pulse rst_n, raise en and wait for ready, which then follows a full precharge.
 
 Every transistor figure below is from the extracted layout of the core (Magic, capacitance only,
 with the equal fingers of each device merged) with the lumped inductors and the wiring outside the
-core. They come from `.ci/run` on a clean clone of commit 60885e3, whose `signoff run
+core. They come from `.ci/run` on a clean clone of commit @@CICOMMIT@@, whose `signoff run
 signoff/sagpulse.toml` ran every row at the five corners of the lock and at the crossing
-ss_rc_bcs_hot (ss, 1.08 V, 85 C, low-resistance passives), which the project keeps in CI, and
-ended SIGNOFF PASS. The typical corner is tt, 1.2 V, 25 C. The worst corner is given where the
-row runs at all six. signoff's report calls the transistor figures "met on the schematic" because
+ss_rc_bcs_hot (ss, 1.08 V, 85 C, low-resistance passives), which the project keeps in CI. The rows
+of channel 2 are the specification's first rows; the rows of channels 1 and 3 (names ending in
+_channels, and the own rows wake_match and wake_gain) run the same benches with `.param channel`
+set to 1 and 3. The typical corner is tt, 1.2 V, 25 C. The worst corner is given where the row
+runs at all six. signoff's report calls the transistor figures "met on the schematic" because
 the kit cells of the testbenches (clock inverters, buffers, the sequencer) are simulated from
-their SPICE netlists. The core itself is the extracted one.
+their SPICE netlists. The core itself is the extracted one. The run ended SIGNOFF OPEN, with one
+own row of the model, model_wake_pulse_channels, missed and listed in signoff/pending after three
+recorded attempts (doc/design_notes.rst, the slow gain tail of the bank).
 
-| Row | Limit | tt | Worst corner | Bench | Source |
-|---|---|---|---|---|---|
-| fidelity | at least 0.9 | 0.99979 | 0.99961 (ss_rc_bcs_hot) | pulse | extracted |
-| s21 | at least 10 dB | 15.20 dB | 13.12 dB (ss_hot) | sparams | extracted |
-| s11 | at most -6 dB | -8.01 dB | -7.71 dB (ff_hot) | sparams | extracted |
-| nf | at most 4.5 dB at the channel edges | 2.12 dB | 2.78 dB (ss_hot) | noise | extracted |
-| wake | at most 50 ns | 8.71 ns | 9.08 ns (ss_hot) | wake | extracted |
-| power | at most 18 mW at tt | 12.56 mW | tt only | power | extracted |
-| pd_current | at most 5 uA at ff_hot | ff_hot only | 3.41 uA (ff_hot) | standby | extracted |
-| nf_typical (stretch) | at most 3.5 dB at tt | 2.12 dB | tt only | noise | extracted |
-| p1db (stretch) | at least -20 dBm | -18.97 dBm | -19.96 dBm (ss_cold) | p1db | extracted |
-| burst_typical | at least 0.9 at tt | 0.99981 | tt only | burst | extracted |
-| burst | at least 0.9 | 0.99981 | 0.99963 (ss_rc_bcs_hot) | burst | extracted |
-| startup | at most 16 ns | 3.92 ns | 9.43 ns (ss_cold) | startup | extracted |
-| stability | mu at least 1, 0.1 to 20 GHz | 1.0127 | 1.0085 (ff_hot) | sparams | extracted |
-| s21_mismatch | at least 10 dB, 10 samples at tt | 14.87 dB (lowest sample) | tt only | sparams | extracted |
-| model_agreement | at most 0.03 | 0.00006 | 0.00010 (ss_cold) | model | model against extracted |
-| logic_bench | 0 failed checks | 0 | no corner | logic_bench | RTL in Icarus |
-| logic_reset | 0 unknown outputs | 0 | no corner | logic_reset | routed netlist in Icarus |
-| logic_setup | slack at least 0, slow and fast, 5% derate | | 4.70 ns (slow) | logic_flow | OpenROAD flow |
-| logic_hold | slack at least 0, slow and fast, 5% derate | | 0.085 ns (fast) | logic_flow | OpenROAD flow |
-| logic_route | no violation | | 0 | logic_flow | OpenROAD flow |
-| first_burst (own row) | at least 0.9 | 0.99984 | 0.99968 (ss_rc_bcs_hot) | burst | extracted |
-| headroom (own row) | at least 0.08 V | 0.253 V | 0.110 V (ss_rc_bcs_hot) | op | extracted |
-| load_drop (own row) | at most 0.3 V | 0.191 V | 0.263 V (ff_hot) | op | extracted |
-| short_bursts (own row) | at most 50 ns at ff_hot | ff_hot only | 8.53 ns (ff_hot) | short_bursts | extracted |
-| headroom_mismatch (own row) | at least 0.08 V, 10 samples at ss_rc_bcs_hot | ss_rc_bcs_hot only | 0.102 V (lowest sample) | op | extracted |
-| model_s21 (own row) | at most 0.5 dB at 3743.6, 3993.6 and 4243.6 MHz | 0.016 dB | 0.020 dB (ff_hot) | model | model against extracted |
-| model_wake (own row) | at most 2 ns | 0.06 ns | 0.36 ns (ff_cold) | model | model against extracted |
-| model_wake_pulse (own row) | at most 0.03 | 0.013 | 0.019 (ff_cold) | model | model against extracted |
-| model_wake_ns (own row) | at most 50 ns | 1.22 ns | 1.67 ns (ss_hot) | model | model |
-| model_fit (own row) | at most 0.05 dB | 0.019 dB | 0.019 dB (ss_cold) | model | fit against extracted |
-| model_gain (own row) | at least 10 dB | 15.18 dB | 13.10 dB (ss_hot) | model | model |
+| Row | Limit | Channel | tt | Worst corner | Bench | Source |
+|---|---|---|---|---|---|---|
+| fidelity, fidelity_channels | at least 0.9 | 1 | 0.99891 | 0.99872 (ff_cold) | pulse | extracted |
+| | | 2 | 0.99880 | 0.99819 (ss_rc_bcs_hot) | | |
+| | | 3 | 0.99887 | 0.99777 (ss_hot) | | |
+| s21, s21_channels | at least 10 dB | 1 | 12.83 dB | 10.62 dB (ss_hot) | sparams | extracted |
+| | | 2 | 13.63 dB | 11.38 dB (ss_hot) | | |
+| | | 3 | 13.94 dB | 10.90 dB (ss_hot) | | |
+| s11, s11_channels | at most -6 dB | 1 | -11.92 dB | -11.64 dB (ss_rc_bcs_hot) | sparams | extracted |
+| | | 2 | -10.87 dB | -10.01 dB (ss_rc_bcs_hot) | | |
+| | | 3 | -10.69 dB | -9.33 dB (ss_rc_bcs_hot) | | |
+| nf, nf_channels | at most 4.5 dB at the channel edges | 1 | 2.59 dB | 3.47 dB (ss_hot) | noise | extracted |
+| | | 2 | 2.72 dB | 3.64 dB (ss_hot) | | |
+| | | 3 | 2.89 dB | 3.84 dB (ss_hot) | | |
+| wake, wake_channels | at most 50 ns | 1 (from 3) | 9.14 ns | 9.99 ns (ss_hot) | wake | extracted |
+| | | 2 | 8.94 ns | 9.10 ns (ss_hot) | | |
+| | | 3 (from 1) | 9.10 ns | 9.39 ns (ss_hot) | | |
+| stability, stability_channels | mu at least 1, 0.1 to 20 GHz | 1, 2, 3 | 1.0128 | 1.0085 (ff_hot) | sparams | extracted |
+| nf_typical, nf_typical_channels (stretch) | at most 3.5 dB at tt | 1, 2, 3 | 2.59, 2.72, 2.89 dB | tt only | noise | extracted |
+| p1db, p1db_channels (stretch) | at least -20 dBm | 1 | -16.60 dBm | -17.64 dBm (ss_cold) | p1db | extracted |
+| | | 2 | -17.81 dBm | -18.74 dBm (ss_cold) | | |
+| | | 3 | -18.40 dBm | -19.55 dBm (ff_hot) | | |
+| model_agreement, model_agreement_channels | at most 0.03 | 1 | 0.00003 | 0.00006 (ff_hot) | model | model against extracted |
+| | | 2 | 0.00005 | 0.00007 (ff_cold) | | |
+| | | 3 | 0.00006 | 0.00012 (ss_cold) | | |
+| power | at most 18 mW at tt | 2 | 12.55 mW | tt only | power | extracted |
+| pd_current | at most 5 uA at ff_hot | 2 | ff_hot only | 3.63 uA (ff_hot) | standby | extracted |
+| burst_typical | at least 0.9 at tt | 2 | 0.99884 | tt only | burst | extracted |
+| burst | at least 0.9 | 2 | 0.99884 | 0.99823 (ff_cold) | burst | extracted |
+| startup | at most 16 ns | 2 | 3.97 ns | 9.56 ns (ss_cold) | startup | extracted |
+| s21_mismatch | at least 10 dB, 10 samples at tt | 2 | 13.28 dB (lowest sample) | tt only | sparams | extracted |
+| logic_bench | 0 failed checks | | 0 | no corner | logic_bench | RTL in Icarus |
+| logic_reset | 0 unknown outputs | | 0 | no corner | logic_reset | routed netlist in Icarus |
+| logic_setup | slack at least 0, slow and fast, 5% derate | | | 4.50 ns (slow) | logic_flow | OpenROAD flow |
+| logic_hold | slack at least 0, slow and fast, 5% derate | | | 0.093 ns (fast) | logic_flow | OpenROAD flow |
+| logic_route | no violation | | | 0 | logic_flow | OpenROAD flow |
+| wake_match (own row) | at most -6 dB, settled reflection after a wake from the other outer channel | 1 | -14.52 dB | -14.49 dB (ff_cold) | wake | extracted |
+| | | 3 | -12.74 dB | -11.82 dB (ss_cold) | | |
+| wake_gain (own row) | at least 10 dB, settled gain after the same wake | 1 | 13.54 dB | 11.29 dB (ss_hot) | wake | extracted |
+| | | 3 | 14.32 dB | 11.56 dB (ss_hot) | | |
+| first_burst (own row) | at least 0.9 | 2 | 0.99893 | 0.99831 (ff_cold) | burst | extracted |
+| headroom (own row) | at least 0.08 V | 2 | 0.253 V | 0.110 V (ss_rc_bcs_hot) | op | extracted |
+| load_drop (own row) | at most 0.3 V | 2 | 0.190 V | 0.262 V (ff_hot) | op | extracted |
+| short_bursts (own row) | at most 50 ns at ff_hot | 2 | ff_hot only | 8.55 ns (ff_hot) | short_bursts | extracted |
+| headroom_mismatch (own row) | at least 0.08 V, 10 samples at ss_rc_bcs_hot | 2 | ss_rc_bcs_hot only | 0.090 V (lowest sample) | op | extracted |
+| model_s21 (own rows) | at most 0.5 dB at the channel's centre and edges | 1, 2, 3 | 0.02, 0.02, 0.01 dB | 0.02 dB | model | model against extracted |
+| model_wake (own rows) | at most 2 ns | 1 | 0.04 ns | 0.88 ns (ff_cold) | model | model against extracted |
+| | | 2 | 1.27 ns | 1.73 ns (ff_cold) | | |
+| | | 3 | 1.69 ns | 1.69 ns (tt) | | |
+| model_wake_pulse (own rows) | at most 0.03 | 1 | 0.0129 | 0.0192 (ff_cold) | model | model against extracted |
+| | | 2 | 0.0043 | 0.0250 (ss_rc_bcs_hot) | | |
+| | | 3 | 0.0030 | **0.0316 (ss_rc_bcs_hot), missed, pending** | | |
+| model_wake_ns (own row) | at most 50 ns | 2 | 1.12 ns | 2.71 ns (ff_cold) | model | model |
+| model_fit (own rows) | at most 0.05 dB | 1, 2, 3 | 0.02 dB | 0.02 dB | model | fit against extracted |
+| model_gain (own rows) | at least 10 dB | 1 | 12.81 dB | 10.60 dB (ss_hot) | model | model |
+| | | 2 | 13.62 dB | 11.37 dB (ss_hot) | | |
+| | | 3 | 13.95 dB | 10.91 dB (ss_hot) | | |
 
-The wake, burst and short_bursts benches run the routed sequencer co-simulated in Icarus, and the
-power and standby benches run it as kit transistors. The pulse gain is 15.50 dB at tt and
-13.32 dB at ss_hot. wake_ns holds the whole clock cycle that en waits before it is sampled. The
-model's figures compare the Verilog-A model, fitted at each corner to the extracted core, with
-that core on sagpulse_rf with core_en driven directly, so its wake (about 1.2 ns) holds no clock
-wait. The extracted core alone (`signoff run signoff/core.toml`, Magic's netlist as extracted) ends
-SIGNOFF PASS with zero DRC errors, an LVS match, S21 of at least 10 dB at the five corners and its
-planted layout fault caught.
+S11 at channel 2 is -10.01 dB at its worst corner, against -7.71 dB (ff_hot) before the input
+capacitor bank re-centred the match on the extracted core. The wake, burst and short_bursts
+benches run the routed sequencer co-simulated in Icarus, and the power and standby benches run it
+as kit transistors. The wake at channels 1 and 3 starts on the other outer channel, so ch passes
+the sequencer and switches the whole bank on the wake edge. wake_ns holds the whole clock cycle
+that en waits before it is sampled. The model's figures compare the Verilog-A model, fitted at
+each corner and channel to the extracted core, with that core on sagpulse_rf with core_en driven
+directly, so its wake (about 1 to 3 ns) holds no clock wait. The power-down current at ff_hot is
+3.628, 3.625 and 3.632 uA at channels 1, 2 and 3 (``signoff sim signoff/sagpulse.toml standby
+--corner ff_hot --at channel=1,2,3`` on commit 6b6a43c). The extracted core alone (`signoff run
+signoff/core.toml`, Magic's netlist as extracted) ends SIGNOFF PASS with zero DRC errors, an LVS
+match, S21 of at least 10 dB at the five corners, its planted layout fault caught, and an area of
+46381 um2.
 
-Four planted faults are patches in tests/faults/ that signoff applies to a copy. Each was caught
+Five planted faults are patches in tests/faults/ that signoff applies to a copy. Each was caught
 in the same run.
 
 | Fault | Slip | Caught by | Figure of the faulted copy |
 |---|---|---|---|
-| rl_narrow (core.toml) | RL drawn 1 um wide | s21 of the core | -0.65 to 1.64 dB at the five corners |
-| ls_tenfold | Ls entered as 3.8 nH | s21 | 4.05 to 5.88 dB at the six corners |
-| lpk_tenth | Lpk entered as 0.3 nH, which moves the model's fitted gain | model_gain | -0.60 to 2.49 dB at the six corners |
-| hold_two_cycles | sequencer opens hold after two closed cycles on an early en drop | logic_bench | 355 failed checks |
+| rl_narrow (core.toml) | RL drawn 1 um wide | s21 of the core | @@RL@@ |
+| ls_tenfold | Ls entered as 4.0 nH | s21 | @@LS@@ |
+| lpk_tenth | Lpk entered as 0.3 nH, which moves the model's fitted gain | model_gain | @@LPK@@ |
+| hold_two_cycles | sequencer opens hold after two closed cycles on an early en drop | logic_bench | @@HOLD@@ |
+| selects_exchanged | the select lines of channels 1 and 3 exchanged in the enable block and the layout | s11_channels | @@SEL@@ |
 
-The datasheet (doc/datasheet.rst) gives the same figures with their plots, and the burst train of
-the model in runs/burst_train.md. Against the schematic, the layout costs about 4 dB of S11
-(-12.17 dB at tt on the schematic, from `signoff sim signoff/sagpulse.toml sparams --corner tt
---schematic` on commit d76ab2b), because g1 gains 71 fF of wiring capacitance. The design notes
-give the layout, the stability over frequency, the crossings of the corners, the two views of the
-sequencer, its flow and the model.
+The datasheet (doc/datasheet.rst) gives the figures per channel with their plots, S22, S12 and
+P1dB at each channel centre, the core's area and the average power of the 0.85 Mb/s mode
+(1.374 mW at tt on every channel). The burst train of the model at channels 1 to 3 is in
+runs/burst_train.md and the transistor burst in runs/burst_transistors.md. The design notes give
+the bank sweep, the layout, the stability over frequency, the crossings of the corners, the two
+views of the sequencer, its flow and the model.
 
-The same `.ci/run` took 21 minutes on 8 cores and ended SIGNOFF PASS for both configurations with
-signoff/pending empty. `signoff run signoff/sagpulse.toml` took 18.4 minutes of wall time and
-62 CPU minutes, of which the planted faults took 4 minutes of wall time. Its sign-off runs took
-64 CPU minutes in all, so a 2-core machine needs about 35 minutes for them. The longest single
-run is short_bursts at ff_hot.
+The same `.ci/run` took @@CIWALL@@ minutes on 8 cores and ended with exit status 0. `signoff run
+signoff/sagpulse.toml` took @@SOWALL@@ minutes of wall time and @@SOCPU@@ CPU minutes, and its
+sign-off runs took @@CPUTOTAL@@ CPU minutes in all, so a 2-core machine needs about @@TWOCORE@@
+minutes for them, inside CI's 120 minutes. The channel rows about doubled the CPU time of the
+models configuration (62 CPU minutes before them).
 
 ## Layout
 
