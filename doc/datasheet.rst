@@ -1,14 +1,14 @@
 sagpulse datasheet
 ==================
 
-sagpulse is a duty-cycled low-noise amplifier for the receiver of an IEEE 802.15.4a
-impulse-radio ranging chip on channels 1 (3494.4 MHz), 2 (3993.6 MHz) and 3 (4492.8 MHz), each
-499.2 MHz wide, built on IHP SG13G2 1.2 V MOS. Its input stage is an inductively degenerated cascode with a shunt-peaked load, and a
-source follower drives the mixer. A switched input capacitor centres the input match on the
-channel that the host selects. The bias of the input stage and the follower's tail is held on
-a MIM capacitor while the amplifier is off, so it amplifies again within about 9 ns of its enable
-edge. A small sequencer in kit standard cells switches the core, the bias reference and the hold
-switch in order.
+sagpulse is a duty-cycled low-noise amplifier for the receiver of an IEEE 802.15.4a impulse-radio
+ranging chip on channels 1 (3494.4 MHz), 2 (3993.6 MHz) and 3 (4492.8 MHz), each 499.2 MHz wide,
+built on IHP SG13G2 1.2 V MOS. Its input stage is an inductively degenerated cascode with a
+shunt-peaked load, and a source follower drives the mixer. A switched input capacitor centres the
+input match on the channel that the host selects. The bias of the input stage and the follower's
+tail is held on a MIM capacitor while the amplifier is off, so it amplifies again within about 9 ns
+of its enable edge. A small sequencer in kit standard cells switches the core, the bias reference
+and the hold switch in order.
 
 Ports
 -----
@@ -89,14 +89,14 @@ Performance
 
 The figures below are from the extracted layout of the core (Magic, capacitance only) with the
 lumped inductors, the estimated wiring outside the core and the kit's cells for the drivers of the
-testbench. The corners are tt (1.2 V, 25 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C),
-ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C). Each channel is measured over 250 MHz either
-side of its centre. The table and the plots come from the two commands of ``make
-datasheet-plots`` on commit 6b6a43c (``signoff sim signoff/sagpulse.toml sparams noise pulse wake
-p1db`` at the five corners, which runs the rows of channels 1 and 3 as well, then
-doc/plot_datasheet.py, which writes doc/datasheet_channels.rst from that run). The wake at channels 1 and 3 is a wake into that channel from the other outer channel,
-so the whole bank switches on the wake edge. The README gives every row at the six corners of CI,
-the crossing ss_rc_bcs_hot included.
+testbench. The corners are tt (1.2 V, 25 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold
+(1.32 V, -20 C) and ff_hot (1.32 V, 85 C). Each channel is measured over 250 MHz either side of its
+centre. The table and the plots come from the two commands of ``make datasheet-plots`` on commit
+6b6a43c (``signoff sim signoff/sagpulse.toml sparams noise pulse wake p1db`` at the five corners,
+which runs the rows of channels 1 and 3 as well, then doc/plot_datasheet.py, which writes
+doc/datasheet_channels.rst from that run). The wake at channels 1 and 3 is a wake into that channel
+from the other outer channel, so the whole bank switches on the wake edge. The README gives every
+row at the six corners of CI, the crossing ss_rc_bcs_hot included.
 
 .. include:: datasheet_channels.rst
 
@@ -170,9 +170,9 @@ named above gives:
 
 with 12.55 mW on and 1.88 uW in power-down. Each window keeps core_en high for six clock periods
 (48.1 ns) and ref_en for one period more: the en edge, the wake and the 32 ns window end within
-about 42 ns, before the least on time that every wake keeps, so the differences of the wake
-between the channels do not show. The amplifier is on for about 11% of the symbol, so the average is set by the
-active power and the least on time of a wake, not by the power-down current.
+about 42 ns, before the least on time that every wake keeps, so the differences of the wake between
+the channels do not show. The amplifier is on for about 11% of the symbol, so the average is set by
+the active power and the least on time of a wake, not by the power-down current.
 
 Area
 ~~~~

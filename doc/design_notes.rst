@@ -367,9 +367,11 @@ after core_en, and the wake and sleep time constants are fitted to the wake run 
 card is then run on the same decks, and both views are compared on the reference pulse and on a
 pulse centred 0.5 ns after core_en rises. A run takes about 1.5 minutes on one core.
 
-The wake time constant of the model is 0.23 ns at tt (``make burst-train`` on commit db3497a). The analog wake of the core after core_en is
-about 1.2 ns, because M1 and M4 are biased from Chold as soon as their switches close. The wake of
-the whole circuit (8.7 ns at tt) is mostly the clock cycle that en waits before it is sampled.
+The wake time constant of the model is 0.30 ns at tt on channel 2, with a slow tail of 9.9% of the
+gain that settles in 45 ns (model bench of ``make burst-train`` on commit 6b6a43c). The analog wake
+of the core after core_en is 1.32, 2.39 and 2.78 ns at tt on channels 1, 2 and 3, because M1 and M4
+are biased from Chold as soon as their switches close. The wake of the whole circuit (8.94 ns at tt
+on channel 2) is mostly the clock cycle that en waits before it is sampled.
 
 Channels 1 to 3
 ---------------
@@ -476,8 +478,8 @@ meets the S11 budget of the plan (-10 dB at tt, -8 dB at the worst corner) on th
 every channel, so it was built.
 
 The wake table is from sagpulse_rf with core_en driven directly, so it holds no clock wait. A wake
-into channel 1 from channel 3 is the slowest change, 0.87 ns longer than a wake without a change
-at ss_hot, inside the plan's 1 ns. At tt the wakes into channels 2 and 3 from channel 1 are faster than
+into channel 1 from channel 3 is the slowest change, 0.87 ns longer than a wake without a change at
+ss_hot, inside the plan's 1 ns. At tt the wakes into channels 2 and 3 from channel 1 are faster than
 those without a change; their g1 step is 19 to 20 mV against 45 to 55 mV.
 
 The extracted rows miss two budgets of the plan that are not limits: S21 at ss_hot is 10.62 dB at
@@ -506,14 +508,14 @@ xschem/cin_bank.sch, with the reason for every size beside its device:
 - Ls went from 0.38 to 0.40 nH to raise Re(Zin), which the junctions of the switches and the
   bottom plates pull down.
 
-The gate drivers are in the enable block on vdda (xschem/enable.sch): on12 is high on channels 1
-and 2 and on1 on channel 1 alone. Each inverter drives only a gate resistor, so it is small: a
-0.5 um nMOS of minimum length and a 1 um pMOS 0.5 um long, the lengths that leak least at ff_hot. The selects hold
-their level through sleep, so the power-down current gains only the drivers' leakage: the standby
-bench at ff_hot (``signoff sim signoff/sagpulse.toml standby --corner ff_hot --at
-channel=1,2,3`` on commit 6b6a43c) gives 3.628, 3.625 and 3.632 uA at channels 1, 2 and 3,
-against 3.41 uA before the channel register and the bank (``signoff sim standby ff_hot`` on
-commit d76ab2b), inside the plan's 4 uA and the row's 5 uA.
+The gate drivers are in the enable block on vdda (xschem/enable.sch): on12 is high on channels 1 and
+2 and on1 on channel 1 alone. Each inverter drives only a gate resistor, so it is small: a 0.5 um
+nMOS of minimum length and a 1 um pMOS 0.5 um long, the lengths that leak least at ff_hot. The
+selects hold their level through sleep, so the power-down current gains only the drivers' leakage:
+the standby bench at ff_hot (``signoff sim signoff/sagpulse.toml standby --corner ff_hot --at
+channel=1,2,3`` on commit 6b6a43c) gives 3.628, 3.625 and 3.632 uA at channels 1, 2 and 3, against
+3.41 uA before the channel register and the bank (``signoff sim standby ff_hot`` on commit d76ab2b),
+inside the plan's 4 uA and the row's 5 uA.
 
 A fully-on sg13_lv switch makes 4 k T / Ron of thermal noise in .noise (tests/test_switch_noise.py
 runs a 40 um switch with its gate at 1.2 V and compares the output noise with the resistance of
@@ -536,16 +538,15 @@ gain.
 Layout and the re-centred match
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-layout/sagpulse_core.tcl draws the bank at the left end of the core next to lna_in and g1. The
-three MIMs have their top plates on g1, joined on TopMetal1, so no bottom plate sits on g1. The
-switches sit above their MIMs, so x12 and x1 reach the bottom plates on short metal5 tabs, and
-lna_in runs as a TopMetal1 spine on the left edge and a bar over the switches. The bleeders and
-gate resistors stand in one column beside the spine, and the drivers lead the enable rows, so
-on12 and on1 run down the left edge to the gate resistors. The core grew from 269 um by 156.6 um to 296.3 um by
-156.6 um (46381 um2). ``signoff run signoff/core.toml`` gives zero DRC errors and an LVS match.
-The MIMs were resized on the extracted netlist, which re-centred channel 2 as well: its worst S11
-is -10.01 dB (ss_rc_bcs_hot, CI run of commit @@CICOMMIT@@), against -7.71 dB (ff_hot) before
-the bank.
+layout/sagpulse_core.tcl draws the bank at the left end of the core next to lna_in and g1. The three
+MIMs have their top plates on g1, joined on TopMetal1, so no bottom plate sits on g1. The switches
+sit above their MIMs, so x12 and x1 reach the bottom plates on short metal5 tabs, and lna_in runs as
+a TopMetal1 spine on the left edge and a bar over the switches. The bleeders and gate resistors
+stand in one column beside the spine, and the drivers lead the enable rows, so on12 and on1 run down
+the left edge to the gate resistors. The core grew from 269 um by 156.6 um to 296.3 um by 156.6 um
+(46381 um2). ``signoff run signoff/core.toml`` gives zero DRC errors and an LVS match. The MIMs were
+resized on the extracted netlist, which re-centred channel 2 as well: its worst S11 is -10.01 dB
+(ss_rc_bcs_hot, CI run of commit @@CICOMMIT@@), against -7.71 dB (ff_hot) before the bank.
 
 Model at channels 1 to 3
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -883,5 +884,5 @@ Planted faults behind a change of Ls
    (commit 91edf3b) ended with signoff's faults check in error for both. Both patches were written
    again on the current spice/sagpulse_rf.spice, ls_tenfold with 4.0 nH. Before the next CI run a
    copy with each patch applied was run by hand: the sparams bench of ls_tenfold gave s21 of 2.90
-   to 4.78 dB at the six corners, and the model bench of lpk_tenth gave model_gain of -2.25 to 1.14 dB at the six corners of
-   channel 2.
+   to 4.78 dB at the six corners, and the model bench of lpk_tenth gave model_gain of -2.25 to
+   1.14 dB at the six corners of channel 2.

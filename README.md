@@ -17,10 +17,10 @@ channel from the host at every wake.
    d2 --Cc-- g3 (Rg3 to vdda) -- M3 follower (switch in its drain) -- s3 --Cout-- rf_out
    s3 -- M4 tail (gate vb) -- vss
 
- INPUT CAPACITOR BANK (cin_bank, between lna_in and g1)
-   Cfix 0.32p                                  always in           channel 3
-   C12 0.26p -- MS12 30u (gate on12, 20k) -- lna_in   on at 1 and 2  channel 2
-   C1 1.15p  -- MS1 40u (gate on1, 5k)    -- lna_in   on at 1        channel 1
+ INPUT CAPACITOR BANK (cin_bank, from lna_in to g1; every MIM's top plate on g1)
+   Cfix 0.32p, always in                                         alone: channel 3
+   C12 0.26p -- x12 -- MS12 30u (gate from on12 via 20k) -- lna_in   on at channels 1 and 2
+   C1  1.15p -- x1  -- MS1 40u (gate from on1 via 5k)    -- lna_in   on at channel 1
    20k rppd across each switch, so no node floats
 
  HELD BIAS
@@ -177,11 +177,12 @@ models configuration (62 CPU minutes before them).
 
 ![sagpulse_core layout](doc/sagpulse_core_layout.png)
 
-The core is drawn by layout/sagpulse_core.tcl in Magic with the kit's device generators and
-measures 296.3 um by 156.6 um (46381 um2). The input capacitor bank sits at its left end beside
-lna_in and g1, with every MIM's top plate on g1 and the switches on lna_in. M4 and Mref share one row of unit fingers, the reference devices are
-interdigitated, and Mref, M4 and the reference return to one vss landing on separate paths. The
-design notes give the matching, the returns and the extracted capacitance of the RF nets.
+The core is drawn by layout/sagpulse_core.tcl in Magic with the kit's device generators and measures
+296.3 um by 156.6 um (46381 um2). The input capacitor bank sits at its left end beside lna_in and
+g1, with every MIM's top plate on g1 and the switches on lna_in. M4 and Mref share one row of unit
+fingers, the reference devices are interdigitated, and Mref, M4 and the reference return to one vss
+landing on separate paths. The design notes give the matching, the returns and the extracted
+capacitance of the RF nets.
 
 ## Use
 
