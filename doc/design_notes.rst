@@ -357,13 +357,15 @@ leakage would count in the power-down current.
 Behavioural model
 -----------------
 
-The model bench (meas/model_bench.py) runs at every corner on the extracted core. It runs
-sagpulse_rf with its control pins driven through kit cells: an operating point for the held vb, a
-small-signal run for the load of core_en, an S-parameter sweep from 0.1 to 20.5 GHz and a 230 ns
-wake and sleep with a 4 GHz tone. S21 and S11 are each fitted by scikit-rf's vector fitting over
-2 to 7 GHz with one to three complex pole pairs, with and without a constant, and the fit with the
+The model bench (meas/model_bench.py) runs at every corner and channel on the extracted core. It
+runs sagpulse_rf with its control pins driven through kit cells: an operating point for the held
+vb, a small-signal run for the load of core_en, an S-parameter sweep from 0.1 to 20.5 GHz and a
+230 ns wake and sleep with a tone at the channel's centre. S21 and S11 are each fitted by
+scikit-rf's vector fitting over 2 to 7 GHz on channel 2, a window that moves with the channel's
+centre, with one to three complex pole pairs, with and without a constant, and the fit with the
 least error in the channel is kept. The kick that the buffer's bias step puts on rf_out, its delay
-after core_en, and the wake and sleep time constants are fitted to the wake run with scipy. The
+after core_en, the wake and sleep time constants and the slow tail after the wake are fitted to
+the wake run with scipy. The
 card is then run on the same decks, and both views are compared on the reference pulse and on a
 pulse centred 0.5 ns after core_en rises. A run takes about 1.5 minutes on one core.
 
