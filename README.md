@@ -65,7 +65,7 @@ pulse rst_n, raise en and wait for ready, which then follows a full precharge.
 
 Every transistor figure below is from the extracted layout of the core (Magic, capacitance only,
 with the equal fingers of each device merged) with the lumped inductors and the wiring outside the
-core. They come from `.ci/run` on a clean clone of commit @@CICOMMIT@@, whose `signoff run
+core. They come from `.ci/run` on a clean clone of commit aa532b8, whose `signoff run
 signoff/sagpulse.toml` ran every row at the five corners of the lock and at the crossing
 ss_rc_bcs_hot (ss, 1.08 V, 85 C, low-resistance passives), which the project keeps in CI. The rows
 of channel 2 are the specification's first rows; the rows of channels 1 and 3 (names ending in
@@ -154,11 +154,11 @@ in the same run.
 
 | Fault | Slip | Caught by | Figure of the faulted copy |
 |---|---|---|---|
-| rl_narrow (core.toml) | RL drawn 1 um wide | s21 of the core | @@RL@@ |
-| ls_tenfold | Ls entered as 4.0 nH | s21 | @@LS@@ |
-| lpk_tenth | Lpk entered as 0.3 nH, which moves the model's fitted gain | model_gain | @@LPK@@ |
-| hold_two_cycles | sequencer opens hold after two closed cycles on an early en drop | logic_bench | @@HOLD@@ |
-| selects_exchanged | the select lines of channels 1 and 3 exchanged in the enable block and the layout | s11_channels | @@SEL@@ |
+| rl_narrow (core.toml) | RL drawn 1 um wide | s21 of the core | -1.84 to 0.87 dB at the five corners |
+| ls_tenfold | Ls entered as 4.0 nH | s21 | 2.90 to 4.78 dB at the six corners |
+| lpk_tenth | Lpk entered as 0.3 nH, which moves the model's fitted gain | model_gain | -2.25 to 1.14 dB at the six corners |
+| hold_two_cycles | sequencer opens hold after two closed cycles on an early en drop | logic_bench | 684 failed checks |
+| selects_exchanged | the select lines of channels 1 and 3 exchanged in the enable block and the layout | s11_channels | S11 of -5.08 to -2.04 dB at channels 1 and 3, six corners |
 
 The datasheet (doc/datasheet.rst) gives the figures per channel with their plots, S22, S12 and
 P1dB at each channel centre, the core's area and the average power of the 0.85 Mb/s mode
@@ -167,11 +167,13 @@ runs/burst_train.md and the transistor burst in runs/burst_transistors.md. The d
 the bank sweep, the layout, the stability over frequency, the crossings of the corners, the two
 views of the sequencer, its flow and the model.
 
-The same `.ci/run` took @@CIWALL@@ minutes on 8 cores and ended with exit status 0. `signoff run
-signoff/sagpulse.toml` took @@SOWALL@@ minutes of wall time and @@SOCPU@@ CPU minutes, and its
-sign-off runs took @@CPUTOTAL@@ CPU minutes in all, so a 2-core machine needs about @@TWOCORE@@
-minutes for them, inside CI's 120 minutes. The channel rows about doubled the CPU time of the
-models configuration (62 CPU minutes before them).
+The same `.ci/run` took 27.3 minutes on 8 cores and exited with 0: signoff/core.toml ended SIGNOFF
+PASS and signoff/sagpulse.toml SIGNOFF OPEN, with model_wake_pulse_channels its only failure and the
+only row of signoff/pending. `signoff run signoff/sagpulse.toml` took 24.4 minutes of wall time and
+111 CPU minutes, of which the five planted faults took 2.6 minutes of wall time, and the two
+sign-off runs took 112 CPU minutes in all, so a 2-core machine needs about 60 minutes for them,
+inside CI's 120 minutes. The channel rows nearly doubled the CPU time of the models configuration
+(62 CPU minutes before them).
 
 ## Layout
 
