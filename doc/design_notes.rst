@@ -405,7 +405,7 @@ Bank sweep
 cin_bank subcircuit of the schematic core, with the wiring estimated (5 fF on lna_in and on g1,
 and 15 fF of bottom plate per pF of MIM), and runs S-parameters, noise and a held operating point
 at channels 1 to 3, then the extracted core as it stands, and a wake that changes channel. The
-candidates are the plan's lead (a fixed MIM and two switched MIM branches in parallel between
+candidates are the plan's first choice, named lead in the sweep (a fixed MIM and two switched MIM branches in parallel between
 lna_in and g1, each NMOS on the lna_in side at 0 V with an rppd across it and 20 kohm into its
 gate), the same with switches twice as wide, and a shunt bank (the switched branches from g1 to
 vss). Each candidate's MIMs were set to centre channels 3, 2 and 1 on the schematic core. The
@@ -475,8 +475,8 @@ schematic, without the extracted capacitance on g1, each channel's match sits ab
 The shunt bank cannot reach the match at channel 1: the capacitance that it adds from g1 to vss
 divides the gate drive and lowers Re(Zin), so channel 1 reads -4.92 dB of S11 and 4.66 dB of S21
 at tt. The wide switches lower the noise figure of channel 1 by about 0.35 dB, but their
-junctions on lna_in cost 1.3 to 3.3 dB of S11 at tt and raise the noise of channel 3. The lead
-meets the S11 budget of the plan (-10 dB at tt, -8 dB at the worst corner) on the schematic at
+junctions on lna_in cost 1.3 to 3.3 dB of S11 at tt and raise the noise of channel 3. The first
+choice meets the S11 budget of the plan (-10 dB at tt, -8 dB at the worst corner) on the schematic at
 every channel, so it was built.
 
 The wake table is from sagpulse_rf with core_en driven directly, so it holds no clock wait. A wake
