@@ -2,7 +2,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas.channel import Channel  # noqa: E402
+from meas.ngspice import run_batch  # noqa: E402
 from meas.rf import mu_factor, noise_factor  # noqa: E402
 from meas.waveform import MeasureError, boxcar, edge, envelope, environment_number, read_table, window_mean  # noqa: E402
 
@@ -117,21 +117,7 @@ def substitute(netlist, candidate):
 def run_deck(folder, deck, outputs):
     """Run one deck of benches/bank in folder, and fail on any error or missing output."""
     (folder / deck).write_text((DECKS / deck).read_text())
-    for name in outputs:
-        (folder / name).unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=RUN_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{folder.name}/{deck} ran longer than {RUN_MINUTES} minutes") from None
-    log = done.stdout + done.stderr
-    (folder / (Path(deck).stem + ".log")).write_text(log)
-    errors = [line for line in log.splitlines()
-              if "error" in line.lower() or "timestep too small" in line.lower() or "singular matrix" in line.lower()]
-    if done.returncode != 0 or errors:
-        raise MeasureError(f"{folder}/{deck} failed (exit {done.returncode}): {' | '.join(errors[:3])}")
-    for name in outputs:
-        if not (folder / name).is_file():
-            raise MeasureError(f"{folder}/{deck} wrote no {name}")
+    run_batch(folder, deck, outputs, RUN_MINUTES)
 
 
 def read_printed(path):

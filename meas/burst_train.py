@@ -3,7 +3,6 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ from . import pulse
 from .channel import CHANNELS, PRINT_FILE, Channel, evaluated
 from .model import read_card
 from .model_bench import CARD_FILE, CARD_NAME
+from .ngspice import run_batch
 from .waveform import CLOCK_PERIOD, MeasureError, crossings, read_table
 
 BURSTS = 204
@@ -94,18 +94,8 @@ def run(folder, text, init):
     if not (init / ".spiceinit").is_file():
         raise MeasureError(f"{init} holds no .spiceinit, so ngspice would load neither the kit's models nor this one")
     (folder / "train.sp").write_text(text)
-    for name in ("train.txt", PRINT_FILE):
-        (folder / name).unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", "train.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_MINUTES * 60, env={**os.environ, "SPICE_USERINIT_DIR": str(init.resolve())})
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"the train ran longer than {RUN_MINUTES} minutes") from None
-    output = done.stdout + done.stderr
-    (folder / "train.log").write_text(output)
-    errors = [line for line in output.splitlines() if re.search(r"error|timestep too small|singular", line, re.I)]
-    if done.returncode != 0 or errors or not (folder / "train.txt").is_file():
-        raise MeasureError(f"the train run failed (exit {done.returncode}): {' | '.join(errors[:3])}")
+    run_batch(folder, "train.sp", ["train.txt"], RUN_MINUTES, stale=[PRINT_FILE],
+              env={**os.environ, "SPICE_USERINIT_DIR": str(init.resolve())})
 
 
 def measure(folder, rises, falls, offs, vdd, channel):

@@ -16,7 +16,7 @@ OMEGA_SCALE = 2.5e10
 
 # Tolerances of the settling-time fits, in dB from the settled level.
 # The kick on g1 leaves a slow tail after the fast rise (1.1 dB high, falling over tens of ns, at
-# ff_cold on channel 2), which is fitted first and taken out of the envelope before the rise is.
+# ff_cold on channel 2). The rise and the tail are fitted in turn, each with the other taken out.
 WAKE_TOLERANCES_DB = np.linspace(1.0, 2.0, 8)
 TAIL_START = 3e-9  # least time after the delayed edge where the tail is fitted
 TAIL_START_TAUS = 5  # and at least this many wake_tau, so that the fast rise is over
@@ -193,18 +193,21 @@ def wake_taus(time, output, woken, asleep, delay, settle_start, settle_stop, car
     after = np.maximum(centres - start, 0)
     # Stop 2 ns short of the sleep edge, as the settling window does, so that the sleep kick stays out.
     awake = centres < asleep - 2e-9
-    share, tail_tau = 0.0, TAIL_TAU_BOUNDS[1]
-    for _ in range(TAIL_ROUNDS):
+
+    def rise_tau(share, tail_tau):
+        """Time constant of the rise, with the tail taken out of the envelope."""
         fast = ratio / (1 + share * np.exp(-after / tail_tau))
         rise = settling_times(centres[awake], fast[awake], start, WAKE_TOLERANCES_DB, above=True)
-        wake_tau = fit_tau(rise, rise_factors(WAKE_TOLERANCES_DB))
+        return fit_tau(rise, rise_factors(WAKE_TOLERANCES_DB))
+
+    share, tail_tau = 0.0, TAIL_TAU_BOUNDS[1]
+    for _ in range(TAIL_ROUNDS):
+        wake_tau = rise_tau(share, tail_tau)
         slow = ratio / np.maximum(1 - np.exp(-after / wake_tau), 1e-12)
         share, tail_tau = wake_tail(centres, slow, start, min(settle_start, start + TAIL_SPAN),
                                     max(TAIL_START, TAIL_START_TAUS * wake_tau))
-    fast = ratio / (1 + share * np.exp(-after / tail_tau))
-    rise = settling_times(centres[awake], fast[awake], start, WAKE_TOLERANCES_DB, above=True)
     fall = settling_times(centres, ratio, asleep + delay, SLEEP_DEPTHS_DB, above=False)
-    return fit_tau(rise, rise_factors(WAKE_TOLERANCES_DB)), fit_tau(fall, fall_factors(SLEEP_DEPTHS_DB)), share, tail_tau
+    return rise_tau(share, tail_tau), fit_tau(fall, fall_factors(SLEEP_DEPTHS_DB)), share, tail_tau
 
 
 # ENABLE KICK

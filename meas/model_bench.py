@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 from . import model, pulse
 from .benches import _wake_figures
 from .channel import PRINT_FILE, evaluated, requested
+from .ngspice import run_batch
 from .waveform import MeasureError, edge, environment_number, read_table
 
 DECKS = Path(__file__).resolve().parent.parent / "benches" / "model"
@@ -58,22 +58,7 @@ def run_deck(folder, deck, outputs, channel):
     """Run one deck of benches/model in folder on the channel, and fail on any error, missing output or other channel."""
     text = channel_deck((DECKS / deck).read_text(), channel, deck)
     (folder / deck).write_text(text)
-    for name in [*outputs, PRINT_FILE]:
-        (folder / name).unlink(missing_ok=True)
-    log = folder / (Path(deck).stem + ".log")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{folder.name}/{deck} ran longer than {RUN_MINUTES} minutes") from None
-    log.write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).splitlines()
-              if "error" in line.lower() or "timestep too small" in line.lower() or "singular matrix" in line.lower()]
-    if done.returncode != 0 or errors:
-        raise MeasureError(f"{folder.name}/{deck} failed (exit {done.returncode}): {' | '.join(errors[:3])}")
-    for name in outputs:
-        if not (folder / name).is_file():
-            raise MeasureError(f"{folder.name}/{deck} wrote no {name}")
+    run_batch(folder, deck, outputs, RUN_MINUTES, stale=[PRINT_FILE])
     try:
         return evaluated(folder, channel, inductor=folder.name == TRANSISTORS)[1]
     except MeasureError as error:

@@ -10,7 +10,7 @@ import pytest
 from conftest import CASES, ROOT, write_channel, write_table
 from meas import model, model_bench
 from meas.channel import Channel
-from meas.waveform import MeasureError
+from meas.waveform import MeasureError, read_table
 
 OSDI = ROOT / "build" / "model" / "sagpulse.osdi"
 
@@ -260,25 +260,29 @@ wrdata sparams.txt s11 s21
     assert np.allclose(s11, match.response(frequency), rtol=1e-6, atol=1e-9)
 
 
-def test_compiled_model_settles_with_its_time_constant(tmp_path):
-    assert OSDI.is_file(), "build/model/sagpulse.osdi is missing: run make model"
-    flat = model.Rational(0.0, np.array([-1e10 + 1e6j]), np.array([0.0 + 0.0j]))
-    card = model.model_card("fitted", flat, flat, 2e-9, 1e-9, (0.0, 1e-10, 1e-10, 1e-11), 0.6, 30e-15)
-    card = card.replace("gain_direct=0", "gain_direct=1")
-    run_model_deck(tmp_path, card, """ven en 0 pwl(0 0 10n 0 10.01n 1.2 30n 1.2 30.01n 0)
+def step_output(tmp_path, card, enable, stop):
+    """rf_out of the card with 0.1 V on rf_in, 50 ohm on rf_out and en driven by the given source."""
+    run_model_deck(tmp_path, card, f"""ven en 0 {enable}
 vin rf_in 0 dc 0.1
 rload rf_out 0 50
 nmodel rf_in rf_out en 0 fitted
 .control
-tran 10p 50n 0 20p
+tran 10p {stop} 0 20p
 set wr_singlescale
 set wr_vecnames
 let output = v(rf_out)
 wrdata step.txt output
 .endc""")
-    from meas.waveform import read_table
     data = read_table(tmp_path / "step.txt", ["output"])
-    time, output = data["scale"], data["output"]
+    return data["scale"], data["output"]
+
+
+def test_compiled_model_settles_with_its_time_constant(tmp_path):
+    assert OSDI.is_file(), "build/model/sagpulse.osdi is missing: run make model"
+    flat = model.Rational(0.0, np.array([-1e10 + 1e6j]), np.array([0.0 + 0.0j]))
+    card = model.model_card("fitted", flat, flat, 2e-9, 1e-9, (0.0, 1e-10, 1e-10, 1e-11), 0.6, 30e-15)
+    card = card.replace("gain_direct=0", "gain_direct=1")
+    time, output = step_output(tmp_path, card, "pwl(0 0 10n 0 10.01n 1.2 30n 1.2 30.01n 0)", "50n")
     # vin is the whole port voltage and S11 = 0, so a1 = 0.1 V and the settled output is 0.1 V
     assert np.interp(10.005e-9 + 2e-9, time, output) == pytest.approx(0.1 * (1 - math.exp(-1)), rel=0.02)
     assert np.interp(10.005e-9 + 10e-9, time, output) == pytest.approx(0.1, rel=0.01)
@@ -291,20 +295,7 @@ def test_compiled_model_follows_its_slow_tail(tmp_path):
     card = model.model_card("fitted", flat, flat, 0.2e-9, 0.2e-9, (0.0, 1e-10, 1e-10, 1e-11), 0.6, 30e-15,
                             (0.2, 10e-9))
     card = card.replace("gain_direct=0", "gain_direct=1")
-    run_model_deck(tmp_path, card, """ven en 0 pwl(0 0 10n 0 10.01n 1.2)
-vin rf_in 0 dc 0.1
-rload rf_out 0 50
-nmodel rf_in rf_out en 0 fitted
-.control
-tran 10p 60n 0 20p
-set wr_singlescale
-set wr_vecnames
-let output = v(rf_out)
-wrdata step.txt output
-.endc""")
-    from meas.waveform import read_table
-    data = read_table(tmp_path / "step.txt", ["output"])
-    time, output = data["scale"], data["output"]
+    time, output = step_output(tmp_path, card, "pwl(0 0 10n 0 10.01n 1.2)", "60n")
     # 0.1 V settled, 20 % above it as the rise ends, e^-1 of that 10 ns later
     assert np.interp(10.005e-9 + 2e-9, time, output) == pytest.approx(0.1 * (1 + 0.2 * math.exp(-0.2)), rel=0.02)
     assert np.interp(10.005e-9 + 10e-9, time, output) == pytest.approx(0.1 * (1 + 0.2 * math.exp(-1)), rel=0.01)
