@@ -548,7 +548,7 @@ stand in one column beside the spine, and the drivers lead the enable rows, so o
 the left edge to the gate resistors. The core grew from 269 um by 156.6 um to 296.3 um by 156.6 um
 (46381 um2). ``signoff run signoff/core.toml`` gives zero DRC errors and an LVS match. The MIMs were
 resized on the extracted netlist, which re-centred channel 2 as well: its worst S11 is -10.01 dB
-(ss_rc_bcs_hot, CI run of commit aa532b8), against -7.71 dB (ff_hot) before the bank.
+(ss_rc_bcs_hot, CI run of commit a11ad61), against -7.71 dB (ff_hot) before the bank.
 
 Model at channels 1 to 3
 ~~~~~~~~~~~~~~~~~~~~~~~~

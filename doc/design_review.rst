@@ -61,7 +61,7 @@ plan for channels 1 to 3 added R19 to R25.
        benches/logic_bench.sv), cases with one- and two-cycle en pulses and
        twenty short bursts each followed by 1 us off. The planted fault
        hold_two_cycles (an early en drop opens hold after two closed cycles)
-       gives 684 failures there in the CI run of commit aa532b8.
+       gives 684 failures there in the CI run of commit a11ad61.
    * - R6
      - With en low for exactly one cycle, the sleep row cut the reference
        while the wake row kept it.

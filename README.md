@@ -65,7 +65,7 @@ pulse rst_n, raise en and wait for ready, which then follows a full precharge.
 
 Every transistor figure below is from the extracted layout of the core (Magic, capacitance only,
 with the equal fingers of each device merged) with the lumped inductors and the wiring outside the
-core. They come from `.ci/run` on a clean clone of commit aa532b8, whose `signoff run
+core. They come from `.ci/run` on a clean clone of commit a11ad61, whose `signoff run
 signoff/sagpulse.toml` ran every row at the five corners of the lock and at the crossing
 ss_rc_bcs_hot (ss, 1.08 V, 85 C, low-resistance passives), which the project keeps in CI. The rows
 of channel 2 are the specification's first rows; the rows of channels 1 and 3 (names ending in
@@ -167,13 +167,17 @@ runs/burst_train.md and the transistor burst in runs/burst_transistors.md. The d
 the bank sweep, the layout, the stability over frequency, the crossings of the corners, the two
 views of the sequencer, its flow and the model.
 
-The same `.ci/run` took 27.3 minutes on 8 cores and exited with 0: signoff/core.toml ended SIGNOFF
+The same `.ci/run` took 25.7 minutes on 8 cores and exited with 0: signoff/core.toml ended SIGNOFF
 PASS and signoff/sagpulse.toml SIGNOFF OPEN, with model_wake_pulse_channels its only failure and the
-only row of signoff/pending. `signoff run signoff/sagpulse.toml` took 24.4 minutes of wall time and
-111 CPU minutes, of which the five planted faults took 2.6 minutes of wall time, and the two
-sign-off runs took 112 CPU minutes in all, so a 2-core machine needs about 60 minutes for them,
-inside CI's 120 minutes. The channel rows nearly doubled the CPU time of the models configuration
-(62 CPU minutes before them).
+only row of signoff/pending. `signoff run signoff/sagpulse.toml` took 22.5 minutes of wall time and
+98 CPU minutes, of which the five planted faults took 2.7 minutes of wall time, and the two sign-off
+runs took 99 CPU minutes in all, so a 2-core machine needs about 50 minutes for them and about 55
+for the whole of `.ci/run`, inside CI's 120 minutes. The channel rows raised the CPU time of the
+models configuration by about 60% (62 CPU minutes before them). The run before it, on commit
+aa532b8, which differs in the ngspice runner now shared by the model bench, the burst train and the
+bank sweep, in the model's rise fit written in one place and in documents, took 27.3 minutes and 112
+CPU minutes; the rows compared between the two (fidelity, S11, S21, NF, wake, the model's wake rows
+and the five faults) gave the same figures.
 
 ## Layout
 
@@ -224,7 +228,7 @@ its final netlist is the one that the decks and the co-simulation read.
 | layout/ | core layout script, the EXTBlock step and the layout plot |
 | flow/ | the sequencer's OpenROAD flow (logic_flow.sh, its settings and constraints in flow/orfs/, the report reader), CDL writer and the SPICE and initial-state generators for the sequencer, and the finger merge of the extracted core |
 | benches/ | ngspice decks, the model bench's decks in benches/model/, the bank sweep and its decks in benches/bank/, the sequencer's testbench and reset test with their runner (logic_bench.sv, logic_reset.sv, logic_run.py), and the configurations of the runs outside CI (crossings, transistor burst, bank sweep) |
-| meas/ | measurements run as the benches' post steps, the model fit and the model bench, and the burst train |
+| meas/ | measurements run as the benches' post steps, the model fit and the model bench, the burst train, and the ngspice batch runner that the last two and the bank sweep share |
 | tests/ | tests of the measurements, the fit, the channel plan, the inductor and switch models and the netlist steps, with cases in tests/cases/ written by tests/make_cases.py, the five planted faults of CI in tests/faults/, and there too a planted copy of the model bench run outside CI (model_decks_channel2) |
 | signoff/ | sign-off configurations (sagpulse.toml, core.toml), locked limits and the pending list |
 | doc/ | datasheet with its plots, its generated tables and their script, the average-power script, design review, design notes and the layout plot |
