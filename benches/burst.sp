@@ -14,34 +14,38 @@ sagpulse first pulse after a wake from 1 us off, from reset with Chold empty
 .param tc = {twake + 60n}
 .param apulse = 10m
 
+* HOST DRIVE
+* Each pin is driven by a source with 30 ps ramps through about the output resistance of a kit
+* inv_4 (its Liberty delay grows by 0.73 ns per pF). The co-simulated sequencer reads its pins
+* through an adc_bridge, which draws no current, so the pins carry no capacitance of their own.
+* A few femtofarads there doubled the time steps of every clock cycle for their RC corners.
+.param tedge = 30p
+.param rdrive = 1k
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
-vbench vbench 0 {vdd}
 
-* CLOCK, 124.8 MHZ THROUGH TWO KIT INVERTERS
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {tclk/2 - 100p} {tclk})
-xclk1 clk_b clk_src vbench 0 sg13g2_inv_1
-xclk2 clk clk_b vbench 0 sg13g2_inv_4
+* CLOCK, 124.8 MHZ
+vclk clk_drive 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2 - tedge} {tclk})
+rclk clk_drive clk {rdrive}
 
 * RESET AND ENABLE
-* A synchronous host launches both tlaunch after a rising clock edge, through the same two
-* inverters as the clock, so they are sampled one whole cycle later.
-* rst_n is released after edge 2 and the 256-cycle precharge runs with en low. en rises after
-* edge 260, falls 25 cycles later, and rises again 125 cycles (1.0016 us) after that, at twake.
-vrst rst_src 0 pwl(0 0 {2*tclk + tlaunch} 0 {2*tclk + tlaunch + 100p} {vdd})
-xrst1 rst_b rst_src vbench 0 sg13g2_inv_1
-xrst2 rst_n rst_b vbench 0 sg13g2_inv_1
-ven en_src 0 pwl(0 0 {260*tclk + tlaunch} 0 {260*tclk + tlaunch + 100p} {vdd} {285*tclk + tlaunch} {vdd}
-+ {285*tclk + tlaunch + 100p} 0 {twake} 0 {twake + 100p} {vdd})
-xen1 en_b en_src vbench 0 sg13g2_inv_1
-xen2 en en_b vbench 0 sg13g2_inv_1
+* A synchronous host launches both tlaunch after a rising clock edge, so they are sampled one whole
+* cycle later. rst_n is released after edge 2 and the 256-cycle precharge runs with en low. en
+* rises after edge 260, falls 25 cycles later, and rises again 125 cycles (1.0016 us) after that,
+* at twake.
+vrst rst_drive 0 pwl(0 0 {2*tclk + tlaunch} 0 {2*tclk + tlaunch + tedge} {vdd})
+rrst rst_drive rst_n {rdrive}
+ven en_drive 0 pwl(0 0 {260*tclk + tlaunch} 0 {260*tclk + tlaunch + tedge} {vdd} {285*tclk + tlaunch} {vdd}
++ {285*tclk + tlaunch + tedge} 0 {twake} 0 {twake + tedge} {vdd})
+ren en_drive en {rdrive}
 
 * CHANNEL CODE, 01 CHANNEL 1, 10 CHANNEL 2, 11 CHANNEL 3
-vch_1 ch_1_b 0 {channel == 1 ? vdd : 0}
-xch_1 ch_1 ch_1_b vbench 0 sg13g2_inv_1
-vch_0 ch_0_b 0 {channel == 2 ? vdd : 0}
-xch_0 ch_0 ch_0_b vbench 0 sg13g2_inv_1
+vch_1 ch_1_drive 0 {channel == 1 ? 0 : vdd}
+rch_1 ch_1_drive ch_1 {rdrive}
+vch_0 ch_0_drive 0 {channel == 2 ? 0 : vdd}
+rch_0 ch_0_drive ch_0 {rdrive}
 
 * REFERENCE PULSES, CENTRED 60 NS AFTER EACH EN EDGE
 * The first follows the precharge and the second the wake from 1 us off.

@@ -13,59 +13,66 @@ sagpulse wake after 20 short bursts, each followed by 1 us off, from reset with 
 .param twake = {t1 + 20*period}
 .param atone = 10m
 
+* The tone starts 12 ns ahead of the last en edge and lasts ttone with its ramps. The post step
+* reads the settled level over its last 50 ns and needs it to run at least 100 ns past the edge.
+.param ttone = 262n
+
+* HOST DRIVE
+* Each pin is driven by a source with 30 ps ramps through about the output resistance of a kit
+* inv_4 (its Liberty delay grows by 0.73 ns per pF). The co-simulated sequencer reads its pins
+* through an adc_bridge, which draws no current, so the pins carry no capacitance of their own.
+* A few femtofarads there doubled the time steps of every clock cycle for their RC corners.
+.param tedge = 30p
+.param rdrive = 1k
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
-vbench vbench 0 {vdd}
 
-* CLOCK, 124.8 MHZ THROUGH TWO KIT INVERTERS
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {tclk/2 - 100p} {tclk})
-xclk1 clk_b clk_src vbench 0 sg13g2_inv_1
-xclk2 clk clk_b vbench 0 sg13g2_inv_4
+* CLOCK, 124.8 MHZ
+vclk clk_drive 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2 - tedge} {tclk})
+rclk clk_drive clk {rdrive}
 
 * RESET AND ENABLE
-* A synchronous host launches both tlaunch after a rising clock edge, through the same two
-* inverters as the clock.
-* rst_n is released after edge 2 and the 256-cycle precharge runs with en low. From edge 262 en
-* is high for one and two cycles in turn, every 133 cycles, so each short burst is followed by
-* at least 131 cycles (1.05 us) with en low. The twenty-first rise, at twake, is the wake.
-vrst rst_src 0 pwl(0 0 {2*tclk + tlaunch} 0 {2*tclk + tlaunch + 100p} {vdd})
-xrst1 rst_b rst_src vbench 0 sg13g2_inv_1
-xrst2 rst_n rst_b vbench 0 sg13g2_inv_1
-ven en_src 0 pwl(0 0
-+ {t1} 0 {t1 + 100p} {vdd} {t1 + tclk} {vdd} {t1 + tclk + 100p} 0
-+ {t1 + 1*period} 0 {t1 + 1*period + 100p} {vdd} {t1 + 1*period + 2*tclk} {vdd} {t1 + 1*period + 2*tclk + 100p} 0
-+ {t1 + 2*period} 0 {t1 + 2*period + 100p} {vdd} {t1 + 2*period + tclk} {vdd} {t1 + 2*period + tclk + 100p} 0
-+ {t1 + 3*period} 0 {t1 + 3*period + 100p} {vdd} {t1 + 3*period + 2*tclk} {vdd} {t1 + 3*period + 2*tclk + 100p} 0
-+ {t1 + 4*period} 0 {t1 + 4*period + 100p} {vdd} {t1 + 4*period + tclk} {vdd} {t1 + 4*period + tclk + 100p} 0
-+ {t1 + 5*period} 0 {t1 + 5*period + 100p} {vdd} {t1 + 5*period + 2*tclk} {vdd} {t1 + 5*period + 2*tclk + 100p} 0
-+ {t1 + 6*period} 0 {t1 + 6*period + 100p} {vdd} {t1 + 6*period + tclk} {vdd} {t1 + 6*period + tclk + 100p} 0
-+ {t1 + 7*period} 0 {t1 + 7*period + 100p} {vdd} {t1 + 7*period + 2*tclk} {vdd} {t1 + 7*period + 2*tclk + 100p} 0
-+ {t1 + 8*period} 0 {t1 + 8*period + 100p} {vdd} {t1 + 8*period + tclk} {vdd} {t1 + 8*period + tclk + 100p} 0
-+ {t1 + 9*period} 0 {t1 + 9*period + 100p} {vdd} {t1 + 9*period + 2*tclk} {vdd} {t1 + 9*period + 2*tclk + 100p} 0
-+ {t1 + 10*period} 0 {t1 + 10*period + 100p} {vdd} {t1 + 10*period + tclk} {vdd} {t1 + 10*period + tclk + 100p} 0
-+ {t1 + 11*period} 0 {t1 + 11*period + 100p} {vdd} {t1 + 11*period + 2*tclk} {vdd} {t1 + 11*period + 2*tclk + 100p} 0
-+ {t1 + 12*period} 0 {t1 + 12*period + 100p} {vdd} {t1 + 12*period + tclk} {vdd} {t1 + 12*period + tclk + 100p} 0
-+ {t1 + 13*period} 0 {t1 + 13*period + 100p} {vdd} {t1 + 13*period + 2*tclk} {vdd} {t1 + 13*period + 2*tclk + 100p} 0
-+ {t1 + 14*period} 0 {t1 + 14*period + 100p} {vdd} {t1 + 14*period + tclk} {vdd} {t1 + 14*period + tclk + 100p} 0
-+ {t1 + 15*period} 0 {t1 + 15*period + 100p} {vdd} {t1 + 15*period + 2*tclk} {vdd} {t1 + 15*period + 2*tclk + 100p} 0
-+ {t1 + 16*period} 0 {t1 + 16*period + 100p} {vdd} {t1 + 16*period + tclk} {vdd} {t1 + 16*period + tclk + 100p} 0
-+ {t1 + 17*period} 0 {t1 + 17*period + 100p} {vdd} {t1 + 17*period + 2*tclk} {vdd} {t1 + 17*period + 2*tclk + 100p} 0
-+ {t1 + 18*period} 0 {t1 + 18*period + 100p} {vdd} {t1 + 18*period + tclk} {vdd} {t1 + 18*period + tclk + 100p} 0
-+ {t1 + 19*period} 0 {t1 + 19*period + 100p} {vdd} {t1 + 19*period + 2*tclk} {vdd} {t1 + 19*period + 2*tclk + 100p} 0
-+ {twake} 0 {twake + 100p} {vdd})
-xen1 en_b en_src vbench 0 sg13g2_inv_1
-xen2 en en_b vbench 0 sg13g2_inv_1
+* A synchronous host launches both tlaunch after a rising clock edge. rst_n is released after
+* edge 2 and the 256-cycle precharge runs with en low. From edge 262 en is high for one and two
+* cycles in turn, every 133 cycles, so each short burst is followed by at least 131 cycles
+* (1.05 us) with en low. The twenty-first rise, at twake, is the wake.
+vrst rst_drive 0 pwl(0 0 {2*tclk + tlaunch} 0 {2*tclk + tlaunch + tedge} {vdd})
+rrst rst_drive rst_n {rdrive}
+ven en_drive 0 pwl(0 0
++ {t1} 0 {t1 + tedge} {vdd} {t1 + tclk} {vdd} {t1 + tclk + tedge} 0
++ {t1 + 1*period} 0 {t1 + 1*period + tedge} {vdd} {t1 + 1*period + 2*tclk} {vdd} {t1 + 1*period + 2*tclk + tedge} 0
++ {t1 + 2*period} 0 {t1 + 2*period + tedge} {vdd} {t1 + 2*period + tclk} {vdd} {t1 + 2*period + tclk + tedge} 0
++ {t1 + 3*period} 0 {t1 + 3*period + tedge} {vdd} {t1 + 3*period + 2*tclk} {vdd} {t1 + 3*period + 2*tclk + tedge} 0
++ {t1 + 4*period} 0 {t1 + 4*period + tedge} {vdd} {t1 + 4*period + tclk} {vdd} {t1 + 4*period + tclk + tedge} 0
++ {t1 + 5*period} 0 {t1 + 5*period + tedge} {vdd} {t1 + 5*period + 2*tclk} {vdd} {t1 + 5*period + 2*tclk + tedge} 0
++ {t1 + 6*period} 0 {t1 + 6*period + tedge} {vdd} {t1 + 6*period + tclk} {vdd} {t1 + 6*period + tclk + tedge} 0
++ {t1 + 7*period} 0 {t1 + 7*period + tedge} {vdd} {t1 + 7*period + 2*tclk} {vdd} {t1 + 7*period + 2*tclk + tedge} 0
++ {t1 + 8*period} 0 {t1 + 8*period + tedge} {vdd} {t1 + 8*period + tclk} {vdd} {t1 + 8*period + tclk + tedge} 0
++ {t1 + 9*period} 0 {t1 + 9*period + tedge} {vdd} {t1 + 9*period + 2*tclk} {vdd} {t1 + 9*period + 2*tclk + tedge} 0
++ {t1 + 10*period} 0 {t1 + 10*period + tedge} {vdd} {t1 + 10*period + tclk} {vdd} {t1 + 10*period + tclk + tedge} 0
++ {t1 + 11*period} 0 {t1 + 11*period + tedge} {vdd} {t1 + 11*period + 2*tclk} {vdd} {t1 + 11*period + 2*tclk + tedge} 0
++ {t1 + 12*period} 0 {t1 + 12*period + tedge} {vdd} {t1 + 12*period + tclk} {vdd} {t1 + 12*period + tclk + tedge} 0
++ {t1 + 13*period} 0 {t1 + 13*period + tedge} {vdd} {t1 + 13*period + 2*tclk} {vdd} {t1 + 13*period + 2*tclk + tedge} 0
++ {t1 + 14*period} 0 {t1 + 14*period + tedge} {vdd} {t1 + 14*period + tclk} {vdd} {t1 + 14*period + tclk + tedge} 0
++ {t1 + 15*period} 0 {t1 + 15*period + tedge} {vdd} {t1 + 15*period + 2*tclk} {vdd} {t1 + 15*period + 2*tclk + tedge} 0
++ {t1 + 16*period} 0 {t1 + 16*period + tedge} {vdd} {t1 + 16*period + tclk} {vdd} {t1 + 16*period + tclk + tedge} 0
++ {t1 + 17*period} 0 {t1 + 17*period + tedge} {vdd} {t1 + 17*period + 2*tclk} {vdd} {t1 + 17*period + 2*tclk + tedge} 0
++ {t1 + 18*period} 0 {t1 + 18*period + tedge} {vdd} {t1 + 18*period + tclk} {vdd} {t1 + 18*period + tclk + tedge} 0
++ {t1 + 19*period} 0 {t1 + 19*period + tedge} {vdd} {t1 + 19*period + 2*tclk} {vdd} {t1 + 19*period + 2*tclk + tedge} 0
++ {twake} 0 {twake + tedge} {vdd})
+ren en_drive en {rdrive}
 
 * CHANNEL CODE, 01 CHANNEL 1, 10 CHANNEL 2, 11 CHANNEL 3
-vch_1 ch_1_b 0 {channel == 1 ? vdd : 0}
-xch_1 ch_1 ch_1_b vbench 0 sg13g2_inv_1
-vch_0 ch_0_b 0 {channel == 2 ? vdd : 0}
-xch_0 ch_0 ch_0_b vbench 0 sg13g2_inv_1
+vch_1 ch_1_drive 0 {channel == 1 ? 0 : vdd}
+rch_1 ch_1_drive ch_1 {rdrive}
+vch_0 ch_0_drive 0 {channel == 2 ? 0 : vdd}
+rch_0 ch_0_drive ch_0 {rdrive}
 
 * RF WINDOW
-* A 10 mV tone from 50 ns before the last en edge to 250 ns after it, with 2 ns ramps, and zero elsewhere.
-vamp amp 0 pwl(0 0 {twake - 52n} 0 {twake - 50n} {atone} {twake + 248n} {atone} {twake + 250n} 0)
+* A 10 mV tone at fc with 2 ns ramps, and zero elsewhere.
+vamp amp 0 pwl(0 0 {twake - 12n} 0 {twake - 10n} {atone} {twake - 14n + ttone} {atone} {twake - 12n + ttone} 0)
 bsrc src 0 v = 'v(amp) * cos(2*pi*fc*time)'
 rsrc src rf_in 50
 rload rf_out 0 50
@@ -76,7 +83,7 @@ cmixer rf_out 0 100f
 
 xdut rf_in rf_out clk rst_n en ch_1 ch_0 ready vdda vddd 0 sagpulse_cosim
 
-.tran 100p {twake + 251n} 0 1n
+.tran 100p {twake - 11n + ttone} 0 1n
 .control
 let lg_ohms = @r.xdut.xrf.xlg.r1[resistance]
 let lg_henry = @l.xdut.xrf.xlg.l1[inductance]

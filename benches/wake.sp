@@ -13,48 +13,53 @@ sagpulse wake-up after 1 us off into the channel, from reset with Chold empty, t
 .param twake = {410*tclk + tlaunch}
 .param atone = 10m
 
+* The tone starts 12 ns ahead of the en edge and lasts ttone with its ramps. The post step reads the
+* settled level over its last 50 ns and needs it to run at least 100 ns past the edge. 262 ns leaves
+* room for the slow gain tail of the bank.
+.param ttone = 262n
+
+* HOST DRIVE
+* Each pin is driven by a source with 30 ps ramps through about the output resistance of a kit
+* inv_4 (its Liberty delay grows by 0.73 ns per pF). The co-simulated sequencer reads its pins
+* through an adc_bridge, which draws no current, so the pins carry no capacitance of their own.
+* A few femtofarads there doubled the time steps of every clock cycle for their RC corners.
+.param tedge = 30p
+.param rdrive = 1k
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
-vbench vbench 0 {vdd}
 
-* CLOCK, 124.8 MHZ THROUGH TWO KIT INVERTERS
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {tclk/2 - 100p} {tclk})
-xclk1 clk_b clk_src vbench 0 sg13g2_inv_1
-xclk2 clk clk_b vbench 0 sg13g2_inv_4
+* CLOCK, 124.8 MHZ
+vclk clk_drive 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2 - tedge} {tclk})
+rclk clk_drive clk {rdrive}
 
 * RESET AND ENABLE
-* A synchronous host launches both tlaunch after a rising clock edge, through the same two
-* inverters as the clock, so wake_ns holds the whole cycle before en is sampled.
-* rst_n is released after edge 2 and the 256-cycle precharge runs with en low. en rises after
-* edge 260, stays high for 25 cycles (200 ns), and rises again 125 cycles (1.0016 us) after it
-* falls, at twake.
-vrst rst_src 0 pwl(0 0 {2*tclk + tlaunch} 0 {2*tclk + tlaunch + 100p} {vdd})
-xrst1 rst_b rst_src vbench 0 sg13g2_inv_1
-xrst2 rst_n rst_b vbench 0 sg13g2_inv_1
-ven en_src 0 pwl(0 0 {260*tclk + tlaunch} 0 {260*tclk + tlaunch + 100p} {vdd} {285*tclk + tlaunch} {vdd}
-+ {285*tclk + tlaunch + 100p} 0 {twake} 0 {twake + 100p} {vdd})
-xen1 en_b en_src vbench 0 sg13g2_inv_1
-xen2 en en_b vbench 0 sg13g2_inv_1
+* A synchronous host launches both tlaunch after a rising clock edge, so wake_ns holds the whole
+* cycle before en is sampled. rst_n is released after edge 2 and the 256-cycle precharge runs with
+* en low. en rises after edge 260, stays high for 25 cycles (200 ns), and rises again 125 cycles
+* (1.0016 us) after it falls, at twake.
+vrst rst_drive 0 pwl(0 0 {2*tclk + tlaunch} 0 {2*tclk + tlaunch + tedge} {vdd})
+rrst rst_drive rst_n {rdrive}
+ven en_drive 0 pwl(0 0 {260*tclk + tlaunch} 0 {260*tclk + tlaunch + tedge} {vdd} {285*tclk + tlaunch} {vdd}
++ {285*tclk + tlaunch + tedge} 0 {twake} 0 {twake + tedge} {vdd})
+ren en_drive en {rdrive}
 
 * CHANNEL CODE, 01 CHANNEL 1, 10 CHANNEL 2, 11 CHANNEL 3
-* ch selects first_channel from reset and the channel itself from twake, launched and buffered as en.
+* ch selects first_channel from reset and the channel itself from twake, launched with en.
 * Channels 1 and 3 thus start on each other, and every switch of the bank moves on the wake edge.
 .param ch_1_first = {first_channel == 1 ? 0 : vdd}
 .param ch_0_first = {first_channel == 2 ? 0 : vdd}
 .param ch_1_wake = {channel == 1 ? 0 : vdd}
 .param ch_0_wake = {channel == 2 ? 0 : vdd}
-vch_1 ch_1_src 0 pwl(0 {ch_1_first} {twake} {ch_1_first} {twake + 100p} {ch_1_wake})
-xch_1a ch_1_b ch_1_src vbench 0 sg13g2_inv_1
-xch_1b ch_1 ch_1_b vbench 0 sg13g2_inv_1
-vch_0 ch_0_src 0 pwl(0 {ch_0_first} {twake} {ch_0_first} {twake + 100p} {ch_0_wake})
-xch_0a ch_0_b ch_0_src vbench 0 sg13g2_inv_1
-xch_0b ch_0 ch_0_b vbench 0 sg13g2_inv_1
+vch_1 ch_1_drive 0 pwl(0 {ch_1_first} {twake} {ch_1_first} {twake + tedge} {ch_1_wake})
+rch_1 ch_1_drive ch_1 {rdrive}
+vch_0 ch_0_drive 0 pwl(0 {ch_0_first} {twake} {ch_0_first} {twake + tedge} {ch_0_wake})
+rch_0 ch_0_drive ch_0 {rdrive}
 
 * RF WINDOW
-* A 10 mV tone at fc from 10 ns before the en edge to 250 ns after it, with 2 ns ramps, and zero elsewhere.
-* The tone costs most of the run's time steps, so it starts only just ahead of the edge.
-vamp amp 0 pwl(0 0 {twake - 12n} 0 {twake - 10n} {atone} {twake + 248n} {atone} {twake + 250n} 0)
+* A 10 mV tone at fc with 2 ns ramps, and zero elsewhere.
+vamp amp 0 pwl(0 0 {twake - 12n} 0 {twake - 10n} {atone} {twake - 14n + ttone} {atone} {twake - 12n + ttone} 0)
 bsrc src 0 v = 'v(amp) * cos(2*pi*fc*time)'
 rsrc src rf_in 50
 rload rf_out 0 50
@@ -65,7 +70,7 @@ cmixer rf_out 0 100f
 
 xdut rf_in rf_out clk rst_n en ch_1 ch_0 ready vdda vddd 0 sagpulse_cosim
 
-.tran 100p {twake + 251n} {250*tclk} 1n
+.tran 100p {twake - 11n + ttone} {250*tclk} 1n
 .control
 let lg_ohms = @r.xdut.xrf.xlg.r1[resistance]
 let lg_henry = @l.xdut.xrf.xlg.l1[inductance]
