@@ -14,10 +14,14 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* CLOCK, 124.8 MHZ THROUGH TWO KIT INVERTERS
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {tclk/2 - 100p} {tclk})
-xclk1 clk_b clk_src vbench 0 sg13g2_inv_1
-xclk2 clk clk_b vbench 0 sg13g2_inv_4
+* CLOCK, 124.8 MHZ INTO THE CLOCK GATE
+* The clock gate's CLK pin is the only load on clk. The source and its resistance stand in for a
+* kit inv_4, whose edge into that pin is 27 ps (10 to 90%) and whose Liberty delay grows by
+* 0.73 ns per pF.
+.param tedge = 30p
+.param rdrive = 1k
+vclk clk_drive 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2 - tedge} {tclk})
+rclk clk_drive clk {rdrive}
 
 * RESET AND ENABLE
 * The sequencer starts in its on state, set by .ic after precharge, so rst_n and en stay high.
