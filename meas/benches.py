@@ -1,17 +1,19 @@
 import math
+from typing import NamedTuple
 
 import numpy as np
 
 from . import pulse, rf
 from .channel import PRINT_FILE, Channel, evaluated, read_print
 from .waveform import (CLOCK_PERIOD, MeasureError, boxcar, crossings, edge, envelope, environment_number, phasor,
-                       read_table, run_file, uniform, value_at, window_mean)
+                       last_exit, read_table, run_file, uniform, value_at, window_mean)
 
 PRECHARGE_CYCLES = 256
 BURST_PULSE_DELAY = 60e-9
 BURST_MIN_GAIN_DB = 10.0
 WAKE_TOLERANCE_DB = 1.0
 WAKE_SETTLED = 50e-9
+CORE_BANDS_DB = {"settled_gain_ns": 0.5, "analog_wake_ns": 1.0}  # from core_en, last exit from the band
 STANDBY_AFTER_SLEEP = 1e-6
 OP_DEVICES = ("m1", "m2", "m3", "m4", "mref")
 
@@ -31,6 +33,15 @@ class Incomplete(MeasureError):
     def __init__(self, message, figures):
         super().__init__(message)
         self.figures = figures
+
+
+class SettledTone(NamedTuple):
+    centres: np.ndarray
+    amplitude: np.ndarray  # of the output
+    settled: float  # mean output envelope over the settled window
+    level: float  # mean source envelope over the same window
+    start: float
+    stop: float
 
 
 def _table(name, columns):
@@ -173,7 +184,8 @@ def _step(time, value, when, carrier):
     return float(excursion[np.argmax(np.abs(excursion))])
 
 
-def _wake_figures(time, source, output, woken, carrier):
+def _settled_tone(time, source, output, woken, carrier):
+    """Output envelope of the tone, its mean over the settled window at the end of the tone, and that window."""
     centres, tone = envelope(time, source, carrier)
     on = centres[tone > 0.5 * np.max(tone)]
     if len(on) == 0 or on[0] > woken or on[-1] < woken + WAKE_SETTLED + 50e-9:
@@ -185,18 +197,58 @@ def _wake_figures(time, source, output, woken, carrier):
     settled = window_mean(centres, amplitude, settle_start, settle_stop)
     if settled <= 0:
         raise MeasureError("the output carries no tone")
-    watched = (centres >= woken) & (centres <= settle_stop)
-    error_db = 20 * np.log10(np.maximum(amplitude[watched], 1e-30) / settled)
+    tone_level = window_mean(centres, tone, settle_start, settle_stop)
+    return SettledTone(centres, amplitude, settled, tone_level, settle_start, settle_stop)
+
+
+def _wake_figures(time, source, output, woken, carrier):
+    tone = _settled_tone(time, source, output, woken, carrier)
+    return _tone_wake_figures(tone, woken), tone.start
+
+
+def _tone_wake_figures(tone, woken):
+    watched = (tone.centres >= woken) & (tone.centres <= tone.stop)
+    error_db = 20 * np.log10(np.maximum(tone.amplitude[watched], 1e-30) / tone.settled)
     outside = np.nonzero(np.abs(error_db) > WAKE_TOLERANCE_DB)[0]
     if len(outside) == 0:
         raise MeasureError("the output envelope is within 1 dB already at the en edge, so the amplifier was not off")
-    last = float(centres[watched][outside[-1]])
-    if last >= settle_start:
+    last = float(tone.centres[watched][outside[-1]])
+    if last >= tone.start:
         raise MeasureError(f"the output envelope never settles: it is outside 1 dB at {last * 1e9:.5g} ns, "
                            f"within the last 50 ns of the tone")
+    return {"wake_ns": (last - woken) * 1e9, "wake_gain_db": 20 * math.log10(2 * tone.settled / tone.level)}
 
-    tone_level = window_mean(centres, tone, settle_start, settle_stop)
-    return {"wake_ns": (last - woken) * 1e9, "wake_gain_db": 20 * math.log10(2 * settled / tone_level)}, settle_start
+
+def core_edge(time, core_en, vdd, woken, settle_start):
+    """The last rising 50% crossing of core_en after the en edge and before the settled window."""
+    rises = crossings(time, core_en, 0.5 * vdd, rising=True)
+    rises = rises[(rises > woken) & (rises < settle_start)]
+    if len(rises) == 0:
+        raise MeasureError(f"core_en has no rising edge between the en edge at {woken * 1e9:.5g} ns and the settled "
+                           f"window at {settle_start * 1e9:.5g} ns")
+    return float(rises[-1])
+
+
+def core_settling(tone, core_woken):
+    """Time from core_en's rise to the last exit of the output envelope from each band around its settled value.
+
+    Returns the figures of the bands that it leaves for good before the settled window, and a message for each other.
+    """
+    watched = (tone.centres >= core_woken) & (tone.centres <= tone.stop)
+    times = tone.centres[watched]
+    error_db = 20 * np.log10(np.maximum(tone.amplitude[watched], 1e-30) / tone.settled)
+    figures, problems = {}, []
+    for name, band in CORE_BANDS_DB.items():
+        last = last_exit(times, error_db, band)
+        if last is None:
+            problems.append(f"the output envelope is within {band:g} dB already at the core_en edge, so the amplifier "
+                            f"was not off and {name} is not judged")
+        elif last >= tone.start:
+            problems.append(f"the output envelope never settles within {band:g} dB: it comes back at {last * 1e9:.5g} ns, "
+                            f"within the last 50 ns of the tone, so {name} is not judged")
+        else:
+            figures[name] = (last - core_woken) * 1e9
+    return figures, problems
 
 
 def reflection_db(time, source, port, carrier, start, stop):
@@ -251,8 +303,14 @@ def wake():
                                     woken - CLOCK_PERIOD / 2),
                                    (channel.number, "wake", woken + CLOCK_PERIOD / 2, time[-1])])
 
-    wake_figures, settle_start = _wake_figures(time, data["source"], data["output"], woken, channel.centre)
-    figures |= {"first_channel": first.number} | wake_figures
+    tone = _settled_tone(time, data["source"], data["output"], woken, channel.centre)
+    settle_start = tone.start
+    figures |= {"first_channel": first.number} | _tone_wake_figures(tone, woken)
+    try:
+        core_figures, core_faults = core_settling(tone, core_edge(time, data["core_en"], vdd, woken, settle_start))
+    except MeasureError as error:
+        core_figures, core_faults = {}, [str(error)]
+    figures |= core_figures
     figures["wake_match_db"] = reflection_db(time, data["source"], data["input"], channel.centre, settle_start,
                                              settle_start + WAKE_SETTLED)
     figures |= {"g1_step_mv": _step(time, data["g1"], woken, channel.centre) * 1e3,
@@ -260,7 +318,10 @@ def wake():
     faults = (_rail_faults(time, data, vdd, sleep - ON_WINDOW, sleep, True, "on phase before sleep")
               + _rail_faults(time, data, vdd, woken - OFF_WINDOW, woken, False, "off time")
               + _rail_faults(time, data, vdd, settle_start, settle_start + WAKE_SETTLED, True, "on phase after the wake"))
-    return _judge_off_state(figures, faults, _off_current(time, data["idda"], woken), ["wake_ns"])
+    _judge_off_state(figures, faults, _off_current(time, data["idda"], woken), ["wake_ns", *CORE_BANDS_DB])
+    if core_faults:
+        raise Incomplete("; ".join(core_faults), figures)
+    return figures
 
 
 def short_bursts():

@@ -101,6 +101,22 @@ def edge(time, value, name, rising=True, which=0):
         raise MeasureError(f"{name} has only {len(found)} {'rising' if rising else 'falling'} edges") from None
 
 
+def last_exit(time, error, band):
+    """Where |error| comes back inside band for the last time, interpolated to the band's edge.
+
+    None where error never leaves the band, and the last time where it is still outside at the end.
+    """
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if len(outside) == 0:
+        return None
+    index = int(outside[-1])
+    if index + 1 == len(time):
+        return float(time[index])
+    level = math.copysign(band, error[index])
+    fraction = (level - error[index]) / (error[index + 1] - error[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
 def value_at(time, value, when):
     if not time[0] <= when <= time[-1]:
         raise MeasureError(f"{when * 1e9:.4g} ns lies outside the run ({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")

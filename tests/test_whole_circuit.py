@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from conftest import assert_failed, write_channel, write_table
-from meas import pulse
+from meas import benches, pulse
 from meas.channel import Channel
-from meas.waveform import CLOCK_PERIOD
+from meas.waveform import CLOCK_PERIOD, MeasureError, last_exit
 
 VDD = 1.2
 LAUNCH = 1e-9
@@ -93,15 +93,18 @@ WAKE_ON, WAKE_SLEEP, WAKE = 100e-9, 250e-9, 1300e-9
 
 
 def wake_case(folder, gain_of, g1_kick=8e-3, vb_kick=-3e-3, off_amps=1e-6, stuck=None, sleep=WAKE_SLEEP, amplifies_off=False,
-              channel=2, first_channel=None, codes=None, reflection=0.2j, carrier=None):
-    """A wake into channel from first_channel (the deck's choice where None), with the code change at the wake."""
+              channel=2, first_channel=None, codes=None, reflection=0.2j, carrier=None, lag=0.0):
+    """A wake into channel from first_channel (the deck's choice where None), with the code change at the wake.
+
+    The gain starts lag after the en edge.
+    """
     first_channel = {1: 3, 2: 2, 3: 1}[channel] if first_channel is None else first_channel
     carrier = Channel(channel).centre if carrier is None else carrier
     time = np.concatenate((np.arange(0, WAKE - 60e-9, 0.5e-9), np.arange(WAKE - 60e-9, WAKE + 251e-9, 4e-12)))
     source = tone_window(time, WAKE, carrier, lead=10e-9)
     reflected = abs(reflection) * tone_window(time, WAKE, carrier, np.angle(reflection), lead=10e-9)
-    after = np.maximum(time - WAKE, 0)
-    output = gain_of(after) * source * ((time > WAKE) | amplifies_off)
+    after = np.maximum(time - WAKE - lag, 0)
+    output = gain_of(after) * source * ((time > WAKE + lag) | amplifies_off)
     kicked = time > WAKE + 5e-9
     decay = np.exp(-np.maximum(time - WAKE - 5e-9, 0) / 12e-9)
     edges = [(WAKE_ON, sleep), (WAKE, None)]
@@ -238,6 +241,103 @@ def test_wake_with_a_code_off_its_rails_fails(tmp_path, run):
     result = run("wake", channel=3)
     assert_failed(result)
     assert "off both rails" in result.stderr
+
+
+# WAKE FROM CORE_EN
+
+CORE_LAG = 10e-9  # core_en follows en in control_nets
+# The envelope, a boxcar over one carrier period, ripples at twice the carrier where the amplitude
+# moves, which shifts a band exit on these slopes by up to 0.04 ns.
+EXIT_TOLERANCE = 0.05
+
+
+def band_exit(band_db, tau, rising):
+    """When a first-order rise, or an overshoot of half the level, comes back within band_db for good."""
+    if rising:
+        return tau * math.log(1 / (1 - 10 ** (-band_db / 20))) * 1e9
+    return tau * math.log(0.5 / (10 ** (band_db / 20) - 1)) * 1e9
+
+
+@pytest.mark.parametrize("rising, tau", [(True, 6e-9), (False, 10e-9)])
+def test_core_wake_of_a_known_settling(tmp_path, run, rising, tau):
+    gain = first_order(tau) if rising else (lambda after: 5 * (1 + 0.5 * np.exp(-after / tau)))
+    wake_case(tmp_path, gain, lag=CORE_LAG)
+    result = run("wake")
+    assert result.code == 0, result.stderr
+    assert result.figures["settled_gain_ns"] == pytest.approx(band_exit(0.5, tau, rising), abs=EXIT_TOLERANCE)
+    assert result.figures["analog_wake_ns"] == pytest.approx(band_exit(1.0, tau, rising), abs=EXIT_TOLERANCE)
+    assert result.figures["wake_ns"] == pytest.approx(band_exit(1.0, tau, rising) + CORE_LAG * 1e9, abs=EXIT_TOLERANCE)
+
+
+def test_core_wake_takes_the_last_exit_of_a_tail(tmp_path, run):
+    # A bump of 10% (0.83 dB) from 60 ns, falling to nothing at 80 ns, leaves the 0.5 dB band and not
+    # the 1 dB one. It is back within 0.5 dB (5.93%) at 80 - 20 x 0.593 ns.
+    def gain(after):
+        bump = 0.1 * np.clip((80e-9 - after) / 20e-9, 0, 1) * (after > 60e-9)
+        return first_order(2e-9)(after) * (1 + bump)
+
+    wake_case(tmp_path, gain, lag=CORE_LAG)
+    result = run("wake")
+    assert result.code == 0, result.stderr
+    assert result.figures["settled_gain_ns"] == pytest.approx(80 - 20 * (10 ** (0.5 / 20) - 1) / 0.1, abs=EXIT_TOLERANCE)
+    assert result.figures["analog_wake_ns"] == pytest.approx(band_exit(1.0, 2e-9, True), abs=EXIT_TOLERANCE)
+
+
+def test_core_wake_outside_half_a_db_in_the_settled_window_prints_no_settled_gain(tmp_path, run):
+    # a ripple of 7% (0.6 dB) that lasts, inside 1 dB
+    wake_case(tmp_path, lambda after: first_order(2e-9)(after) * (1 + 0.07 * np.sin(2 * math.pi * after / 40e-9)), lag=CORE_LAG)
+    result = run("wake")
+    assert result.code != 0
+    assert "settled_gain_ns" not in result.figures
+    assert "analog_wake_ns" in result.figures and "wake_ns" in result.figures
+    assert "0.5 dB" in result.stderr
+
+
+def test_core_wake_without_a_core_en_edge_fails(tmp_path, run):
+    wake_case(tmp_path, first_order(6e-9), lag=CORE_LAG, stuck=("core_en", 0.0, WAKE, WAKE + 251e-9))
+    result = run("wake")
+    assert result.code != 0
+    assert "settled_gain_ns" not in result.figures and "analog_wake_ns" not in result.figures
+    assert "core_en" in result.stderr
+
+
+def test_core_edge_is_the_rise_after_a_fall():
+    time = np.arange(0, 300e-9, 10e-12)
+    core_en = step(time, 50e-9) - step(time, 120e-9) + step(time, 150e-9)
+    assert benches.core_edge(time, core_en, VDD, 100e-9, 200e-9) == pytest.approx(150e-9, abs=1e-12)
+    with pytest.raises(MeasureError):
+        benches.core_edge(time, core_en, VDD, 100e-9, 140e-9)
+
+
+def test_last_exit_interpolates_to_the_band_edge():
+    time = np.linspace(0, 10, 11)
+    assert last_exit(time, 2.0 - 0.2 * time, 1.0) == pytest.approx(5.0)
+    assert last_exit(time, 0.2 * time - 2.0, 0.5) == pytest.approx(7.5)
+    assert last_exit(time, 0 * time, 0.5) is None
+    assert last_exit(time, 0.1 * time, 0.5) == 10
+
+
+def test_core_wake_without_a_core_en_column_fails(tmp_path, run):
+    wake_case(tmp_path, first_order(6e-9), lag=CORE_LAG)
+    text = (tmp_path / "wake.txt").read_text().splitlines()
+    column = text[0].split().index("core_en")
+    rows = [" ".join(word for index, word in enumerate(line.split()) if index != column) for line in text]
+    (tmp_path / "wake.txt").write_text("\n".join(rows) + "\n")
+    result = run("wake")
+    assert_failed(result)
+    assert "core_en" in result.stderr
+
+
+@pytest.mark.parametrize("word", ["1.2#@!0e+00", "nan"])
+def test_core_wake_with_a_garbled_core_en_fails(tmp_path, run, word):
+    wake_case(tmp_path, first_order(6e-9), lag=CORE_LAG)
+    text = (tmp_path / "wake.txt").read_text().splitlines()
+    column = text[0].split().index("core_en")
+    row = text[len(text) // 2].split()
+    row[column] = word
+    text[len(text) // 2] = " ".join(row)
+    (tmp_path / "wake.txt").write_text("\n".join(text) + "\n")
+    assert_failed(run("wake"))
 
 
 # BURST
