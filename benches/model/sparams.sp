@@ -1,4 +1,4 @@
-sagpulse S-parameters for the model fit, 0.1 to 20 GHz
+sagpulse S-parameters for the model fit, 1.5 to 7.6 GHz
 .include dut.spice
 
 .param channel = 2
@@ -27,7 +27,9 @@ v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 cmixer rf_out 0 100f
 
 .control
-sp dec 200 0.1G 20.5G
+* The fit windows of channels 1 to 3 span 1.5 to 7.5 GHz, and the sweep covers them on the grid of
+* 200 points a decade from 0.1 GHz.
+sp dec 200 1.49623566G 7.58577575G
 set wr_singlescale
 set wr_vecnames
 let s11 = s_1_1

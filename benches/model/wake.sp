@@ -8,9 +8,14 @@ sagpulse wake and sleep of sagpulse_rf, tone at the channel's centre, Chold at i
 .csparam channel = {channel}
 .csparam fc = {fc}
 .param atone = 10m
-.param twake = 20n
-.param tsleep = 180n
-.param tstop = 230n
+.param tp = {1/499.2e6}
+* The off-state output is flat from 3 ns, once the tone's ramp is over. The wake follows at 20 ns
+* less 7 Tp, a whole number of carrier periods on every channel, so that the tone meets the edge at
+* the phase that the fits were made with: the fitted rise moves by 0.01 ns with that phase.
+* The envelope falls 30 dB within 3 ns of the sleep edge, so the run stops 10 ns after it.
+.param twake = {20n - 7*tp}
+.param tsleep = {twake + 160n}
+.param tstop = {tsleep + 10n}
 
 * SUPPLIES
 vdda vdda 0 {vdd}

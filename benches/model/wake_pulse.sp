@@ -8,7 +8,8 @@ sagpulse reference pulse on the wake transient, Chold at its on-state value
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
 .csparam channel = {channel}
 .csparam fc = {fc}
-.param twake = 20n
+* The window read runs from 8 Tp before the pulse's centre, which leaves 0.5 ns ahead of it.
+.param twake = 16n
 .param tc = {twake + 0.5n}
 .param apulse = 10m
 
@@ -37,15 +38,14 @@ rsrc src rf_in 50
 rload rf_out 0 50
 cmixer rf_out 0 100f
 
-.tran 2p {tc + 40n} 0 5p
+.tran 2p {tc + 37n} 0 5p
 .control
-save src rf_out core_en
+save src rf_out
 run
 let source = v(src)
 let output = v(rf_out)
-let enable = v(core_en)
 set wr_singlescale
 set wr_vecnames
-wrdata wake_pulse.txt source output enable
+wrdata wake_pulse.txt source output
 .endc
 .end
