@@ -230,15 +230,39 @@ mos xm1 n 2 0.13 100 44 12 bot 1.0
 mos xm2 n 2 0.13 50 56.75 15.8 top 1.0
 
 # g1 is a bar under M1 on metal2 to metal4, kept 1.2 um from the src plate and off
-# metal5 under the src pin, to hold down its capacitance to src
-r metal2 43.25 8 95.05 11.75
-plate 43.25 8.1 95.05 10.8 2 4
+# metal5 under the src pin, to hold down its capacitance to src. The bar is only as tall as
+# the gate contacts need, which takes back about as much capacitance as Ckick adds to g1.
+r metal2 43.25 9.6 95.05 11.75
+plate 43.25 9.7 95.05 10.8 2 4
 plate 43.25 8.1 45.5 10.8 4 5
 r metal5 39 8 45.5 10.8
-res xrb 0.5 9.5 41.5 20.5
+# Rb grew upwards to 10 k, so its g1 pad stays on the bar
+res xrb 0.5 19 41.5 25.25
 set rb $R(xrb)
 stack [lindex $rb 0] [lindex $rb 2] 2 5
 r metal5 41.1 8 41.9 [expr {[lindex $rb 2] + 0.3}]
+
+# KICK COMPENSATION
+# Ckick sits above the g1 bar with its top plate on g1, and its bottom plate feeds the two halves
+# of Rkick, which stand between Ckick and the cg drop of M2. core_en_b comes from the channel on
+# metal5 at y 47, below the bias rows.
+set ckick [mim xckick 4.85 43.6 17.0]
+r metal6 40.6 8.0 42.24 22.25
+r metal6 40.6 18.4 [expr {[lindex $ckick 0] + 0.5}] 22.25
+res xrkick1 0.5 19.25 51.0 29.0
+res xrkick2 0.5 19.25 54.0 29.0
+set rk1 $R(xrkick1)
+set rk2 $R(xrkick2)
+stack 51.0 [lindex $rk1 2] 2 5
+r metal5 48.5 [expr {[lindex $rk1 2] - 0.35}] 51.35 [expr {[lindex $rk1 2] + 0.35}]
+r metal2 50.85 [expr {[lindex $rk1 1] - 0.15}] 54.15 [expr {[lindex $rk1 1] + 0.15}]
+r metal2 53.85 [expr {[lindex $rk2 2] - 0.15}] 55.65 [expr {[lindex $rk2 2] + 0.15}]
+cut via2 55.5 [lindex $rk2 2]
+r metal3 55.35 [expr {[lindex $rk2 2] - 0.15}] 55.65 47.15
+lappend SEG [list 55.5 [lindex $rk2 2] 47 core_en_b 0]
+cut via3 55.5 47
+cut via4 55.5 47
+r metal5 55.3 46.7 159.1 47.3
 
 # src: bar over M1 up to TopMetal1, out at the bottom edge
 plate 44.15 12.15 95.15 13.85 3 5
@@ -644,6 +668,11 @@ foreach {n xl} {sel1 155.7 sel3 156.4} {
 # on12 and on1 down the left edge to the gate resistors of the bank
 wire -23.6 $bottom_pad $Y(on12) on12
 wire -26.0 [lindex $R(xrg1) 2] $Y(on1) on1
+
+# core_en_b down to the metal5 run of the kick compensation, right of the nMOS row
+wire 158.9 47 $Y(core_en_b) core_en_b
+cut via3 158.9 47
+cut via4 158.9 47
 
 # cg to the top plate of CCG, vb to the top plate of CH
 cut via3 167.5 $Y(cg)

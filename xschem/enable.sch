@@ -17,6 +17,7 @@ C {opin.sym} -600 -320 0 0 {name=p8 lab=hold_on}
 C {opin.sym} -600 -280 0 0 {name=p9 lab=hold_on_b}
 C {opin.sym} -600 -80 0 0 {name=p72 lab=on12}
 C {opin.sym} -600 -40 0 0 {name=p73 lab=on1}
+C {opin.sym} -600 0 0 0 {name=p98 lab=core_en_b}
 C {iopin.sym} -600 -240 0 0 {name=p10 lab=vdda}
 C {iopin.sym} -600 -200 0 0 {name=p11 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MI1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -24,7 +25,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=p12 sig_type=std_logic lab=core_en_b}
 C {lab_pin.sym} -20 0 0 0 {name=p13 sig_type=std_logic lab=core_en}
 C {lab_pin.sym} 20 30 0 1 {name=p14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=p15 sig_type=std_logic lab=vss}
-T {pre-driver, small load on core_en} 60 -20 0 0 0.2 0.2 {}
+T {pre-driver, small load on core_en; also drives the kick compensation through its 20 k} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=MI1P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 30 0 1 {name=p16 sig_type=std_logic lab=core_en_b}
 C {lab_pin.sym} 430 0 0 0 {name=p17 sig_type=std_logic lab=core_en}

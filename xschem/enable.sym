@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 260 80 260 {}
-L 4 -80 -20 -80 260 {}
-L 4 80 -20 80 260 {}
+L 4 -80 280 80 280 {}
+L 4 -80 -20 -80 280 {}
+L 4 80 -20 80 280 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=core_en dir=in}
 L 4 -100 0 -80 0 {}
 T {core_en} -75 -6 0 0 0.2 0.2 {}
@@ -56,5 +56,8 @@ T {on12} 75 214 0 1 0.2 0.2 {}
 B 5 97.5 237.5 102.5 242.5 {name=on1 dir=out}
 L 4 80 240 100 240 {}
 T {on1} 75 234 0 1 0.2 0.2 {}
+B 5 97.5 257.5 102.5 262.5 {name=core_en_b dir=out}
+L 4 80 260 100 260 {}
+T {core_en_b} 75 254 0 1 0.2 0.2 {}
 T {@symname} -30 -40 0 0 0.2 0.2 {}
 T {@name} -30 -60 0 0 0.2 0.2 {}

@@ -12,10 +12,11 @@ C {ipin.sym} -400 -100 0 0 {name=p6 lab=vb}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
 C {opin.sym} -400 -20 0 0 {name=p101 lab=g1}
 C {opin.sym} -400 20 0 0 {name=p102 lab=d1}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=Rb w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {ipin.sym} -400 60 0 0 {name=p103 lab=core_en_b}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=Rb w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 1 {name=p10 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 0 -70 0 1 {name=p11 sig_type=std_logic lab=g1}
-T {5 k, Rb (Cin + Cgs) from 4 to 14 ns over the channels for the wake} 90 -120 0 0 0.2 0.2 {}
+T {10 k: with Ckick cancelling the wake kick Rb no longer sets the settling, and 10 k beside the 20 k of Rkick loads g1 less than 5 k did} 90 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1 l=0.13u w=200u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=p12 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 380 0 0 0 {name=p13 sig_type=std_logic lab=g1}
@@ -36,3 +37,15 @@ C {sg13g2_pr/cap_cmim.sym} 400 -700 0 0 {name=Cpk model=cap_cmim w=5.7u l=5.7u m
 C {lab_pin.sym} 400 -730 0 1 {name=p22 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 400 -670 0 1 {name=p23 sig_type=std_logic lab=vss}
 T {50 fF moves the load peak down, so channel 1 keeps 10.6 dB at ss_hot while channel 3 gives up what it has to spare} 490 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -100 0 0 {name=Ckick model=cap_cmim w=4.85u l=4.85u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -130 0 1 {name=p24 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 800 -70 0 1 {name=p25 sig_type=std_logic lab=kick}
+T {36 fF from core_en_b: core_en_b falls with the wake and takes about the charge that M1's gate gives g1 as d1 rises} 890 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 100 0 0 {name=Rkick1 w=0.5u l=19.25u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 70 0 1 {name=p26 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 800 130 0 1 {name=p27 sig_type=std_logic lab=kick_mid}
+T {20 k in two halves: Ckick looks like 20 k to g1 at RF, and 0.7 ns with Ckick follows the rise of cg} 890 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=Rkick2 w=0.5u l=19.25u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 270 0 1 {name=p28 sig_type=std_logic lab=kick_mid}
+C {lab_pin.sym} 800 330 0 1 {name=p29 sig_type=std_logic lab=core_en_b}
+T {as Rkick1} 890 280 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 160 80 160 {}
-L 4 -80 -20 -80 160 {}
-L 4 80 -20 80 160 {}
+L 4 -80 180 80 180 {}
+L 4 -80 -20 -80 180 {}
+L 4 80 -20 80 180 {}
 B 5 97.5 17.5 102.5 22.5 {name=src dir=inout}
 L 4 80 20 100 20 {}
 T {src} 75 14 0 1 0.2 0.2 {}
@@ -35,5 +35,8 @@ T {g1} -75 114 0 0 0.2 0.2 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=d1 dir=out}
 L 4 -100 140 -80 140 {}
 T {d1} -75 134 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=core_en_b dir=in}
+L 4 -100 160 -80 160 {}
+T {core_en_b} -75 154 0 0 0.2 0.2 {}
 T {@symname} -30 -40 0 0 0.2 0.2 {}
 T {@name} -30 -60 0 0 0.2 0.2 {}

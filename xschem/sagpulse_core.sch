@@ -71,3 +71,5 @@ C {lab_pin.sym} -400 80 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -400 0 0 1 {name=l45 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 600 620 0 1 {name=l46 sig_type=std_logic lab=on12}
 C {lab_pin.sym} 600 640 0 1 {name=l47 sig_type=std_logic lab=on1}
+C {lab_pin.sym} -100 160 0 0 {name=l48 sig_type=std_logic lab=core_en_b}
+C {lab_pin.sym} 600 660 0 1 {name=l49 sig_type=std_logic lab=core_en_b}
