@@ -224,3 +224,23 @@ bank-sweep: build
 	echo >> build/bank-sweep/table.md
 	$(PYTHON) benches/bank_sweep.py wake-table build/bank-sweep/wake >> build/bank-sweep/table.md
 	cat build/bank-sweep/table.md
+
+# WAKE KICK SWEEP
+# Outside CI. The candidates for the cure of the wake kick are added to the extracted core with their
+# wiring estimated, and the core as drawn runs as it stands: a sleep and a wake with a tone at
+# channels 1 to 3, then S-parameters and noise. make kick-sweep KICK_CORNERS=tt,ss_cold,...
+# KICK_CANDIDATES="netlist ..." runs others.
+KICK_CONFIG := benches/kick_sweep.toml
+KICK_CORNERS ?= tt,ff_cold,ss_hot
+KICK_CANDIDATES ?=
+export KICK_CANDIDATES
+
+.PHONY: kick-sweep
+kick-sweep: build
+	rm -rf build/kick-sweep
+	signoff sim $(KICK_CONFIG) kick_wake --corner $(KICK_CORNERS) --samples 0 -j 2 --out build/kick-sweep/wake
+	signoff sim $(KICK_CONFIG) kick_small --corner $(KICK_CORNERS) --samples 0 -j 2 --out build/kick-sweep/small
+	$(PYTHON) benches/kick_sweep.py table wake build/kick-sweep/wake > build/kick-sweep/table.md
+	echo >> build/kick-sweep/table.md
+	$(PYTHON) benches/kick_sweep.py table small build/kick-sweep/small >> build/kick-sweep/table.md
+	cat build/kick-sweep/table.md

@@ -24,6 +24,8 @@ CASES = {
                            "fc = 3.4944000000e+09\n"
                            "lg_ohms = 9.88#@!1832318e+00\n"
                            "lg_henry = 4.5000000000e-09\n",
+    # A figures file of the kick sweep cut off in its first row
+    "kick_figures_garbled.json": '{"corner": "tt", "kind": "wake", "figures": {"netlist_ch1_settled_gain_ns": 3.0',
     # A clock buffer ahead of the clock gate, as clock-tree synthesis could place it
     "clk_buffer.v": "module sagpulse_seq (clk, rst_n, en, core_en);\n"
                     " input clk;\n"
