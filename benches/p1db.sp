@@ -23,29 +23,23 @@ vsel3 sel3_b 0 {channel == 3 ? 0 : vdd}
 xsel3 sel3 sel3_b vbench 0 sg13g2_inv_1
 
 * STEPPED TONE
-* Open-circuit amplitude of the 50 ohm source, -40 to -5 dBm available in 1 dB steps of 5 ns from 12 ns.
-* The first step starts at 2 ns to settle. The measurement reads the last 10 carrier periods of each step.
+* Open-circuit amplitude of the 50 ohm source, -40 to -5 dBm available in 1 dB steps of 5 ns from 50 ns.
+* The first step starts at 40 ns to settle. The measurement reads the last 10 carrier periods of each step.
 vamp amp 0 pwl(
-+ 0 0 1.8n 0 2n 0.00632456 16.8n 0.00632456 17n 0.00709627
-+ 21.8n 0.00709627 22n 0.00796214 26.8n 0.00796214 27n 0.00893367 31.8n 0.00893367
-+ 32n 0.0100237 36.8n 0.0100237 37n 0.0112468 41.8n 0.0112468 42n 0.0126191
-+ 46.8n 0.0126191 47n 0.0141589 51.8n 0.0141589 52n 0.0158866 56.8n 0.0158866
-+ 57n 0.017825 61.8n 0.017825 62n 0.02 66.8n 0.02 67n 0.0224404
-+ 71.8n 0.0224404 72n 0.0251785 76.8n 0.0251785 77n 0.0282508 81.8n 0.0282508
-+ 82n 0.0316979 86.8n 0.0316979 87n 0.0355656 91.8n 0.0355656 92n 0.0399052
-+ 96.8n 0.0399052 97n 0.0447744 101.8n 0.0447744 102n 0.0502377 106.8n 0.0502377
-+ 107n 0.0563677 111.8n 0.0563677 112n 0.0632456 116.8n 0.0632456 117n 0.0709627
-+ 121.8n 0.0709627 122n 0.0796214 126.8n 0.0796214 127n 0.0893367 131.8n 0.0893367
-+ 132n 0.100237 136.8n 0.100237 137n 0.112468 141.8n 0.112468 142n 0.126191
-+ 146.8n 0.126191 147n 0.141589 151.8n 0.141589 152n 0.158866 156.8n 0.158866
-+ 157n 0.17825 161.8n 0.17825 162n 0.2 166.8n 0.2 167n 0.224404
-+ 171.8n 0.224404 172n 0.251785 176.8n 0.251785 177n 0.282508 181.8n 0.282508
-+ 182n 0.316979 186.8n 0.316979 187n 0.355656 )
-
-* P1dB moves with the carrier's phase against the steps (by 0.09 dB at tt on channel 2), so tphase
-* holds the phase of the datasheet's runs, whose steps started 38 ns later.
-.param tphase = 38n
-bsrc src 0 v = 'v(amp) * cos(2*pi*fc*(time + tphase))'
++ 0 0 39.8n 0 40n 0.00632456 54.8n 0.00632456 55n 0.00709627 59.8n 0.00709627
++ 60n 0.00796214 64.8n 0.00796214 65n 0.00893367 69.8n 0.00893367 70n 0.0100237 74.8n 0.0100237
++ 75n 0.0112468 79.8n 0.0112468 80n 0.0126191 84.8n 0.0126191 85n 0.0141589 89.8n 0.0141589
++ 90n 0.0158866 94.8n 0.0158866 95n 0.017825 99.8n 0.017825 100n 0.02 104.8n 0.02
++ 105n 0.0224404 109.8n 0.0224404 110n 0.0251785 114.8n 0.0251785 115n 0.0282508 119.8n 0.0282508
++ 120n 0.0316979 124.8n 0.0316979 125n 0.0355656 129.8n 0.0355656 130n 0.0399052 134.8n 0.0399052
++ 135n 0.0447744 139.8n 0.0447744 140n 0.0502377 144.8n 0.0502377 145n 0.0563677 149.8n 0.0563677
++ 150n 0.0632456 154.8n 0.0632456 155n 0.0709627 159.8n 0.0709627 160n 0.0796214 164.8n 0.0796214
++ 165n 0.0893367 169.8n 0.0893367 170n 0.100237 174.8n 0.100237 175n 0.112468 179.8n 0.112468
++ 180n 0.126191 184.8n 0.126191 185n 0.141589 189.8n 0.141589 190n 0.158866 194.8n 0.158866
++ 195n 0.17825 199.8n 0.17825 200n 0.2 204.8n 0.2 205n 0.224404 209.8n 0.224404
++ 210n 0.251785 214.8n 0.251785 215n 0.282508 219.8n 0.282508 220n 0.316979 224.8n 0.316979
++ 225n 0.355656 )
+bsrc src 0 v = 'v(amp) * cos(2*pi*fc*time)'
 rsrc src rf_in 50
 rload rf_out 0 50
 cmixer rf_out 0 100f
@@ -60,7 +54,7 @@ let lg_henry = @l.xdut.xlg.l1[inductance]
 print channel fc lg_ohms lg_henry > channel.txt
 
 save src rf_out
-tran 2p 193n 7n 5p
+tran 2p 231n 45n 5p
 let source = v(src)
 let output = v(rf_out)
 set wr_singlescale

@@ -67,7 +67,7 @@ def noise_figures(frequency, input_noise, celsius, band):
 
 # COMPRESSION
 
-P1DB_START = 12e-9
+P1DB_START = 50e-9
 P1DB_STEP = 5e-9
 P1DB_LEVELS_DBM = np.arange(-40.0, -4.5, 1.0)
 P1DB_PERIODS = 10  # the last whole carrier periods of each step
