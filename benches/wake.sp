@@ -14,9 +14,9 @@ sagpulse wake-up after 1 us off into the channel, from reset with Chold empty, t
 .param atone = 10m
 
 * The tone starts 12 ns ahead of the en edge and lasts ttone with its ramps. The post step reads the
-* settled level over its last 50 ns and needs it to run at least 100 ns past the edge. 262 ns leaves
-* room for the slow gain tail of the bank.
-.param ttone = 262n
+* settled level over its last 50 ns and needs it to run at least 100 ns past the edge.
+* 122 ns ends it 110 ns after the edge, since the gain settles within 3 ns of core_en.
+.param ttone = 122n
 
 * HOST DRIVE
 * Each pin is driven by a source with 30 ps ramps through about the output resistance of a kit

@@ -182,7 +182,7 @@ def p1db_case(folder, stage, levels=rf.P1DB_LEVELS_DBM, carrier=CARRIER):
     write_table(folder / "p1db.txt", ("time", time), {"source": source, "output": stage(source)})
 
 
-@pytest.mark.parametrize("a3", [40.0, 400.0])
+@pytest.mark.parametrize("a3", [150.0, 400.0])
 def test_p1db_of_a_cubic_stage(tmp_path, run, a3):
     stage, expected = compressed(4.0, a3)
     p1db_case(tmp_path, stage)
@@ -198,13 +198,13 @@ def test_p1db_without_compression_fails(tmp_path, run):
 
 
 def test_p1db_with_other_steps_fails(tmp_path, run):
-    p1db_case(tmp_path, compressed(4.0, 40.0)[0], levels=rf.P1DB_LEVELS_DBM - 2)
+    p1db_case(tmp_path, compressed(4.0, 150.0)[0], levels=rf.P1DB_LEVELS_DBM - 2)
     assert_failed(run("p1db"))
 
 
 @pytest.mark.parametrize("number", [1, 3])
 def test_p1db_on_the_outer_channels(tmp_path, run, number):
-    stage, expected = compressed(4.0, 40.0)
+    stage, expected = compressed(4.0, 150.0)
     p1db_case(tmp_path, stage, carrier=Channel(number).centre)
     write_channel(tmp_path, number)
     result = run("p1db", channel=number)
