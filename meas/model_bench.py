@@ -103,6 +103,15 @@ def transistor_folder(root, header, netlist):
     return folder
 
 
+def held_conditions(held):
+    """Start of the decks that wake the core: vb at its on-state value, and g1 beside it.
+
+    With the core off the operating point diverged at ff_hot (g1 at 1e14 V) and was singular at
+    tt on channel 1, so g1 is given a nodeset at vb, where Rb holds it at DC.
+    """
+    return f".ic v(xdut.xcore.vb)={held:.10g}\n.nodeset v(xdut.xcore.g1)={held:.10g}\n"
+
+
 def model_folder(root, header, card):
     folder = root / "model"
     folder.mkdir(exist_ok=True)
@@ -168,7 +177,7 @@ def main():
     transistors = transistor_folder(root, header, netlist)
     figures = run_deck(transistors, "held.sp", ["held.txt"], channel)
     held = read_held(transistors / "held.txt")
-    (transistors / "held.spice").write_text(f".ic v(xdut.xcore.vb)={held:.10g}\n")
+    (transistors / "held.spice").write_text(held_conditions(held))
     load = enable_load(transistors, vdd, channel)
     run_deck(transistors, "sparams.sp", ["sparams.txt"], channel)
     run_deck(transistors, "wake.sp", ["wake.txt"], channel)

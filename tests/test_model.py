@@ -499,3 +499,9 @@ def test_slow_tail_under_a_slow_rise_is_read_at_the_edge():
     assert share == pytest.approx(0.15, rel=0.05)
     assert tau == pytest.approx(15e-9, rel=0.05)
     assert wake_tau == pytest.approx(1e-9, rel=0.05)
+
+
+def test_decks_that_wake_the_core_start_g1_at_vb():
+    text = model_bench.held_conditions(0.6123)
+    assert ".ic v(xdut.xcore.vb)=0.6123\n" in text
+    assert ".nodeset v(xdut.xcore.g1)=0.6123\n" in text
