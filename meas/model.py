@@ -14,15 +14,20 @@ MAX_PAIRS = 3
 FIT_FAIL_DB = 3.0  # a fit further off than this in the channel follows nothing, and the bench stops
 OMEGA_SCALE = 2.5e10
 
-# Tolerances of the settling-time fits, in dB from the settled level.
 # The kick on g1 leaves a slow tail after the fast rise (1.1 dB high, falling over tens of ns, at
-# ff_cold on channel 2). The rise and the tail are fitted in turn, each with the other taken out.
-WAKE_TOLERANCES_DB = np.linspace(1.0, 2.0, 8)
+# ff_cold on channel 2 before Ckick). The rise and the tail are fitted in turn, each with the other taken out.
 TAIL_START = 3e-9  # least time after the delayed edge where the tail is fitted
 TAIL_START_TAUS = 5  # and at least this many wake_tau, so that the fast rise is over
 TAIL_ROUNDS = 4  # the rise and the tail are fitted in turn, each with the other taken out
 TAIL_SPAN = 30e-9  # the tail is fitted up to this long after the edge, where the 1 dB crossing falls
 TAIL_TAU_BOUNDS = (1e-9, 200e-9)
+RISE_SPAN = (1e-9, 4e-9)  # before and after the en edge, where the turn-on is fitted
+TONE_SPAN = (2e-9, 6e-9)  # before and after the en edge, the tone's part taken from the two runs
+RISE_DELAY_MAX = 3e-9
+RISE_TAU_BOUNDS = (10e-12, 3e-9)
+TURN_ON_STEP = 1e-12
+TONE_MISMATCH = 0.05  # of the tone's peak, between a run's source and the opposite of the other's
+EDGE_MISMATCH = 5e-12  # between the en edges of the two runs, whose time steps differ
 SLEEP_DEPTHS_DB = np.linspace(10.0, 30.0, 9)
 KICK_SPAN = (2e-9, 10e-9)  # before and after the en edge
 KICK_STEPS = 32  # a carrier period
@@ -141,11 +146,6 @@ def fit_tau(times, factors):
     return tau
 
 
-def rise_factors(limits_db):
-    """A first-order rise 1 - exp(-t / tau) stays within limit dB after tau times these."""
-    return np.log(1 / (1 - 10 ** (-np.asarray(limits_db) / 20)))
-
-
 def fall_factors(depths_db):
     """A first-order decay exp(-t / tau) falls below -depth dB after tau times these."""
     return np.asarray(depths_db) / (20 * math.log10(math.e))
@@ -178,9 +178,74 @@ def wake_tail(centres, ratio, start, stop, skip=TAIL_START):
     return float(fitted[0]), float(fitted[1]) * 1e-9
 
 
-def wake_taus(time, output, woken, asleep, delay, settle_start, settle_stop, carrier):
-    """Rise and fall time constants of the gain from a tone's output envelope, delay after the en edges,
-    with the share and time constant of the slow tail that follows the rise."""
+def tone_part(first, second, edges, start, stop):
+    """Half the difference of two runs whose tones are opposite, on a 1 ps grid from start to stop.
+
+    first and second are each (time, source, output). The enable kick and the rest of the bias
+    transient are the same in both runs, so that only the tone's passage through the gain is left.
+    """
+    if abs(edges[0] - edges[1]) > EDGE_MISMATCH:
+        raise MeasureError(f"the en edges of the two tone runs are {abs(edges[0] - edges[1]) * 1e12:.3g} ps apart")
+    if max(first[0][0], second[0][0]) > start or min(first[0][-1], second[0][-1]) < stop:
+        raise MeasureError(f"the two tone runs do not both hold {start * 1e9:.4g} to {stop * 1e9:.4g} ns")
+    grid = np.arange(start, stop, TURN_ON_STEP)
+    sources = [np.interp(grid, run[0], run[1]) for run in (first, second)]
+    peak = float(np.max(np.abs(sources[0])))
+    if not peak > 0 or np.max(np.abs(sources[0] + sources[1])) > TONE_MISMATCH * peak:
+        raise MeasureError("the tones of the two runs are not opposite")
+    outputs = [np.interp(grid, run[0], run[2]) for run in (first, second)]
+    return grid, (outputs[0] - outputs[1]) / 2
+
+
+def rise_shape(grid, start, tau, tail=(0.0, TAIL_TAU_BOUNDS[1])):
+    """The model's gain after its delayed edge at start: a first-order rise with the slow tail on it."""
+    after = np.maximum(np.asarray(grid, dtype=float) - start, 0)
+    return (1 - np.exp(-after / tau)) * (1 + tail[0] * np.exp(-after / tail[1]))
+
+
+def fit_rise(grid, tone, woken, settled, carrier, least_delay, tail=(0.0, TAIL_TAU_BOUNDS[1])):
+    """Delay after the en edge and time constant of the gain's rise, fitted to the envelope of the tone's part.
+
+    The fitted rise is put on a tone of the same grid and its envelope taken alike, so both carry the
+    same smear of one carrier period.
+    """
+    if not np.all(np.isfinite(tone)):
+        raise MeasureError("the tone's part of the wake is not finite")
+    centres, amplitude = envelope(grid, tone, carrier)
+    chosen = (centres >= woken - RISE_SPAN[0]) & (centres <= woken + RISE_SPAN[1])
+    if not (centres[0] <= woken - RISE_SPAN[0] and centres[-1] >= woken + RISE_SPAN[1]):
+        raise MeasureError(f"the tone runs do not hold {RISE_SPAN[0] * 1e9:g} ns before to {RISE_SPAN[1] * 1e9:g} ns "
+                           "after the en edge")
+    ratio = amplitude[chosen] / settled
+    times = centres[chosen] - woken
+    if np.max(ratio[times < 0]) > 0.1:
+        raise MeasureError("the tone passes before the en edge, so the core was not off")
+    risen = np.nonzero((times > 0) & (ratio > 0.5))[0]
+    if len(risen) == 0:
+        raise MeasureError(f"the tone does not rise to half its settled level within {RISE_SPAN[1] * 1e9:g} ns of the en edge")
+    carrier_wave = np.cos(2 * math.pi * carrier * grid)
+
+    # The times are fitted in ns, so that both parameters are of order one.
+    def residual(values):
+        shape = rise_shape(grid, woken + values[0] * 1e-9, values[1] * 1e-9, tail)
+        return envelope(grid, shape * carrier_wave, carrier)[1][chosen] - ratio
+
+    low = [least_delay * 1e9, RISE_TAU_BOUNDS[0] * 1e9]
+    high = [RISE_DELAY_MAX * 1e9, RISE_TAU_BOUNDS[1] * 1e9]
+    guess = [min(max(times[risen[0]] * 1e9 - 0.2, low[0]), high[0]), 0.2]
+    fitted = optimize.least_squares(residual, guess, bounds=(low, high))
+    if not fitted.success:
+        raise MeasureError("the fit of the gain's rise does not converge")
+    return float(fitted.x[0]) * 1e-9, float(fitted.x[1]) * 1e-9
+
+
+def wake_taus(time, output, woken, asleep, delay, settle_start, settle_stop, carrier, turn_on):
+    """Delay and time constant of the gain's rise, its fall time constant delay after the en edge, and the
+    share and time constant of the slow tail that follows the rise.
+
+    The fall and the tail are read from a tone's output envelope, the rise from turn_on, the tone's
+    part of the output around the en edge as a grid and its values. The rise comes no earlier than delay.
+    """
     centres, amplitude = envelope(time, output, carrier)
     inside = (centres >= settle_start) & (centres <= settle_stop)
     if not np.any(inside):
@@ -189,25 +254,17 @@ def wake_taus(time, output, woken, asleep, delay, settle_start, settle_stop, car
     if settled <= 0:
         raise MeasureError("the output carries no tone")
     ratio = amplitude / settled
-    start = woken + delay
-    after = np.maximum(centres - start, 0)
-    # Stop 2 ns short of the sleep edge, as the settling window does, so that the sleep kick stays out.
-    awake = centres < asleep - 2e-9
-
-    def rise_tau(share, tail_tau):
-        """Time constant of the rise, with the tail taken out of the envelope."""
-        fast = ratio / (1 + share * np.exp(-after / tail_tau))
-        rise = settling_times(centres[awake], fast[awake], start, WAKE_TOLERANCES_DB, above=True)
-        return fit_tau(rise, rise_factors(WAKE_TOLERANCES_DB))
 
     share, tail_tau = 0.0, TAIL_TAU_BOUNDS[1]
     for _ in range(TAIL_ROUNDS):
-        wake_tau = rise_tau(share, tail_tau)
-        slow = ratio / np.maximum(1 - np.exp(-after / wake_tau), 1e-12)
+        rise_delay, wake_tau = fit_rise(*turn_on, woken, settled, carrier, delay, (share, tail_tau))
+        start = woken + rise_delay
+        slow = ratio / np.maximum(1 - np.exp(-np.maximum(centres - start, 0) / wake_tau), 1e-12)
         share, tail_tau = wake_tail(centres, slow, start, min(settle_start, start + TAIL_SPAN),
                                     max(TAIL_START, TAIL_START_TAUS * wake_tau))
+    rise_delay, wake_tau = fit_rise(*turn_on, woken, settled, carrier, delay, (share, tail_tau))
     fall = settling_times(centres, ratio, asleep + delay, SLEEP_DEPTHS_DB, above=False)
-    return rise_tau(share, tail_tau), fit_tau(fall, fall_factors(SLEEP_DEPTHS_DB)), share, tail_tau
+    return rise_delay, wake_tau, fit_tau(fall, fall_factors(SLEEP_DEPTHS_DB)), share, tail_tau
 
 
 # ENABLE KICK
@@ -273,9 +330,18 @@ def grid_before(grid, woken):
 
 # PARAMETER CARD
 
-def model_card(name, gain, match, wake_tau, sleep_tau, kick, threshold, enable_load, tail=(0.0, 1e-8)):
-    """An ngspice .model card of sagpulse_model, with kick as volts, rise, decay and delay, and tail
-    as the share and time constant of the slow tail after the rise."""
+def delays_after(kick_delay, gain_delay, lag):
+    """The kick's and the gain's delays after the model's own en crossing, which comes lag after the core's."""
+    if not lag < kick_delay:
+        raise MeasureError(f"the model's en edge comes {lag * 1e12:.4g} ps after the core's, no less than the kick's delay "
+                           f"of {kick_delay * 1e12:.4g} ps")
+    return kick_delay - lag, gain_delay - lag
+
+
+def model_card(name, gain, match, wake_tau, sleep_tau, kick, threshold, enable_load, tail=(0.0, 1e-8), rise_delay=None):
+    """An ngspice .model card of sagpulse_model, with kick as volts, rise, decay and delay, tail as the
+    share and time constant of the slow tail after the rise, and the gain rising rise_delay after en
+    (by default with the kick)."""
     values = {"omega_scale": OMEGA_SCALE}
     for prefix, rational in (("gain", gain), ("match", match)):
         if len(rational.poles) > MAX_PAIRS:
@@ -287,7 +353,8 @@ def model_card(name, gain, match, wake_tau, sleep_tau, kick, threshold, enable_l
                        f"{prefix}_residue_im{index}": residue.imag if pole.imag > 0 else -residue.imag}
     values |= {"wake_tau": wake_tau, "sleep_tau": sleep_tau, "kick_volts": kick[0], "kick_rise": kick[1],
                "kick_decay": kick[2], "enable_delay": kick[3], "enable_threshold": threshold,
-               "enable_capacitance": enable_load, "tail_share": tail[0], "tail_tau": tail[1]}
+               "enable_capacitance": enable_load, "tail_share": tail[0], "tail_tau": tail[1],
+               "gain_delay": kick[3] if rise_delay is None else rise_delay}
     lines = [f".model {name} sagpulse_model"] + [f"+ {key}={value:.10g}" for key, value in values.items()]
     return "\n".join(lines) + "\n"
 

@@ -156,6 +156,19 @@ def wake_run(folder, carrier):
     return time, data, woken, asleep, figures["wake_ns"], settle_start
 
 
+def enable_edge(path):
+    data = read_table(path, ["enable"])
+    return edge(data["scale"], data["enable"], "enable", rising=True)
+
+
+def turn_on(folder, time, data, woken):
+    """The tone's part of the wake run around the en edge, from it and turn_on.txt, whose tone is inverted."""
+    other = read_table(folder / "turn_on.txt", ["source", "output", "enable"])
+    other_woken = edge(other["scale"], other["enable"], "enable", rising=True)
+    return model.tone_part((time, data["source"], data["output"]), (other["scale"], other["source"], other["output"]),
+                           (woken, other_woken), woken - model.TONE_SPAN[0], woken + model.TONE_SPAN[1])
+
+
 def pulse_fidelity(folder, name, carrier):
     data = read_table(folder / name, ["source", "output"])
     return pulse.measure(data["scale"], data["source"], data["output"], carrier)
@@ -181,6 +194,7 @@ def main():
     load = enable_load(transistors, vdd, channel)
     run_deck(transistors, "sparams.sp", ["sparams.txt"], channel)
     run_deck(transistors, "wake.sp", ["wake.txt"], channel)
+    run_deck(transistors, "turn_on.sp", ["turn_on.txt"], channel)
 
     # FIT
     frequency, s11, s21 = sparams(transistors)
@@ -190,21 +204,33 @@ def main():
     kick = model.fit_kick(time, data["output"], woken, carrier)
     # The model adds its kick apart from the gain, so the gain is fitted with the kick taken out.
     gain_only = data["output"] - model.kick_shape(time, woken, *kick[:4]) + model.kick_shape(time, asleep, *kick[:4])
-    wake_tau, sleep_tau, tail_share, tail_tau = model.wake_taus(time, gain_only, woken, asleep, kick[3], settle_start,
-                                                                settle_start + 50e-9, carrier)
+    rise_delay, wake_tau, sleep_tau, tail_share, tail_tau = model.wake_taus(
+        time, gain_only, woken, asleep, kick[3], settle_start, settle_start + 50e-9, carrier,
+        turn_on(transistors, time, data, woken))
     card = root / CARD_FILE
-    card.write_text(model.model_card(CARD_NAME, gain, match, wake_tau, sleep_tau, kick[:4], 0.5 * vdd, load,
-                                     (tail_share, tail_tau)))
+
+    def write_card(lag):
+        kick_delay, gain_delay = model.delays_after(kick[3], rise_delay, lag)
+        card.write_text(model.model_card(CARD_NAME, gain, match, wake_tau, sleep_tau, (*kick[:3], kick_delay), 0.5 * vdd,
+                                         load, (tail_share, tail_tau), gain_delay))
+
+    # The kit buffer's edge into the model's constant load comes some 20 ps late against the core's,
+    # which turns the kick and the gain by tens of degrees of the carrier against a pulse. Both delays
+    # are therefore cut by the lag of a first run.
+    write_card(0.0)
+    behavioural = model_folder(root, header, card)
+    run_deck(behavioural, "turn_on.sp", ["turn_on.txt"], channel)
+    lag = enable_edge(behavioural / "turn_on.txt") - woken
+    write_card(lag)
     figures |= {"fit_error_db": max(model.in_band_error_db(frequency, s21, gain.response(frequency), channel),
                                     model.in_band_error_db(frequency, s11, match.response(frequency), channel)),
                 "held_v": held, "enable_load_ff": load * 1e15, "gain_pairs": len(gain.poles), "match_pairs": len(match.poles),
-                "wake_tau_ns": wake_tau * 1e9, "sleep_tau_ns": sleep_tau * 1e9,
+                "gain_delay_ns": rise_delay * 1e9, "wake_tau_ns": wake_tau * 1e9, "sleep_tau_ns": sleep_tau * 1e9,
                 "tail_share": tail_share, "tail_tau_ns": tail_tau * 1e9, "kick_mv": kick[0] * 1e3,
                 "kick_rise_ns": kick[1] * 1e9, "kick_decay_ns": kick[2] * 1e9, "enable_delay_ns": kick[3] * 1e9,
-                "kick_residual": kick[4]}
+                "kick_residual": kick[4], "enable_lag_ps": lag * 1e12}
 
     # MODEL RUNS
-    behavioural = model_folder(root, header, card)
     run_deck(behavioural, "sparams.sp", ["sparams.txt"], channel)
     run_deck(behavioural, "wake.sp", ["wake.txt"], channel)
     model_frequency, _, model_s21 = sparams(behavioural)

@@ -14,7 +14,8 @@ module sagpulse_model(rf_in, rf_out, en, ref);
     electrical match_re1, match_im1, match_re2, match_im2, match_re3, match_im3;
     electrical awake;                           // share of the gain, 0 off and 1 settled
     electrical enable_filtered, kick_rising, kick_lowpass;
-    electrical tail_lag;                        // follows the delayed enable with tail_tau
+    electrical gain_filtered;                   // en low-passed, crossing the threshold gain_delay after en
+    electrical tail_lag;                        // follows the gain's delayed enable with tail_tau
 
     // PARAMETERS
     parameter real z0 = 50 from (0:inf);        // reference impedance of the fit
@@ -59,8 +60,10 @@ module sagpulse_model(rf_in, rf_out, en, ref);
     parameter real enable_slope = 0.02 from (0:inf);   // V, width of the logistic threshold
     parameter real tail_share = 0 from (-1:1);         // gain above settled at the end of the rise, a share
     parameter real tail_tau = 1e-8 from (0:inf);       // s, decay of that slow tail
+    parameter real gain_delay = 1e-12 from (0:inf);    // s, from the en crossing to the gain's rise
+    parameter real gain_slope = 2e-3 from (0:inf);     // V, width of the gain's logistic threshold
 
-    real a1, b1, b2, enabled, tau;
+    real a1, b1, b2, enabled, gain_on, tau;
 
     analog begin
         a1 = V(incident, ref);
@@ -117,8 +120,15 @@ module sagpulse_model(rf_in, rf_out, en, ref);
             - (V(en, ref) - V(enable_filtered, ref)) * `M_LN2 / (enable_delay * omega_scale);
         enabled = 1 / (1 + exp(-(V(enable_filtered, ref) - enable_threshold) / enable_slope));
         I(en, ref) <+ ddt(enable_capacitance * V(en, ref));
-        tau = sleep_tau + (wake_tau - sleep_tau) * enabled;
-        I(awake, ref) <+ ddt(V(awake, ref)) / omega_scale - (enabled - V(awake, ref)) / (tau * omega_scale);
+
+        // The gain rises gain_delay after en and falls with the kick's delay, since the product
+        // turns on with the later of its two thresholds and off with the earlier. The threshold is
+        // steeper than the kick's, because its low-pass crosses it more slowly.
+        I(gain_filtered, ref) <+ ddt(V(gain_filtered, ref)) / omega_scale
+            - (V(en, ref) - V(gain_filtered, ref)) * `M_LN2 / (gain_delay * omega_scale);
+        gain_on = enabled / (1 + exp(-(V(gain_filtered, ref) - enable_threshold) / gain_slope));
+        tau = sleep_tau + (wake_tau - sleep_tau) * gain_on;
+        I(awake, ref) <+ ddt(V(awake, ref)) / omega_scale - (gain_on - V(awake, ref)) / (tau * omega_scale);
 
         // ENABLE KICK
         // The buffer's bias step reaches rf_out through Cout. It is modelled as a first-order rise
@@ -130,12 +140,12 @@ module sagpulse_model(rf_in, rf_out, en, ref);
 
         // SLOW TAIL
         // The kick on g1 decays through Rb after the fast rise, and the gain with it: the gain is
-        // 1 + tail_share exp(-t / tail_tau) times its settled value t after the delayed edge.
-        I(tail_lag, ref) <+ ddt(V(tail_lag, ref)) / omega_scale - (enabled - V(tail_lag, ref)) / (tail_tau * omega_scale);
+        // 1 + tail_share exp(-t / tail_tau) times its settled value t after the gain's delayed edge.
+        I(tail_lag, ref) <+ ddt(V(tail_lag, ref)) / omega_scale - (gain_on - V(tail_lag, ref)) / (tail_tau * omega_scale);
 
         // OUTPUT
         // A stiff source, because the fitted S21 already holds the 50 ohm and 100 fF of its bench.
-        V(rf_out, ref) <+ V(awake, ref) * (1 + tail_share * (enabled - V(tail_lag, ref))) * b2
+        V(rf_out, ref) <+ V(awake, ref) * (1 + tail_share * (gain_on - V(tail_lag, ref))) * b2
             + kick_volts * (V(kick_rising, ref) - V(kick_lowpass, ref));
     end
 endmodule

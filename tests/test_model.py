@@ -103,12 +103,21 @@ def tone_run(rise, fall, delay, woken=20e-9, asleep=180e-9, stop=230e-9, carrier
     return time, 0.03 * gain * np.cos(2 * math.pi * carrier * time)
 
 
+def turn_on_of(time, output, carrier=CARRIER, woken=20e-9):
+    """The tone's part of a run without a kick, from it and its copy with the tone inverted."""
+    source = np.cos(2 * math.pi * carrier * time)
+    return model.tone_part((time, source, output), (time, -source, -output), (woken, woken),
+                           woken - model.TONE_SPAN[0], woken + model.TONE_SPAN[1])
+
+
 @pytest.mark.parametrize("rise, fall", [(0.5e-9, 0.25e-9), (2e-9, 4e-9)])
 def test_known_time_constants_are_recovered(rise, fall):
     time, output = tone_run(rise, fall, 0.2e-9)
-    wake_tau, sleep_tau, share, tail_tau = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9, CARRIER)
+    delay, wake_tau, sleep_tau, share, tail_tau = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9,
+                                                                   CARRIER, turn_on_of(time, output))
     # no tail: what the fit finds is below 0.2 % of the gain once the rise is over
     assert abs(share) * math.exp(-max(model.TAIL_START, model.TAIL_START_TAUS * rise) / tail_tau) < 0.002
+    assert delay == pytest.approx(0.2e-9, abs=5e-12)
     assert wake_tau == pytest.approx(rise, rel=0.02)
     assert sleep_tau == pytest.approx(fall, rel=0.02)
 
@@ -117,7 +126,8 @@ def test_known_time_constants_are_recovered(rise, fall):
 def test_known_slow_tail_is_recovered(share, tau):
     # the tail keeps its sign, and the fast rise under it is found as if it were alone
     time, output = tone_run(0.4e-9, 0.3e-9, 0.2e-9, tail=(share, tau))
-    wake_tau, _, fitted_share, fitted_tau = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9, CARRIER)
+    _, wake_tau, _, fitted_share, fitted_tau = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9,
+                                                               CARRIER, turn_on_of(time, output))
     assert fitted_share == pytest.approx(share, rel=0.05)
     assert fitted_tau == pytest.approx(tau, rel=0.05)
     assert wake_tau == pytest.approx(0.4e-9, rel=0.05)
@@ -153,7 +163,7 @@ def test_envelope_that_never_settles_fails():
 def test_flat_output_fails():
     time = np.arange(0, 230e-9, 2e-12)
     with pytest.raises(MeasureError):
-        model.wake_taus(time, 0 * time, 20e-9, 180e-9, 0.0, 120e-9, 170e-9, CARRIER)
+        model.wake_taus(time, 0 * time, 20e-9, 180e-9, 0.0, 120e-9, 170e-9, CARRIER, turn_on_of(time, 0 * time))
 
 
 # ENABLE KICK
@@ -438,7 +448,8 @@ def test_kick_and_taus_on_the_outer_carriers(number):
     volts, rise, decay, delay, _ = model.fit_kick(time, output, 20e-9, carrier)
     assert volts == pytest.approx(0.5, rel=0.02) and delay == pytest.approx(0.2e-9, abs=2e-12)
     time, output = tone_run(2e-9, 4e-9, 0.2e-9, carrier=carrier)
-    wake_tau, sleep_tau, _, _ = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9, carrier)
+    _, wake_tau, sleep_tau, _, _ = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9, carrier,
+                                                   turn_on_of(time, output, carrier))
     assert wake_tau == pytest.approx(2e-9, rel=0.02) and sleep_tau == pytest.approx(4e-9, rel=0.02)
 
 
@@ -495,7 +506,8 @@ def test_bench_with_a_garbled_channel_fails(tmp_path, text):
 def test_slow_tail_under_a_slow_rise_is_read_at_the_edge():
     # with a 1 ns rise the tail is fitted from 5 ns on, and its share is still given at the edge
     time, output = tone_run(1e-9, 0.3e-9, 0.2e-9, tail=(0.15, 15e-9))
-    wake_tau, _, share, tau = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9, CARRIER)
+    _, wake_tau, _, share, tau = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9, CARRIER,
+                                                 turn_on_of(time, output))
     assert share == pytest.approx(0.15, rel=0.05)
     assert tau == pytest.approx(15e-9, rel=0.05)
     assert wake_tau == pytest.approx(1e-9, rel=0.05)
@@ -505,3 +517,98 @@ def test_decks_that_wake_the_core_start_g1_at_vb():
     text = model_bench.held_conditions(0.6123)
     assert ".ic v(xdut.xcore.vb)=0.6123\n" in text
     assert ".nodeset v(xdut.xcore.g1)=0.6123\n" in text
+
+
+# TURN-ON OF THE GAIN
+
+def opposite_runs(kick, delay, rise, woken=20e-9, carrier=CARRIER, stop=40e-9):
+    """Two runs with opposite tones through a gain that rises delay after woken, each with the same kick."""
+    time = np.arange(0, stop, 2e-12)
+    source = 0.01 * np.cos(2 * math.pi * carrier * time)
+    gain = 3 * model.rise_shape(time, woken + delay, rise)
+    common = model.kick_shape(time, woken, *kick)
+    return (time, source, common + gain * source), (time, -source, common - gain * source)
+
+
+def test_tone_part_leaves_the_kick_out():
+    first, second = opposite_runs((0.4, 0.15e-9, 0.15e-9, 0.45e-9), 0.9e-9, 0.25e-9)
+    grid, tone = model.tone_part(first, second, (20e-9, 20e-9), 18e-9, 26e-9)
+    expected = 3 * model.rise_shape(grid, 20.9e-9, 0.25e-9) * np.interp(grid, first[0], first[1])
+    assert np.max(np.abs(tone - expected)) < 1e-5
+
+
+def test_late_rise_under_a_kick_is_recovered():
+    # the kick rises 0.45 ns after en and the gain 0.9 ns after it, as at ss_rc_bcs_hot on the cured core
+    first, second = opposite_runs((0.4, 0.15e-9, 0.15e-9, 0.45e-9), 0.9e-9, 0.25e-9)
+    tone = model.tone_part(first, second, (20e-9, 20e-9), 18e-9, 26e-9)
+    delay, tau = model.fit_rise(*tone, 20e-9, 0.03, CARRIER, 0.45e-9)
+    assert delay == pytest.approx(0.9e-9, abs=5e-12)
+    assert tau == pytest.approx(0.25e-9, rel=0.03)
+
+
+def test_rise_comes_no_earlier_than_the_kick():
+    first, second = opposite_runs((0.0, 0.15e-9, 0.15e-9, 0.45e-9), 0.2e-9, 0.25e-9)
+    tone = model.tone_part(first, second, (20e-9, 20e-9), 18e-9, 26e-9)
+    delay, _ = model.fit_rise(*tone, 20e-9, 0.03, CARRIER, 0.45e-9)
+    assert delay == pytest.approx(0.45e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("fault", ["edge", "same tone", "short"])
+def test_tone_runs_out_of_step_fail(fault):
+    first, second = opposite_runs((0.4, 0.15e-9, 0.15e-9, 0.45e-9), 0.9e-9, 0.25e-9)
+    edges, stop = (20e-9, 20e-9), 26e-9
+    if fault == "edge":
+        edges = (20e-9, 20.01e-9)
+    elif fault == "same tone":
+        second = first
+    else:
+        stop = 45e-9
+    with pytest.raises(MeasureError):
+        model.tone_part(first, second, edges, 18e-9, stop)
+
+
+@pytest.mark.parametrize("fault", ["on before the edge", "never on", "nan"])
+def test_turn_on_that_cannot_be_fitted_fails(fault):
+    grid = np.arange(18e-9, 26e-9, 1e-12)
+    carrier_wave = 0.03 * np.cos(2 * math.pi * CARRIER * grid)
+    tone = {"on before the edge": carrier_wave, "never on": 0.1 * carrier_wave,
+            "nan": np.where(grid > 22e-9, np.nan, carrier_wave)}[fault]
+    with pytest.raises(MeasureError):
+        model.fit_rise(grid, tone, 20e-9, 0.03, CARRIER, 0.2e-9)
+
+
+@pytest.mark.parametrize("case", ["missing", "empty.txt", "garbled.txt", "nan.txt"])
+def test_garbled_turn_on_run_fails(tmp_path, case):
+    first, _ = opposite_runs((0.4, 0.15e-9, 0.15e-9, 0.45e-9), 0.9e-9, 0.25e-9)
+    if case != "missing":
+        shutil.copy(CASES / case, tmp_path / "turn_on.txt")
+    with pytest.raises(MeasureError):
+        model_bench.turn_on(tmp_path, first[0], {"source": first[1], "output": first[2]}, 20e-9)
+
+
+def test_turn_on_run_of_the_bench(tmp_path):
+    first, second = opposite_runs((0.4, 0.15e-9, 0.15e-9, 0.45e-9), 0.9e-9, 0.25e-9)
+    enable = np.where(second[0] > 20e-9, 1.2, 0.0)
+    write_table(tmp_path / "turn_on.txt", ("time", second[0]), {"source": second[1], "output": second[2], "enable": enable})
+    grid, tone = model_bench.turn_on(tmp_path, first[0], {"source": first[1], "output": first[2]}, 20e-9)
+    assert grid[0] == pytest.approx(20e-9 - model.TONE_SPAN[0]) and grid[-1] == pytest.approx(20e-9 + model.TONE_SPAN[1], abs=2e-12)
+    assert np.max(np.abs(tone)) == pytest.approx(0.03, rel=0.01)
+
+
+def test_compiled_model_rises_late_and_falls_with_the_kick(tmp_path):
+    assert OSDI.is_file(), "build/model/sagpulse.osdi is missing: run make model"
+    flat = model.Rational(0.0, np.array([-1e10 + 1e6j]), np.array([0.0 + 0.0j]))
+    card = model.model_card("fitted", flat, flat, 0.5e-9, 1e-9, (0.0, 1e-10, 1e-10, 0.1e-9), 0.6, 30e-15, rise_delay=1e-9)
+    card = card.replace("gain_direct=0", "gain_direct=1")
+    time, output = step_output(tmp_path, card, "pwl(0 0 10n 0 10.01n 1.2 30n 1.2 30.01n 0)", "50n")
+    # the gain starts 1 ns after en rises and decays from 0.1 ns after en falls
+    assert abs(np.interp(10.005e-9 + 0.95e-9, time, output)) < 0.002
+    assert np.interp(10.005e-9 + 1e-9 + 0.5e-9, time, output) == pytest.approx(0.1 * (1 - math.exp(-1)), rel=0.02)
+    assert np.interp(30.005e-9 + 0.1e-9 + 1e-9, time, output) == pytest.approx(0.1 * math.exp(-1), rel=0.03)
+
+
+def test_delays_are_cut_by_the_lag_of_the_model_edge():
+    assert model.delays_after(0.45e-9, 0.9e-9, 20e-12) == pytest.approx((0.43e-9, 0.88e-9), abs=1e-15)
+    assert model.delays_after(0.45e-9, 0.9e-9, -20e-12) == pytest.approx((0.47e-9, 0.92e-9), abs=1e-15)
+    with pytest.raises(MeasureError):
+        model.delays_after(0.45e-9, 0.9e-9, 0.5e-9)
