@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from .waveform import MeasureError, envelope, uniform
+from .waveform import MeasureError, envelope
 
 FIT_BELOW = 1993.6e6  # the fit runs from 2 to 7 GHz at channel 2, and moves with the channel's centre
 FIT_ABOVE = 3006.4e6
@@ -22,15 +22,16 @@ TAIL_ROUNDS = 4  # the rise and the tail are fitted in turn, each with the other
 TAIL_SPAN = 30e-9  # the tail is fitted up to this long after the edge, where the 1 dB crossing falls
 TAIL_TAU_BOUNDS = (1e-9, 200e-9)
 RISE_SPAN = (1e-9, 4e-9)  # before and after the en edge, where the turn-on is fitted
-TONE_SPAN = (2e-9, 6e-9)  # before and after the en edge, the tone's part taken from the two runs
+TONE_SPAN = (2e-9, 9e-9)  # before and after the en edge, the kick and the tone's part taken from the two runs
 RISE_DELAY_MAX = 3e-9
 RISE_TAU_BOUNDS = (10e-12, 3e-9)
 TURN_ON_STEP = 1e-12
 TONE_MISMATCH = 0.05  # of the tone's peak, between a run's source and the opposite of the other's
 EDGE_MISMATCH = 5e-12  # between the en edges of the two runs, whose time steps differ
 SLEEP_DEPTHS_DB = np.linspace(10.0, 30.0, 9)
-KICK_SPAN = (2e-9, 10e-9)  # before and after the en edge
-KICK_STEPS = 32  # a carrier period
+KICK_RING_STARTS = (2e9, 3e9, 4e9, 5e9, 6e9, 7e9)  # Hz, first guesses of the ringing's frequency
+KICK_RING_BOUNDS = ([-10.0, 0.01, 1.0, -2 * math.pi], [10.0, 2.0, 10.0, 2 * math.pi])  # V, ns, GHz, rad
+NO_RING = (0.0, 1e-10, 1e9, 0.0)
 
 
 @dataclass
@@ -178,11 +179,11 @@ def wake_tail(centres, ratio, start, stop, skip=TAIL_START):
     return float(fitted[0]), float(fitted[1]) * 1e-9
 
 
-def tone_part(first, second, edges, start, stop):
-    """Half the difference of two runs whose tones are opposite, on a 1 ps grid from start to stop.
+def split_runs(first, second, edges, start, stop):
+    """Half the sum and half the difference of two runs whose tones are opposite, on a 1 ps grid from start to stop.
 
-    first and second are each (time, source, output). The enable kick and the rest of the bias
-    transient are the same in both runs, so that only the tone's passage through the gain is left.
+    first and second are each (time, source, output). The sum holds the enable kick and the rest of
+    the bias transient alone, and the difference the tone's passage through the gain alone.
     """
     if abs(edges[0] - edges[1]) > EDGE_MISMATCH:
         raise MeasureError(f"the en edges of the two tone runs are {abs(edges[0] - edges[1]) * 1e12:.3g} ps apart")
@@ -194,7 +195,7 @@ def tone_part(first, second, edges, start, stop):
     if not peak > 0 or np.max(np.abs(sources[0] + sources[1])) > TONE_MISMATCH * peak:
         raise MeasureError("the tones of the two runs are not opposite")
     outputs = [np.interp(grid, run[0], run[2]) for run in (first, second)]
-    return grid, (outputs[0] - outputs[1]) / 2
+    return grid, (outputs[0] + outputs[1]) / 2, (outputs[0] - outputs[1]) / 2
 
 
 def rise_shape(grid, start, tau, tail=(0.0, TAIL_TAU_BOUNDS[1])):
@@ -269,63 +270,61 @@ def wake_taus(time, output, woken, asleep, delay, settle_start, settle_stop, car
 
 # ENABLE KICK
 
-def kick_shape(grid, edge, volts, rise, decay, delay):
-    """The model's kick for an en step at edge: a rise of rise after delay, high-passed by decay."""
+def kick_shape(grid, edge, volts, rise, decay, delay, ring_volts=0.0, ring_tau=1e-10, ring_frequency=1e9, ring_phase=0.0):
+    """The model's kick for an en step at edge: a rise of rise after delay, high-passed by decay, and
+    the ringing that the rise starts in a pole pair of ring_tau and ring_frequency."""
     elapsed = np.maximum(np.asarray(grid, dtype=float) - edge - delay, 0.0)
     if abs(decay - rise) < 1e-6 * decay:
-        return volts * elapsed / rise * np.exp(-elapsed / rise)
-    return volts * decay / (decay - rise) * (np.exp(-elapsed / decay) - np.exp(-elapsed / rise))
+        smooth = volts * elapsed / rise * np.exp(-elapsed / rise)
+    else:
+        smooth = volts * decay / (decay - rise) * (np.exp(-elapsed / decay) - np.exp(-elapsed / rise))
+    pole = -1 / ring_tau + 2j * math.pi * ring_frequency
+    state = (np.exp(pole * elapsed) - np.exp(-elapsed / rise)) / (1 + pole * rise)
+    return smooth + ring_volts * np.real(np.exp(1j * ring_phase) * state)
 
 
-def carrier_average(values):
-    return np.convolve(values, np.ones(KICK_STEPS) / KICK_STEPS, mode="valid")
-
-
-def fit_kick(time, output, woken, carrier):
-    """Volts, rise, decay and delay of the kick, fitted to the carrier-averaged output around the en edge.
-
-    The model's kick is averaged on the same grid as the output, so that both carry the same smear.
-    """
-    start, stop = woken - KICK_SPAN[0], woken + KICK_SPAN[1]
-    if time[0] > start or time[-1] < stop:
-        raise MeasureError("the run does not hold the span of the enable kick")
-    step = 1 / carrier / KICK_STEPS
-    grid, sampled = uniform(time, output, step, start, stop)
-    averaged = carrier_average(sampled)
-    centres = grid[:len(averaged)] + (len(grid) - len(averaged)) * step / 2
-    measured = averaged - np.mean(averaged[grid_before(centres, woken)])
+def fit_kick(grid, kick, woken):
+    """The kick's volts, rise, decay and delay, then its ringing's volts, time constant, frequency and
+    phase, fitted to the kick alone around the en edge, with the residual as a share of its energy."""
+    if not np.all(np.isfinite(kick)):
+        raise MeasureError("the kick is not finite")
+    before = grid < woken - 0.2e-9
+    if not np.any(before) or grid[-1] < woken + 2e-9:
+        raise MeasureError("the kick span does not hold the en edge and 2 ns after it")
+    measured = kick - np.mean(kick[before])
     peak = int(np.argmax(np.abs(measured)))
     if abs(measured[peak]) <= 0:
         raise MeasureError("the output shows no enable kick")
-    onset = centres[np.nonzero(np.abs(measured) > 0.1 * abs(measured[peak]))[0][0]] - woken
-    rising = max(centres[peak] - woken - onset, 1e-11)
+    onset = grid[np.nonzero(np.abs(measured) > 0.1 * abs(measured[peak]))[0][0]] - woken
+    rising = max(grid[peak] - woken - onset, 1e-11)
+    energy = float(np.sum(measured ** 2))
 
-    # The times are fitted in ns, so that every parameter is of order one.
-    def model(_, volts, rise, decay, delay):
-        return carrier_average(kick_shape(grid, woken, volts, rise * 1e-9, decay * 1e-9, delay * 1e-9))
+    # The times are fitted in ns and the frequency in GHz, so that every parameter is of order one.
+    def shape(values):
+        smooth = [values[0], values[1] * 1e-9, values[2] * 1e-9, values[3] * 1e-9]
+        ring = [values[4], values[5] * 1e-9, values[6] * 1e9, values[7]] if len(values) > 4 else []
+        return kick_shape(grid, woken, *smooth, *ring)
+
+    def best_of(guesses, bounds):
+        best = None
+        for guess in guesses:
+            fitted = optimize.least_squares(lambda values: shape(values) - measured, guess, bounds=bounds)
+            if fitted.success and (best is None or fitted.cost < best.cost):
+                best = fitted
+        if best is None:
+            raise MeasureError("the kick fit does not converge")
+        return best
 
     bounds = ([-10.0, 1e-3, 1e-3, 0.0], [10.0, 5.0, 5.0, 2.0])
-    best = None
-    for share in (0.2, 0.5, 0.8):
-        guess = [2 * float(measured[peak]), rising * 1e9, 2 * rising * 1e9, min(max(onset - share * rising, 0.0), 1.9e-9) * 1e9]
-        try:
-            fitted, _ = optimize.curve_fit(model, centres, measured, p0=guess, bounds=bounds)
-        except RuntimeError:
-            continue
-        residual = float(np.sum((measured - model(centres, *fitted)) ** 2) / np.sum(measured ** 2))
-        if best is None or residual < best[1]:
-            best = (fitted, residual)
-    if best is None:
-        raise MeasureError("the kick fit does not converge")
-    volts, rise, decay, delay = (float(value) for value in best[0])
-    return volts, rise * 1e-9, decay * 1e-9, delay * 1e-9, best[1]
-
-
-def grid_before(grid, woken):
-    before = grid < woken - 0.2e-9
-    if not np.any(before):
-        raise MeasureError("the kick span holds no point before the en edge")
-    return before
+    smooth = best_of([[2 * float(measured[peak]), rising * 1e9, 2 * rising * 1e9,
+                       min(max(onset - share * rising, 0.0), 1.9e-9) * 1e9] for share in (0.2, 0.5, 0.8)], bounds)
+    ringing = best_of([[*smooth.x, 0.1 * float(measured[peak]), 0.2, frequency / 1e9, phase]
+                       for frequency in KICK_RING_STARTS for phase in (0.0, math.pi / 2)],
+                      (bounds[0] + KICK_RING_BOUNDS[0], bounds[1] + KICK_RING_BOUNDS[1]))
+    values = ringing.x
+    kick = (values[0], values[1] * 1e-9, values[2] * 1e-9, values[3] * 1e-9,
+            values[4], values[5] * 1e-9, values[6] * 1e9, values[7])
+    return tuple(float(value) for value in kick), 2 * float(ringing.cost) / energy
 
 
 # PARAMETER CARD
@@ -339,9 +338,11 @@ def delays_after(kick_delay, gain_delay, lag):
 
 
 def model_card(name, gain, match, wake_tau, sleep_tau, kick, threshold, enable_load, tail=(0.0, 1e-8), rise_delay=None):
-    """An ngspice .model card of sagpulse_model, with kick as volts, rise, decay and delay, tail as the
-    share and time constant of the slow tail after the rise, and the gain rising rise_delay after en
-    (by default with the kick)."""
+    """An ngspice .model card of sagpulse_model, with kick as volts, rise, decay and delay and then
+    optionally its ringing as volts, time constant, frequency and phase, tail as the share and time
+    constant of the slow tail after the rise, and the gain rising rise_delay after en (by default with
+    the kick)."""
+    ring = kick[4:] if len(kick) > 4 else NO_RING
     values = {"omega_scale": OMEGA_SCALE}
     for prefix, rational in (("gain", gain), ("match", match)):
         if len(rational.poles) > MAX_PAIRS:
@@ -354,7 +355,8 @@ def model_card(name, gain, match, wake_tau, sleep_tau, kick, threshold, enable_l
     values |= {"wake_tau": wake_tau, "sleep_tau": sleep_tau, "kick_volts": kick[0], "kick_rise": kick[1],
                "kick_decay": kick[2], "enable_delay": kick[3], "enable_threshold": threshold,
                "enable_capacitance": enable_load, "tail_share": tail[0], "tail_tau": tail[1],
-               "gain_delay": kick[3] if rise_delay is None else rise_delay}
+               "gain_delay": kick[3] if rise_delay is None else rise_delay, "ring_volts": ring[0], "ring_tau": ring[1],
+               "ring_frequency": ring[2], "ring_phase": ring[3]}
     lines = [f".model {name} sagpulse_model"] + [f"+ {key}={value:.10g}" for key, value in values.items()]
     return "\n".join(lines) + "\n"
 

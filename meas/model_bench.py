@@ -162,11 +162,11 @@ def enable_edge(path):
 
 
 def turn_on(folder, time, data, woken):
-    """The tone's part of the wake run around the en edge, from it and turn_on.txt, whose tone is inverted."""
+    """The kick and the tone's part of the wake run around the en edge, from it and turn_on.txt, whose tone is inverted."""
     other = read_table(folder / "turn_on.txt", ["source", "output", "enable"])
     other_woken = edge(other["scale"], other["enable"], "enable", rising=True)
-    return model.tone_part((time, data["source"], data["output"]), (other["scale"], other["source"], other["output"]),
-                           (woken, other_woken), woken - model.TONE_SPAN[0], woken + model.TONE_SPAN[1])
+    return model.split_runs((time, data["source"], data["output"]), (other["scale"], other["source"], other["output"]),
+                            (woken, other_woken), woken - model.TONE_SPAN[0], woken + model.TONE_SPAN[1])
 
 
 def pulse_fidelity(folder, name, carrier):
@@ -201,18 +201,18 @@ def main():
     gain = model.fit_rational(frequency, s21, "S21", channel)
     match = model.fit_rational(frequency, s11, "S11", channel)
     time, data, woken, asleep, wake_transistors, settle_start = wake_run(transistors, carrier)
-    kick = model.fit_kick(time, data["output"], woken, carrier)
+    grid, common, tone = turn_on(transistors, time, data, woken)
+    kick, kick_residual = model.fit_kick(grid, common, woken)
     # The model adds its kick apart from the gain, so the gain is fitted with the kick taken out.
-    gain_only = data["output"] - model.kick_shape(time, woken, *kick[:4]) + model.kick_shape(time, asleep, *kick[:4])
+    gain_only = data["output"] - model.kick_shape(time, woken, *kick) + model.kick_shape(time, asleep, *kick)
     rise_delay, wake_tau, sleep_tau, tail_share, tail_tau = model.wake_taus(
-        time, gain_only, woken, asleep, kick[3], settle_start, settle_start + 50e-9, carrier,
-        turn_on(transistors, time, data, woken))
+        time, gain_only, woken, asleep, kick[3], settle_start, settle_start + 50e-9, carrier, (grid, tone))
     card = root / CARD_FILE
 
     def write_card(lag):
         kick_delay, gain_delay = model.delays_after(kick[3], rise_delay, lag)
-        card.write_text(model.model_card(CARD_NAME, gain, match, wake_tau, sleep_tau, (*kick[:3], kick_delay), 0.5 * vdd,
-                                         load, (tail_share, tail_tau), gain_delay))
+        card.write_text(model.model_card(CARD_NAME, gain, match, wake_tau, sleep_tau, (*kick[:3], kick_delay, *kick[4:]),
+                                         0.5 * vdd, load, (tail_share, tail_tau), gain_delay))
 
     # The kit buffer's edge into the model's constant load comes some 20 ps late against the core's,
     # which turns the kick and the gain by tens of degrees of the carrier against a pulse. Both delays
@@ -228,7 +228,8 @@ def main():
                 "gain_delay_ns": rise_delay * 1e9, "wake_tau_ns": wake_tau * 1e9, "sleep_tau_ns": sleep_tau * 1e9,
                 "tail_share": tail_share, "tail_tau_ns": tail_tau * 1e9, "kick_mv": kick[0] * 1e3,
                 "kick_rise_ns": kick[1] * 1e9, "kick_decay_ns": kick[2] * 1e9, "enable_delay_ns": kick[3] * 1e9,
-                "kick_residual": kick[4], "enable_lag_ps": lag * 1e12}
+                "ring_mv": kick[4] * 1e3, "ring_tau_ns": kick[5] * 1e9, "ring_ghz": kick[6] / 1e9,
+                "kick_residual": kick_residual, "enable_lag_ps": lag * 1e12}
 
     # MODEL RUNS
     run_deck(behavioural, "sparams.sp", ["sparams.txt"], channel)

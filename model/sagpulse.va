@@ -14,6 +14,7 @@ module sagpulse_model(rf_in, rf_out, en, ref);
     electrical match_re1, match_im1, match_re2, match_im2, match_re3, match_im3;
     electrical awake;                           // share of the gain, 0 off and 1 settled
     electrical enable_filtered, kick_rising, kick_lowpass;
+    electrical ring_re, ring_im;                // the kick's ringing, one complex state
     electrical gain_filtered;                   // en low-passed, crossing the threshold gain_delay after en
     electrical tail_lag;                        // follows the gain's delayed enable with tail_tau
 
@@ -57,13 +58,16 @@ module sagpulse_model(rf_in, rf_out, en, ref);
     parameter real enable_delay = 1e-12 from (0:inf);  // s, from the en crossing to the core's switches
     parameter real enable_threshold = 0.6;             // V
     parameter real enable_capacitance = 0 from [0:inf);  // F, load of the core's enable drivers
-    parameter real enable_slope = 0.02 from (0:inf);   // V, width of the logistic threshold
+    parameter real enable_slope = 2e-3 from (0:inf);   // V, width of the logistic thresholds
     parameter real tail_share = 0 from (-1:1);         // gain above settled at the end of the rise, a share
     parameter real tail_tau = 1e-8 from (0:inf);       // s, decay of that slow tail
     parameter real gain_delay = 1e-12 from (0:inf);    // s, from the en crossing to the gain's rise
-    parameter real gain_slope = 2e-3 from (0:inf);     // V, width of the gain's logistic threshold
+    parameter real ring_volts = 0;                     // V, ringing of the kick at rf_out
+    parameter real ring_tau = 1e-10 from (0:inf);      // s
+    parameter real ring_frequency = 1e9 from (0:inf);  // Hz
+    parameter real ring_phase = 0;                     // rad
 
-    real a1, b1, b2, enabled, gain_on, tau;
+    real a1, b1, b2, enabled, gain_on, tau, kick_rate;
 
     analog begin
         a1 = V(incident, ref);
@@ -122,11 +126,10 @@ module sagpulse_model(rf_in, rf_out, en, ref);
         I(en, ref) <+ ddt(enable_capacitance * V(en, ref));
 
         // The gain rises gain_delay after en and falls with the kick's delay, since the product
-        // turns on with the later of its two thresholds and off with the earlier. The threshold is
-        // steeper than the kick's, because its low-pass crosses it more slowly.
+        // turns on with the later of its two thresholds and off with the earlier.
         I(gain_filtered, ref) <+ ddt(V(gain_filtered, ref)) / omega_scale
             - (V(en, ref) - V(gain_filtered, ref)) * `M_LN2 / (gain_delay * omega_scale);
-        gain_on = enabled / (1 + exp(-(V(gain_filtered, ref) - enable_threshold) / gain_slope));
+        gain_on = enabled / (1 + exp(-(V(gain_filtered, ref) - enable_threshold) / enable_slope));
         tau = sleep_tau + (wake_tau - sleep_tau) * gain_on;
         I(awake, ref) <+ ddt(V(awake, ref)) / omega_scale - (gain_on - V(awake, ref)) / (tau * omega_scale);
 
@@ -138,6 +141,13 @@ module sagpulse_model(rf_in, rf_out, en, ref);
         I(kick_lowpass, ref) <+ ddt(V(kick_lowpass, ref)) / omega_scale
             - (V(kick_rising, ref) - V(kick_lowpass, ref)) / (kick_decay * omega_scale);
 
+        // The slope of the kick's rise drives a pole pair, whose ringing the output's tuned load shows.
+        kick_rate = (enabled - V(kick_rising, ref)) / kick_rise;
+        I(ring_re, ref) <+ ddt(V(ring_re, ref)) / omega_scale
+            - (-V(ring_re, ref) / ring_tau - `M_TWO_PI * ring_frequency * V(ring_im, ref) + kick_rate) / omega_scale;
+        I(ring_im, ref) <+ ddt(V(ring_im, ref)) / omega_scale
+            - (`M_TWO_PI * ring_frequency * V(ring_re, ref) - V(ring_im, ref) / ring_tau) / omega_scale;
+
         // SLOW TAIL
         // The kick on g1 decays through Rb after the fast rise, and the gain with it: the gain is
         // 1 + tail_share exp(-t / tail_tau) times its settled value t after the gain's delayed edge.
@@ -146,6 +156,7 @@ module sagpulse_model(rf_in, rf_out, en, ref);
         // OUTPUT
         // A stiff source, because the fitted S21 already holds the 50 ohm and 100 fF of its bench.
         V(rf_out, ref) <+ V(awake, ref) * (1 + tail_share * (gain_on - V(tail_lag, ref))) * b2
-            + kick_volts * (V(kick_rising, ref) - V(kick_lowpass, ref));
+            + kick_volts * (V(kick_rising, ref) - V(kick_lowpass, ref))
+            + ring_volts * (cos(ring_phase) * V(ring_re, ref) - sin(ring_phase) * V(ring_im, ref));
     end
 endmodule

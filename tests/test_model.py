@@ -28,10 +28,6 @@ def sweep():
     return np.geomspace(0.1e9, 20.5e9, 463)
 
 
-def kick_step(carrier=CARRIER):
-    return 1 / carrier / model.KICK_STEPS
-
-
 # VECTOR FIT
 
 def test_known_rational_is_recovered():
@@ -93,11 +89,12 @@ def test_s21_error_is_the_worst_point_in_either_order(low, high):
 
 # SETTLING TIME CONSTANTS
 
-def tone_run(rise, fall, delay, woken=20e-9, asleep=180e-9, stop=230e-9, carrier=CARRIER, tail=(0.0, 1e-8)):
+def tone_run(rise, fall, delay, woken=20e-9, asleep=180e-9, stop=230e-9, carrier=CARRIER, tail=(0.0, 1e-8), rise_delay=None):
+    rise_delay = delay if rise_delay is None else rise_delay
     time = np.arange(0, stop, 2e-12)
-    after = np.maximum(time - woken - delay, 0)
-    gain = np.where(time < woken + delay, 0.0, (1 - np.exp(-after / rise)) * (1 + tail[0] * np.exp(-after / tail[1])))
-    at_sleep = 1 - math.exp(-(asleep - woken - delay) / rise)
+    after = np.maximum(time - woken - rise_delay, 0)
+    gain = np.where(time < woken + rise_delay, 0.0, (1 - np.exp(-after / rise)) * (1 + tail[0] * np.exp(-after / tail[1])))
+    at_sleep = 1 - math.exp(-(asleep - woken - rise_delay) / rise)
     decay = at_sleep * np.exp(-np.maximum(time - asleep - delay, 0) / fall)
     gain = np.where(time < asleep + delay, gain, decay)
     return time, 0.03 * gain * np.cos(2 * math.pi * carrier * time)
@@ -106,8 +103,9 @@ def tone_run(rise, fall, delay, woken=20e-9, asleep=180e-9, stop=230e-9, carrier
 def turn_on_of(time, output, carrier=CARRIER, woken=20e-9):
     """The tone's part of a run without a kick, from it and its copy with the tone inverted."""
     source = np.cos(2 * math.pi * carrier * time)
-    return model.tone_part((time, source, output), (time, -source, -output), (woken, woken),
-                           woken - model.TONE_SPAN[0], woken + model.TONE_SPAN[1])
+    grid, _, tone = model.split_runs((time, source, output), (time, -source, -output), (woken, woken),
+                                     woken - model.TONE_SPAN[0], woken + model.TONE_SPAN[1])
+    return grid, tone
 
 
 @pytest.mark.parametrize("rise, fall", [(0.5e-9, 0.25e-9), (2e-9, 4e-9)])
@@ -168,30 +166,39 @@ def test_flat_output_fails():
 
 # ENABLE KICK
 
+def kick_grid():
+    return np.arange(18e-9, 29e-9, 1e-12)
+
+
 def test_known_kick_is_recovered():
-    time = np.arange(0, 40e-9, kick_step())
-    kick = model.kick_shape(time, 20e-9, 0.5, 0.1e-9, 0.22e-9, 0.2e-9)
-    output = kick + 0.03 * np.cos(2 * math.pi * CARRIER * time)
-    volts, rise, decay, delay, residual = model.fit_kick(time, output, 20e-9, CARRIER)
-    assert volts == pytest.approx(0.5, rel=0.02)
-    assert rise == pytest.approx(0.1e-9, rel=0.02)
-    assert decay == pytest.approx(0.22e-9, rel=0.02)
-    assert delay == pytest.approx(0.2e-9, abs=2e-12)
-    assert residual < 1e-3
+    # a ringing of 4.8 GHz with 0.16 ns on the kick, as the cured core shows at ff_cold
+    known = (0.5, 0.04e-9, 0.22e-9, 0.15e-9, -0.28, 0.16e-9, 4.8e9, 0.3)
+    kick, residual = model.fit_kick(kick_grid(), model.kick_shape(kick_grid(), 20e-9, *known), 20e-9)
+    assert kick[:4] == pytest.approx(known[:4], rel=0.02)
+    assert kick[4:7] == pytest.approx(known[4:7], rel=0.02)
+    assert math.cos(kick[7] - known[7]) > math.cos(0.02)
+    assert residual < 1e-4
 
 
-def test_negative_kick_keeps_its_sign():
-    time = np.arange(0, 40e-9, kick_step())
-    volts, rise, decay, delay, _ = model.fit_kick(time, model.kick_shape(time, 20e-9, -0.3, 0.05e-9, 0.4e-9, 0.5e-9), 20e-9,
-                                                  CARRIER)
-    assert volts == pytest.approx(-0.3, rel=0.02)
-    assert delay == pytest.approx(0.5e-9, abs=2e-12)
+def test_negative_kick_without_ringing_keeps_its_sign():
+    known = (-0.3, 0.05e-9, 0.4e-9, 0.5e-9)
+    kick, _ = model.fit_kick(kick_grid(), model.kick_shape(kick_grid(), 20e-9, *known) + 0.01, 20e-9)
+    assert kick[:4] == pytest.approx(known, rel=0.02)
+    assert np.max(np.abs(model.kick_shape(kick_grid(), 20e-9, 0, *kick[1:4], *kick[4:]))) < 0.003
 
 
 def test_run_too_short_for_the_kick_fails():
-    time = np.arange(0, 25e-9, kick_step())
+    grid = np.arange(18e-9, 21e-9, 1e-12)
     with pytest.raises(MeasureError):
-        model.fit_kick(time, model.kick_shape(time, 20e-9, 0.5, 0.1e-9, 0.2e-9, 0.2e-9), 20e-9, CARRIER)
+        model.fit_kick(grid, model.kick_shape(grid, 20e-9, 0.5, 0.1e-9, 0.2e-9, 0.2e-9), 20e-9)
+
+
+@pytest.mark.parametrize("kick", ["flat", "nan"])
+def test_kick_that_cannot_be_fitted_fails(kick):
+    grid = kick_grid()
+    values = np.zeros_like(grid) if kick == "flat" else np.where(grid > 21e-9, np.nan, 0.1)
+    with pytest.raises(MeasureError):
+        model.fit_kick(grid, values, 20e-9)
 
 
 # PARAMETER CARD
@@ -270,14 +277,14 @@ wrdata sparams.txt s11 s21
     assert np.allclose(s11, match.response(frequency), rtol=1e-6, atol=1e-9)
 
 
-def step_output(tmp_path, card, enable, stop):
+def step_output(tmp_path, card, enable, stop, steps=("10p", "20p")):
     """rf_out of the card with 0.1 V on rf_in, 50 ohm on rf_out and en driven by the given source."""
     run_model_deck(tmp_path, card, f"""ven en 0 {enable}
 vin rf_in 0 dc 0.1
 rload rf_out 0 50
 nmodel rf_in rf_out en 0 fitted
 .control
-tran 10p {stop} 0 20p
+tran {steps[0]} {stop} 0 {steps[1]}
 set wr_singlescale
 set wr_vecnames
 let output = v(rf_out)
@@ -441,27 +448,12 @@ def test_fit_on_a_sweep_that_stops_short_of_the_channel_3_window_fails():
 
 
 @pytest.mark.parametrize("number", [1, 3])
-def test_kick_and_taus_on_the_outer_carriers(number):
+def test_taus_on_the_outer_carriers(number):
     carrier = Channel(number).centre
-    time = np.arange(0, 40e-9, kick_step(carrier))
-    output = model.kick_shape(time, 20e-9, 0.5, 0.1e-9, 0.22e-9, 0.2e-9) + 0.03 * np.cos(2 * math.pi * carrier * time)
-    volts, rise, decay, delay, _ = model.fit_kick(time, output, 20e-9, carrier)
-    assert volts == pytest.approx(0.5, rel=0.02) and delay == pytest.approx(0.2e-9, abs=2e-12)
     time, output = tone_run(2e-9, 4e-9, 0.2e-9, carrier=carrier)
     _, wake_tau, sleep_tau, _, _ = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9, carrier,
                                                    turn_on_of(time, output, carrier))
     assert wake_tau == pytest.approx(2e-9, rel=0.02) and sleep_tau == pytest.approx(4e-9, rel=0.02)
-
-
-def test_kick_on_the_channel_2_grid_misses_a_channel_3_carrier():
-    # averaged over a channel 2 period, the channel 3 carrier leaves a ripple that the fit takes for kick
-    carrier = Channel(3).centre
-    time = np.arange(0, 40e-9, kick_step(carrier))
-    output = model.kick_shape(time, 20e-9, 0.05, 0.1e-9, 0.22e-9, 0.2e-9) + 0.3 * np.cos(2 * math.pi * carrier * time)
-    right = model.fit_kick(time, output, 20e-9, carrier)
-    wrong = model.fit_kick(time, output, 20e-9, CARRIER)
-    assert right[0] == pytest.approx(0.05, rel=0.05)
-    assert wrong[4] > 10 * right[4]
 
 
 @pytest.mark.parametrize("number", [1, 2, 3])
@@ -530,26 +522,27 @@ def opposite_runs(kick, delay, rise, woken=20e-9, carrier=CARRIER, stop=40e-9):
     return (time, source, common + gain * source), (time, -source, common - gain * source)
 
 
-def test_tone_part_leaves_the_kick_out():
+def test_runs_split_into_the_kick_and_the_tone():
     first, second = opposite_runs((0.4, 0.15e-9, 0.15e-9, 0.45e-9), 0.9e-9, 0.25e-9)
-    grid, tone = model.tone_part(first, second, (20e-9, 20e-9), 18e-9, 26e-9)
+    grid, kick, tone = model.split_runs(first, second, (20e-9, 20e-9), 18e-9, 26e-9)
     expected = 3 * model.rise_shape(grid, 20.9e-9, 0.25e-9) * np.interp(grid, first[0], first[1])
     assert np.max(np.abs(tone - expected)) < 1e-5
+    assert np.max(np.abs(kick - model.kick_shape(grid, 20e-9, 0.4, 0.15e-9, 0.15e-9, 0.45e-9))) < 1e-4
 
 
 def test_late_rise_under_a_kick_is_recovered():
     # the kick rises 0.45 ns after en and the gain 0.9 ns after it, as at ss_rc_bcs_hot on the cured core
     first, second = opposite_runs((0.4, 0.15e-9, 0.15e-9, 0.45e-9), 0.9e-9, 0.25e-9)
-    tone = model.tone_part(first, second, (20e-9, 20e-9), 18e-9, 26e-9)
-    delay, tau = model.fit_rise(*tone, 20e-9, 0.03, CARRIER, 0.45e-9)
+    grid, _, tone = model.split_runs(first, second, (20e-9, 20e-9), 18e-9, 26e-9)
+    delay, tau = model.fit_rise(grid, tone, 20e-9, 0.03, CARRIER, 0.45e-9)
     assert delay == pytest.approx(0.9e-9, abs=5e-12)
     assert tau == pytest.approx(0.25e-9, rel=0.03)
 
 
 def test_rise_comes_no_earlier_than_the_kick():
     first, second = opposite_runs((0.0, 0.15e-9, 0.15e-9, 0.45e-9), 0.2e-9, 0.25e-9)
-    tone = model.tone_part(first, second, (20e-9, 20e-9), 18e-9, 26e-9)
-    delay, _ = model.fit_rise(*tone, 20e-9, 0.03, CARRIER, 0.45e-9)
+    grid, _, tone = model.split_runs(first, second, (20e-9, 20e-9), 18e-9, 26e-9)
+    delay, _ = model.fit_rise(grid, tone, 20e-9, 0.03, CARRIER, 0.45e-9)
     assert delay == pytest.approx(0.45e-9, abs=1e-15)
 
 
@@ -564,7 +557,7 @@ def test_tone_runs_out_of_step_fail(fault):
     else:
         stop = 45e-9
     with pytest.raises(MeasureError):
-        model.tone_part(first, second, edges, 18e-9, stop)
+        model.split_runs(first, second, edges, 18e-9, stop)
 
 
 @pytest.mark.parametrize("fault", ["on before the edge", "never on", "nan"])
@@ -590,9 +583,10 @@ def test_turn_on_run_of_the_bench(tmp_path):
     first, second = opposite_runs((0.4, 0.15e-9, 0.15e-9, 0.45e-9), 0.9e-9, 0.25e-9)
     enable = np.where(second[0] > 20e-9, 1.2, 0.0)
     write_table(tmp_path / "turn_on.txt", ("time", second[0]), {"source": second[1], "output": second[2], "enable": enable})
-    grid, tone = model_bench.turn_on(tmp_path, first[0], {"source": first[1], "output": first[2]}, 20e-9)
+    grid, kick, tone = model_bench.turn_on(tmp_path, first[0], {"source": first[1], "output": first[2]}, 20e-9)
     assert grid[0] == pytest.approx(20e-9 - model.TONE_SPAN[0]) and grid[-1] == pytest.approx(20e-9 + model.TONE_SPAN[1], abs=2e-12)
     assert np.max(np.abs(tone)) == pytest.approx(0.03, rel=0.01)
+    assert np.max(kick) == pytest.approx(np.max(model.kick_shape(grid, 20e-9, 0.4, 0.15e-9, 0.15e-9, 0.45e-9)), rel=1e-4)
 
 
 def test_compiled_model_rises_late_and_falls_with_the_kick(tmp_path):
@@ -612,3 +606,24 @@ def test_delays_are_cut_by_the_lag_of_the_model_edge():
     assert model.delays_after(0.45e-9, 0.9e-9, -20e-12) == pytest.approx((0.47e-9, 0.92e-9), abs=1e-15)
     with pytest.raises(MeasureError):
         model.delays_after(0.45e-9, 0.9e-9, 0.5e-9)
+
+
+def test_late_rise_and_early_fall_are_read_apart():
+    # the gain rises 0.8 ns after en and falls 0.2 ns after it, with the kick
+    time, output = tone_run(0.25e-9, 0.3e-9, 0.2e-9, rise_delay=0.8e-9)
+    delay, wake_tau, sleep_tau, _, _ = model.wake_taus(time, output, 20e-9, 180e-9, 0.2e-9, 120e-9, 170e-9, CARRIER,
+                                                       turn_on_of(time, output))
+    assert delay == pytest.approx(0.8e-9, abs=5e-12)
+    assert wake_tau == pytest.approx(0.25e-9, rel=0.02)
+    assert sleep_tau == pytest.approx(0.3e-9, rel=0.02)
+
+
+def test_compiled_model_rings_as_the_fitted_kick(tmp_path):
+    assert OSDI.is_file(), "build/model/sagpulse.osdi is missing: run make model"
+    flat = model.Rational(0.0, np.array([-1e10 + 1e6j]), np.array([0.0 + 0.0j]))
+    kick = (0.5, 0.04e-9, 0.22e-9, 0.15e-9, -0.28, 0.16e-9, 4.8e9, 0.3)
+    card = model.model_card("fitted", flat, flat, 0.2e-9, 0.2e-9, kick, 0.6, 0.0)
+    time, output = step_output(tmp_path, card, "pwl(0 0 10n 0 10.001n 1.2)", "14n", ("1p", "2p"))
+    grid = np.arange(10.2e-9, 13e-9, 5e-12)
+    expected = model.kick_shape(grid, 10.0005e-9, *kick)
+    assert np.max(np.abs(np.interp(grid, time, output) - expected)) < 0.01 * np.max(np.abs(expected))
