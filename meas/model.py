@@ -32,6 +32,7 @@ SLEEP_DEPTHS_DB = np.linspace(10.0, 30.0, 9)
 KICK_RING_STARTS = (2e9, 3e9, 4e9, 5e9, 6e9, 7e9)  # Hz, first guesses of the ringing's frequency
 KICK_RING_BOUNDS = ([-10.0, 0.01, 1.0, -2 * math.pi], [10.0, 2.0, 10.0, 2 * math.pi])  # V, ns, GHz, rad
 NO_RING = (0.0, 1e-10, 1e9, 0.0)
+KICK_LAG_MAX = 200e-12
 
 
 @dataclass
@@ -325,6 +326,27 @@ def fit_kick(grid, kick, woken):
     kick = (values[0], values[1] * 1e-9, values[2] * 1e-9, values[3] * 1e-9,
             values[4], values[5] * 1e-9, values[6] * 1e9, values[7])
     return tuple(float(value) for value in kick), 2 * float(ringing.cost) / energy
+
+
+def kick_lag(grid, kick, woken, fitted):
+    """The shift that brings the kick of the fitted parameters, at en edge woken, onto a kick on grid."""
+    if not np.all(np.isfinite(kick)):
+        raise MeasureError("the model's kick is not finite")
+    before = grid < woken - 0.2e-9
+    if not np.any(before):
+        raise MeasureError("the model's kick span holds no point before the en edge")
+    measured = kick - np.mean(kick[before])
+
+    def misfit(shift):
+        return float(np.sum((measured - kick_shape(grid, woken + shift * 1e-12, *fitted)) ** 2))
+
+    # The ringing leaves a minimum every carrier period or so, so the shift is scanned before it is refined.
+    scanned = np.arange(-KICK_LAG_MAX * 1e12, KICK_LAG_MAX * 1e12 + 1, 2.0)
+    nearest = float(scanned[np.argmin([misfit(shift) for shift in scanned])])
+    if abs(nearest) >= KICK_LAG_MAX * 1e12:
+        raise MeasureError(f"the model's kick is {KICK_LAG_MAX * 1e12:g} ps or more off the fitted one")
+    found = optimize.minimize_scalar(misfit, bounds=(nearest - 2, nearest + 2), method="bounded", options={"xatol": 0.01})
+    return float(found.x) * 1e-12
 
 
 # PARAMETER CARD

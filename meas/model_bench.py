@@ -156,9 +156,11 @@ def wake_run(folder, carrier):
     return time, data, woken, asleep, figures["wake_ns"], settle_start
 
 
-def enable_edge(path):
-    data = read_table(path, ["enable"])
-    return edge(data["scale"], data["enable"], "enable", rising=True)
+def kick_lag(folder, carrier, woken, kick):
+    """How much later the model's kick comes than the fitted kick, from the model's two tone runs in folder."""
+    time, data, model_woken = wake_run(folder, carrier)[:3]
+    grid, common, _ = turn_on(folder, time, data, model_woken)
+    return model.kick_lag(grid, common, woken, kick)
 
 
 def turn_on(folder, time, data, woken):
@@ -214,14 +216,19 @@ def main():
         card.write_text(model.model_card(CARD_NAME, gain, match, wake_tau, sleep_tau, (*kick[:3], kick_delay, *kick[4:]),
                                          0.5 * vdd, load, (tail_share, tail_tau), gain_delay))
 
-    # The kit buffer's edge into the model's constant load comes some 20 ps late against the core's,
-    # which turns the kick and the gain by tens of degrees of the carrier against a pulse. Both delays
-    # are therefore cut by the lag of a first run.
+    # The model's kick comes 20 to 40 ps late against the core's, because the kit buffer's edge into
+    # the model's constant load is slower and the enable low-pass delays a ramp more than a step. That
+    # turns the kick by tens of degrees of the carrier against a pulse, so both delays are cut by the
+    # lag of a first pair of runs, and the lag left is printed from a second pair.
     write_card(0.0)
     behavioural = model_folder(root, header, card)
-    run_deck(behavioural, "turn_on.sp", ["turn_on.txt"], channel)
-    lag = enable_edge(behavioural / "turn_on.txt") - woken
+    for name in ("wake", "turn_on"):
+        run_deck(behavioural, f"{name}.sp", [f"{name}.txt"], channel)
+    lag = kick_lag(behavioural, carrier, woken, kick)
     write_card(lag)
+    for name in ("wake", "turn_on"):
+        run_deck(behavioural, f"{name}.sp", [f"{name}.txt"], channel)
+    lag_left = kick_lag(behavioural, carrier, woken, kick)
     figures |= {"fit_error_db": max(model.in_band_error_db(frequency, s21, gain.response(frequency), channel),
                                     model.in_band_error_db(frequency, s11, match.response(frequency), channel)),
                 "held_v": held, "enable_load_ff": load * 1e15, "gain_pairs": len(gain.poles), "match_pairs": len(match.poles),
@@ -229,11 +236,11 @@ def main():
                 "tail_share": tail_share, "tail_tau_ns": tail_tau * 1e9, "kick_mv": kick[0] * 1e3,
                 "kick_rise_ns": kick[1] * 1e9, "kick_decay_ns": kick[2] * 1e9, "enable_delay_ns": kick[3] * 1e9,
                 "ring_mv": kick[4] * 1e3, "ring_tau_ns": kick[5] * 1e9, "ring_ghz": kick[6] / 1e9,
-                "kick_residual": kick_residual, "enable_lag_ps": lag * 1e12}
+                "kick_residual": kick_residual, "kick_lag_ps": lag * 1e12,
+                "kick_lag_left_ps": lag_left * 1e12}
 
     # MODEL RUNS
     run_deck(behavioural, "sparams.sp", ["sparams.txt"], channel)
-    run_deck(behavioural, "wake.sp", ["wake.txt"], channel)
     model_frequency, _, model_s21 = sparams(behavioural)
     wake_model = wake_run(behavioural, carrier)[4]
     figures |= {"s21_centre_db_transistors": s21_at(frequency, s21, points)[1],

@@ -627,3 +627,19 @@ def test_compiled_model_rings_as_the_fitted_kick(tmp_path):
     grid = np.arange(10.2e-9, 13e-9, 5e-12)
     expected = model.kick_shape(grid, 10.0005e-9, *kick)
     assert np.max(np.abs(np.interp(grid, time, output) - expected)) < 0.01 * np.max(np.abs(expected))
+
+
+@pytest.mark.parametrize("shift", [23e-12, -15e-12])
+def test_lag_of_a_ringing_kick_is_found(shift):
+    # the ringing repeats every 0.21 ns, so a search from zero alone could stop a period off
+    known = (0.5, 0.04e-9, 0.22e-9, 0.15e-9, -0.28, 0.16e-9, 4.8e9, 0.3)
+    grid = kick_grid()
+    late = model.kick_shape(grid, 20e-9 + shift, *known) + 0.02
+    assert model.kick_lag(grid, late, 20e-9, known) == pytest.approx(shift, abs=0.05e-12)
+
+
+def test_kick_far_off_the_fitted_one_fails():
+    known = (0.5, 0.04e-9, 0.22e-9, 0.15e-9, -0.28, 0.16e-9, 4.8e9, 0.3)
+    grid = kick_grid()
+    with pytest.raises(MeasureError):
+        model.kick_lag(grid, model.kick_shape(grid, 20.5e-9, *known), 20e-9, known)
