@@ -156,6 +156,21 @@ def wake_run(folder, carrier):
     return time, data, woken, asleep, figures["wake_ns"], settle_start
 
 
+def kick_lag(folder, carrier, woken, kick):
+    """How much later the model's kick comes than the fitted kick, from the model's two tone runs in folder."""
+    time, data, model_woken = wake_run(folder, carrier)[:3]
+    grid, common, _ = turn_on(folder, time, data, model_woken)
+    return model.kick_lag(grid, common, woken, kick)
+
+
+def turn_on(folder, time, data, woken):
+    """The kick and the tone's part of the wake run around the en edge, from it and turn_on.txt, whose tone is inverted."""
+    other = read_table(folder / "turn_on.txt", ["source", "output", "enable"])
+    other_woken = edge(other["scale"], other["enable"], "enable", rising=True)
+    return model.split_runs((time, data["source"], data["output"]), (other["scale"], other["source"], other["output"]),
+                            (woken, other_woken), woken - model.TONE_SPAN[0], woken + model.TONE_SPAN[1])
+
+
 def pulse_fidelity(folder, name, carrier):
     data = read_table(folder / name, ["source", "output"])
     return pulse.measure(data["scale"], data["source"], data["output"], carrier)
@@ -181,32 +196,51 @@ def main():
     load = enable_load(transistors, vdd, channel)
     run_deck(transistors, "sparams.sp", ["sparams.txt"], channel)
     run_deck(transistors, "wake.sp", ["wake.txt"], channel)
+    run_deck(transistors, "turn_on.sp", ["turn_on.txt"], channel)
 
     # FIT
     frequency, s11, s21 = sparams(transistors)
     gain = model.fit_rational(frequency, s21, "S21", channel)
     match = model.fit_rational(frequency, s11, "S11", channel)
     time, data, woken, asleep, wake_transistors, settle_start = wake_run(transistors, carrier)
-    kick = model.fit_kick(time, data["output"], woken, carrier)
+    grid, common, tone = turn_on(transistors, time, data, woken)
+    kick, kick_residual = model.fit_kick(grid, common, woken)
     # The model adds its kick apart from the gain, so the gain is fitted with the kick taken out.
-    gain_only = data["output"] - model.kick_shape(time, woken, *kick[:4]) + model.kick_shape(time, asleep, *kick[:4])
-    wake_tau, sleep_tau, tail_share, tail_tau = model.wake_taus(time, gain_only, woken, asleep, kick[3], settle_start,
-                                                                settle_start + 50e-9, carrier)
+    gain_only = data["output"] - model.kick_shape(time, woken, *kick) + model.kick_shape(time, asleep, *kick)
+    rise_delay, wake_tau, sleep_tau, tail_share, tail_tau = model.wake_taus(
+        time, gain_only, woken, asleep, kick[3], settle_start, settle_start + 50e-9, carrier, (grid, tone))
     card = root / CARD_FILE
-    card.write_text(model.model_card(CARD_NAME, gain, match, wake_tau, sleep_tau, kick[:4], 0.5 * vdd, load,
-                                     (tail_share, tail_tau)))
+
+    def write_card(lag):
+        kick_delay, gain_delay = model.delays_after(kick[3], rise_delay, lag)
+        card.write_text(model.model_card(CARD_NAME, gain, match, wake_tau, sleep_tau, (*kick[:3], kick_delay, *kick[4:]),
+                                         0.5 * vdd, load, (tail_share, tail_tau), gain_delay))
+
+    # The model's kick comes 20 to 40 ps late against the core's, because the kit buffer's edge into
+    # the model's constant load is slower and the enable low-pass delays a ramp more than a step. That
+    # turns the kick by tens of degrees of the carrier against a pulse, so both delays are cut by the
+    # lag of a first pair of runs, and the lag left is printed from a second pair.
+    write_card(0.0)
+    behavioural = model_folder(root, header, card)
+    for name in ("wake", "turn_on"):
+        run_deck(behavioural, f"{name}.sp", [f"{name}.txt"], channel)
+    lag = kick_lag(behavioural, carrier, woken, kick)
+    write_card(lag)
+    for name in ("wake", "turn_on"):
+        run_deck(behavioural, f"{name}.sp", [f"{name}.txt"], channel)
+    lag_left = kick_lag(behavioural, carrier, woken, kick)
     figures |= {"fit_error_db": max(model.in_band_error_db(frequency, s21, gain.response(frequency), channel),
                                     model.in_band_error_db(frequency, s11, match.response(frequency), channel)),
                 "held_v": held, "enable_load_ff": load * 1e15, "gain_pairs": len(gain.poles), "match_pairs": len(match.poles),
-                "wake_tau_ns": wake_tau * 1e9, "sleep_tau_ns": sleep_tau * 1e9,
+                "gain_delay_ns": rise_delay * 1e9, "wake_tau_ns": wake_tau * 1e9, "sleep_tau_ns": sleep_tau * 1e9,
                 "tail_share": tail_share, "tail_tau_ns": tail_tau * 1e9, "kick_mv": kick[0] * 1e3,
                 "kick_rise_ns": kick[1] * 1e9, "kick_decay_ns": kick[2] * 1e9, "enable_delay_ns": kick[3] * 1e9,
-                "kick_residual": kick[4]}
+                "ring_mv": kick[4] * 1e3, "ring_tau_ns": kick[5] * 1e9, "ring_ghz": kick[6] / 1e9,
+                "kick_residual": kick_residual, "kick_lag_ps": lag * 1e12,
+                "kick_lag_left_ps": lag_left * 1e12}
 
     # MODEL RUNS
-    behavioural = model_folder(root, header, card)
     run_deck(behavioural, "sparams.sp", ["sparams.txt"], channel)
-    run_deck(behavioural, "wake.sp", ["wake.txt"], channel)
     model_frequency, _, model_s21 = sparams(behavioural)
     wake_model = wake_run(behavioural, carrier)[4]
     figures |= {"s21_centre_db_transistors": s21_at(frequency, s21, points)[1],
