@@ -174,6 +174,51 @@ about 42 ns, before the least on time that every wake keeps, so the differences 
 the channels do not show. The amplifier is on for about 11% of the symbol, so the average is set by
 the active power and the least on time of a wake, not by the power-down current.
 
+Settled gain after a wake
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core's gain follows core_en, not en: each entry below gives the time from core_en's 50% crossing
+until the output envelope of a tone at the channel's centre stays within 0.5 dB of its settled value,
+then the time until it stays within 1 dB, in ns, on the extracted core with the sequencer
+co-simulated, after 1 us off. The wakes at channels 1 and 3 come from the other outer channel, so
+the input capacitor bank switches on the wake edge. The figures are from the wake bench of the CI
+run of commit f19fd78. A capacitor from core_en_b into g1 takes away the gate charge that the wake
+gives g1, so at channel 2 the gain is settled within 1.7 ns at every corner. After a change of
+channel the bank's own switching still holds the gain up to 5.5 ns (channel 3) away from its settled
+value, above the 3 ns that the short windows of the higher data rates need.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Channel 1 (from 3)
+     - Channel 2
+     - Channel 3 (from 1)
+   * - tt
+     - 1.96 / 1.67
+     - 1.27 / 1.11
+     - 4.49 / 1.65
+   * - ss_cold
+     - 3.00 / 2.42
+     - 1.62 / 1.58
+     - 5.51 / 1.73
+   * - ss_hot
+     - 3.17 / 2.51
+     - 1.64 / 1.59
+     - 4.50 / 1.89
+   * - ff_cold
+     - 1.65 / 1.38
+     - 1.53 / 1.05
+     - 3.78 / 1.68
+   * - ff_hot
+     - 1.67 / 1.39
+     - 1.29 / 1.04
+     - 2.10 / 1.69
+   * - ss_rc_bcs_hot
+     - 3.03 / 2.47
+     - 1.58 / 1.36
+     - 2.67 / 1.80
+
 Area
 ~~~~
 
@@ -186,7 +231,7 @@ Notes
 ~~~~~
 
 The wake-up holds the wait from en, launched 1 ns after a clock edge, to the next sampling edge
-(about 7 ns), so the core itself settles within about 2 ns of core_en. The noise figure is from a
+(about 7 ns). The settling of the core itself after core_en is given above. The noise figure is from a
 small-signal analysis of the amplifier held on. ngspice has no periodic noise analysis, so the
 switching of the sequencer adds nothing to it.
 
@@ -221,7 +266,11 @@ and an output kick through Cout, and then follows a slow tail (a share of the ga
 with its own time constant, from the bank's g1 step), all fitted to a transistor wake run of
 sagpulse_rf with core_en driven directly. The model bench (``signoff sim signoff/sagpulse.toml
 model``) writes the fitted card into its run folder at each corner and channel. The figures below
-are from the model benches that ``make burst-train`` ran on commit 6b6a43c.
+are from the model benches that ``make burst-train`` ran on commit 6b6a43c. The model has changed
+since: its gain now rises after a delay of its own and its enable kick carries a ringing pole pair,
+both fitted from a second transistor wake with the tone inverted, on the core with the kick
+compensation. Its rows from the CI run of commit f19fd78 are in the README; the table below was not
+run again.
 
 .. list-table::
    :header-rows: 1

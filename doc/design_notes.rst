@@ -561,8 +561,606 @@ channel=3 -j 1`` on commit 6b6a43c): it exited with 1 and gave no model row a va
 "transistors/held.sp: the deck ran channel 2, where channel 3 was asked for" (R24).
 
 The bank raised a slow tail on the gain after a wake, which the first-order model could not
-follow. Its three attempts are under the design failures; model_wake_pulse_channels stays
-missed by 0.0016 at ss_rc_bcs_hot channel 3 and is listed in signoff/pending.
+follow. Its three attempts are under the design failures. A fourth, on the cured core, meets
+model_wake_pulse_channels at every corner (Model on the cured core).
+
+Verification cost
+-----------------
+
+CI runs on the submitting machine, and machines of one kind differ by more than two times in
+speed. The cost of each bench was therefore measured on one machine, before and after the changes
+below, and every deck change was judged by its figures against the old deck's at the same corner.
+
+Before: commit 03a431e on an 8-core machine. ``signoff run signoff/sagpulse.toml`` on a clean copy
+with its build took 39.4 minutes and 10878 CPU seconds (181 CPU minutes, user and system), against
+98 CPU minutes that the README gave for another machine. Per-run times under load are the wall time
+of each run folder in that run (from its first file to its last; one ngspice thread a run, eight
+runs at once, at most two more runs of other work on the machine). The alone column is one
+``signoff sim signoff/sagpulse.toml BENCH --corner tt --samples 0 -j 1`` pinned to one core, its
+user and system time divided by the runs it holds (three for the benches with channel rows), with
+at most three other single runs on the other seven cores.
+
+.. list-table:: Cost before the change, commit 03a431e, same machine
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - Alone, tt channel 2 (s)
+     - Under load, tt channel 2 (s)
+     - Under load, sum of runs (s)
+     - Longest under load (s)
+   * - wake
+     - 18
+     - 202 (227 at ff_hot channel 3)
+     - 292 (238 at ff_hot channel 3)
+     - 4902
+     - 308 (ff_hot)
+   * - model
+     - 18
+     - 80
+     - 146
+     - 1899
+     - 166 (ff_hot)
+   * - burst
+     - 6
+     - 115
+     - 203
+     - 1308
+     - 248 (ff_cold)
+   * - p1db
+     - 18
+     - 57
+     - 69
+     - 1286
+     - 78 (ss_hot)
+   * - standby
+     - 1
+     - 544
+     -
+     - 833 (ff_hot)
+     - 833
+   * - short_bursts
+     - 1
+     - 767
+     -
+     - 725 (ff_hot)
+     - 725
+   * - pulse
+     - 18
+     - 14
+     - 16
+     - 409
+     - 33
+   * - logic_flow
+     - 1
+     -
+     - 173
+     - 173
+     - 173
+   * - power
+     - 1
+     - 106
+     - 156
+     - 156
+     - 156
+   * - startup
+     - 6
+     - 18
+     - 23
+     - 150
+     - 29
+   * - sparams, noise, op, logic_bench, logic_reset
+     - 64
+     - 2 to 7
+     - 1 to 5
+     - 157
+     - 5
+   * - faults (wall time of the check)
+     - 4
+     -
+     -
+     - 253
+     -
+
+After: the CI run of commit f19fd78 on the same machine (``.ci/run`` on a clean clone, eight runs
+at once, with up to two runs of other work on the machine part of the time). ``signoff run
+signoff/sagpulse.toml`` took 22.2 minutes and 101 CPU minutes (56% of 181), its spec check 782 s of
+wall time against 2111 s, and its five faults 551 s against 253 s for four. The run folders:
+
+.. list-table:: Cost after the change, CI run of commit f19fd78
+   :header-rows: 1
+
+   * - Bench
+     - Sum of runs before (s)
+     - Sum of runs after (s)
+     - Longest after (s)
+     - Time-out (minutes)
+   * - wake
+     - 4902
+     - 1325
+     - 89
+     - 10
+   * - model
+     - 1899
+     - 1673
+     - 107
+     - 10
+   * - burst
+     - 1308
+     - 193
+     - 34
+     - 10
+   * - p1db
+     - 1286
+     - 655
+     - 45
+     - 30
+   * - standby
+     - 833
+     - 438
+     - 438
+     - 30
+   * - short_bursts
+     - 725
+     - 187
+     - 187
+     - 30
+   * - pulse
+     - 409
+     - 289
+     - 19
+     - 30
+   * - logic_flow
+     - 173
+     - 98
+     - 98
+     - 15
+   * - power
+     - 156
+     - 79
+     - 79
+     - 30
+   * - startup
+     - 150
+     - 93
+     - 18
+     - 30
+   * - sparams, noise, op, logic_bench, logic_reset
+     - 157
+     - 120
+     - 3
+     - 30
+   * - all runs of the rows
+     - 11996
+     - 5150
+     -
+     -
+
+The runs of the rows take 43% of their former time. The whole configuration takes 56%, since the
+planted fault of the cure reruns the wake at six corners on a rebuilt layout and the model's fourth
+attempt adds a transistor run and two model runs to every model bench (1673 s against 1299 s for the
+cheaper decks alone). The halving that was aimed at is missed by 6% of the old CPU time; the model
+bench and the P1dB deck are the largest costs left. Every bench's longest run is at most a quarter
+of its time-out.
+
+Cheaper decks
+~~~~~~~~~~~~~
+
+- The co-simulated decks (wake, burst, short_bursts) drove clk, rst_n, en and ch through two kit
+  inverters each. The sequencer reads those pins through an adc_bridge alone, so the inverters
+  loaded nothing but set the time steps, about 110 accepted steps a clock cycle in the precharge
+  and the off time. Each pin is now a source with 30 ps ramps through 1 kohm, about the output
+  resistance of a kit inv_4. The sequencer's outputs keep their kit buffers, so the core still sees
+  a kit cell's edge and drive. The prelude and off time of a wake at tt fell from 175164 Newton
+  iterations to 35353.
+- The power and standby decks clock the transistor sequencer's clock gate from the same source
+  through 1 kohm (the kit inv_4 gave that pin a 27 ps edge). en, rst_n and ch keep their kit
+  inverters, since they switch at most once. Standby no longer saves the supply voltages.
+- The wake and short_bursts tones last 122 ns from 12 ns before the en edge, in place of 262 ns,
+  since the gain now settles within 3 ns of core_en at channel 2. The post step still reads the
+  settled level over the last 50 ns of the tone.
+- The P1dB staircase reads the small-signal gain at -40 dBm and then steps from -28 to -10 dBm
+  (20 steps of 5 ns, 151 ns in all, against 36 steps and 231 ns). The steps below -28 dBm
+  compressed the gain by under 0.05 dB and the highest P1dB is -16.6 dBm. The carrier runs 55 ns
+  ahead, so each kept step meets it at its old phase.
+- The model bench's wake decks start 7 pulse periods earlier and stop 10 ns after sleep, its pulse
+  decks start 0.5 ns ahead of the window read, and its S-parameter sweep covers 1.50 to 7.59 GHz,
+  the fit windows of the three channels.
+
+Levers that were tried and left out: a few femtofarads on the co-simulated pins (their RC corners
+doubled the steps a cycle), ngspice's default trtol in the co-simulated decks (a third cheaper, but
+wake_gain_db moved by -0.12 dB and wake_match_db by -0.22 dB), a 4 ns maximum step (0.6% fewer
+iterations, because the clock's breakpoints hold the step), a maximum step of 7.5 ps in the P1dB
+deck (+0.20 dB of P1dB at channel 3), the P1dB lead-in cut alone (10% fewer iterations, 2% less
+CPU) and a shorter standby prelude (no measurable saving).
+
+Figures of each changed deck at tt on channel 2 (standby and short_bursts at ff_hot, their corner),
+old deck against new on the same core, each pair started together on cores of its own (the decks
+on the core of commit 03a431e, ``signoff sim signoff/sagpulse.toml BENCH --corner C --samples 0 -j
+1`` from both trees; the P1dB pair at tt and ss_cold, channels 1 to 3; the model bench pair at the
+six corners and three channels, before its fourth attempt):
+
+.. list-table:: Old deck against new, extracted core
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Old
+     - New
+     - CPU old, new (s)
+   * - wake, tt ch 2
+     - wake_ns, wake_gain_db, wake_match_db
+     - 8.944, 14.2724, -13.1458
+     - 8.815, 14.2721, -13.1473
+     - 285, 147
+   * - wake, ff_hot ch 3
+     - wake_ns, wake_gain_db, wake_match_db
+     - 9.125, 15.4648, -13.4027
+     - 9.173, 15.4638, -13.4060
+     - 295, 149
+   * - burst, tt
+     - first_fidelity, burst_fidelity, burst_gain_db
+     - 0.998928, 0.998836, 14.2185
+     - 0.998913, 0.998824, 14.2177
+     - 144, 42
+   * - short_bursts, ff_hot
+     - wake_ns, vb_drift_mv
+     - 8.546, -25.39
+     - 8.605, -25.42
+     - 914, 254
+   * - standby, ff_hot
+     - pd_current_ua
+     - 3.6252
+     - 3.5983
+     - 516, 370
+   * - power, tt
+     - power_mw
+     - 12.546974
+     - 12.546955
+     - 119, 90
+   * - p1db, tt ch 2
+     - p1db_in_dbm, p1db_gain_db
+     - -17.807, 14.245
+     - -17.960, 14.293
+     - 387, 244 (six runs)
+   * - model, tt ch 2
+     - s21_error_db, wake_error_ns, wake_fidelity_error
+     - 0.0181337, 1.26948, 0.00428367
+     - 0.0181337, 1.26948, 0.00428361
+     - 83, 64
+
+Three differences pass the tolerances we set (0.1 ns, 0.05 dB, 2e-4, 0.1 uA), each with a cause:
+
+- wake_ns at tt moved by -0.129 ns (channel 2) and -0.105 ns (channel 3). Without the inverters the
+  wake edge comes 101.5 ps earlier in absolute time, so the carrier meets it at another phase. The
+  envelope after a wake carries a ripple of about 1 dB at fc, because the one-period demodulation
+  does not null the buffer's kick, and the last crossing of 1 dB falls on one of its crests. A run
+  of the new deck with the carrier shifted by the same 101.49 ps gave 8.932 ns, 12 ps from the old
+  deck, which is the change of core_en against en. The wake figure thus carries about 0.07 ns from
+  the carrier's phase.
+- p1db_in_dbm moved by -0.13 to -0.23 dB and p1db_gain_db by +0.04 to +0.05 dB at tt and ss_cold on
+  the three channels. The old first step ended on the 0.2 ns ramp to the next level, inside its
+  read window, while the output lagged behind the source, so the small-signal gain read low by
+  about 0.05 dB. The gain slope at P1dB is about 0.23 dB/dB, so P1dB moves by about 0.2 dB. The new
+  -40 dBm step holds to the end of its window.
+- pd_current at ff_hot moved by -0.027 uA, all of it in vddd, with the shape of the clock edge
+  into the clock gate (a 50 ps ramp gave -0.036 uA).
+
+The model bench pair over all 18 runs moved no row by more than 0.0039 ns, 2.6e-5 of fidelity or
+1e-7 dB, and took 1299 s of CPU against 1586 s.
+
+Settled gain after a wake
+-------------------------
+
+The wake kick (M1's gate charge as d1 jumps when cg rises) put 19 to 61 mV on g1, which then
+decayed through Rb (Cin + Cgs), 4 to 14 ns over the channels. The wake bench's settled-gain figure
+(core_en to the last time the tone's output envelope is outside 0.5 dB of its settled value) read
+up to 5.35 ns on the old core (ss_cold channel 2), and its analog wake (core_en to 1 dB) up to
+2.33 ns (ss_hot and ss_rc_bcs_hot, channel 1), from the post step run on the wake outputs of the
+CI-like run of 03a431e.
+
+``make kick-sweep`` (benches/kick_sweep.toml, benches/kick_sweep.py, decks in benches/kick/, outside
+CI) puts each candidate into the extracted core with its wiring estimated, wakes sagpulse_rf with a
+tone at channels 1 to 3 from core_en driven directly, and runs S-parameters and noise. The
+candidates were half-size dummies on g1 and vb driven by core_en_b, a switch tying g1 to vb while
+the core is off (with and without a window after the wake), half the cg driver, Rb of 3 kohm, and
+capacitors into g1 (and vb) from core_en_b at Rb of 5 and 10 kohm. The runs of the candidates were
+made with the sweep's commands one candidate at a time while it was written (KICK_CANDIDATES), at
+tt, ff_cold and ss_hot, and their full table was not recorded as one run of the target: it stays
+to be made.
+
+The cure chosen is Ckick, a 36 fF MIM from core_en_b into g1 through Rkick (two 10 kohm rppd in
+series). core_en_b falls with the wake and takes about the charge that M1's gate gives g1 as d1
+rises, and 20 kohm with Ckick (about 0.7 ns) follows the rise of cg. At RF Ckick looks like 20 kohm
+to g1, so it barely loads the input. Rb went from 5 to 10 kohm, since it no longer sets the
+settling and 10 kohm beside the 20 kohm loads g1 less, and the g1 bar under M1 was narrowed so
+that S21 does not fall. Both are in xschem/lna.sch and layout/sagpulse_core.tcl (commit 6bb9bbf).
+
+Wake bench on the cured core (``signoff sim signoff/sagpulse.toml wake --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_rc_bcs_hot --samples 0``, extracted core, commit 58288b5, whose
+core and wake deck are those of the CI run below), ns:
+
+.. list-table:: settled_gain_ns / analog_wake_ns after a wake, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Channel 1 (from 3)
+     - Channel 2
+     - Channel 3 (from 1)
+   * - tt
+     - 1.96 / 1.67
+     - 1.27 / 1.11
+     - 4.49 / 1.65
+   * - ss_cold
+     - 3.00 / 2.42
+     - 1.62 / 1.58
+     - 5.51 / 1.73
+   * - ss_hot
+     - 3.17 / 2.51
+     - 1.64 / 1.59
+     - 4.50 / 1.89
+   * - ff_cold
+     - 1.65 / 1.38
+     - 1.53 / 1.05
+     - 3.78 / 1.68
+   * - ff_hot
+     - 1.67 / 1.39
+     - 1.29 / 1.04
+     - 2.10 / 1.69
+   * - ss_rc_bcs_hot
+     - 3.03 / 2.47
+     - 1.58 / 1.36
+     - 2.67 / 1.80
+
+Channel 2 meets both budgets at every corner (at most 1.64 ns and 1.59 ns). The wakes at channels
+1 and 3 start on the other outer channel, so the bank switches on the wake edge, and there the
+cure misses: settled gain up to 5.51 ns at channel 3 and analog wake up to 2.51 ns at channel 1,
+against 1.89 ns and 2.33 ns on the old core. The sweep's wakes stay on one channel, where the
+channel-1 wakes of the Ckick variants settled within about 1.7 ns at tt, ss_cold, ss_hot and
+ff_cold, so the switches' charge on the wake edge was not in the choice. settled_gain_channels and analog_wake_channels stand in signoff/pending with
+these figures. The bank's own kick (its switch gates charge through 20 and 5 kohm while the core
+wakes) is the next thing to cure, by a compensation that depends on the change of channel or by
+faster bank gates.
+
+The planted fault kick_from_core_en drives Ckick from core_en in the schematic and the layout
+alike, so LVS still matches and Ckick adds its charge to the wake kick in place of taking it away. It is aimed at
+settled_gain on the wake bench, the cheapest bench that shows the settling from core_en.
+
+Model on the cured core
+-----------------------
+
+The core now carries Ckick (36 fF into g1 from core_en_b through Rkick, two 10 kohm rppd) with Rb
+raised to 10 kohm. We ran the model bench on the extracted core at the six corners and channels 1 to
+3, first with the model as it stood and then with a fourth attempt on its turn-on. The fourth
+attempt meets every model row at every run, model_wake_pulse_channels included, so model_wake_pulse_channels
+left signoff/pending.
+
+Results
+~~~~~~~
+
+Worst value of each row over the 18 runs (six corners, channels 1 to 3), extracted core. The old
+core is the core before Ckick with the same model bench decks. The present model is the model of
+commit 2a7d43a, and attempt 4 is commit 685ee19.
+
+.. list-table:: model rows, worst of 18 runs, extracted core
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - Old core, present model
+     - Cured core, present model
+     - Cured core, attempt 4
+   * - model_s21, model_s21_channels (s21_error_db)
+     - at most 0.5 dB
+     - 0.0235 (ff_cold ch 1)
+     - 0.0235 (ff_cold ch 1)
+     - 0.0235 (ff_cold ch 1)
+   * - model_wake, model_wake_channels (wake_error_ns)
+     - at most 2 ns
+     - 1.73 (ff_cold ch 2)
+     - 0.558 (ff_cold ch 3)
+     - 0.450 (ff_cold ch 3)
+   * - model_wake_pulse, model_wake_pulse_channels (wake_fidelity_error)
+     - at most 0.03
+     - 0.0316 (ss_rc_bcs_hot ch 3), 1 missed
+     - 0.0459 (ss_rc_bcs_hot ch 3), 10 missed
+     - 0.0052 (ff_cold ch 1), none missed
+   * - model_wake_ns (wake_ns_model)
+     - at most 50 ns
+     - 2.71 (ff_cold ch 2)
+     - 1.72 (ss_hot ch 3)
+     - 1.58 (ss_hot ch 2)
+   * - model_fit, model_fit_channels (fit_error_db)
+     - at most 0.05 dB
+     - 0.0238 (ff_cold ch 1)
+     - 0.0238 (ff_cold ch 1)
+     - 0.0238 (ff_cold ch 1)
+   * - model_gain, model_gain_channels (s21_min_db_model)
+     - at least 10 dB
+     - 10.60 (ss_hot ch 1)
+     - 10.64 (ss_hot ch 1)
+     - 10.64 (ss_hot ch 1)
+   * - model_agreement, model_agreement_channels (fidelity_error)
+     - at most 0.03
+     - 1.21e-4 (ss_cold ch 3)
+     - 1.21e-4 (ss_cold ch 3)
+     - 1.21e-4 (ss_cold ch 3)
+
+model_s21, model_fit, model_gain and model_agreement do not depend on the wake fits, so attempt 4
+leaves them exactly as they were on the cured core. model_wake is at or below its value with the
+present model at every run.
+
+.. list-table:: wake_fidelity_error and wake_error_ns (ns) per run, old core / cured core with the present model / cured core with attempt 4
+   :header-rows: 1
+
+   * - Corner
+     - Channel 1
+     - Channel 2
+     - Channel 3
+   * - tt
+     - 0.0129 / 0.0342 / 0.0001, 0.045 / 0.130 / 0.045
+     - 0.0043 / 0.0078 / 0.0007, 1.269 / 0.095 / 0.046
+     - 0.0030 / 0.0029 / 0.0001, 1.690 / 0.121 / 0.100
+   * - ss_cold
+     - 0.0082 / 0.0295 / 0.0010, 0.000 / 0.241 / 0.019
+     - 0.0243 / 0.0372 / 0.0006, 0.739 / 0.203 / 0.024
+     - 0.0284 / 0.0337 / 0.0037, 1.164 / 0.181 / 0.021
+   * - ss_hot
+     - 0.0050 / 0.0262 / 0.0019, 0.232 / 0.240 / 0.019
+     - 0.0179 / 0.0343 / 0.0003, 0.015 / 0.206 / 0.085
+     - 0.0242 / 0.0337 / 0.0006, 0.174 / 0.180 / 0.015
+   * - ff_cold
+     - 0.0192 / 0.0407 / 0.0052, 0.879 / 0.281 / 0.272
+     - 0.0008 / 0.0246 / 0.0030, 1.729 / 0.298 / 0.259
+     - 0.0149 / 0.0126 / 0.0010, 1.580 / 0.558 / 0.450
+   * - ff_hot
+     - 0.0168 / 0.0322 / 0.0010, 0.012 / 0.090 / 0.013
+     - 0.0038 / 0.0153 / 0.0042, 0.028 / 0.040 / 0.029
+     - 0.0095 / 0.0051 / 0.0002, 0.016 / 0.057 / 0.020
+   * - ss_rc_bcs_hot
+     - 0.0048 / 0.0350 / 0.0025, 0.004 / 0.231 / 0.019
+     - 0.0250 / 0.0451 / 0.0006, 0.200 / 0.203 / 0.017
+     - 0.0316 / 0.0459 / 0.0027, 0.171 / 0.184 / 0.014
+
+The fidelity of the reference pulse 0.5 ns after the wake is low on both views (0.018 to 0.26),
+because the enable kick on rf_out carries far more energy than the pulse. At ss_rc_bcs_hot channel
+3 it is 0.0451 on the transistors and 0.0478 on the model of attempt 4.
+
+The model's fitted figures on the cured core with attempt 4:
+
+- the gain rises 0.37 to 0.40 ns after core_en at ff, 0.58 to 0.61 ns at tt and 0.95 to 1.05 ns at
+  the slow corners, with a time constant of 0.04 to 0.28 ns;
+- the model's kick came 33 to 72 ps late against the fitted kick before its delays were cut, and
+  -0.5 to 1.7 ps after;
+- the kick's residual is 0.04 % to 0.45 % of its energy.
+
+Runs
+~~~~
+
+Every run is on the extracted core, with ``signoff sim`` from this worktree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Command
+     - Runs
+   * - e3fda02 (old core)
+     - ``taskset -c 4,5 signoff sim signoff/sagpulse.toml model --corner C --at channel=N -j 1 --out NEW``
+     - each corner and channel, one at a time
+   * - 2a7d43a (cured core, present model)
+     - ``taskset -c 4,5 signoff sim signoff/sagpulse.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_rc_bcs_hot -j 2 --out build/model-cured``
+     - 18, of which ff_hot (channels 1 to 3) and tt channel 1 stopped (see below)
+   * - f171b8f (present model, nodeset on g1)
+     - ``taskset -c 4,5 signoff sim signoff/sagpulse.toml model --corner ff_hot -j 1 --out build/model-cured-ffhot`` and ``... --corner tt --at channel=1 -j 1 --out build/model-cured-tt1``
+     - the four that stopped
+   * - 37a9021 (attempt 4, step 1)
+     - as 2a7d43a, ``--out build/model-try``
+     - 18
+   * - 768a77f (attempt 4, step 2)
+     - as 2a7d43a, ``--out build/model-try2``
+     - 18
+   * - 685ee19 (attempt 4)
+     - as 2a7d43a, ``--out build/model-attempt4``, exit 0
+     - 18
+
+The 18 runs of 685ee19 took 1575 s of CPU (user plus system) and 831 s on the two cores, the longest
+about 100 s. Attempt 4 adds a 10 ns transistor run and a second model wake run with two short
+model runs to every bench run, an estimated 17 s of CPU from the hand runs of the decks. ``taskset -c 4,5 make test`` passed at 685ee19
+(550 tests).
+
+the off-state operating point on the cured core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench stopped on the cured core at ff_hot on every channel with "Timestep too small;
+initial timepoint: trouble with node xdut.xcore.s3", and at tt on channel 1 with "singular matrix,
+check node xdut.xcore.xlna_kick" (gmin stepping then converged, but the runner treats the line as
+a failure). Both came from the transistor wake deck, which starts with the core off and vb set by
+.ic to its held value. At ff_hot the operating point put g1 at 1.04e14 V. At DC g1 sits at vb
+through Rb, so the bench now adds ``.nodeset v(xdut.xcore.g1)`` at the held vb beside the .ic, in
+every deck that wakes the core (commit f171b8f). With it both cases converge with g1 at vb (0.5777 V
+at ff_hot, 0.6260 V at tt), and the present model then gave model_wake_pulse_channels 0.0322 at
+ff_hot channel 1 and 0.0342 at tt channel 1, both missed. The whole-circuit decks that start with
+the core off may meet the same operating point.
+
+the model's turn-on on the cured core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the present model the cured core missed model_wake_pulse at 10 of 18 runs, where the old core
+missed it at one. The pulse's centre falls 0.2 to 0.35 ns after core_en, so the fidelity is set by
+the first nanosecond of the wake. We took the output apart with a second transistor run of the
+wake with the tone inverted: half the difference is the tone's passage alone and half the sum is
+the kick alone.
+
+- At ss_rc_bcs_hot channel 3 the tone's envelope stays below 1% of its settled value until 0.8 ns
+  after core_en and then rises (0.22 at 1.0 ns, 0.59 at 1.2 ns, 0.89 at 1.5 ns), since Ckick holds
+  g1 low at first. The present fit had the gain start with the kick 0.46 ns after core_en with a
+  time constant of 0.52 ns, from the settling times for 1 to 2 dB, so the model's output in the
+  channel's band carried 2.7 times the transistors' energy around the pulse.
+- The kick's content in the channel, which is what the pulse's correlation sees, was not fitted.
+  The kick was fitted to the output averaged over one carrier period, whose boxcar has its null at
+  the carrier. At ff_cold the transistors' kick rings at 4.7 to 4.9 GHz with 0.15 to 0.18 ns, and
+  its energy in the channel's band was 1.5 times the model's.
+- The model's kick came late. The kit buffer's edge into the model's constant 37 fF load comes 11
+  to 25 ps after the core's, and the model's 20 mV logistic threshold smeared its kick.
+
+Fourth attempt: turn-on and kick from two tone runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/model/turn_on.sp is the wake deck with the tone inverted, stopping 10 ns after the wake. The
+bench takes the kick and the tone's part from it and the wake run over 2 ns before to 9 ns after the
+core_en edge. It fails where the two core_en edges are more than 5 ps apart, where the sources are
+not opposite within 5% of the tone, or where either run does not hold the span. The fit changed in
+three steps, each run at all 18 runs:
+
+1. The gain gets its own delay (gain_delay in model/sagpulse.va). The gain turns on with the later
+   of the kick's and its own threshold and off with the earlier, so the sleep keeps the kick's
+   delay. Delay and time constant are fitted by least squares to the envelope of the tone's part
+   from 1 ns before to 4 ns after core_en, with a fitted tone's envelope taken the same way, no
+   earlier than the kick. Both delays were also cut by the lag of the model's en edge. At commit
+   37a9021 the slow corners were met (at most 0.0245, ss_cold channel 1), but ff_cold missed with
+   0.0390, 0.0310 and 0.0316 at channels 1, 2 and 3.
+2. The kick is fitted to the clean kick at full bandwidth, with a pole pair driven by the slope of
+   its rise for the ringing (ring_volts, ring_tau, ring_frequency, ring_phase), and both logistic
+   thresholds narrowed from 20 mV to 2 mV, so that the model's kick follows the fitted shape (it
+   does within 0.075 mV rms at tt channel 1). At commit 768a77f only ff_cold channel 3 missed, with
+   0.0432. There the transistors' and the model's pulse parts alone had fidelities of 0.897 and
+   0.891 and their kicks alone 0.151 and 0.152, but the model's kick came 22 ps late in the pulse
+   deck, which turns it by 35 degrees of the carrier against the pulse. The enable low-pass delays
+   the buffer's ramp more than a step, besides the slower edge.
+3. The lag is now taken from the model's own kick. The bench runs the model's wake and turn_on decks
+   with the delays as fitted, finds the shift that brings the fitted kick onto the model's (scanned
+   over +-200 ps in 2 ps steps, because the ringing leaves a minimum every carrier period, then
+   refined), cuts both delays by it, and runs both decks again, printing the lag left
+   (kick_lag_left_ps). At commit 685ee19 every row is met at every run (table above).
+
+Caveats:
+
+- The smooth part and the ringing of the kick are not independent. Where the ringing is weak the
+  fit lets both grow (up to 2.8 V each at tt channel 1, partly cancelling), and at the slow corners
+  its frequency rests on its lower bound of 1 GHz. The fitted shape still follows the clean kick
+  within 0.45% of its energy.
+- During the turn-on the transistors' tone lags by 10 to 40 degrees, and at ff_cold its gain
+  overshoots to 1.16 of its settled value 0.7 ns after core_en. The model has neither.
+- model_wake's largest difference is at ff_cold channel 3 (0.45 ns of 2 ns).
+
+Tests
+~~~~~
+
+tests/test_model.py gained known-answer tests for the split of two opposite runs (the kick and the
+tone's part each within 1e-4 V), a delayed rise of 0.9 ns and 0.25 ns under a 0.4 V kick (delay
+within 5 ps, time constant within 3%), a rise held back to the kick's delay, a rise 0.8 ns after en
+with a fall 0.2 ns after it (both time constants within 2%), a kick with a 4.8 GHz ringing
+(parameters within 2%), the kick's lag of +23 and -15 ps (within 0.05 ps), and the compiled model's
+late rise, early fall and ringing against the Python shapes. Runs out of step, a flat, garbled or
+nan kick or tone, a tone through before the edge, a missing or garbled turn_on.txt and a kick
+0.5 ns off all fail. The old wake tests now pass the tone's part to the fit.
+
+Mutations each caught by the tests: the sign of the gain delay, the sum in place of the difference
+and the whole sum in place of half, the sign of the lag cut, the fall read after the gain's delay,
+the rise not held back to the kick, no edge check, the ringing's phase sign in Python and in the
+Verilog-A, the ringing driven by the enable in place of the rise's slope, the gain switched on the
+kick's edge alone, the gain switched off on its own edge, and the fit without the ringing.
 
 Crossings
 ---------
@@ -878,7 +1476,8 @@ Model: the slow gain tail of the bank
 
    The third is kept. The pulse 0.5 ns after core_en falls on the first-order turn-on, which the
    tail does not touch, so the miss at ss_rc_bcs_hot channel 3 is a matter of the model's turn-on
-   shape. model_wake_pulse_channels stays in signoff/pending with its best figure, 0.0316.
+   shape. model_wake_pulse_channels stayed in signoff/pending with its best figure, 0.0316, until
+   the fourth attempt on the cured core (Model on the cured core) met it.
 
 Planted faults behind a change of Ls
    Ls went from 0.38 to 0.40 nH with the bank, and the patches of ls_tenfold and lpk_tenth, which
@@ -888,3 +1487,24 @@ Planted faults behind a change of Ls
    copy with each patch applied was run by hand: the sparams bench of ls_tenfold gave s21 of 2.90
    to 4.78 dB at the six corners, and the model bench of lpk_tenth gave model_gain of -2.25 to
    1.14 dB at the six corners of channel 2.
+
+P1dB staircase: the jump after the small-signal step
+   The first cut of the shorter staircase ended the -40 dBm step with its 0.2 ns ramp to -28 dBm,
+   as every step ends with its ramp to the next. That ramp sits inside the step's read window of
+   10 carrier periods, and with a jump of 12 dB in place of 1 dB the source read -38.8 to -39.3
+   dBm, so the post step failed on every run ("the deck's steps do not match the measurement's").
+   The ramp out of the -40 dBm step now starts at the end of its window.
+
+Cure of the wake kick blind to a change of channel
+   The candidates of the settled gain were judged on wakes that stay on one channel, where the
+   cure meets both budgets. The wake bench at channels 1 and 3 wakes from the other outer channel,
+   so the bank's switches move on the wake edge, and there the cured core settles within 0.5 dB
+   only after up to 5.51 ns (channel 3) and reaches 1 dB after up to 2.51 ns (channel 1), worse
+   than the old core at those channels. The rows stay in signoff/pending with these figures. A
+   sweep of a cure has to run the same change of channel as the rows it is for.
+
+Wake deck: fewer steps moved the wake with the carrier's phase
+   With the host drive's inverters gone the wake edge came 101.5 ps earlier, the carrier met it at
+   another phase, and wake_ns at tt moved by -0.129 ns (channel 2). The shift is the envelope's
+   ripple at fc, not the circuit; the deck was kept and the cause is given under the verification
+   cost.

@@ -5,8 +5,11 @@ The plan was reviewed before design work by readers who had only the
 specification and the plan. Each fault below was shown with a failing case.
 The fixes are in the circuit, the sequencer or the benches, and each fault
 has the run that covers it. A second reading of the plan added cases C1 to C5,
-a review of the first landed circuit added R10 to R18, and the review of the
-plan for channels 1 to 3 added R19 to R25.
+a review of the first landed circuit added R10 to R18, the review of the
+plan for channels 1 to 3 added R19 to R25, and a review of the circuit with
+its channels, with a CI run of its own, added R26 and R27. R28 to R32 came
+from a reading of the plan for the data rates and the drawn macro; they
+belong to that work and name their tests now.
 
 .. list-table::
    :header-rows: 1
@@ -290,3 +293,75 @@ plan for channels 1 to 3 added R19 to R25.
        no row was dropped.
      - .ci/run prints each configuration's time and the CPU total; the
        README gives the figures of one run and the 2-core estimate.
+   * - R26
+     - CI does not land on every machine of its kind: on one 8-core machine
+       two wake runs passed the bench's 10-minute time-out under the load of
+       eight parallel runs, and the models configuration took 247 CPU
+       minutes, more than CI's 120 minutes on 2 cores.
+     - serious
+     - The co-simulated decks drive their pins from sources through 1 kohm
+       with real edges in place of kit inverters, power and standby clock the
+       clock gate the same way, the wake tone is 122 ns, the P1dB staircase
+       starts at -28 dBm after its small-signal step, and the model bench's
+       decks start later and sweep only the fit windows. No row, corner,
+       channel, sample or fault was dropped.
+     - The cost table before and after, measured on one machine, in the
+       design notes (verification cost); .ci/run's CPU print; the README's
+       2-core figure.
+   * - R27
+     - The gain has a slow tail after every wake (at ff_cold channel 2 about
+       1.1 dB high until about 16 ns after core_en), from the wake kick on g1
+       decaying through Rb (Cin + Cgs). It fills the 32 ns window of the
+       0.85 Mb/s mode and forces the wake bench's long tone.
+     - serious
+     - Ckick, 36 fF from core_en_b into g1 through 20 kohm of rppd, takes
+       away the charge of the wake kick, and Rb is 10 kohm. Met at channel 2
+       at every corner; a wake that changes channel still misses, because
+       the bank's switches move on the wake edge (pending).
+     - Own rows settled_gain and analog_wake of the wake bench, from
+       core_en, with their rows at channels 1 and 3, at the six corners; the
+       planted fault kick_from_core_en; the model's wake rows.
+   * - R28
+     - A kept state with hold closed through the off time loses the pairing
+       of the sleep and wake kicks, so every short window sits about 1 dB
+       high at the slow corners, and a fall of keep in an off time leaves
+       the next ordinary wake high.
+     - serious
+     - Planned with the data rates: in the kept state only ref_en stays
+       high, and core_en and hold fall on the same edge at every cut.
+     - Planned with the data rates: short_wake prints vb and g1 less vref in
+       every window at ss_cold, ss_hot and ff_hot; a logic bench case and a
+       whole-circuit case where keep falls in an off time.
+   * - R29
+     - A fault of the kept state that opens hold on a kept cut cannot fail
+       short_wake, because the kicks then pair as in every sleep.
+     - serious
+     - Planned with the data rates: the fault is ref_en dropped on a kept
+       cut, a slip of the logic.
+     - Planned with the data rates: a fault entry against logic_bench.
+   * - R30
+     - The 0.85 Mb/s budget held only at a lucky phase of the window against
+       clk; at the worst phase six cycles of core_en are needed.
+     - serious
+     - Planned with the data rates: budgets at the worst phase that the host
+       contract allows, one accounting from the measured supply currents.
+     - Planned with the data rates: the average-power bench at the worst
+       phase and the 0.85 Mb/s row.
+   * - R31
+     - The CI line for the data rates left out runs (long_off, the kept-state
+       fault at six corners, short_wake at 8 runs), about half the total.
+     - serious
+     - Planned with the data rates: every run counted before landing, on
+       decks made cheaper first (R26).
+     - Planned with the data rates: .ci/run's CPU print with the 2-core
+       figure in the README.
+   * - R32
+     - The model's noise and compression rows and a standby row on the macro
+       could not fail, because each would compare a figure with its own fit
+       or read the same current however the macro is wired.
+     - serious
+     - With the macro: the model is compared on conditions its fit never saw,
+       and the macro's row is a short wake and sleep on the extracted macro
+       with the sequencer as transistors.
+     - With the macro: the model's own rows and the macro configuration's
+       row.

@@ -65,92 +65,116 @@ pulse rst_n, raise en and wait for ready, which then follows a full precharge.
 
 Every transistor figure below is from the extracted layout of the core (Magic, capacitance only,
 with the equal fingers of each device merged) with the lumped inductors and the wiring outside the
-core. They come from `.ci/run` on a clean clone of commit a11ad61, whose `signoff run
+core. They come from `.ci/run` on a clean clone of commit f19fd78, whose `signoff run
 signoff/sagpulse.toml` ran every row at the five corners of the lock and at the crossing
 ss_rc_bcs_hot (ss, 1.08 V, 85 C, low-resistance passives), which the project keeps in CI. The rows
 of channel 2 are the specification's first rows; the rows of channels 1 and 3 (names ending in
 _channels, and the own rows wake_match and wake_gain) run the same benches with `.param channel`
-set to 1 and 3. The typical corner is tt, 1.2 V, 25 C. The worst corner is given where the row
-runs at all six. signoff's report calls the transistor figures "met on the schematic" because
-the kit cells of the testbenches (clock inverters, buffers, the sequencer) are simulated from
-their SPICE netlists. The core itself is the extracted one. The run ended SIGNOFF OPEN, with one
-own row of the model, model_wake_pulse_channels, missed and listed in signoff/pending after three
-recorded attempts (doc/design_notes.rst, the slow gain tail of the bank).
+set to 1 and 3. The typical corner is tt, 1.2 V, 25 C. signoff's report calls the transistor
+figures "met on the schematic" because the kit cells of the testbenches (buffers, the sequencer)
+are simulated from their SPICE netlists. The core itself is the extracted one. The run ended
+SIGNOFF OPEN: every row of the specification is met, and two own rows of the settled gain, at
+channels 1 and 3, are missed and listed in signoff/pending (doc/design_notes.rst, settled gain
+after a wake).
 
 | Row | Limit | Channel | tt | Worst corner | Bench | Source |
 |---|---|---|---|---|---|---|
-| fidelity, fidelity_channels | at least 0.9 | 1 | 0.99891 | 0.99872 (ff_cold) | pulse | extracted |
-| | | 2 | 0.99880 | 0.99819 (ss_rc_bcs_hot) | | |
-| | | 3 | 0.99887 | 0.99777 (ss_hot) | | |
-| s21, s21_channels | at least 10 dB | 1 | 12.83 dB | 10.62 dB (ss_hot) | sparams | extracted |
-| | | 2 | 13.63 dB | 11.38 dB (ss_hot) | | |
-| | | 3 | 13.94 dB | 10.90 dB (ss_hot) | | |
-| s11, s11_channels | at most -6 dB | 1 | -11.92 dB | -11.64 dB (ss_rc_bcs_hot) | sparams | extracted |
-| | | 2 | -10.87 dB | -10.01 dB (ss_rc_bcs_hot) | | |
-| | | 3 | -10.69 dB | -9.33 dB (ss_rc_bcs_hot) | | |
-| nf, nf_channels | at most 4.5 dB at the channel edges | 1 | 2.59 dB | 3.47 dB (ss_hot) | noise | extracted |
-| | | 2 | 2.72 dB | 3.64 dB (ss_hot) | | |
-| | | 3 | 2.89 dB | 3.84 dB (ss_hot) | | |
-| wake, wake_channels | at most 50 ns | 1 (from 3) | 9.14 ns | 9.99 ns (ss_hot) | wake | extracted |
-| | | 2 | 8.94 ns | 9.10 ns (ss_hot) | | |
-| | | 3 (from 1) | 9.10 ns | 9.39 ns (ss_hot) | | |
-| stability, stability_channels | mu at least 1, 0.1 to 20 GHz | 1, 2, 3 | 1.0128 | 1.0085 (ff_hot) | sparams | extracted |
-| nf_typical, nf_typical_channels (stretch) | at most 3.5 dB at tt | 1, 2, 3 | 2.59, 2.72, 2.89 dB | tt only | noise | extracted |
-| p1db, p1db_channels (stretch) | at least -20 dBm | 1 | -16.60 dBm | -17.64 dBm (ss_cold) | p1db | extracted |
-| | | 2 | -17.81 dBm | -18.74 dBm (ss_cold) | | |
-| | | 3 | -18.40 dBm | -19.55 dBm (ff_hot) | | |
+| fidelity, fidelity_channels | at least 0.9 | 1 | 0.99893 | 0.99875 (ff_cold) | pulse | extracted |
+|  |  | 2 | 0.99880 | 0.99820 (ss_rc_bcs_hot) |  |  |
+|  |  | 3 | 0.99886 | 0.99777 (ss_hot) |  |  |
+| s21, s21_channels | at least 10 dB | 1 | 12.87 dB | 10.66 dB (ss_hot) | sparams | extracted |
+|  |  | 2 | 13.66 dB | 11.41 dB (ss_hot) |  |  |
+|  |  | 3 | 13.95 dB | 10.91 dB (ss_hot) |  |  |
+| s11, s11_channels | at most -6 dB | 1 | -11.71 dB | -11.44 dB (ss_rc_bcs_hot) | sparams | extracted |
+|  |  | 2 | -10.74 dB | -9.89 dB (ss_rc_bcs_hot) |  |  |
+|  |  | 3 | -10.60 dB | -9.25 dB (ss_rc_bcs_hot) |  |  |
+| nf, nf_channels | at most 4.5 dB at the channel edges | 1 | 2.55 dB | 3.43 dB (ss_hot) | noise | extracted |
+|  |  | 2 | 2.68 dB | 3.61 dB (ss_hot) |  |  |
+|  |  | 3 | 2.86 dB | 3.81 dB (ss_hot) |  |  |
+| wake, wake_channels | at most 50 ns | 1 | 9.22 ns | 10.13 ns (ss_hot) | wake | extracted |
+|  |  | 2 | 8.67 ns | 9.22 ns (ss_hot) |  |  |
+|  |  | 3 | 9.19 ns | 9.50 ns (ss_hot) |  |  |
+| stability, stability_channels | mu at least 1, 0.1 to 20 GHz | 1 | 1.0128 | 1.0086 (ff_hot) | sparams | extracted |
+|  |  | 2 | 1.0129 | 1.0086 (ff_hot) |  |  |
+|  |  | 3 | 1.0129 | 1.0086 (ff_hot) |  |  |
+| p1db, p1db_channels | at least -20 dBm (stretch) | 1 | -16.77 dBm | -17.81 dBm (ss_cold) | p1db | extracted |
+|  |  | 2 | -18.00 dBm | -18.93 dBm (ss_cold) |  |  |
+|  |  | 3 | -18.61 dBm | -19.78 dBm (ff_hot) |  |  |
 | model_agreement, model_agreement_channels | at most 0.03 | 1 | 0.00003 | 0.00006 (ff_hot) | model | model against extracted |
-| | | 2 | 0.00005 | 0.00007 (ff_cold) | | |
-| | | 3 | 0.00006 | 0.00012 (ss_cold) | | |
+|  |  | 2 | 0.00005 | 0.00007 (ff_cold) |  |  |
+|  |  | 3 | 0.00006 | 0.00012 (ss_cold) |  |  |
+| settled_gain, settled_gain_channels | at most 3 ns | 1 | 1.96 ns | 3.17 ns (ss_hot) | wake | extracted |
+|  |  | 2 | 1.27 ns | 1.64 ns (ss_hot) |  |  |
+|  |  | 3 | 4.49 ns | 5.51 ns (ss_cold) |  |  |
+| analog_wake, analog_wake_channels | at most 2 ns | 1 | 1.67 ns | 2.51 ns (ss_hot) | wake | extracted |
+|  |  | 2 | 1.11 ns | 1.59 ns (ss_hot) |  |  |
+|  |  | 3 | 1.65 ns | 1.89 ns (ss_hot) |  |  |
+| wake_match | at most -6 dB | 1 | -14.29 dB | -14.21 dB (ff_cold) | wake | extracted |
+|  |  | 3 | -12.67 dB | -11.76 dB (ss_cold) |  |  |
+| wake_gain | at least 10 dB | 1 | 13.59 dB | 11.33 dB (ss_hot) | wake | extracted |
+|  |  | 3 | 14.34 dB | 11.57 dB (ss_hot) |  |  |
+| model_s21, model_s21_channels | at most 0.5 dB | 1 | 0.02 dB | 0.02 dB (ff_cold) | model | model against extracted |
+|  |  | 2 | 0.02 dB | 0.02 dB (ss_cold) |  |  |
+|  |  | 3 | 0.01 dB | 0.02 dB (ff_hot) |  |  |
+| model_wake, model_wake_channels | at most 2 ns | 1 | 0.05 ns | 0.27 ns (ff_cold) | model | model against extracted |
+|  |  | 2 | 0.05 ns | 0.26 ns (ff_cold) |  |  |
+|  |  | 3 | 0.10 ns | 0.45 ns (ff_cold) |  |  |
+| model_wake_pulse, model_wake_pulse_channels | at most 0.03 | 1 | 0.0001 | 0.0052 (ff_cold) | model | model against extracted |
+|  |  | 2 | 0.0007 | 0.0042 (ff_hot) |  |  |
+|  |  | 3 | 0.0001 | 0.0037 (ss_cold) |  |  |
+| model_fit, model_fit_channels | at most 0.05 dB | 1 | 0.023 dB | 0.024 dB (ff_cold) | model | fit against extracted |
+|  |  | 2 | 0.016 dB | 0.021 dB (ss_cold) |  |  |
+|  |  | 3 | 0.016 dB | 0.018 dB (ff_hot) |  |  |
+| model_gain, model_gain_channels | at least 10 dB | 1 | 12.86 dB | 10.64 dB (ss_hot) | model | model |
+|  |  | 2 | 13.65 dB | 11.39 dB (ss_hot) |  |  |
+|  |  | 3 | 13.95 dB | 10.92 dB (ss_hot) |  |  |
 | power | at most 18 mW at tt | 2 | 12.55 mW | tt only | power | extracted |
-| pd_current | at most 5 uA at ff_hot | 2 | ff_hot only | 3.63 uA (ff_hot) | standby | extracted |
-| burst_typical | at least 0.9 at tt | 2 | 0.99884 | tt only | burst | extracted |
-| burst | at least 0.9 | 2 | 0.99884 | 0.99823 (ff_cold) | burst | extracted |
+| pd_current | at most 5 uA at ff_hot | 2 | ff_hot only | 3.60 uA (ff_hot) | standby | extracted |
+| burst_typical | at least 0.9 at tt | 2 | 0.99882 | tt only | burst | extracted |
+| burst | at least 0.9 | 2 | 0.99882 | 0.99820 (ff_cold) | burst | extracted |
 | startup | at most 16 ns | 2 | 3.97 ns | 9.56 ns (ss_cold) | startup | extracted |
-| s21_mismatch | at least 10 dB, 10 samples at tt | 2 | 13.28 dB (lowest sample) | tt only | sparams | extracted |
+| s21_mismatch | at least 10 dB, 10 samples at tt | 2 | 13.30 dB (lowest sample) | tt only | sparams | extracted |
+| nf_typical, nf_typical_channels (stretch) | at most 3.5 dB at tt | 1, 2, 3 | 2.55, 2.68, 2.86 dB | tt only | noise | extracted |
 | logic_bench | 0 failed checks | | 0 | no corner | logic_bench | RTL in Icarus |
 | logic_reset | 0 unknown outputs | | 0 | no corner | logic_reset | routed netlist in Icarus |
 | logic_setup | slack at least 0, slow and fast, 5% derate | | | 4.50 ns (slow) | logic_flow | OpenROAD flow |
 | logic_hold | slack at least 0, slow and fast, 5% derate | | | 0.093 ns (fast) | logic_flow | OpenROAD flow |
 | logic_route | no violation | | | 0 | logic_flow | OpenROAD flow |
-| wake_match (own row) | at most -6 dB, settled reflection after a wake from the other outer channel | 1 | -14.52 dB | -14.49 dB (ff_cold) | wake | extracted |
-| | | 3 | -12.74 dB | -11.82 dB (ss_cold) | | |
-| wake_gain (own row) | at least 10 dB, settled gain after the same wake | 1 | 13.54 dB | 11.29 dB (ss_hot) | wake | extracted |
-| | | 3 | 14.32 dB | 11.56 dB (ss_hot) | | |
-| first_burst (own row) | at least 0.9 | 2 | 0.99893 | 0.99831 (ff_cold) | burst | extracted |
+| first_burst (own row) | at least 0.9 | 2 | 0.99888 | 0.99829 (ff_cold) | burst | extracted |
 | headroom (own row) | at least 0.08 V | 2 | 0.253 V | 0.110 V (ss_rc_bcs_hot) | op | extracted |
 | load_drop (own row) | at most 0.3 V | 2 | 0.190 V | 0.262 V (ff_hot) | op | extracted |
-| short_bursts (own row) | at most 50 ns at ff_hot | 2 | ff_hot only | 8.55 ns (ff_hot) | short_bursts | extracted |
-| headroom_mismatch (own row) | at least 0.08 V, 10 samples at ss_rc_bcs_hot | 2 | ss_rc_bcs_hot only | 0.090 V (lowest sample) | op | extracted |
-| model_s21 (own rows) | at most 0.5 dB at the channel's centre and edges | 1, 2, 3 | 0.02, 0.02, 0.01 dB | 0.02 dB | model | model against extracted |
-| model_wake (own rows) | at most 2 ns | 1 | 0.04 ns | 0.88 ns (ff_cold) | model | model against extracted |
-| | | 2 | 1.27 ns | 1.73 ns (ff_cold) | | |
-| | | 3 | 1.69 ns | 1.69 ns (tt) | | |
-| model_wake_pulse (own rows) | at most 0.03 | 1 | 0.0129 | 0.0192 (ff_cold) | model | model against extracted |
-| | | 2 | 0.0043 | 0.0250 (ss_rc_bcs_hot) | | |
-| | | 3 | 0.0030 | **0.0316 (ss_rc_bcs_hot), missed, pending** | | |
-| model_wake_ns (own row) | at most 50 ns | 2 | 1.12 ns | 2.71 ns (ff_cold) | model | model |
-| model_fit (own rows) | at most 0.05 dB | 1, 2, 3 | 0.02 dB | 0.02 dB | model | fit against extracted |
-| model_gain (own rows) | at least 10 dB | 1 | 12.81 dB | 10.60 dB (ss_hot) | model | model |
-| | | 2 | 13.62 dB | 11.37 dB (ss_hot) | | |
-| | | 3 | 13.95 dB | 10.91 dB (ss_hot) | | |
+| short_bursts (own row) | at most 50 ns at ff_hot | 2 | ff_hot only | 8.61 ns (ff_hot) | short_bursts | extracted |
+| headroom_mismatch (own row) | at least 0.08 V, 10 samples at ss_rc_bcs_hot | 2 | ss_rc_bcs_hot only | 0.092 V (lowest sample) | op | extracted |
+| model_wake_ns (own row) | at most 50 ns | 2 | 1.10 ns | 1.58 ns (ss_hot) | model | model |
 
-S11 at channel 2 is -10.01 dB at its worst corner, against -7.71 dB (ff_hot) before the input
+settled_gain and analog_wake (own rows, and their rows at channels 1 and 3) are read from core_en
+by the wake bench, so they hold no clock wait: from core_en to the last time the tone's output
+envelope is outside 0.5 dB (settled gain) or 1 dB (analog wake) of its settled value. At channels
+1 and 3 the wake comes from the other outer channel. Channel 2 meets both at every corner; the
+wakes that change channel miss, **settled_gain_channels 5.51 ns (ss_cold, channel 3) and
+analog_wake_channels 2.51 ns (ss_hot, channel 1), pending**. The cure of the wake kick (Ckick
+from core_en_b into g1, Rb of 10 kohm) moved S11 at ss_rc_bcs_hot by 0.08 to 0.20 dB (channel 2
+-9.89 dB against -10.01 dB), and the shorter P1dB staircase reads P1dB 0.13 to 0.23 dB lower,
+because its small-signal step no longer ends on a ramp (design notes, verification cost).
+
+S11 at channel 2 is -9.89 dB at its worst corner, against -7.71 dB (ff_hot) before the input
 capacitor bank re-centred the match on the extracted core. The wake, burst and short_bursts
 benches run the routed sequencer co-simulated in Icarus, and the power and standby benches run it
 as kit transistors. The wake at channels 1 and 3 starts on the other outer channel, so ch passes
 the sequencer and switches the whole bank on the wake edge. wake_ns holds the whole clock cycle
 that en waits before it is sampled. The model's figures compare the Verilog-A model, fitted at
 each corner and channel to the extracted core, with that core on sagpulse_rf with core_en driven
-directly, so its wake (about 1 to 3 ns) holds no clock wait. The power-down current at ff_hot is
+directly, so its wake (about 1 to 2 ns) holds no clock wait. The power-down current at ff_hot was
 3.628, 3.625 and 3.632 uA at channels 1, 2 and 3 (``signoff sim signoff/sagpulse.toml standby
---corner ff_hot --at channel=1,2,3`` on commit 6b6a43c). The extracted core alone (`signoff run
+--corner ff_hot --at channel=1,2,3`` on commit 6b6a43c, before the standby deck's clock source
+changed). The extracted core alone (`signoff run
 signoff/core.toml`, Magic's netlist as extracted) ends SIGNOFF PASS with zero DRC errors, an LVS
 match, S21 of at least 10 dB at the five corners, its planted layout fault caught, and an area of
 46381 um2.
 
-Five planted faults are patches in tests/faults/ that signoff applies to a copy. Each was caught
-in the same run.
+Six planted faults are patches in tests/faults/ that signoff applies to a copy. Each was caught
+in the same run. The figures of the faulted copies below are from the runs that first caught
+them, and kick_from_core_en's from the CI run of f19fd78.
 
 | Fault | Slip | Caught by | Figure of the faulted copy |
 |---|---|---|---|
@@ -159,6 +183,7 @@ in the same run.
 | lpk_tenth | Lpk entered as 0.3 nH, which moves the model's fitted gain | model_gain | -2.25 to 1.14 dB at the six corners |
 | hold_two_cycles | sequencer opens hold after two closed cycles on an early en drop | logic_bench | 684 failed checks |
 | selects_exchanged | the select lines of channels 1 and 3 exchanged in the enable block and the layout | s11_channels | S11 of -5.08 to -2.04 dB at channels 1 and 3, six corners |
+| kick_from_core_en | the kick compensation Ckick driven from core_en in place of core_en_b, in the schematic and the layout | settled_gain | 1.49 to 12.13 ns at the six corners, five of them outside 3 ns |
 
 The datasheet (doc/datasheet.rst) gives the figures per channel with their plots, S22, S12 and
 P1dB at each channel centre, the core's area and the average power of the 0.85 Mb/s mode
@@ -167,17 +192,19 @@ runs/burst_train.md and the transistor burst in runs/burst_transistors.md. The d
 the bank sweep, the layout, the stability over frequency, the crossings of the corners, the two
 views of the sequencer, its flow and the model.
 
-The same `.ci/run` took 25.7 minutes on 8 cores and exited with 0: signoff/core.toml ended SIGNOFF
-PASS and signoff/sagpulse.toml SIGNOFF OPEN, with model_wake_pulse_channels its only failure and the
-only row of signoff/pending. `signoff run signoff/sagpulse.toml` took 22.5 minutes of wall time and
-98 CPU minutes, of which the five planted faults took 2.7 minutes of wall time, and the two sign-off
-runs took 99 CPU minutes in all, so a 2-core machine needs about 50 minutes for them and about 55
-for the whole of `.ci/run`, inside CI's 120 minutes. The channel rows raised the CPU time of the
-models configuration by about 60% (62 CPU minutes before them). The run before it, on commit
-aa532b8, which differs in the ngspice runner now shared by the model bench, the burst train and the
-bank sweep, in the model's rise fit written in one place and in documents, took 27.3 minutes and 112
-CPU minutes; the rows compared between the two (fidelity, S11, S21, NF, wake, the model's wake rows
-and the five faults) gave the same figures.
+The same `.ci/run` took 27.9 minutes on 8 cores and exited with 0: signoff/core.toml ended SIGNOFF
+PASS and signoff/sagpulse.toml SIGNOFF OPEN, with settled_gain_channels and analog_wake_channels
+its only failures, both in signoff/pending. `signoff run signoff/sagpulse.toml` took 22.2 minutes of
+wall time (spec 782 s, the five faults 551 s) and 101 CPU minutes, and the two sign-off runs took
+103 CPU minutes in all. A 2-core machine of the same speed therefore needs about 52 minutes for
+them and about 58 minutes for the whole of `.ci/run` (build and tests take about 5 CPU minutes),
+inside CI's 120 minutes; a machine half as fast would need about 115 minutes, which leaves no
+room. On the same machine the sign-off of commit 03a431e took 181 CPU minutes and 39.4 minutes of
+wall time, so the models configuration now takes 56% of its former CPU time, not the half that was
+aimed at: the runs of the rows take 43% (5150 s against 11996 s of run time), while the new fault
+and the model's fourth attempt added runs. The cost of each bench before and after is in the design
+notes. Each bench's time-out is at least four times its longest run in this CI run (wake 89 s
+against 10 minutes, standby 438 s against 30).
 
 ## Layout
 
@@ -201,6 +228,7 @@ make crossings          # the short benches at the crossings of the corners (out
 make burst-transistors  # the burst bench with the transistor sequencer at tt and ss_cold (outside CI)
 make burst-train        # the fitted model on 204 bursts at tt and ss_rc_bcs_hot, channels 1 to 3, into runs/ (outside CI)
 make bank-sweep         # candidates for the input capacitor bank at channels 1 to 3, tt and ss_hot (outside CI)
+make kick-sweep         # candidates for the cure of the wake kick on the extracted core, tt, ff_cold and ss_hot (outside CI)
 make datasheet-plots    # the datasheet's plots and tables in doc/, from their own runs at the five corners and three channels (outside CI)
 ```
 
