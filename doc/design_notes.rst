@@ -1037,7 +1037,7 @@ The model's fitted figures on the cured core with attempt 4:
 Runs
 ~~~~
 
-Every run is on the extracted core, with ``signoff sim`` from this worktree.
+Every run is on the extracted core, with ``signoff sim`` from the project root.
 
 .. list-table::
    :header-rows: 1
