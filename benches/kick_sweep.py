@@ -16,6 +16,9 @@ from meas.waveform import MeasureError, boxcar, edge, envelope, environment_numb
 
 DECKS = ROOT / "benches" / "kick"
 CHANNELS = (1, 2, 3)
+# Each channel woken on itself, and the outer channels from each other, so that the whole bank
+# switches on the wake edge as in the whole-circuit wake bench at channels 1 and 3.
+WAKE_CASES = ((1, 1), (2, 2), (3, 3), (1, 3), (3, 1))
 RUN_MINUTES = 10
 SETTLED_DB = 0.5
 WAKE_DB = 1.0
@@ -160,23 +163,28 @@ class Driver:
         return pattern.sub(lambda match: f"{match[1]}{max(1, round(int(match[2]) * self.scale))}{match[3]}", netlist)
 
 
-CANDIDATES = {
-    "none": Rb(5e3),
-    "dummies": Dummies(8.0, 16.0),
-    "tie": Tie(4.0, 20e3, 4.0),
-    "tie_gate": Tie(8.0, 20e3, 4.0, pmos_um=8.0),
-    "bypass": Tie(8.0, 20e3, 4.0, pmos_um=8.0, window=True),
-    "cg_half": Driver(0.5),
-    "rb_3k": Rb(3e3),
-    "coupled_both": Coupled(30.0, vb_ff=50.0),
-    "coupled_5k": Coupled(36.0, driver="core_en_b"),
-    "coupled_10k": Coupled(36.0, rb_ohms=10e3, driver="core_en_b"),
-}
-NETLIST = "netlist"  # the core as drawn, with its cure
+@dataclass
+class BankOff:
+    """The core as drawn, cure and all, with long pull-downs in the bank gate drivers, so a switch opens slowly."""
+    length_um: float
+    gates: tuple = ("on1", "on12")
+    keep_cure = True
+
+    def lines(self):
+        return []
+
+    def apply(self, netlist):
+        for gate in self.gates:
+            pattern = re.compile(rf"(?mi)^(x\S+ (?:vss \S+ {gate}|{gate} \S+ vss) vss sg13_lv_nmos .*\bl=)\S+?u(.*)$")
+            if len(pattern.findall(netlist)) != 1:
+                raise MeasureError(f"the core netlist has {len(pattern.findall(netlist))} pull-downs of {gate}, not one")
+            netlist = pattern.sub(rf"\g<1>{self.length_um}u\g<2>", netlist)
+        return netlist
 
 
-def without_cure(netlist):
-    """The core with Ckick and the rppd chain from it to core_en_b taken out, and their parasitics with them."""
+
+def cure_chain(netlist):
+    """The lines of Ckick, the MIM on g1 fed from core_en_b through rppd, and of that rppd, with the nets between."""
     lines = netlist.splitlines()
     resistors = [line for line in lines if re.match(r"(?i)^x\S+ \S+ \S+ \S+ rppd\b", line)]
     for mim in [line for line in lines if re.match(r"(?i)^x\S+ g1 \S+ cap_cmim\b", line)]:
@@ -190,14 +198,39 @@ def without_cure(netlist):
             ends = hops[0].split()[1:3]
             net = ends[1] if ends[0] == net else ends[0]
         else:
-            kept = [line for line in lines if line not in chain
-                    and not (line[:1].upper() == "C" and set(line.split()[1:3]) & set(nets))]
-            return "\n".join(kept) + "\n"
+            return chain, nets
     raise MeasureError("the core netlist has no MIM on g1 fed from core_en_b through rppd, so there is no cure to take out")
+
+
+def without_cure(netlist):
+    """The core with Ckick and its rppd taken out, and their parasitics with them."""
+    chain, nets = cure_chain(netlist)
+    kept = [line for line in netlist.splitlines() if line not in chain
+            and not (line[:1].upper() == "C" and set(line.split()[1:3]) & set(nets))]
+    return "\n".join(kept) + "\n"
+
+
+@dataclass
+class Ckick:
+    """The core as drawn with Ckick of another capacitance, and Rb of another value where rb_ohms is given."""
+    ff: float
+    rb_ohms: float = 0.0
+    keep_cure = True
+
+    def lines(self):
+        return []
+
+    def apply(self, netlist):
+        mim = cure_chain(netlist)[0][0]
+        side = mim_side(self.ff / 1000)
+        netlist = netlist.replace(mim, re.sub(r"\b([lw])=\S+", rf"\g<1>={side:.3f}u", mim))
+        return Rb(self.rb_ohms).apply(netlist) if self.rb_ohms else netlist
 
 
 def add_to_core(netlist, candidate):
     """The core netlist with the cure taken out, Rb at 5 kohm, and the candidate's devices added to sagpulse_core."""
+    if getattr(candidate, "keep_cure", False):
+        return candidate.apply(netlist)
     netlist = Rb(5e3).apply(without_cure(netlist))
     if hasattr(candidate, "apply"):
         netlist = candidate.apply(netlist)
@@ -218,6 +251,21 @@ def add_to_core(netlist, candidate):
     if re.search(r"(?mi)\bkick_", body):
         raise MeasureError("sagpulse_core already holds nets named kick_, so a candidate would join them")
     return netlist[:end.start()] + "* CANDIDATE\n" + "\n".join(lines) + "\n" + netlist[end.start():]
+
+
+CANDIDATES = {
+    "none": Rb(5e3),
+    "dummies": Dummies(8.0, 16.0),
+    "tie_gate": Tie(8.0, 20e3, 4.0, pmos_um=8.0),
+    "bypass": Tie(8.0, 20e3, 4.0, pmos_um=8.0, window=True),
+    "cg_half": Driver(0.5),
+    "rb_3k": Rb(3e3),
+    "coupled_both": Coupled(30.0, vb_ff=50.0),
+    "coupled_10k": Coupled(36.0, rb_ohms=10e3, driver="core_en_b"),
+    "ckick_36": Ckick(36.0),
+    "bank_off": BankOff(2.0),
+}
+NETLIST = "netlist"  # the core as drawn, with its cure
 
 
 def candidate_folder(root, header, netlist, name):
@@ -294,16 +342,20 @@ def wake_figures(time, source, output, enable, g1, vb, carrier):
 
 # BENCHES
 
+def case_key(channel, previous):
+    return f"ch{channel}" if channel == previous else f"ch{channel}_from_ch{previous}"
+
+
 def wake(folder):
     figures = {}
-    for channel in CHANNELS:
-        write_channel(folder, channel)
+    for channel, previous in WAKE_CASES:
+        write_channel(folder, channel, previous)
         run_deck(folder, "wake.sp", ["wake.txt", "evaluated.txt"])
-        check_evaluated(folder / "evaluated.txt", channel)
+        check_evaluated(folder / "evaluated.txt", channel, previous)
         data = read_table(folder / "wake.txt", ["source", "output", "enable", "g1", "vb"])
         result = wake_figures(data["scale"], data["source"], data["output"], data["enable"], data["g1"], data["vb"],
                               Channel(channel).centre)
-        figures |= {f"ch{channel}_{key}": value for key, value in result.items()}
+        figures |= {f"{case_key(channel, previous)}_{key}": value for key, value in result.items()}
     return figures
 
 
@@ -373,20 +425,23 @@ def read_figures(folders, kind):
 
 def table(kind, folders):
     columns = WAKE_COLUMNS if kind == "wake" else SMALL_COLUMNS
+    cases = WAKE_CASES if kind == "wake" else [(channel, channel) for channel in CHANNELS]
     first = columns[0][0]
     rows = []
     for folder, corner, figures in read_figures(folders, kind):
-        names = sorted({key[:-len(f"_ch1_{first}")] for key in figures if key.endswith(f"_ch1_{first}")})
+        names = sorted({key[:-len(f"_ch1_{first}")] for key in figures
+                        if key.endswith(f"_ch1_{first}") and not re.search(rf"_ch\d_from_ch1_{first}$", key)})
         if not names:
             raise MeasureError(f"the {kind} figures of {corner} in {folder} name no candidate")
         for name in names:
-            for channel in CHANNELS:
-                prefix = f"{name}_ch{channel}_"
+            for channel, previous in cases:
+                prefix = f"{name}_{case_key(channel, previous)}_"
                 missing = [key for key, _, _ in columns if prefix + key not in figures]
                 if missing:
                     raise MeasureError(f"the {kind} figures of {corner} in {folder} have no {prefix}{missing[0]}")
                 cells = [form.format(figures[prefix + key]) for key, _, form in columns]
-                rows.append((name, corner, channel, f"| {name} | {corner} | {channel} | " + " | ".join(cells) + " |"))
+                label = str(channel) if channel == previous else f"{channel} from {previous}"
+                rows.append((name, corner, label, f"| {name} | {corner} | {label} | " + " | ".join(cells) + " |"))
     rows.sort(key=lambda row: row[:3])
     head = "| Candidate | Corner | Channel | " + " | ".join(title for _, title, _ in columns) + " |"
     return "\n".join([head, "|" + "---|" * (3 + len(columns))] + [row[3] for row in rows])

@@ -144,6 +144,24 @@ def test_driver_is_scaled():
         kick.add_to_core(CORE, kick.Driver(0.5))
 
 
+def test_ckick_is_resized_in_place():
+    text = kick.add_to_core(CORE, kick.Ckick(22.0, rb_ohms=6e3))
+    assert "xckick g1 kick cap_cmim w=3.777u l=3.777u m=1" in text
+    assert "xrkick2 kick_mid core_en_b" in text
+    assert "xrb vb g1 vss rppd w=0.5u l=11.400u" in text
+
+
+def test_bank_pull_downs_are_lengthened():
+    drivers = ("xpd1 vss sel1_b on1 vss sg13_lv_nmos w=0.5u l=0.13u m=1\n"
+               "xpd12 vss sel3 on12 vss sg13_lv_nmos w=0.5u l=0.13u m=1\nxen core_en")
+    text = kick.add_to_core(CORE.replace("xen core_en", drivers), kick.BankOff(2.0))
+    assert "xpd1 vss sel1_b on1 vss sg13_lv_nmos w=0.5u l=2.0u m=1" in text
+    assert "xpd12 vss sel3 on12 vss sg13_lv_nmos w=0.5u l=2.0u m=1" in text
+    assert "xckick g1 kick" in text
+    with pytest.raises(MeasureError):
+        kick.add_to_core(CORE, kick.BankOff(2.0))
+
+
 @pytest.mark.parametrize("netlist", [CORE.replace("sagpulse_core", "other_core"), CORE.replace("xlna d2 g1", "xlna d2 g9").replace("xcin g1", "xcin g9"),
                                      CORE.replace("cg core_en_b", "kick_fall core_en_b")])
 def test_candidate_needs_the_core_and_its_nets(netlist):
@@ -165,7 +183,9 @@ def test_two_rb_fail():
 
 def figures_file(folder, kind, drop=None):
     columns = kick.WAKE_COLUMNS if kind == "wake" else kick.SMALL_COLUMNS
-    figures = {f"netlist_ch{channel}_{key}": 1.0 + channel for channel in kick.CHANNELS for key, _, _ in columns}
+    cases = kick.WAKE_CASES if kind == "wake" else [(channel, channel) for channel in kick.CHANNELS]
+    figures = {f"netlist_{kick.case_key(channel, previous)}_{key}": 1.0 + channel + previous / 10
+               for channel, previous in cases for key, _, _ in columns}
     figures.pop(drop, None)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / kick.FIGURES_FILE).write_text(json.dumps({"corner": "tt", "kind": kind, "figures": figures}))
@@ -174,8 +194,9 @@ def figures_file(folder, kind, drop=None):
 def test_table_rows(tmp_path):
     figures_file(tmp_path / "tt", "wake")
     lines = kick.table("wake", [tmp_path]).splitlines()
-    assert len(lines) == 2 + len(kick.CHANNELS)
-    assert lines[2].startswith("| netlist | tt | 1 | 2.00 |")
+    assert len(lines) == 2 + len(kick.WAKE_CASES)
+    assert lines[2].startswith("| netlist | tt | 1 | 2.10 |")
+    assert any(line.startswith("| netlist | tt | 3 from 1 | 4.10 |") for line in lines)
 
 
 def test_table_of_the_other_kind_fails(tmp_path):
@@ -185,7 +206,7 @@ def test_table_of_the_other_kind_fails(tmp_path):
 
 
 def test_table_with_a_missing_figure_fails(tmp_path):
-    figures_file(tmp_path / "tt", "wake", drop="netlist_ch3_wake_ns")
+    figures_file(tmp_path / "tt", "wake", drop="netlist_ch3_from_ch1_wake_ns")
     with pytest.raises(MeasureError):
         kick.table("wake", [tmp_path])
 

@@ -1,4 +1,4 @@
-kick sweep: sagpulse_rf sleep and wake on one channel, tone at the channel's centre
+kick sweep: sagpulse_rf sleep and wake into the channel from the previous one, tone at the channel's centre
 .include dut.spice
 .include channel.spice
 .param fc = {3993.6e6 + 499.2e6*(channel - 2)}
@@ -23,14 +23,15 @@ xcore_en core_en core_en_src vbench 0 sg13g2_buf_1
 xref_en ref_en ref_en_src vbench 0 sg13g2_buf_1
 xhold hold hold_src vbench 0 sg13g2_buf_1
 
-* CHANNEL SELECT
-vsel1 sel1_b 0 {channel == 1 ? 0 : vdd}
-xsel1 sel1 sel1_b vbench 0 sg13g2_inv_1
-vsel3 sel3_b 0 {channel == 3 ? 0 : vdd}
-xsel3 sel3 sel3_b vbench 0 sg13g2_inv_1
+* CHANNEL SELECT, PREVIOUS CHANNEL UNTIL THE WAKE EDGE
+vsel1 sel1_src 0 pwl(0 {previous == 1 ? vdd : 0} {twake} {previous == 1 ? vdd : 0} {twake + 100p} {channel == 1 ? vdd : 0})
+vsel3 sel3_src 0 pwl(0 {previous == 3 ? vdd : 0} {twake} {previous == 3 ? vdd : 0} {twake + 100p} {channel == 3 ? vdd : 0})
+xsel1 sel1 sel1_src vbench 0 sg13g2_buf_1
+xsel3 sel3 sel3_src vbench 0 sg13g2_buf_1
 
 * CHANNEL AS EVALUATED
 vchannel channel_level 0 {channel}
+vprevious previous_level 0 {previous}
 vfc fc_level 0 {fc}
 
 * SOURCE AND LOAD
@@ -48,7 +49,7 @@ xdut rf_in rf_out core_en ref_en hold sel1 sel3 vdda 0 sagpulse_rf
 .tran 10p {tstop} 0 20p
 .control
 op
-print @vchannel[dc] @vfc[dc] @r.xdut.xlg.r1[resistance] > evaluated.txt
+print @vchannel[dc] @vfc[dc] @r.xdut.xlg.r1[resistance] @vprevious[dc] > evaluated.txt
 
 save src rf_out core_en xdut.xcore.g1 xdut.xcore.vb xdut.xcore.cg
 run
