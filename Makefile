@@ -238,8 +238,8 @@ export KICK_CANDIDATES
 .PHONY: kick-sweep
 kick-sweep: build
 	rm -rf build/kick-sweep
-	signoff sim $(KICK_CONFIG) kick_wake --corner $(KICK_CORNERS) --samples 0 -j 2 --out build/kick-sweep/wake
-	signoff sim $(KICK_CONFIG) kick_small --corner $(KICK_CORNERS) --samples 0 -j 2 --out build/kick-sweep/small
+	signoff sim $(KICK_CONFIG) kick_wake --corner $(KICK_CORNERS) --samples 0 -j 3 --out build/kick-sweep/wake
+	signoff sim $(KICK_CONFIG) kick_small --corner $(KICK_CORNERS) --samples 0 -j 3 --out build/kick-sweep/small
 	$(PYTHON) benches/kick_sweep.py table wake build/kick-sweep/wake > build/kick-sweep/table.md
 	echo >> build/kick-sweep/table.md
 	$(PYTHON) benches/kick_sweep.py table small build/kick-sweep/small >> build/kick-sweep/table.md

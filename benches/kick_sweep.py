@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bank_sweep import ROOT, RF_TOP, band_figures, check_evaluated, edge_noise, environment, mim_side, write_channel
+from bank_sweep import (ROOT, RF_TOP, band_figures, check_evaluated, edge_noise, environment, mim_side, read_printed,
+                        write_channel)
 
 from meas.channel import Channel
 from meas.ngspice import run_batch
@@ -17,8 +18,11 @@ from meas.waveform import MeasureError, boxcar, edge, envelope, environment_numb
 DECKS = ROOT / "benches" / "kick"
 CHANNELS = (1, 2, 3)
 # Each channel woken on itself, and the outer channels from each other, so that the whole bank
-# switches on the wake edge as in the whole-circuit wake bench at channels 1 and 3.
-WAKE_CASES = ((1, 1), (2, 2), (3, 3), (1, 3), (3, 1))
+# switches as in the whole-circuit wake bench at channels 1 and 3. The selects move half a cycle
+# before core_en rises, as the sequencer moves them, and in the last two cases together with it.
+HALF_CYCLE = 8.0128e-9 / 2
+WAKE_CASES = ((1, 1, HALF_CYCLE), (2, 2, HALF_CYCLE), (3, 3, HALF_CYCLE), (1, 3, HALF_CYCLE), (3, 1, HALF_CYCLE),
+              (1, 3, 0.0), (3, 1, 0.0))
 RUN_MINUTES = 10
 SETTLED_DB = 0.5
 WAKE_DB = 1.0
@@ -182,6 +186,67 @@ class BankOff:
         return netlist
 
 
+def bank_rppd(netlist, branch, ends):
+    """The one rppd of the bank's branch (1 or 12) whose ends match the two patterns given."""
+    found = [line for line in netlist.splitlines()
+             if re.match(rf"(?i)^x\S+ (?:{ends[0]} {ends[1]}|{ends[1]} {ends[0]}) \S+ rppd\b", line)]
+    if len(found) != 1:
+        raise MeasureError(f"the core netlist has {len(found)} rppd of branch {branch} between {' and '.join(ends)}")
+    return found[0]
+
+
+@dataclass
+class BankResistors:
+    """The core as drawn with the bank's gate resistors or the resistors across its switches changed."""
+    gate_ohms: float = 0.0
+    across_ohms: float = 0.0
+    keep_cure = True
+
+    def lines(self):
+        return []
+
+    def apply(self, netlist):
+        for branch in ("1", "12"):
+            for ohms, ends in ((self.gate_ohms, (rf"\S*gate{branch}", f"on{branch}")),
+                               (self.across_ohms, (rf"\S*x{branch}", "lna_in"))):
+                if ohms:
+                    line = bank_rppd(netlist, branch, ends)
+                    netlist = netlist.replace(line, re.sub(r"\bl=[0-9.]+u", f"l={ohms / RPPD_SQUARE * 0.5:.3f}u", line))
+        return netlist
+
+
+@dataclass
+class BankDummies:
+    """Dummy switches of a fraction of each bank switch on its open node, gated by the inverse select.
+
+    The dummy of the channel 1 switch takes sel1_b of the enable block and that of the channel 1
+    and 2 switch takes sel3, each through a gate resistor equal to its switch's.
+    """
+    fraction: float = 0.5
+    keep_cure = True
+
+    def lines(self):
+        return []
+
+    def apply(self, netlist):
+        lines = []
+        for branch, select in (("1", r"\S*sel1_b"), ("12", "sel3")):
+            switch = re.findall(rf"(?mi)^x\S+ (?:lna_in (\S*gate{branch}) (\S*x{branch})|(\S*x{branch}) (\S*gate{branch}) lna_in)"
+                                rf" \S+ sg13_lv_nmos .*\bm=(\d+).*$", netlist)
+            if len(switch) != 1:
+                raise MeasureError(f"the core netlist has {len(switch)} switches of branch {branch}, not one")
+            gate, node = switch[0][0] or switch[0][3], switch[0][1] or switch[0][2]
+            nets = {net for net in re.findall(rf"(?mi)\b({select})\b", netlist)}
+            if len(nets) != 1:
+                raise MeasureError(f"the core netlist has {len(nets)} nets {select}, not one, to gate the dummy of branch {branch}")
+            length = re.search(r"\bl=([0-9.]+)u", bank_rppd(netlist, branch, (gate, f"on{branch}")))[1]
+            fingers = max(1, round(int(switch[0][4]) * self.fraction))
+            lines += [f"xkbd{branch} {node} kick_dummy{branch} {node} vss sg13_lv_nmos w=2u l=0.13u m={fingers}",
+                      f"xkbr{branch} kick_dummy{branch} {nets.pop()} vss rppd w=0.5u l={length}u m=1 b=0",
+                      f"ckbd{branch} {node} vss {G1_FF}f", f"ckbg{branch} kick_dummy{branch} vss {NODE_FF}f"]
+        return into_core(netlist, lines)
+
+
 
 def cure_chain(netlist):
     """The lines of Ckick, the MIM on g1 fed from core_en_b through rppd, and of that rppd, with the nets between."""
@@ -237,6 +302,12 @@ def add_to_core(netlist, candidate):
     lines = candidate.lines()
     if not lines:
         return netlist
+    driver = getattr(candidate, "driver", "inverter")
+    return into_core(netlist, lines, ("g1", "vb", "core_en", "vdda", "vss", "core_en" if driver == "inverter" else driver))
+
+
+def into_core(netlist, lines, nets=("vdda", "vss")):
+    """The lines added at the end of sagpulse_core, whose nets must include those named."""
     top = re.search(r"(?mi)^\.subckt sagpulse_core .*$", netlist)
     if not top:
         raise MeasureError("the core netlist has no subcircuit sagpulse_core")
@@ -244,14 +315,12 @@ def add_to_core(netlist, candidate):
     if not end:
         raise MeasureError("the subcircuit sagpulse_core has no .ends")
     body = netlist[top.end():end.start()]
-    driver = getattr(candidate, "driver", "inverter")
-    for net in ("g1", "vb", "core_en", "vdda", "vss", "core_en" if driver == "inverter" else driver):
+    for net in nets:
         if net not in top[0].split() and not re.search(rf"(?mi)^x\S*\s.*\b{net}\b", body):
             raise MeasureError(f"sagpulse_core has no net {net}")
     if re.search(r"(?mi)\bkick_", body):
         raise MeasureError("sagpulse_core already holds nets named kick_, so a candidate would join them")
     return netlist[:end.start()] + "* CANDIDATE\n" + "\n".join(lines) + "\n" + netlist[end.start():]
-
 
 CANDIDATES = {
     "none": Rb(5e3),
@@ -262,8 +331,13 @@ CANDIDATES = {
     "rb_3k": Rb(3e3),
     "coupled_both": Coupled(30.0, vb_ff=50.0),
     "coupled_10k": Coupled(36.0, rb_ohms=10e3, driver="core_en_b"),
-    "ckick_36": Ckick(36.0),
+    "ckick_22": Ckick(22.0),
     "bank_off": BankOff(2.0),
+    "cure_rb_6k": Ckick(36.0, rb_ohms=6e3),
+    "cure_rb_8k": Ckick(36.0, rb_ohms=8e3),
+    "bank_gates_260": BankResistors(gate_ohms=260.0),
+    "bank_across_5k": BankResistors(across_ohms=5e3),
+    "bank_dummies": BankDummies(0.5),
 }
 NETLIST = "netlist"  # the core as drawn, with its cure
 
@@ -342,20 +416,39 @@ def wake_figures(time, source, output, enable, g1, vb, carrier):
 
 # BENCHES
 
-def case_key(channel, previous):
-    return f"ch{channel}" if channel == previous else f"ch{channel}_from_ch{previous}"
+def case_key(channel, previous, lead=HALF_CYCLE):
+    if channel == previous:
+        return f"ch{channel}"
+    return f"ch{channel}_from_ch{previous}" + ("" if lead else "_on_edge")
+
+
+def case_label(channel, previous, lead=HALF_CYCLE):
+    if channel == previous:
+        return str(channel)
+    return f"{channel} from {previous}" + ("" if lead else ", on the edge")
+
+
+def check_lead(path, lead):
+    printed = read_printed(path)
+    if "@vlead[dc]" not in printed:
+        raise MeasureError(f"{path} does not give @vlead[dc]")
+    if abs(printed["@vlead[dc]"] - lead) > 1e-15:
+        raise MeasureError(f"{path} gives a select lead of {printed['@vlead[dc]']:.4g} s, not {lead:.4g} s")
 
 
 def wake(folder):
     figures = {}
-    for channel, previous in WAKE_CASES:
+    for channel, previous, lead in WAKE_CASES:
         write_channel(folder, channel, previous)
+        with open(folder / "channel.spice", "a") as handle:
+            handle.write(f".param lead={lead:.6g}\n")
         run_deck(folder, "wake.sp", ["wake.txt", "evaluated.txt"])
         check_evaluated(folder / "evaluated.txt", channel, previous)
+        check_lead(folder / "evaluated.txt", lead)
         data = read_table(folder / "wake.txt", ["source", "output", "enable", "g1", "vb"])
         result = wake_figures(data["scale"], data["source"], data["output"], data["enable"], data["g1"], data["vb"],
                               Channel(channel).centre)
-        figures |= {f"{case_key(channel, previous)}_{key}": value for key, value in result.items()}
+        figures |= {f"{case_key(channel, previous, lead)}_{key}": value for key, value in result.items()}
     return figures
 
 
@@ -425,7 +518,7 @@ def read_figures(folders, kind):
 
 def table(kind, folders):
     columns = WAKE_COLUMNS if kind == "wake" else SMALL_COLUMNS
-    cases = WAKE_CASES if kind == "wake" else [(channel, channel) for channel in CHANNELS]
+    cases = WAKE_CASES if kind == "wake" else [(channel, channel, HALF_CYCLE) for channel in CHANNELS]
     first = columns[0][0]
     rows = []
     for folder, corner, figures in read_figures(folders, kind):
@@ -434,13 +527,13 @@ def table(kind, folders):
         if not names:
             raise MeasureError(f"the {kind} figures of {corner} in {folder} name no candidate")
         for name in names:
-            for channel, previous in cases:
-                prefix = f"{name}_{case_key(channel, previous)}_"
+            for channel, previous, lead in cases:
+                prefix = f"{name}_{case_key(channel, previous, lead)}_"
                 missing = [key for key, _, _ in columns if prefix + key not in figures]
                 if missing:
                     raise MeasureError(f"the {kind} figures of {corner} in {folder} have no {prefix}{missing[0]}")
                 cells = [form.format(figures[prefix + key]) for key, _, form in columns]
-                label = str(channel) if channel == previous else f"{channel} from {previous}"
+                label = case_label(channel, previous, lead)
                 rows.append((name, corner, label, f"| {name} | {corner} | {label} | " + " | ".join(cells) + " |"))
     rows.sort(key=lambda row: row[:3])
     head = "| Candidate | Corner | Channel | " + " | ".join(title for _, title, _ in columns) + " |"

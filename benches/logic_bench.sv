@@ -225,22 +225,43 @@ module logic_bench;
     if (seen !== wanted) fail($sformatf("%s is %b, expected %b", name, seen, wanted));
   endtask
 
+  // The selects and ready are read after each rising edge, and core_en, ref_en and hold, which
+  // follow the state on the falling edge, after each falling edge.
+  logic [2:0] last_analog = 3'b000;  // core_en, ref_en and hold after the last falling edge
+
   always @(posedge clk) begin
     #(SAMPLE);
-    compare("core_en", core_en, want_core_en);
-    compare("ref_en", ref_en, want_ref_en);
-    compare("hold", hold, want_hold);
     compare("ready", ready, want_ready);
     compare("sel1", sel1, want_channel == 1);
     compare("sel3", sel3, want_channel == 3);
-
-    // The selects may move only where core_en rises or in reset, and never both high.
     if (sel1 === 1'b1 && sel3 === 1'b1) fail("sel1 and sel3 both high");
+    if (rst_n !== 1'b0 && {core_en, ref_en, hold} !== last_analog)
+      fail($sformatf("core_en ref_en hold moved from %b to %b on a rising edge", last_analog,
+                     {core_en, ref_en, hold}));
+    if (gate_shut && gated_edges != last_gated_edges) fail("the clock gate opened in sleep with en low");
+    last_gated_edges = gated_edges;
+
+    if (ready === 1'b1 && last_ready !== 1'b1) begin
+      vb_at_ready = vb;
+      if (ready_edge < 0) ready_edge = edge_count;
+      check(vb_error() >= -VB_TOLERANCE && vb_error() <= VB_TOLERANCE,
+            $sformatf("vb is %0.2f mV from vref at ready", vb_error() * 1000.0));
+      check(gain_db() >= GAIN_DB - GAIN_TOLERANCE, $sformatf("gain %0.2f dB at ready", gain_db()));
+    end
+    last_ready = ready;
+  end
+
+  always @(negedge clk) begin
+    #(SAMPLE);
+    // rst_n launched after the last rising edge has already cleared them
+    compare("core_en", core_en, want_core_en && rst_n);
+    compare("ref_en", ref_en, want_ref_en && rst_n);
+    compare("hold", hold, want_hold && rst_n);
+
+    // The selects may move only in reset or in the half cycle before core_en rises.
     if ({sel1, sel3} !== last_sel && rst_n !== 1'b0 && !(core_en === 1'b1 && last_core_en !== 1'b1))
       fail($sformatf("sel1 sel3 moved from %b to %b without a wake", last_sel, {sel1, sel3}));
-    if (gate_shut && gated_edges != last_gated_edges) fail("the clock gate opened in sleep with en low");
     last_sel = {sel1, sel3};
-    last_gated_edges = gated_edges;
 
     if (core_en === 1'b1 && last_core_en !== 1'b1) begin
       closed_cycles = 0;
@@ -251,18 +272,10 @@ module logic_bench;
       last_closed = closed_cycles;
       sleeps++;
     end
-
-    if (ready === 1'b1 && last_ready !== 1'b1) begin
-      vb_at_ready = vb;
-      if (ready_edge < 0) ready_edge = edge_count;
-      check(vb_error() >= -VB_TOLERANCE && vb_error() <= VB_TOLERANCE,
-            $sformatf("vb is %0.2f mV from vref at ready", vb_error() * 1000.0));
-      check(gain_db() >= GAIN_DB - GAIN_TOLERANCE, $sformatf("gain %0.2f dB at ready", gain_db()));
-    end
     if (ref_en !== 1'b1) ref_dropped = 1'b1;
 
     last_core_en = core_en;
-    last_ready = ready;
+    last_analog = {core_en, ref_en, hold};
   end
 
   always @(posedge en) begin
@@ -395,12 +408,17 @@ module logic_bench;
     // ch launched after edge k-1 with en is taken at the wake edge k, and ch launched after k is not.
     next_ch = 2'b01;
     step(1'b1, 1'b1);
+    @(negedge clk);
+    #(SAMPLE);
     check(core_en === 1'b0, "core_en rose before the wake edge");
     expect_channel(3, "before the wake edge");
     next_ch = 2'b11;
     step(1'b1, 1'b1);
-    check(core_en === 1'b1, "core_en low after the wake edge");
+    check(core_en === 1'b0, "core_en rose on the wake edge, not half a cycle after it");
     expect_channel(1, "at the wake edge, with 01 launched before it");
+    @(negedge clk);
+    #(SAMPLE);
+    check(core_en === 1'b1, "core_en low half a cycle after the wake edge");
     burst(READY_EDGE + 4);
     expect_channel(1, "on, with 11 launched just after the wake edge");
 

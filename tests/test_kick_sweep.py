@@ -183,9 +183,9 @@ def test_two_rb_fail():
 
 def figures_file(folder, kind, drop=None):
     columns = kick.WAKE_COLUMNS if kind == "wake" else kick.SMALL_COLUMNS
-    cases = kick.WAKE_CASES if kind == "wake" else [(channel, channel) for channel in kick.CHANNELS]
-    figures = {f"netlist_{kick.case_key(channel, previous)}_{key}": 1.0 + channel + previous / 10
-               for channel, previous in cases for key, _, _ in columns}
+    cases = kick.WAKE_CASES if kind == "wake" else [(channel, channel, kick.HALF_CYCLE) for channel in kick.CHANNELS]
+    figures = {f"netlist_{kick.case_key(channel, previous, lead)}_{key}": 1.0 + channel + previous / 10 + (lead == 0)
+               for channel, previous, lead in cases for key, _, _ in columns}
     figures.pop(drop, None)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / kick.FIGURES_FILE).write_text(json.dumps({"corner": "tt", "kind": kind, "figures": figures}))
@@ -197,6 +197,7 @@ def test_table_rows(tmp_path):
     assert len(lines) == 2 + len(kick.WAKE_CASES)
     assert lines[2].startswith("| netlist | tt | 1 | 2.10 |")
     assert any(line.startswith("| netlist | tt | 3 from 1 | 4.10 |") for line in lines)
+    assert any(line.startswith("| netlist | tt | 3 from 1, on the edge | 5.10 |") for line in lines)
 
 
 def test_table_of_the_other_kind_fails(tmp_path):
@@ -206,7 +207,7 @@ def test_table_of_the_other_kind_fails(tmp_path):
 
 
 def test_table_with_a_missing_figure_fails(tmp_path):
-    figures_file(tmp_path / "tt", "wake", drop="netlist_ch3_from_ch1_wake_ns")
+    figures_file(tmp_path / "tt", "wake", drop="netlist_ch3_from_ch1_on_edge_wake_ns")
     with pytest.raises(MeasureError):
         kick.table("wake", [tmp_path])
 
@@ -221,3 +222,62 @@ def test_table_of_garbled_figures_fails(tmp_path):
 def test_table_of_an_empty_folder_fails(tmp_path):
     with pytest.raises(MeasureError):
         kick.table("wake", [tmp_path])
+
+
+# SELECT LEAD
+
+def test_lead_as_printed(tmp_path):
+    (tmp_path / "evaluated.txt").write_text("@vlead[dc] = 4.0064e-09\n")
+    kick.check_lead(tmp_path / "evaluated.txt", kick.HALF_CYCLE)
+
+
+def test_lead_on_the_edge_fails_where_half_a_cycle_was_asked(tmp_path):
+    (tmp_path / "evaluated.txt").write_text("@vlead[dc] = 0.000000e+00\n")
+    with pytest.raises(MeasureError):
+        kick.check_lead(tmp_path / "evaluated.txt", kick.HALF_CYCLE)
+
+
+def test_lead_missing_fails(tmp_path):
+    (tmp_path / "evaluated.txt").write_text("@vprevious[dc] = 1.000000e+00\n")
+    with pytest.raises(MeasureError):
+        kick.check_lead(tmp_path / "evaluated.txt", 0.0)
+
+
+# BANK CANDIDATES
+
+BANK = (".subckt sagpulse_core lna_in sel1 sel3 vdda vss\n"
+        "X16 xbank_x12 xbank_gate12 lna_in vss sg13_lv_nmos w=2u l=0.13u m=15\n"
+        "X23 lna_in xbank_gate1 xbank_x1 vss sg13_lv_nmos w=2u l=0.13u m=20\n"
+        "X47 vss sel1 xen_sel1_b vss sg13_lv_nmos w=0.5u l=0.13u m=1\n"
+        "X223 xbank_x12 lna_in vss rppd l=38.5u w=0.5u\nX616 lna_in xbank_x1 vss rppd l=38.5u w=0.5u\n"
+        "X393 xbank_gate1 on1 vss rppd l=9.6u w=0.5u\nX628 xbank_gate12 on12 vss rppd l=38.5u w=0.5u\n"
+        ".ends sagpulse_core\n")
+
+
+def test_bank_resistors_take_their_length_from_the_ohms():
+    text = kick.BankResistors(across_ohms=5e3).apply(BANK)
+    assert "X223 xbank_x12 lna_in vss rppd l=9.615u" in text
+    assert "X616 lna_in xbank_x1 vss rppd l=9.615u" in text
+    assert "X393 xbank_gate1 on1 vss rppd l=9.6u" in text
+    text = kick.BankResistors(gate_ohms=10e3).apply(BANK)
+    assert "X628 xbank_gate12 on12 vss rppd l=19.231u" in text
+    assert "X223 xbank_x12 lna_in vss rppd l=38.5u" in text
+
+
+def test_bank_dummies_half_of_each_switch_on_its_open_node():
+    text = kick.BankDummies(0.5).apply(BANK)
+    body = text[:text.index(".ends")]
+    assert "xkbd1 xbank_x1 kick_dummy1 xbank_x1 vss sg13_lv_nmos w=2u l=0.13u m=10" in body
+    assert "xkbr1 kick_dummy1 xen_sel1_b vss rppd w=0.5u l=9.6u" in body
+    assert "xkbd12 xbank_x12 kick_dummy12 xbank_x12 vss sg13_lv_nmos w=2u l=0.13u m=8" in body
+    assert "xkbr12 kick_dummy12 sel3 vss rppd w=0.5u l=38.5u" in body
+
+
+def test_bank_without_its_switch_fails():
+    with pytest.raises(MeasureError):
+        kick.BankDummies(0.5).apply(BANK.replace("X23 lna_in xbank_gate1", "X23 lna_in xbank_gate9"))
+
+
+def test_bank_without_a_resistor_fails():
+    with pytest.raises(MeasureError):
+        kick.BankResistors(across_ohms=5e3).apply(BANK.replace("X616 lna_in xbank_x1 vss rppd l=38.5u w=0.5u\n", ""))

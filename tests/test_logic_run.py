@@ -199,12 +199,14 @@ def test_bench_catches_the_planted_fault(tmp_path, monkeypatch):
 SLIPS = {
     "decode swapped": ("sel1 <= ch == 2'b01;\n      sel3 <= ch == 2'b11;",
                        "sel1 <= ch == 2'b11;\n      sel3 <= ch == 2'b01;"),
-    "ch on every gated edge": ("assign wake = en && (charged ? !core_en : count == WIDTH'(PRECHARGE));",
+    "ch on every gated edge": ("assign wake = en && (charged ? !core_on : count == WIDTH'(PRECHARGE));",
                                "assign wake = 1'b1;"),
-    "not at the end of precharge": ("assign wake = en && (charged ? !core_en : count == WIDTH'(PRECHARGE));",
-                                    "assign wake = en && charged && !core_en;"),
-    "not at a cancelled cut": ("assign wake = en && (charged ? !core_en : count == WIDTH'(PRECHARGE));",
-                               "assign wake = en && (charged ? !core_en && !ref_en : count == WIDTH'(PRECHARGE));"),
+    "not at the end of precharge": ("assign wake = en && (charged ? !core_on : count == WIDTH'(PRECHARGE));",
+                                    "assign wake = en && charged && !core_on;"),
+    "not at a cancelled cut": ("assign wake = en && (charged ? !core_on : count == WIDTH'(PRECHARGE));",
+                               "assign wake = en && (charged ? !core_on && !ref_on : count == WIDTH'(PRECHARGE));"),
+    "selects with core_en": ("always_ff @(posedge gclk or negedge rst_n) begin\n    if (!rst_n) begin\n      sel1",
+                             "always_ff @(negedge gclk or negedge rst_n) begin\n    if (!rst_n) begin\n      sel1"),
     "ch opens the gate": ("assign gate = !charged ||", "assign gate = ch[0] || !charged ||"),
 }
 

@@ -23,15 +23,17 @@ xcore_en core_en core_en_src vbench 0 sg13g2_buf_1
 xref_en ref_en ref_en_src vbench 0 sg13g2_buf_1
 xhold hold hold_src vbench 0 sg13g2_buf_1
 
-* CHANNEL SELECT, PREVIOUS CHANNEL UNTIL THE WAKE EDGE
-vsel1 sel1_src 0 pwl(0 {previous == 1 ? vdd : 0} {twake} {previous == 1 ? vdd : 0} {twake + 100p} {channel == 1 ? vdd : 0})
-vsel3 sel3_src 0 pwl(0 {previous == 3 ? vdd : 0} {twake} {previous == 3 ? vdd : 0} {twake + 100p} {channel == 3 ? vdd : 0})
+* CHANNEL SELECT
+* The previous channel until lead before core_en rises (half a cycle in the sequencer).
+vsel1 sel1_src 0 pwl(0 {previous == 1 ? vdd : 0} {twake - lead} {previous == 1 ? vdd : 0} {twake - lead + 100p} {channel == 1 ? vdd : 0})
+vsel3 sel3_src 0 pwl(0 {previous == 3 ? vdd : 0} {twake - lead} {previous == 3 ? vdd : 0} {twake - lead + 100p} {channel == 3 ? vdd : 0})
 xsel1 sel1 sel1_src vbench 0 sg13g2_buf_1
 xsel3 sel3 sel3_src vbench 0 sg13g2_buf_1
 
 * CHANNEL AS EVALUATED
 vchannel channel_level 0 {channel}
 vprevious previous_level 0 {previous}
+vlead lead_level 0 {lead}
 vfc fc_level 0 {fc}
 
 * SOURCE AND LOAD
@@ -49,7 +51,7 @@ xdut rf_in rf_out core_en ref_en hold sel1 sel3 vdda 0 sagpulse_rf
 .tran 10p {tstop} 0 20p
 .control
 op
-print @vchannel[dc] @vfc[dc] @r.xdut.xlg.r1[resistance] @vprevious[dc] > evaluated.txt
+print @vchannel[dc] @vfc[dc] @r.xdut.xlg.r1[resistance] @vprevious[dc] @vlead[dc] > evaluated.txt
 
 save src rf_out core_en xdut.xcore.g1 xdut.xcore.vb xdut.xcore.cg
 run

@@ -25,9 +25,11 @@ export FASTROUTE_TCL = $(SEQUENCER_ROOT)/flow/orfs/fastroute.tcl
 
 # CLOCK TREE
 # The Liberty fanout limit of 8 holds on the tree too. Timing is repaired after the tree
-# with the SDC sourced again, because the port budgets count from the built tree.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# with the SDC sourced again, because the port budgets count from the built tree. The flow's
+# arguments are given whole so that the tree gets no dummy loads, whose outputs the simulated
+# netlist could not connect.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+    -sink_clustering_size 8 -dont_use_dummy_load
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(SEQUENCER_ROOT)/flow/orfs/post_cts.tcl
 
