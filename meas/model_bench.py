@@ -156,10 +156,11 @@ def wake_run(folder, carrier):
     return time, data, woken, asleep, figures["wake_ns"], settle_start
 
 
-def kick_lag(folder, carrier, woken, kick):
-    """How much later the model's kick comes than the fitted kick, from the model's two tone runs in folder."""
-    time, data, model_woken = wake_run(folder, carrier)[:3]
-    grid, common, _ = turn_on(folder, time, data, model_woken)
+def kick_lag(folder, woken, kick, run="wake.txt"):
+    """How much later the model's kick comes than the fitted kick, from the model's tone run and turn_on.txt in folder."""
+    data = read_table(folder / run, ["source", "output", "enable"])
+    model_woken = edge(data["scale"], data["enable"], "enable", rising=True)
+    grid, common, _ = turn_on(folder, data["scale"], data, model_woken)
     return model.kick_lag(grid, common, woken, kick)
 
 
@@ -219,16 +220,17 @@ def main():
     # The model's kick comes 20 to 40 ps late against the core's, because the kit buffer's edge into
     # the model's constant load is slower and the enable low-pass delays a ramp more than a step. That
     # turns the kick by tens of degrees of the carrier against a pulse, so both delays are cut by the
-    # lag of a first pair of runs, and the lag left is printed from a second pair.
+    # lag of a first pair of runs, and the lag left is printed from a second pair. The first pair
+    # needs only the 10 ns after the wake, so its tone run is wake_start.sp, the start of wake.sp.
     write_card(0.0)
     behavioural = model_folder(root, header, card)
-    for name in ("wake", "turn_on"):
+    for name in ("wake_start", "turn_on"):
         run_deck(behavioural, f"{name}.sp", [f"{name}.txt"], channel)
-    lag = kick_lag(behavioural, carrier, woken, kick)
+    lag = kick_lag(behavioural, woken, kick, "wake_start.txt")
     write_card(lag)
     for name in ("wake", "turn_on"):
         run_deck(behavioural, f"{name}.sp", [f"{name}.txt"], channel)
-    lag_left = kick_lag(behavioural, carrier, woken, kick)
+    lag_left = kick_lag(behavioural, woken, kick)
     figures |= {"fit_error_db": max(model.in_band_error_db(frequency, s21, gain.response(frequency), channel),
                                     model.in_band_error_db(frequency, s11, match.response(frequency), channel)),
                 "held_v": held, "enable_load_ff": load * 1e15, "gain_pairs": len(gain.poles), "match_pairs": len(match.poles),

@@ -643,3 +643,40 @@ def test_kick_far_off_the_fitted_one_fails():
     grid = kick_grid()
     with pytest.raises(MeasureError):
         model.kick_lag(grid, model.kick_shape(grid, 20.5e-9, *known), 20e-9, known)
+
+
+# KICK LAG OF THE BENCH'S TONE RUNS
+
+def lag_runs(folder, shift, run):
+    """wake_start.txt or wake.txt and turn_on.txt with opposite tones and the known kick shift late, en at 20 ns."""
+    known = (0.5, 0.04e-9, 0.22e-9, 0.15e-9, -0.28, 0.16e-9, 4.8e9, 0.3)
+    first, second = opposite_runs(known, 0.9e-9, 0.25e-9, stop=30e-9)
+    enable = np.where(first[0] > 20e-9, 1.2, 0.0)
+    kick = model.kick_shape(first[0], 20e-9 + shift, *known) - model.kick_shape(first[0], 20e-9, *known)
+    for name, (time, source, output) in ((run, first), ("turn_on.txt", second)):
+        write_table(folder / name, ("time", time), {"source": source, "output": output + kick, "enable": enable})
+    return known
+
+
+@pytest.mark.parametrize("shift", [31e-12, -12e-12])
+@pytest.mark.parametrize("run", ["wake_start.txt", "wake.txt"])
+def test_bench_lag_is_read_from_the_named_tone_run(tmp_path, shift, run):
+    known = lag_runs(tmp_path, shift, run)
+    assert model_bench.kick_lag(tmp_path, 20e-9, known, run) == pytest.approx(shift, abs=0.1e-12)
+
+
+def test_bench_lag_without_its_tone_run_fails(tmp_path):
+    known = lag_runs(tmp_path, 20e-12, "wake.txt")
+    with pytest.raises(MeasureError):
+        model_bench.kick_lag(tmp_path, 20e-9, known, "wake_start.txt")
+
+
+def test_start_of_the_wake_is_the_wake_deck_up_to_its_stop():
+    decks = {name: (model_bench.DECKS / f"{name}.sp").read_text().splitlines() for name in ("wake", "wake_start", "turn_on")}
+    sources = [line for line in decks["wake"] if line.startswith(("v", "x", "b", "r", "c", ".param", ".tran"))]
+    start = [line for line in decks["wake_start"] if line.startswith(("v", "x", "b", "r", "c", ".param", ".tran"))]
+    differ = [(old, new) for old, new in zip(sources, start) if old != new]
+    assert len(sources) == len(start)
+    assert differ == [(".param tstop = {tsleep + 10n}", ".param tstop = {twake + 10n}")]
+    opposite = [line for line in decks["turn_on"] if line.startswith(("v", "x", "b", "r", "c", ".param", ".tran"))]
+    assert [line.replace("-v(amp)", "v(amp)") for line in opposite] == start

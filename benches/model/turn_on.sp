@@ -12,7 +12,7 @@ sagpulse wake of sagpulse_rf with the tone of wake.sp inverted, Chold at its on-
 * Half the difference of this run and wake.sp is the tone's passage alone, without the enable kick,
 * so the edges and the tone must stay as in wake.sp. The run stops 10 ns after the wake.
 .param twake = {20n - 7*tp}
-.param tsleep = {twake + 160n}
+.param tsleep = {twake + 110n}
 .param tstop = {twake + 10n}
 
 * SUPPLIES

@@ -12,9 +12,11 @@ sagpulse wake and sleep of sagpulse_rf, tone at the channel's centre, Chold at i
 * The off-state output is flat from 3 ns, once the tone's ramp is over. The wake follows at 20 ns
 * less 7 Tp, a whole number of carrier periods on every channel, so that the tone meets the edge at
 * the phase that the fits were made with: the fitted rise moves by 0.01 ns with that phase.
+* The settled level is read over the last 50 ns before sleep, which must come at least 100 ns
+* after the wake, so sleep follows 110 ns after it as the tone ends in the wake bench.
 * The envelope falls 30 dB within 3 ns of the sleep edge, so the run stops 10 ns after it.
 .param twake = {20n - 7*tp}
-.param tsleep = {twake + 160n}
+.param tsleep = {twake + 110n}
 .param tstop = {tsleep + 10n}
 
 * SUPPLIES
