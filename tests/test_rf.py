@@ -215,5 +215,5 @@ def test_p1db_on_the_outer_channels(tmp_path, run, number):
 
 def test_p1db_read_on_the_channel_2_carrier_fails(tmp_path, run):
     # a channel 3 tone read at 3993.6 MHz beats over each step, so the steps are not found
-    p1db_case(tmp_path, compressed(4.0, 40.0)[0], carrier=Channel(3).centre)
+    p1db_case(tmp_path, compressed(4.0, 150.0)[0], carrier=Channel(3).centre)
     assert_failed(run("p1db"))
