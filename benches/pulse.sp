@@ -8,7 +8,8 @@ sagpulse_rf pulse fidelity, one reference pulse on the channel's centre
 .csparam channel = {channel}
 .csparam fc = {fc}
 * The transient starts from the operating point, which is settled, so the pulse needs no lead-in.
-.param tc = 40n
+* The window read runs from 8 Tp before the centre to 20 ns after the pulse's end.
+.param tc = 16.5n
 .param apulse = 10m
 
 
@@ -46,7 +47,7 @@ let lg_henry = @l.xdut.xlg.l1[inductance]
 print channel fc lg_ohms lg_henry > channel.txt
 
 save src rf_out
-tran 2p 80n 10n 5p
+tran 2p 53.5n 0 5p
 let source = v(src)
 let output = v(rf_out)
 set wr_singlescale
