@@ -13,10 +13,12 @@ sagpulse wake-up after 1 us off into the channel, from reset with Chold empty, t
 .param twake = {410*tclk + tlaunch}
 .param atone = 10m
 
-* The tone starts 12 ns ahead of the en edge and lasts ttone with its ramps. The post step reads the
+* The tone starts tlead ahead of the en edge and lasts ttone with its ramps. The post step reads the
 * settled level over its last 50 ns and needs it to run at least 100 ns past the edge.
-* 122 ns ends it 110 ns after the edge, since the gain settles within 3 ns of core_en.
-.param ttone = 122n
+* 114 ns ends it 110 ns after the edge, since the gain settles within 3 ns of core_en. core_en
+* follows en by about a clock cycle, so a tone at full level 2 ns ahead of en shows the core off.
+.param tlead = 4n
+.param ttone = 114n
 
 * HOST DRIVE
 * Each pin is driven by a source with 30 ps ramps through about the output resistance of a kit
@@ -59,7 +61,7 @@ rch_0 ch_0_drive ch_0 {rdrive}
 
 * RF WINDOW
 * A 10 mV tone at fc with 2 ns ramps, and zero elsewhere.
-vamp amp 0 pwl(0 0 {twake - 12n} 0 {twake - 10n} {atone} {twake - 14n + ttone} {atone} {twake - 12n + ttone} 0)
+vamp amp 0 pwl(0 0 {twake - tlead} 0 {twake - tlead + 2n} {atone} {twake - tlead - 2n + ttone} {atone} {twake - tlead + ttone} 0)
 bsrc src 0 v = 'v(amp) * cos(2*pi*fc*time)'
 rsrc src rf_in 50
 rload rf_out 0 50
@@ -70,7 +72,7 @@ cmixer rf_out 0 100f
 
 xdut rf_in rf_out clk rst_n en ch_1 ch_0 ready vdda vddd 0 sagpulse_cosim
 
-.tran 100p {twake - 11n + ttone} {250*tclk} 1n
+.tran 100p {twake - tlead + 1n + ttone} {250*tclk} 1n
 .control
 let lg_ohms = @r.xdut.xrf.xlg.r1[resistance]
 let lg_henry = @l.xdut.xrf.xlg.l1[inductance]
