@@ -67,7 +67,7 @@ def noise_figures(frequency, input_noise, celsius, band):
 
 # COMPRESSION
 
-P1DB_START = 15e-9
+P1DB_START = 5e-9
 P1DB_STEP = 5e-9
 P1DB_LEVELS_DBM = np.concatenate(([-40.0], np.arange(-28.0, -12.5, 1.0)))  # small-signal step, then the staircase
 P1DB_PERIODS = 10  # the last whole carrier periods of each step
