@@ -14,9 +14,9 @@ sagpulse wake after 20 short bursts, each followed by 1 us off, from reset with 
 .param atone = 10m
 
 * The tone starts 12 ns ahead of the last en edge and lasts ttone with its ramps. The post step
-* reads the settled level over its last 50 ns and needs it to run at least 100 ns past the edge.
-* 122 ns ends it 110 ns after the edge, since the gain settles within 3 ns of core_en.
-.param ttone = 122n
+* reads the settled level over its last 30 ns and needs it to run at least 80 ns past the edge.
+* 102 ns ends it 90 ns after the edge, since the gain settles within 3 ns of core_en.
+.param ttone = 102n
 
 * HOST DRIVE
 * Each pin is driven by a source with 30 ps ramps through about the output resistance of a kit

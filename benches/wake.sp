@@ -14,11 +14,12 @@ sagpulse wake-up after 1 us off into the channel, from reset with Chold empty, t
 .param atone = 10m
 
 * The tone starts tlead ahead of the en edge and lasts ttone with its ramps. The post step reads the
-* settled level over its last 50 ns and needs it to run at least 100 ns past the edge.
-* 114 ns ends it 110 ns after the edge, since the gain settles within 3 ns of core_en. core_en
-* follows en by about a clock cycle, so a tone at full level 2 ns ahead of en shows the core off.
+* settled level over its last 30 ns and needs it to run at least 80 ns past the edge.
+* 94 ns ends it 90 ns after the edge, since the gain settles within 3 ns of core_en. core_en
+* follows en by about one and a half clock cycles, so a tone at full level 2 ns ahead of en shows
+* the core off.
 .param tlead = 4n
-.param ttone = 114n
+.param ttone = 94n
 
 * HOST DRIVE
 * Each pin is driven by a source with 30 ps ramps through about the output resistance of a kit

@@ -12,7 +12,7 @@ PRECHARGE_CYCLES = 256
 BURST_PULSE_DELAY = 60e-9
 BURST_MIN_GAIN_DB = 10.0
 WAKE_TOLERANCE_DB = 1.0
-WAKE_SETTLED = 50e-9
+WAKE_SETTLED = 30e-9
 CORE_BANDS_DB = {"settled_gain_ns": 0.5, "analog_wake_ns": 1.0}  # from core_en, last exit from the band
 STANDBY_AFTER_SLEEP = 1e-6
 OP_DEVICES = ("m1", "m2", "m3", "m4", "mref")
@@ -189,7 +189,8 @@ def _settled_tone(time, source, output, woken, carrier):
     centres, tone = envelope(time, source, carrier)
     on = centres[tone > 0.5 * np.max(tone)]
     if len(on) == 0 or on[0] > woken or on[-1] < woken + WAKE_SETTLED + 50e-9:
-        raise MeasureError(f"the {carrier / 1e6:.6g} MHz tone does not span the en edge and the following 100 ns")
+        raise MeasureError(f"the {carrier / 1e6:.6g} MHz tone does not span the en edge and the "
+                           f"following {(WAKE_SETTLED + 50e-9) * 1e9:.3g} ns")
     settle_stop = on[-1] - 2e-9
     settle_start = settle_stop - WAKE_SETTLED
 

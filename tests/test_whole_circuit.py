@@ -141,8 +141,8 @@ def test_wake_overshooting_envelope(tmp_path, run):
 
 
 def test_wake_that_never_settles_fails(tmp_path, run):
-    # a steady ramp is still 1 dB below its mean at the start of the last 50 ns
-    wake_case(tmp_path, lambda after: 5 * after / 100e-9)
+    # a growing cubic is still 1 dB below its mean at the start of the settled window
+    wake_case(tmp_path, lambda after: 5 * (after / 100e-9) ** 3)
     assert_failed(run("wake"))
 
 
