@@ -82,7 +82,10 @@ The sequencer samples ch on every edge that starts a wake (en sampled high, the 
 with en high, and a wake that cancels a pending cut) and holds the channel until the next one, so
 the input network never changes inside a burst. A change of ch while the amplifier is on takes
 effect at the next wake. Reset selects channel 2, so after the reset pulse that follows a long
-sleep the host sends its channel again with the next en.
+sleep the host sends its channel again with the next en. The selects move on the rising edge that
+samples en, and core_en, ref_en and hold on the falling edge half a cycle later, so the input bank
+has switched before the core wakes. The wake from the en edge therefore holds half a cycle more,
+which the wake figures below include.
 
 Performance
 -----------
@@ -92,19 +95,19 @@ lumped inductors, the estimated wiring outside the core and the kit's cells for 
 testbench. The corners are tt (1.2 V, 25 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold
 (1.32 V, -20 C) and ff_hot (1.32 V, 85 C). Each channel is measured over 250 MHz either side of its
 centre. The table and the plots come from the two commands of ``make datasheet-plots`` on commit
-6b6a43c (``signoff sim signoff/sagpulse.toml sparams noise pulse wake p1db`` at the five corners,
+865579f (``signoff sim signoff/sagpulse.toml sparams noise pulse wake p1db`` at the five corners,
 which runs the rows of channels 1 and 3 as well, then doc/plot_datasheet.py, which writes
 doc/datasheet_channels.rst from that run). The wake at channels 1 and 3 is a wake into that channel
-from the other outer channel, so the whole bank switches on the wake edge. The README gives every
-row at the six corners of CI, the crossing ss_rc_bcs_hot included.
+from the other outer channel, so the whole bank switches half a cycle before core_en rises. The
+README gives every row at the six corners of CI, the crossing ss_rc_bcs_hot included.
 
 .. include:: datasheet_channels.rst
 
 Power does not change with the channel: the bias and the buffer are the same, and the bank's
 drivers only hold their gates. The figures below are from ``signoff sim signoff/sagpulse.toml
-power standby --corner tt`` on commit f36a866 and ``signoff sim signoff/sagpulse.toml standby
---corner ff_hot --at channel=1,2,3`` on commit 6b6a43c, with the routed sequencer as kit
-transistors.
+power --corner tt``, ``signoff sim signoff/sagpulse.toml standby --corner tt`` and ``signoff sim
+signoff/sagpulse.toml standby --corner ff_hot --at channel=1,2,3`` (channel 2 as the plain run) on
+commit 9163f18, with the routed sequencer as kit transistors.
 
 .. list-table::
    :header-rows: 1
@@ -121,11 +124,11 @@ transistors.
    * - Power-down current
      - clock running, tt
      -
-     - 1.57 uA, channel 2
+     - 1.55 uA, channel 2
    * - Power-down current
      - clock running, ff_hot
      - at most 5 uA
-     - 3.628, 3.625 and 3.632 uA at channels 1, 2 and 3
+     - 3.569, 3.565 and 3.572 uA at channels 1, 2 and 3
 
 Figures at the channel centres
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -144,9 +147,9 @@ of 32 ns, each opened by a wake. doc/average_power.py counts, for each window, t
 from the en edge (launched 1 ns after a rising clk edge) through the measured wake and the 32 ns
 window to the edge that samples en low, at least the six edges that every wake keeps core_en
 high, plus the edge by which ref_en follows core_en, at the full active power, and the rest of the
-symbol at the power-down current. ``.venv/bin/python doc/average_power.py
-build/average-power/spec/values.csv build/datasheet/spec/values.csv --corner tt`` on the runs
-named above gives:
+symbol at the power-down current. ``.venv/bin/python doc/average_power.py POWER STANDBY DATASHEET
+--corner tt``, on the values.csv of the power and standby runs at tt named above and of the
+datasheet runs, gives:
 
 .. list-table::
    :header-rows: 1
@@ -156,21 +159,21 @@ named above gives:
      - On time a symbol
      - Average power at tt
    * - 1
-     - 9.14 ns
+     - 12.76 ns
      - 112.2 ns
      - 1.374 mW
    * - 2
-     - 8.94 ns
+     - 12.67 ns
      - 112.2 ns
      - 1.374 mW
    * - 3
-     - 9.10 ns
+     - 12.60 ns
      - 112.2 ns
      - 1.374 mW
 
-with 12.55 mW on and 1.88 uW in power-down. Each window keeps core_en high for six clock periods
+with 12.55 mW on and 1.86 uW in power-down. Each window keeps core_en high for six clock periods
 (48.1 ns) and ref_en for one period more: the en edge, the wake and the 32 ns window end within
-about 42 ns, before the least on time that every wake keeps, so the differences of the wake between
+about 46 ns, before the least on time that every wake keeps, so the differences of the wake between
 the channels do not show. The amplifier is on for about 11% of the symbol, so the average is set by
 the active power and the least on time of a wake, not by the power-down current.
 
@@ -231,7 +234,8 @@ Notes
 ~~~~~
 
 The wake-up holds the wait from en, launched 1 ns after a clock edge, to the next sampling edge
-(about 7 ns). The settling of the core itself after core_en is given above. The noise figure is from a
+(about 7 ns), and the half cycle (4.0 ns) from that edge to the falling edge that raises core_en.
+The settling of the core itself after core_en is given above. The noise figure is from a
 small-signal analysis of the amplifier held on. ngspice has no periodic noise analysis, so the
 switching of the sequencer adds nothing to it.
 

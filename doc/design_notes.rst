@@ -849,6 +849,65 @@ Three differences pass the tolerances we set (0.1 ns, 0.05 dB, 2e-4, 0.1 uA), ea
 The model bench pair over all 18 runs moved no row by more than 0.0039 ns, 2.6e-5 of fidelity or
 1e-7 dB, and took 1299 s of CPU against 1586 s.
 
+Second pass
+~~~~~~~~~~~
+
+The models configuration was still at 56% of its former CPU time, so the costliest decks were
+measured once more, deck by deck, at tt on channel 2 (ngspice by hand in a run folder of commit
+670097d, one thread, each pinned to a core). In the model bench the transistor wake deck took
+25.9 s of about 70 s, at its 10 ps maximum step through the whole tone, the two pulse decks 8.0 and
+7.2 s, each model wake run 6.5 s and the python fit 5.4 s. The P1dB deck took 28.5 s, of which 5.4 s
+were its quiet lead-in and 5.5 s the three steps above -13 dBm, which no corner reads. The wake deck
+took 54.4 s, about half of its 52332 time points inside the tone at about 4.3 ps a step, which its
+truncation error sets (a tstep of 2 ps gave 52335 points).
+
+- Model bench: the wake deck sleeps 110 ns after the wake in place of 160 ns, and the settled level
+  is read over the last 50 ns before sleep. The first pair of model runs, which gives only the kick
+  lag, runs wake_start.sp (the first 10 ns after the wake of wake.sp) in place of the whole deck.
+- P1dB: the tone starts at 5 ns in place of 40 ns, the -40 dBm step lasts 5 ns like the others,
+  and the staircase stops at -13 dBm (91 ns against 151 ns). The carrier runs 100 ns ahead, so every
+  step meets it at its old phase.
+- Pulse: the pulse is centred at 16.5 ns and the run stops at 53.5 ns, the end of the window read.
+- Wake and short_bursts: the tone starts 4 ns ahead of the en edge (12 ns in short_bursts) and ends
+  90 ns after it, and the settled level is the mean over the last 30 ns of the tone in place of
+  50 ns (WAKE_SETTLED in meas/benches.py).
+
+Old deck against new on the same core, each pair started together on cores of their own
+(``taskset -c N signoff sim signoff/sagpulse.toml BENCH --corner C [--at channel=3] --samples 0
+-j 1`` from both trees, CPU of the whole command from /usr/bin/time, three channels at tt unless
+named):
+
+.. list-table:: Second pass, old deck against new, extracted core
+   :header-rows: 1
+
+   * - Bench
+     - CPU old, new (s)
+     - Largest change of a figure
+   * - model, tt
+     - 208.8, 169.8
+     - wake_error_ns 0.045 to 0.130 ns at channel 1 (a tenth of its margin is 0.19 ns)
+   * - model, ss_hot and ss_rc_bcs_hot, channel 3
+     - 170.2, 131.7
+     - at most 0.0002 on any row
+   * - p1db, ss_hot
+     - 90.2, 60.8
+     - p1db_in_dbm 0.0004 dB (tt and ss_hot, three channels)
+   * - pulse, tt
+     - 37.0, 28.4
+     - none in six digits
+   * - wake, tt, tone from 4 ns ahead (commit 670097d)
+     - 175.6, 172.4
+     - settled_gain_ns 0.0005 ns
+   * - wake, tt, last 30 ns of a tone to 90 ns (commit 9163f18)
+     - 182, 150 (three runs at once, wall 68 and 57 s)
+     - wake_gain_db 0.002 dB, settled_gain_ns 0.0004 ns
+
+The model's rows move by less than a tenth of their margins for one cause. The gain after a wake
+falls by about 0.1 dB every 30 ns over the tone (0.33 dB above the old settled level 20 ns after the
+wake, -0.03 dB at 155 ns, tt channel 2), so the earlier settled window reads about 0.1 dB higher and
+the fitted tail share falls (0.041 to 0.029 at tt channel 2). The S-parameter, fit, gain and pulse
+rows are unchanged.
+
 Settled gain after a wake
 -------------------------
 
@@ -925,6 +984,58 @@ faster bank gates.
 The planted fault kick_from_core_en drives Ckick from core_en in the schematic and the layout
 alike, so LVS still matches and Ckick adds its charge to the wake kick in place of taking it away. It is aimed at
 settled_gain on the wake bench, the cheapest bench that shows the settling from core_en.
+
+The bank at a change of channel
+-------------------------------
+
+The wakes of the wake bench at channels 1 and 3 start on the other outer channel. With the selects
+and core_en moving on the same clock edge, the bank switched while the core woke, and the cure
+above missed there (CI of f19fd78: settled gain up to 5.51 ns at ss_cold channel 3, analog wake
+up to 2.51 ns at ss_hot channel 1).
+
+We looked at the bank's nodes in a hand run of the kick sweep's wake deck at tt with the open
+nodes x1 and x12, the switch gates and d1 saved (extracted core of commit 03c0402, selects on the
+wake edge):
+
+- Into channel 3 from channel 1 both switches open while the gate charge of the wake arrives.
+  That charge still meets the capacitance of channel 1, so g1 does not rise as it does in a wake
+  on channel 3. The switches' channel charge then leaves x1 and x12 about 29 mV low at 2.5 ns
+  after core_en, and g1 follows them through C1 and C12 to 23 mV below its final value. x1 and
+  x12 relax through their 20 kohm rppd in about 5 ns, and the gain with them (0.69 dB low 3 ns
+  after core_en).
+- Into channel 1 from channel 3 the gates rise in about 3.5 ns through the 1 um by 0.5 um
+  pull-ups of the enable block, so the network reaches channel 1 only after the wake.
+
+The same deck with the selects moved 30, 8 or 4 ns before core_en (``.param lead`` of
+benches/kick/wake.sp, hand runs at tt, and at ss_hot for 8 and 4 ns) settled like a wake on one
+channel. At 4 ns the worst settled gain over the six corners was 2.08 ns (ss_cold, into channel 3)
+and the worst analog wake 1.65 ns (ss_hot, into channel 1). Hand runs with the selects on the wake
+edge and the bank itself changed did not get there at tt: gate resistors of 260 ohm (2.69 ns into
+channel 3, and 0.2 to 0.6 dB less gain, since the gates no longer float at RF), 5 kohm across the
+switches (2.73 ns, and more loss in the open branches) and half-size dummy switches on x1 and x12
+gated by sel1_b and sel3 (2.27 ns into channel 3, 2.08 ns into channel 1, and 0.4 to 0.7 dB less
+gain from the dummies' channels on the open nodes). A slower gate edge (40 kohm) made it worse
+(3.84 and 4.92 ns).
+
+The cure is in the sequencer. core_en, ref_en and hold now come from a stage on the falling edge
+of gclk, half a cycle (4.0 ns) after the rising edge on which the selects move. Every rising edge
+of gclk is followed by its falling edge, so the stage takes the state before the clock gate shuts,
+and the gate itself still decides from the state. The sleep and wake kicks keep their pairing,
+since core_en and hold still fall on the same edge. The wake from the en edge grows by half a
+cycle, and the on time does not change.
+
+The logic bench reads core_en, ref_en and hold after each falling edge and fails when they move on
+a rising edge, and tests/test_logic_run.py adds the slip of the channel register onto the falling
+edge, which the bench catches. hold_two_cycles was rebased on the new RTL. The flow met timing
+(setup slack 1.98 ns at slow, now over the half-cycle paths to the outputs, hold slack 0.079 ns at
+fast), after CTS was told to add no dummy loads, whose open outputs the SPICE netlist of the
+sequencer could not connect. Hand runs on commit 9163f18: logic_bench with no failure over
+14335 edges, logic_reset with no unknown output, pd_current 3.565 uA at ff_hot (3.60 before), power
+12.547 mW at tt, burst at tt and short_bursts at ff_hot met.
+
+``make kick-sweep`` wakes every candidate with the selects half a cycle before core_en and, for
+the two changes of channel, on the edge as well, so its table shows the same comparison at three
+corners.
 
 Model on the cured core
 -----------------------
@@ -1500,11 +1611,50 @@ Cure of the wake kick blind to a change of channel
    cure meets both budgets. The wake bench at channels 1 and 3 wakes from the other outer channel,
    so the bank's switches move on the wake edge, and there the cured core settles within 0.5 dB
    only after up to 5.51 ns (channel 3) and reaches 1 dB after up to 2.51 ns (channel 1), worse
-   than the old core at those channels. The rows stay in signoff/pending with these figures. A
-   sweep of a cure has to run the same change of channel as the rows it is for.
+   than the old core at those channels. A sweep of a cure has to run the same change of channel
+   as the rows it is for, so the kick sweep now wakes channels 1 and 3 from each other. The cure
+   of the bank's own kick is the half-cycle stage of the sequencer (the bank at a change of
+   channel).
 
 Wake deck: fewer steps moved the wake with the carrier's phase
    With the host drive's inverters gone the wake edge came 101.5 ps earlier, the carrier met it at
    another phase, and wake_ns at tt moved by -0.129 ns (channel 2). The shift is the envelope's
    ripple at fc, not the circuit; the deck was kept and the cause is given under the verification
    cost.
+
+Bank switched while the core woke
+   The selects and core_en left the sequencer on the same edge, so at a change of channel the
+   bank's switch charge and the wake kick met: x1 and x12 fell by 29 mV and g1 by 23 mV at tt, and
+   relaxed through the 20 kohm rppd across the switches in about 5 ns. Faster or slower gates, a
+   smaller rppd and dummy switches on the open nodes each left the gain outside 0.5 dB for more than
+   2 ns at tt or cost gain. core_en, ref_en and hold now leave the sequencer on the falling edge,
+   half a cycle after the selects.
+
+Clock tree with dummy loads
+   With the falling-edge stage the flow's clock tree synthesis added three dummy load cells
+   (clkload0 to clkload2) whose outputs stay open, and flow/seq_pins.py stopped the build ("kit pin
+   X of sg13g2_buf_1 is unconnected in the Verilog"). flow/orfs/config.mk now gives CTS its
+   arguments whole with -dont_use_dummy_load; setup and hold still close (1.98 ns and 0.079 ns).
+
+Logic bench reading reset on the falling edge
+   The first cut of the bench compared core_en, ref_en and hold with the reference after each
+   falling edge, and failed 21 times: an rst_n launched after the rising edge had already cleared
+   them, while the reference takes reset only at the next rising edge. After a falling edge in reset
+   the bench now expects them low.
+
+S11 margin given to S21 and NF by the cure
+   Against the CI run of commit 03a431e, S11 is 0.02 to 0.24 dB higher at every corner and channel
+   (ss_rc_bcs_hot: channel 2 -9.89 against -10.01 dB, channel 3 -9.25 against -9.33 dB), while S21
+   rose by 0.01 to 0.05 dB and NF fell by 0.03 to 0.05 dB. Re(Zin) fell by about 0.3 ohm (31.4 to
+   31.1 ohm at 3758 MHz, ss_rc_bcs_hot) with an unchanged reactance: Rb at 10 kohm beside the
+   20 kohm of Rkick loads g1 less than Rb at 5 kohm did. The kick sweep's cure_rb_6k brings S11 back
+   (-10.03 and -9.36 dB at ss_rc_bcs_hot) but leaves S21 at ss_hot channel 1 at 10.61 dB, under
+   its former 10.62 dB, and NF at ss_hot channel 3 at 3.85 dB, over its former 3.84 dB
+   (``make kick-sweep``, table in the settled gain after a wake). No value of Rb keeps all three,
+   so Rb stays at 10 kohm and S11 keeps 3.25 dB of its 6 dB margin at the worst corner, 0.08 dB less
+   than before. This is a margin lost, not a row missed.
+
+Hand runs of ngspice without the kit's models
+   A deck run by hand in a copy of a run folder stopped with "Unknown model type psp103va": ngspice
+   started without the kit's OSDI files, which signoff loads through its own start-up file. Hand
+   runs use a start-up file with the kit's four osdi lines and set num_threads=1.

@@ -315,12 +315,15 @@ belong to that work and name their tests now.
        0.85 Mb/s mode and forces the wake bench's long tone.
      - serious
      - Ckick, 36 fF from core_en_b into g1 through 20 kohm of rppd, takes
-       away the charge of the wake kick, and Rb is 10 kohm. Met at channel 2
-       at every corner; a wake that changes channel still misses, because
-       the bank's switches move on the wake edge (pending).
+       away the charge of the wake kick, and Rb is 10 kohm. A wake that
+       changes channel switched the bank while the core woke, so the
+       sequencer now moves core_en, ref_en and hold on the falling edge of
+       gclk, half a cycle after the selects.
      - Own rows settled_gain and analog_wake of the wake bench, from
        core_en, with their rows at channels 1 and 3, at the six corners; the
-       planted fault kick_from_core_en; the model's wake rows.
+       planted fault kick_from_core_en; the logic bench's check that core_en,
+       ref_en and hold move only on falling edges and its slip of the
+       selects onto that edge; make kick-sweep; the model's wake rows.
    * - R28
      - A kept state with hold closed through the off time loses the pairing
        of the sleep and wake kicks, so every short window sits about 1 dB

@@ -56,7 +56,9 @@ so an en pulse shorter than that is stretched.
 
 The sequencer samples ch on every edge that starts a wake (en sampled high, the end of precharge
 with en high, and a wake that cancels a pending cut) and holds it until the next, so the input
-network never changes inside a burst. Reset selects channel 2.
+network never changes inside a burst. Reset selects channel 2. The selects move on that rising
+edge, and core_en, ref_en and hold follow the state on the falling edge half a cycle later, so the
+input bank has switched before the core wakes.
 
 The held bias is specified for an off time of at most 1 us. After a longer off time the host must
 pulse rst_n, raise en and wait for ready, which then follows a full precharge.
