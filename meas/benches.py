@@ -184,15 +184,15 @@ def _step(time, value, when, carrier):
     return float(excursion[np.argmax(np.abs(excursion))])
 
 
-def _settled_tone(time, source, output, woken, carrier):
+def _settled_tone(time, source, output, woken, carrier, window=WAKE_SETTLED):
     """Output envelope of the tone, its mean over the settled window at the end of the tone, and that window."""
     centres, tone = envelope(time, source, carrier)
     on = centres[tone > 0.5 * np.max(tone)]
-    if len(on) == 0 or on[0] > woken or on[-1] < woken + WAKE_SETTLED + 50e-9:
+    if len(on) == 0 or on[0] > woken or on[-1] < woken + window + 50e-9:
         raise MeasureError(f"the {carrier / 1e6:.6g} MHz tone does not span the en edge and the "
-                           f"following {(WAKE_SETTLED + 50e-9) * 1e9:.3g} ns")
+                           f"following {(window + 50e-9) * 1e9:.3g} ns")
     settle_stop = on[-1] - 2e-9
-    settle_start = settle_stop - WAKE_SETTLED
+    settle_start = settle_stop - window
 
     _, amplitude = envelope(time, output, carrier)
     settled = window_mean(centres, amplitude, settle_start, settle_stop)
@@ -202,8 +202,8 @@ def _settled_tone(time, source, output, woken, carrier):
     return SettledTone(centres, amplitude, settled, tone_level, settle_start, settle_stop)
 
 
-def _wake_figures(time, source, output, woken, carrier):
-    tone = _settled_tone(time, source, output, woken, carrier)
+def _wake_figures(time, source, output, woken, carrier, window=WAKE_SETTLED):
+    tone = _settled_tone(time, source, output, woken, carrier, window)
     return _tone_wake_figures(tone, woken), tone.start
 
 

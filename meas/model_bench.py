@@ -18,6 +18,7 @@ CARD_NAME = "sagpulse_fitted"
 CARD_FILE = "sagpulse_model.spice"
 TRANSISTORS = "transistors"  # the folder of the transistor runs, the only ones with an Lg
 RUN_MINUTES = 10
+SETTLED_WINDOW = 50e-9  # the model's wake fit reads the gain's slow fall over the last 50 ns before sleep
 HELD_RANGE = (0.2, 1.0)  # V, a plausible on-state vb
 LOAD_RANGE = (1e-15, 1e-12)  # F, a plausible load of core_en
 CHANNEL_LINE = re.compile(r"(?m)^\.param channel = 2$")
@@ -152,7 +153,8 @@ def wake_run(folder, carrier):
     if not woken < asleep:
         raise MeasureError(f"{folder.name}/wake.txt: en falls before it rises")
     awake = time < asleep
-    figures, settle_start = _wake_figures(time[awake], data["source"][awake], data["output"][awake], woken, carrier)
+    figures, settle_start = _wake_figures(time[awake], data["source"][awake], data["output"][awake], woken, carrier,
+                                          SETTLED_WINDOW)
     return time, data, woken, asleep, figures["wake_ns"], settle_start
 
 

@@ -513,3 +513,30 @@ def test_short_bursts_of_the_wrong_widths_fail(tmp_path, run, widths):
 def test_nineteen_short_bursts_fail(tmp_path, run):
     short_bursts_case(tmp_path, count=19)
     assert_failed(run("short_bursts"))
+
+
+# SETTLED WINDOW
+
+def falling_tone(window_end):
+    """A tone from 5 ns before a wake at 20 ns to window_end after it, its gain falling by 1 dB every 50 ns."""
+    time = np.arange(0, 20e-9 + window_end + 5e-9, 1 / CARRIER / 40)
+    source = np.interp(time, [13e-9, 15e-9, 20e-9 + window_end - 2e-9, 20e-9 + window_end], [0, 0.01, 0.01, 0])
+    source = source * np.cos(2 * math.pi * CARRIER * time)
+    gain = np.where(time > 20e-9, 10 ** (-(time - 20e-9) / 50e-9 / 20), 0.0)
+    return time, source, 5 * gain * source
+
+
+@pytest.mark.parametrize("window", [30e-9, 50e-9])
+def test_settled_level_is_the_mean_over_the_window_asked_for(window):
+    time, source, output = falling_tone(110e-9)
+    tone = benches._settled_tone(time, source, output, 20e-9, CARRIER, window)
+    assert tone.stop - tone.start == pytest.approx(window, rel=1e-6)
+    middle = tone.stop - 20e-9 - window / 2
+    assert 20 * math.log10(tone.settled / (0.05 * 10 ** (-middle / 50e-9 / 20))) == pytest.approx(0, abs=0.05)
+
+
+def test_tone_too_short_for_the_model_window_fails():
+    time, source, output = falling_tone(90e-9)
+    benches._settled_tone(time, source, output, 20e-9, CARRIER, 30e-9)
+    with pytest.raises(MeasureError):
+        benches._settled_tone(time, source, output, 20e-9, CARRIER, 50e-9)
