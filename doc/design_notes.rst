@@ -923,10 +923,74 @@ CI) puts each candidate into the extracted core with its wiring estimated, wakes
 tone at channels 1 to 3 from core_en driven directly, and runs S-parameters and noise. The
 candidates were half-size dummies on g1 and vb driven by core_en_b, a switch tying g1 to vb while
 the core is off (with and without a window after the wake), half the cg driver, Rb of 3 kohm, and
-capacitors into g1 (and vb) from core_en_b at Rb of 5 and 10 kohm. The runs of the candidates were
-made with the sweep's commands one candidate at a time while it was written (KICK_CANDIDATES), at
-tt, ff_cold and ss_hot, and their full table was not recorded as one run of the target: it stays
-to be made.
+capacitors into g1 (and vb) from core_en_b at Rb of 5 and 10 kohm. The candidates were first run
+one at a time while the sweep was written. The whole sweep was then recorded as one run of the
+target on commit 865579f at tt, ff_cold and ss_hot (runs/kick_sweep.md; about 42 minutes on three
+cores), with the later candidates of the bank and of Rb beside these. Its wakes on channel 2:
+
+.. list-table:: make kick-sweep, wake on channel 2, settled gain / wake (ns), extracted core
+   :header-rows: 1
+
+   * - Candidate
+     - Wake
+     - tt
+     - ff_cold
+     - ss_hot
+   * - netlist
+     - 2
+     - 1.29 / 1.13
+     - 1.55 / 1.08
+     - 1.66 / 1.61
+   * - none
+     - 2
+     - 3.26 / 1.26
+     - 2.84 / 1.31
+     - 2.59 / 1.57
+   * - dummies
+     - 2
+     - 1.52 / 1.23
+     - 1.54 / 1.07
+     - 1.61 / 1.58
+   * - tie_gate
+     - 2
+     - 1.95 / 1.41
+     - 1.60 / 1.34
+     - 2.55 / 1.56
+   * - bypass
+     - 2
+     - 1.68 / 1.65
+     - 1.43 / 1.33
+     - 1.97 / 1.85
+   * - cg_half
+     - 2
+     - 3.77 / 1.29
+     - 3.31 / 0.93
+     - 2.71 / 2.47
+   * - rb_3k
+     - 2
+     - 2.54 / 1.26
+     - 2.32 / 1.30
+     - 2.57 / 1.57
+   * - coupled_both
+     - 2
+     - 1.53 / 1.25
+     - 1.78 / 1.29
+     - 1.61 / 1.58
+   * - coupled_10k
+     - 2
+     - 1.29 / 1.13
+     - 1.55 / 1.07
+     - 1.66 / 1.61
+   * - ckick_22
+     - 2
+     - 1.52 / 1.13
+     - 1.80 / 1.08
+     - 1.64 / 1.60
+
+dummies are nMOS capacitors of 8 um on g1 and 16 um on vb gated by the inverse of core_en, tie_gate
+a transmission gate from g1 to vb open once a delay after core_en has run, bypass the same gate
+closed only in that delay, cg_half the cg driver at half its width, coupled_both 30 fF into g1 and
+50 fF into vb from a new inverter, coupled_10k the drawn cure on the core without it.
 
 The cure chosen is Ckick, a 36 fF MIM from core_en_b into g1 through Rkick (two 10 kohm rppd in
 series). core_en_b falls with the wake and takes about the charge that M1's gate gives g1 as d1
@@ -971,15 +1035,12 @@ core and wake deck are those of the CI run below), ns:
      - 1.58 / 1.36
      - 2.67 / 1.80
 
-Channel 2 meets both budgets at every corner (at most 1.64 ns and 1.59 ns). The wakes at channels
-1 and 3 start on the other outer channel, so the bank switches on the wake edge, and there the
-cure misses: settled gain up to 5.51 ns at channel 3 and analog wake up to 2.51 ns at channel 1,
-against 1.89 ns and 2.33 ns on the old core. The sweep's wakes stay on one channel, where the
-channel-1 wakes of the Ckick variants settled within about 1.7 ns at tt, ss_cold, ss_hot and
-ff_cold, so the switches' charge on the wake edge was not in the choice. settled_gain_channels and analog_wake_channels stand in signoff/pending with
-these figures. The bank's own kick (its switch gates charge through 20 and 5 kohm while the core
-wakes) is the next thing to cure, by a compensation that depends on the change of channel or by
-faster bank gates.
+Channel 2 met both budgets at every corner (at most 1.64 ns and 1.59 ns). The wakes at channels
+1 and 3 start on the other outer channel, and with the selects moving on the wake edge the cure
+missed there: settled gain up to 5.51 ns at channel 3 and analog wake up to 2.51 ns at channel 1,
+against 1.89 ns and 2.33 ns on the old core. The sweep's wakes then stayed on one channel, so the
+switches' charge on the wake edge was not in the choice. The next section gives the cause and the
+cure, the half-cycle stage of the sequencer.
 
 The planted fault kick_from_core_en drives Ckick from core_en in the schematic and the layout
 alike, so LVS still matches and Ckick adds its charge to the wake kick in place of taking it away. It is aimed at
@@ -1008,14 +1069,167 @@ wake edge):
 
 The same deck with the selects moved 30, 8 or 4 ns before core_en (``.param lead`` of
 benches/kick/wake.sp, hand runs at tt, and at ss_hot for 8 and 4 ns) settled like a wake on one
-channel. At 4 ns the worst settled gain over the six corners was 2.08 ns (ss_cold, into channel 3)
-and the worst analog wake 1.65 ns (ss_hot, into channel 1). Hand runs with the selects on the wake
-edge and the bank itself changed did not get there at tt: gate resistors of 260 ohm (2.69 ns into
-channel 3, and 0.2 to 0.6 dB less gain, since the gates no longer float at RF), 5 kohm across the
-switches (2.73 ns, and more loss in the open branches) and half-size dummy switches on x1 and x12
-gated by sel1_b and sel3 (2.27 ns into channel 3, 2.08 ns into channel 1, and 0.4 to 0.7 dB less
-gain from the dummies' channels on the open nodes). A slower gate edge (40 kohm) made it worse
-(3.84 and 4.92 ns).
+channel, and at 4 ns the six corners stayed within 2.08 ns of settled gain (ss_cold, into channel
+3) and 1.65 ns of analog wake (ss_hot, into channel 1). With the selects on the wake edge, no change
+of the bank itself got there. ``make kick-sweep`` on commit 865579f (runs/kick_sweep.md holds the
+whole table) wakes each candidate both ways; its wakes that change channel, as settled gain / analog
+wake in ns:
+
+.. list-table:: make kick-sweep, settled gain / wake (ns), extracted core
+   :header-rows: 1
+
+   * - Candidate
+     - Wake
+     - tt
+     - ff_cold
+     - ss_hot
+   * - netlist
+     - 1 from 3
+     - 1.43 / 1.16
+     - 1.32 / 1.17
+     - 1.70 / 1.65
+   * - netlist
+     - 1 from 3, on the edge
+     - 2.04 / 1.74
+     - 1.49 / 1.22
+     - 3.14 / 2.55
+   * - netlist
+     - 3 from 1
+     - 1.24 / 1.13
+     - 1.51 / 1.07
+     - 1.87 / 1.57
+   * - netlist
+     - 3 from 1, on the edge
+     - 4.43 / 1.62
+     - 3.75 / 1.65
+     - 4.87 / 1.88
+   * - none
+     - 1 from 3
+     - 1.32 / 1.28
+     - 1.34 / 1.07
+     - 1.68 / 1.42
+   * - none
+     - 1 from 3, on the edge
+     - 1.99 / 1.73
+     - 1.48 / 1.22
+     - 2.83 / 2.50
+   * - none
+     - 3 from 1
+     - 3.03 / 1.03
+     - 2.61 / 1.29
+     - 2.64 / 1.54
+   * - none
+     - 3 from 1, on the edge
+     - 1.81 / 1.59
+     - 1.66 / 1.44
+     - 1.90 / 1.78
+   * - ckick_22
+     - 1 from 3
+     - 1.43 / 1.26
+     - 1.33 / 1.17
+     - 1.70 / 1.64
+   * - ckick_22
+     - 1 from 3, on the edge
+     - 2.02 / 1.74
+     - 1.49 / 1.22
+     - 2.99 / 2.53
+   * - ckick_22
+     - 3 from 1
+     - 1.26 / 1.12
+     - 1.72 / 1.07
+     - 1.77 / 1.56
+   * - ckick_22
+     - 3 from 1, on the edge
+     - 2.49 / 1.61
+     - 2.09 / 1.63
+     - 2.10 / 1.87
+   * - bank_gates_260
+     - 1 from 3
+     - 1.43 / 1.27
+     - 1.32 / 1.17
+     - 1.70 / 1.65
+   * - bank_gates_260
+     - 1 from 3, on the edge
+     - 1.74 / 1.46
+     - 1.47 / 1.20
+     - 2.69 / 2.15
+   * - bank_gates_260
+     - 3 from 1
+     - 1.25 / 1.13
+     - 1.52 / 1.07
+     - 1.86 / 1.57
+   * - bank_gates_260
+     - 3 from 1, on the edge
+     - 2.69 / 1.38
+     - 3.29 / 1.40
+     - 2.10 / 1.77
+   * - bank_across_5k
+     - 1 from 3
+     - 1.43 / 1.16
+     - 1.32 / 1.17
+     - 1.70 / 1.65
+   * - bank_across_5k
+     - 1 from 3, on the edge
+     - 2.03 / 1.74
+     - 1.49 / 1.22
+     - 3.14 / 2.55
+   * - bank_across_5k
+     - 3 from 1
+     - 1.25 / 1.02
+     - 1.51 / 1.07
+     - 1.69 / 1.56
+   * - bank_across_5k
+     - 3 from 1, on the edge
+     - 2.72 / 1.61
+     - 2.09 / 1.64
+     - 3.32 / 1.87
+   * - bank_dummies
+     - 1 from 3
+     - 1.43 / 1.28
+     - 1.33 / 1.18
+     - 1.70 / 1.65
+   * - bank_dummies
+     - 1 from 3, on the edge
+     - 2.08 / 1.79
+     - 1.50 / 1.24
+     - 3.37 / 2.71
+   * - bank_dummies
+     - 3 from 1
+     - 1.26 / 1.13
+     - 1.52 / 1.08
+     - 1.86 / 1.57
+   * - bank_dummies
+     - 3 from 1, on the edge
+     - 2.28 / 1.88
+     - 1.86 / 1.65
+     - 3.77 / 2.59
+   * - bank_off
+     - 1 from 3
+     - 1.43 / 1.26
+     - 1.32 / 1.17
+     - 1.70 / 1.65
+   * - bank_off
+     - 1 from 3, on the edge
+     - 2.29 / 1.77
+     - 1.73 / 1.48
+     - 3.40 / 2.79
+   * - bank_off
+     - 3 from 1
+     - 1.23 / 1.14
+     - 1.50 / 1.07
+     - 2.07 / 1.57
+   * - bank_off
+     - 3 from 1, on the edge
+     - 4.24 / 2.87
+     - 2.75 / 2.44
+     - 6.21 / 3.79
+
+netlist is the core as drawn, none the core without Ckick and with Rb at 5 kohm, ckick_22 a Ckick
+of 22 fF, bank_gates_260 gate resistors of 260 ohm on both switches, bank_across_5k 5 kohm across
+them, bank_dummies half-size dummy switches on x1 and x12 gated by sel1_b and sel3 through resistors
+equal to the switches', and bank_off pull-downs 2 um long in the bank's gate drivers. The gate
+resistors of 260 ohm also take 0.2 to 0.6 dB of gain, because the gates no longer float at RF, and
+the dummies 0.4 to 0.7 dB, from their channels on the open nodes (hand runs at tt).
 
 The cure is in the sequencer. core_en, ref_en and hold now come from a stage on the falling edge
 of gclk, half a cycle (4.0 ns) after the rising edge on which the selects move. Every rising edge
@@ -1033,9 +1247,6 @@ sequencer could not connect. Hand runs on commit 9163f18: logic_bench with no fa
 14335 edges, logic_reset with no unknown output, pd_current 3.565 uA at ff_hot (3.60 before), power
 12.547 mW at tt, burst at tt and short_bursts at ff_hot met.
 
-``make kick-sweep`` wakes every candidate with the selects half a cycle before core_en and, for
-the two changes of channel, on the edge as well, so its table shows the same comparison at three
-corners.
 
 Model on the cured core
 -----------------------

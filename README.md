@@ -93,24 +93,24 @@ after a wake).
 | nf, nf_channels | at most 4.5 dB at the channel edges | 1 | 2.55 dB | 3.43 dB (ss_hot) | noise | extracted |
 |  |  | 2 | 2.68 dB | 3.61 dB (ss_hot) |  |  |
 |  |  | 3 | 2.86 dB | 3.81 dB (ss_hot) |  |  |
-| wake, wake_channels | at most 50 ns | 1 | 9.22 ns | 10.13 ns (ss_hot) | wake | extracted |
-|  |  | 2 | 8.67 ns | 9.22 ns (ss_hot) |  |  |
-|  |  | 3 | 9.19 ns | 9.50 ns (ss_hot) |  |  |
+| wake, wake_channels | at most 50 ns | 1 | 12.76 ns | 13.22 ns (ss_hot) | wake | extracted |
+|  |  | 2 | 12.67 ns | 13.22 ns (ss_hot) |  |  |
+|  |  | 3 | 12.60 ns | 13.24 ns (ss_cold) |  |  |
 | stability, stability_channels | mu at least 1, 0.1 to 20 GHz | 1 | 1.0128 | 1.0086 (ff_hot) | sparams | extracted |
 |  |  | 2 | 1.0129 | 1.0086 (ff_hot) |  |  |
 |  |  | 3 | 1.0129 | 1.0086 (ff_hot) |  |  |
-| p1db, p1db_channels | at least -20 dBm (stretch) | 1 | -16.77 dBm | -17.81 dBm (ss_cold) | p1db | extracted |
+| p1db, p1db_channels | at least -20 dBm (stretch) | 1 | -16.77 dBm | -17.82 dBm (ss_cold) | p1db | extracted |
 |  |  | 2 | -18.00 dBm | -18.93 dBm (ss_cold) |  |  |
 |  |  | 3 | -18.61 dBm | -19.78 dBm (ff_hot) |  |  |
 | model_agreement, model_agreement_channels | at most 0.03 | 1 | 0.00003 | 0.00006 (ff_hot) | model | model against extracted |
 |  |  | 2 | 0.00005 | 0.00007 (ff_cold) |  |  |
 |  |  | 3 | 0.00006 | 0.00012 (ss_cold) |  |  |
-| settled_gain, settled_gain_channels | at most 3 ns | 1 | 1.96 ns | 3.17 ns (ss_hot) | wake | extracted |
-|  |  | 2 | 1.27 ns | 1.64 ns (ss_hot) |  |  |
-|  |  | 3 | 4.49 ns | 5.51 ns (ss_cold) |  |  |
-| analog_wake, analog_wake_channels | at most 2 ns | 1 | 1.67 ns | 2.51 ns (ss_hot) | wake | extracted |
-|  |  | 2 | 1.11 ns | 1.59 ns (ss_hot) |  |  |
-|  |  | 3 | 1.65 ns | 1.89 ns (ss_hot) |  |  |
+| settled_gain, settled_gain_channels | at most 3 ns | 1 | 1.36 ns | 1.63 ns (ss_hot) | wake | extracted |
+|  |  | 2 | 1.27 ns | 1.65 ns (ss_hot) |  |  |
+|  |  | 3 | 1.18 ns | 2.11 ns (ss_cold) |  |  |
+| analog_wake, analog_wake_channels | at most 2 ns | 1 | 1.21 ns | 1.60 ns (ss_hot) | wake | extracted |
+|  |  | 2 | 1.12 ns | 1.60 ns (ss_hot) |  |  |
+|  |  | 3 | 1.05 ns | 1.62 ns (ss_cold) |  |  |
 | wake_match | at most -6 dB | 1 | -14.29 dB | -14.21 dB (ff_cold) | wake | extracted |
 |  |  | 3 | -12.67 dB | -11.76 dB (ss_cold) |  |  |
 | wake_gain | at least 10 dB | 1 | 13.59 dB | 11.33 dB (ss_hot) | wake | extracted |
@@ -118,12 +118,12 @@ after a wake).
 | model_s21, model_s21_channels | at most 0.5 dB | 1 | 0.02 dB | 0.02 dB (ff_cold) | model | model against extracted |
 |  |  | 2 | 0.02 dB | 0.02 dB (ss_cold) |  |  |
 |  |  | 3 | 0.01 dB | 0.02 dB (ff_hot) |  |  |
-| model_wake, model_wake_channels | at most 2 ns | 1 | 0.05 ns | 0.27 ns (ff_cold) | model | model against extracted |
-|  |  | 2 | 0.05 ns | 0.26 ns (ff_cold) |  |  |
-|  |  | 3 | 0.10 ns | 0.45 ns (ff_cold) |  |  |
-| model_wake_pulse, model_wake_pulse_channels | at most 0.03 | 1 | 0.0001 | 0.0052 (ff_cold) | model | model against extracted |
-|  |  | 2 | 0.0007 | 0.0042 (ff_hot) |  |  |
-|  |  | 3 | 0.0001 | 0.0037 (ss_cold) |  |  |
+| model_wake, model_wake_channels | at most 2 ns | 1 | 0.02 ns | 0.25 ns (ff_hot) | model | model against extracted |
+|  |  | 2 | 0.20 ns | 0.22 ns (ff_hot) |  |  |
+|  |  | 3 | 0.20 ns | 0.24 ns (ff_cold) |  |  |
+| model_wake_pulse, model_wake_pulse_channels | at most 0.03 | 1 | 0.0160 | 0.0200 (ff_hot) | model | model against extracted |
+|  |  | 2 | 0.0192 | 0.0286 (ff_hot) |  |  |
+|  |  | 3 | 0.0210 | 0.0251 (ff_hot) |  |  |
 | model_fit, model_fit_channels | at most 0.05 dB | 1 | 0.023 dB | 0.024 dB (ff_cold) | model | fit against extracted |
 |  |  | 2 | 0.016 dB | 0.021 dB (ss_cold) |  |  |
 |  |  | 3 | 0.016 dB | 0.018 dB (ff_hot) |  |  |
@@ -131,23 +131,23 @@ after a wake).
 |  |  | 2 | 13.65 dB | 11.39 dB (ss_hot) |  |  |
 |  |  | 3 | 13.95 dB | 10.92 dB (ss_hot) |  |  |
 | power | at most 18 mW at tt | 2 | 12.55 mW | tt only | power | extracted |
-| pd_current | at most 5 uA at ff_hot | 2 | ff_hot only | 3.60 uA (ff_hot) | standby | extracted |
+| pd_current | at most 5 uA at ff_hot | 2 | ff_hot only | 3.56 uA (ff_hot) | standby | extracted |
 | burst_typical | at least 0.9 at tt | 2 | 0.99882 | tt only | burst | extracted |
-| burst | at least 0.9 | 2 | 0.99882 | 0.99820 (ff_cold) | burst | extracted |
+| burst | at least 0.9 | 2 | 0.99882 | 0.99821 (ff_cold) | burst | extracted |
 | startup | at most 16 ns | 2 | 3.97 ns | 9.56 ns (ss_cold) | startup | extracted |
 | s21_mismatch | at least 10 dB, 10 samples at tt | 2 | 13.30 dB (lowest sample) | tt only | sparams | extracted |
 | nf_typical, nf_typical_channels (stretch) | at most 3.5 dB at tt | 1, 2, 3 | 2.55, 2.68, 2.86 dB | tt only | noise | extracted |
 | logic_bench | 0 failed checks | | 0 | no corner | logic_bench | RTL in Icarus |
 | logic_reset | 0 unknown outputs | | 0 | no corner | logic_reset | routed netlist in Icarus |
-| logic_setup | slack at least 0, slow and fast, 5% derate | | | 4.50 ns (slow) | logic_flow | OpenROAD flow |
-| logic_hold | slack at least 0, slow and fast, 5% derate | | | 0.093 ns (fast) | logic_flow | OpenROAD flow |
+| logic_setup | slack at least 0, slow and fast, 5% derate | | | 1.98 ns (slow) | logic_flow | OpenROAD flow |
+| logic_hold | slack at least 0, slow and fast, 5% derate | | | 0.079 ns (fast) | logic_flow | OpenROAD flow |
 | logic_route | no violation | | | 0 | logic_flow | OpenROAD flow |
-| first_burst (own row) | at least 0.9 | 2 | 0.99888 | 0.99829 (ff_cold) | burst | extracted |
+| first_burst (own row) | at least 0.9 | 2 | 0.99888 | 0.99830 (ff_cold) | burst | extracted |
 | headroom (own row) | at least 0.08 V | 2 | 0.253 V | 0.110 V (ss_rc_bcs_hot) | op | extracted |
 | load_drop (own row) | at most 0.3 V | 2 | 0.190 V | 0.262 V (ff_hot) | op | extracted |
-| short_bursts (own row) | at most 50 ns at ff_hot | 2 | ff_hot only | 8.61 ns (ff_hot) | short_bursts | extracted |
+| short_bursts (own row) | at most 50 ns at ff_hot | 2 | ff_hot only | 12.61 ns (ff_hot) | short_bursts | extracted |
 | headroom_mismatch (own row) | at least 0.08 V, 10 samples at ss_rc_bcs_hot | 2 | ss_rc_bcs_hot only | 0.092 V (lowest sample) | op | extracted |
-| model_wake_ns (own row) | at most 50 ns | 2 | 1.10 ns | 1.58 ns (ss_hot) | model | model |
+| model_wake_ns (own row) | at most 50 ns | 2 | 1.34 ns | 1.46 ns (ss_hot) | model | model |
 
 settled_gain and analog_wake (own rows, and their rows at channels 1 and 3) are read from core_en
 by the wake bench, so they hold no clock wait: from core_en to the last time the tone's output
