@@ -184,11 +184,11 @@ The core's gain follows core_en, not en: each entry below gives the time from co
 until the output envelope of a tone at the channel's centre stays within 0.5 dB of its settled value,
 then the time until it stays within 1 dB, in ns, on the extracted core with the sequencer
 co-simulated, after 1 us off. The wakes at channels 1 and 3 come from the other outer channel, so
-the input capacitor bank switches on the wake edge. The figures are from the wake bench of the CI
-run of commit f19fd78. A capacitor from core_en_b into g1 takes away the gate charge that the wake
-gives g1, so at channel 2 the gain is settled within 1.7 ns at every corner. After a change of
-channel the bank's own switching still holds the gain up to 5.5 ns (channel 3) away from its settled
-value, above the 3 ns that the short windows of the higher data rates need.
+the input capacitor bank switches at the wake edge, half a cycle before core_en rises. The figures
+are from the wake bench of the CI run of commit c1ddbef. A capacitor from core_en_b into g1 takes
+away the gate charge that the wake gives g1, and the half cycle lets the bank settle before the
+core wakes, so the gain is settled within 2.2 ns and within 1 dB in 1.7 ns at every corner and
+channel, inside the 3 ns that the short windows of the higher data rates need.
 
 .. list-table::
    :header-rows: 1
@@ -198,29 +198,29 @@ value, above the 3 ns that the short windows of the higher data rates need.
      - Channel 2
      - Channel 3 (from 1)
    * - tt
-     - 1.96 / 1.67
-     - 1.27 / 1.11
-     - 4.49 / 1.65
+     - 1.36 / 1.21
+     - 1.27 / 1.12
+     - 1.18 / 1.05
    * - ss_cold
-     - 3.00 / 2.42
-     - 1.62 / 1.58
-     - 5.51 / 1.73
+     - 1.61 / 1.57
+     - 1.63 / 1.58
+     - 2.11 / 1.62
    * - ss_hot
-     - 3.17 / 2.51
-     - 1.64 / 1.59
-     - 4.50 / 1.89
+     - 1.63 / 1.60
+     - 1.65 / 1.60
+     - 1.90 / 1.60
    * - ff_cold
-     - 1.65 / 1.38
-     - 1.53 / 1.05
-     - 3.78 / 1.68
+     - 1.37 / 1.10
+     - 1.54 / 1.06
+     - 1.52 / 1.09
    * - ff_hot
-     - 1.67 / 1.39
-     - 1.29 / 1.04
-     - 2.10 / 1.69
+     - 1.37 / 1.10
+     - 1.30 / 1.05
+     - 1.33 / 1.09
    * - ss_rc_bcs_hot
-     - 3.03 / 2.47
+     - 1.58 / 1.33
      - 1.58 / 1.36
-     - 2.67 / 1.80
+     - 1.68 / 1.54
 
 Area
 ~~~~
@@ -273,7 +273,7 @@ model``) writes the fitted card into its run folder at each corner and channel. 
 are from the model benches that ``make burst-train`` ran on commit 6b6a43c. The model has changed
 since: its gain now rises after a delay of its own and its enable kick carries a ringing pole pair,
 both fitted from a second transistor wake with the tone inverted, on the core with the kick
-compensation. Its rows from the CI run of commit f19fd78 are in the README; the table below was not
+compensation. Its rows from the CI run of commit c1ddbef are in the README; the table below was not
 run again.
 
 .. list-table::

@@ -908,6 +908,73 @@ wake, -0.03 dB at 155 ns, tt channel 2), so the earlier settled window reads abo
 the fitted tail share falls (0.041 to 0.029 at tt channel 2). The S-parameter, fit, gain and pulse
 rows are unchanged.
 
+The first CI run of the second pass (commit 1656d2a) read the model bench's settled level over the
+same 30 ns as the wake bench, because the model bench takes its wake figures from the same code,
+and model_wake_pulse rose to 0.0286 at ff_hot channel 2 (0.0042 before). The model's wake fit was
+made on the last 50 ns before sleep, so the model bench now asks for that window itself
+(SETTLED_WINDOW in meas/model_bench.py); ``signoff sim signoff/sagpulse.toml model --corner ff_hot``
+then gave 0.0039 again.
+
+After: ``.ci/run`` on a clean clone of commit c1ddbef, the same machine, empty HOME. signoff/sagpulse.toml
+ended SIGNOFF PASS in 821 s of wall time (spec 510 s, faults 311 s) and 63 CPU minutes, 35% of the
+181 of commit 03a431e; the whole of ``.ci/run`` took 18.3 minutes and 70.6 CPU minutes. The run of
+commit 1656d2a, with other simulations of ours on the machine, took 81 CPU minutes (45%) for the
+same configuration. Sum of run-folder times, the same measure as in the tables above:
+
+.. list-table:: Cost after the second pass, CI run of commit c1ddbef (loaded run of 1656d2a in brackets)
+   :header-rows: 1
+
+   * - Bench
+     - Sum of runs (s)
+     - Longest (s)
+     - Time-out (minutes)
+   * - wake
+     - 837 (1041)
+     - 50 (66)
+     - 10
+   * - model
+     - 988 (1227)
+     - 61 (76)
+     - 10
+   * - p1db
+     - 325 (417)
+     - 19 (28)
+     - 30
+   * - standby
+     - 314 (431)
+     - 314 (431)
+     - 30
+   * - pulse
+     - 150 (185)
+     - 9 (13)
+     - 30
+   * - burst
+     - 158 (179)
+     - 27 (31)
+     - 10
+   * - short_bursts
+     - 139 (179)
+     - 139 (179)
+     - 30
+   * - logic_flow
+     - 69 (83)
+     - 69 (83)
+     - 15
+   * - power, startup, sparams, noise, op, logic
+     - 218 (270)
+     - 63 (84)
+     - 30
+   * - all runs of the rows
+     - 3196 (4012)
+     -
+     -
+   * - faults (run folders)
+     - 599 (841)
+     -
+     -
+
+Every bench's longest run is at most a quarter of its time-out in both runs.
+
 Settled gain after a wake
 -------------------------
 
@@ -1237,6 +1304,46 @@ of gclk is followed by its falling edge, so the stage takes the state before the
 and the gate itself still decides from the state. The sleep and wake kicks keep their pairing,
 since core_en and hold still fall on the same edge. The wake from the en edge grows by half a
 cycle, and the on time does not change.
+
+The wake bench of the CI run of commit c1ddbef (extracted core, sequencer co-simulated), settled
+gain / analog wake in ns, against at most 3 and 2 ns:
+
+.. list-table:: Settled gain after a wake with the half-cycle stage
+   :header-rows: 1
+
+   * - Corner
+     - Channel 1 (from 3)
+     - Channel 2
+     - Channel 3 (from 1)
+   * - tt
+     - 1.36 / 1.21
+     - 1.27 / 1.12
+     - 1.18 / 1.05
+   * - ss_cold
+     - 1.61 / 1.57
+     - 1.63 / 1.58
+     - 2.11 / 1.62
+   * - ss_hot
+     - 1.63 / 1.60
+     - 1.65 / 1.60
+     - 1.90 / 1.60
+   * - ff_cold
+     - 1.37 / 1.10
+     - 1.54 / 1.06
+     - 1.52 / 1.09
+   * - ff_hot
+     - 1.37 / 1.10
+     - 1.30 / 1.05
+     - 1.33 / 1.09
+   * - ss_rc_bcs_hot
+     - 1.58 / 1.33
+     - 1.58 / 1.36
+     - 1.68 / 1.54
+
+The price is half a cycle of wake from the en edge (wake_ns 12.60 to 13.22 ns at channels 1 to 3
+against 8.67 to 10.13 ns, short_bursts 12.61 ns against 8.61 ns) and the setup slack of the flow
+(1.98 ns against 4.50 ns), with the hold slack at 0.079 ns against 0.093 ns after the clock tree
+lost its dummy loads. These rows keep most of their margin, but less than before.
 
 The logic bench reads core_en, ref_en and hold after each falling edge and fails when they move on
 a rising edge, and tests/test_logic_run.py adds the slip of the channel register onto the falling

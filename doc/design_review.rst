@@ -303,8 +303,11 @@ belong to that work and name their tests now.
        with real edges in place of kit inverters, power and standby clock the
        clock gate the same way, the wake tone is 122 ns, the P1dB staircase
        starts at -28 dBm after its small-signal step, and the model bench's
-       decks start later and sweep only the fit windows. No row, corner,
-       channel, sample or fault was dropped.
+       decks start later and sweep only the fit windows. A second pass
+       shortened the model bench's wake, P1dB, pulse and wake tone windows.
+       No row, corner, channel, sample or fault was dropped. The CI run of
+       c1ddbef took 63 CPU minutes for the models configuration, 35% of
+       the 181 before on the same machine.
      - The cost table before and after, measured on one machine, in the
        design notes (verification cost); .ci/run's CPU print; the README's
        2-core figure.

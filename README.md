@@ -67,17 +67,15 @@ pulse rst_n, raise en and wait for ready, which then follows a full precharge.
 
 Every transistor figure below is from the extracted layout of the core (Magic, capacitance only,
 with the equal fingers of each device merged) with the lumped inductors and the wiring outside the
-core. They come from `.ci/run` on a clean clone of commit f19fd78, whose `signoff run
+core. They come from `.ci/run` on a clean clone of commit c1ddbef, whose `signoff run
 signoff/sagpulse.toml` ran every row at the five corners of the lock and at the crossing
 ss_rc_bcs_hot (ss, 1.08 V, 85 C, low-resistance passives), which the project keeps in CI. The rows
 of channel 2 are the specification's first rows; the rows of channels 1 and 3 (names ending in
 _channels, and the own rows wake_match and wake_gain) run the same benches with `.param channel`
 set to 1 and 3. The typical corner is tt, 1.2 V, 25 C. signoff's report calls the transistor
 figures "met on the schematic" because the kit cells of the testbenches (buffers, the sequencer)
-are simulated from their SPICE netlists. The core itself is the extracted one. The run ended
-SIGNOFF OPEN: every row of the specification is met, and two own rows of the settled gain, at
-channels 1 and 3, are missed and listed in signoff/pending (doc/design_notes.rst, settled gain
-after a wake).
+are simulated from their SPICE netlists. The core itself is the extracted one. Both
+configurations ended SIGNOFF PASS, with every row met and signoff/pending empty.
 
 | Row | Limit | Channel | tt | Worst corner | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -118,12 +116,12 @@ after a wake).
 | model_s21, model_s21_channels | at most 0.5 dB | 1 | 0.02 dB | 0.02 dB (ff_cold) | model | model against extracted |
 |  |  | 2 | 0.02 dB | 0.02 dB (ss_cold) |  |  |
 |  |  | 3 | 0.01 dB | 0.02 dB (ff_hot) |  |  |
-| model_wake, model_wake_channels | at most 2 ns | 1 | 0.02 ns | 0.25 ns (ff_hot) | model | model against extracted |
-|  |  | 2 | 0.20 ns | 0.22 ns (ff_hot) |  |  |
-|  |  | 3 | 0.20 ns | 0.24 ns (ff_cold) |  |  |
-| model_wake_pulse, model_wake_pulse_channels | at most 0.03 | 1 | 0.0160 | 0.0200 (ff_hot) | model | model against extracted |
-|  |  | 2 | 0.0192 | 0.0286 (ff_hot) |  |  |
-|  |  | 3 | 0.0210 | 0.0251 (ff_hot) |  |  |
+| model_wake, model_wake_channels | at most 2 ns | 1 | 0.13 ns | 0.26 ns (ff_cold) | model | model against extracted |
+|  |  | 2 | 0.05 ns | 0.26 ns (ff_cold) |  |  |
+|  |  | 3 | 0.11 ns | 0.45 ns (ff_cold) |  |  |
+| model_wake_pulse, model_wake_pulse_channels | at most 0.03 | 1 | 0.0008 | 0.0059 (ff_cold) | model | model against extracted |
+|  |  | 2 | 0.0015 | 0.0039 (ff_hot) |  |  |
+|  |  | 3 | 0.0008 | 0.0039 (ss_cold) |  |  |
 | model_fit, model_fit_channels | at most 0.05 dB | 1 | 0.023 dB | 0.024 dB (ff_cold) | model | fit against extracted |
 |  |  | 2 | 0.016 dB | 0.021 dB (ss_cold) |  |  |
 |  |  | 3 | 0.016 dB | 0.018 dB (ff_hot) |  |  |
@@ -147,45 +145,46 @@ after a wake).
 | load_drop (own row) | at most 0.3 V | 2 | 0.190 V | 0.262 V (ff_hot) | op | extracted |
 | short_bursts (own row) | at most 50 ns at ff_hot | 2 | ff_hot only | 12.61 ns (ff_hot) | short_bursts | extracted |
 | headroom_mismatch (own row) | at least 0.08 V, 10 samples at ss_rc_bcs_hot | 2 | ss_rc_bcs_hot only | 0.092 V (lowest sample) | op | extracted |
-| model_wake_ns (own row) | at most 50 ns | 2 | 1.34 ns | 1.46 ns (ss_hot) | model | model |
+| model_wake_ns (own row) | at most 50 ns | 2 | 1.09 ns | 1.65 ns (ss_hot) | model | model |
 
 settled_gain and analog_wake (own rows, and their rows at channels 1 and 3) are read from core_en
 by the wake bench, so they hold no clock wait: from core_en to the last time the tone's output
 envelope is outside 0.5 dB (settled gain) or 1 dB (analog wake) of its settled value. At channels
-1 and 3 the wake comes from the other outer channel. Channel 2 meets both at every corner; the
-wakes that change channel miss, **settled_gain_channels 5.51 ns (ss_cold, channel 3) and
-analog_wake_channels 2.51 ns (ss_hot, channel 1), pending**. The cure of the wake kick (Ckick
-from core_en_b into g1, Rb of 10 kohm) moved S11 at ss_rc_bcs_hot by 0.08 to 0.20 dB (channel 2
--9.89 dB against -10.01 dB), and the shorter P1dB staircase reads P1dB 0.13 to 0.23 dB lower,
-because its small-signal step no longer ends on a ramp (design notes, verification cost).
+1 and 3 the wake comes from the other outer channel. Both are met at every corner and channel, at
+most 2.11 ns (ss_cold, channel 3) and 1.62 ns, because the sequencer raises core_en half a cycle
+after it moves the selects, so the bank has switched before the core wakes. That half cycle adds
+about 4 ns to wake_ns and to short_bursts, and the setup slack of the sequencer's flow is now 1.98 ns
+over the half-cycle paths to its outputs. The cure of the wake kick (Ckick from core_en_b into g1,
+Rb of 10 kohm) left S11 0.02 to 0.24 dB higher at every corner and channel (channel 2 at
+ss_rc_bcs_hot -9.89 dB against -10.01 dB) while S21 and NF gained, and the shorter P1dB staircase
+reads P1dB 0.13 to 0.23 dB lower, because its small-signal step no longer ends on a ramp (design
+notes, design failures and verification cost).
 
 S11 at channel 2 is -9.89 dB at its worst corner, against -7.71 dB (ff_hot) before the input
 capacitor bank re-centred the match on the extracted core. The wake, burst and short_bursts
 benches run the routed sequencer co-simulated in Icarus, and the power and standby benches run it
 as kit transistors. The wake at channels 1 and 3 starts on the other outer channel, so ch passes
 the sequencer and switches the whole bank on the wake edge. wake_ns holds the whole clock cycle
-that en waits before it is sampled. The model's figures compare the Verilog-A model, fitted at
+that en waits before it is sampled and the half cycle to the falling edge that raises core_en. The model's figures compare the Verilog-A model, fitted at
 each corner and channel to the extracted core, with that core on sagpulse_rf with core_en driven
 directly, so its wake (about 1 to 2 ns) holds no clock wait. The power-down current at ff_hot was
-3.628, 3.625 and 3.632 uA at channels 1, 2 and 3 (``signoff sim signoff/sagpulse.toml standby
---corner ff_hot --at channel=1,2,3`` on commit 6b6a43c, before the standby deck's clock source
-changed). The extracted core alone (`signoff run
+3.569, 3.565 and 3.572 uA at channels 1, 2 and 3 (``signoff sim signoff/sagpulse.toml standby
+--corner ff_hot --at channel=1,3`` and the plain run, on commit 9163f18). The extracted core alone (`signoff run
 signoff/core.toml`, Magic's netlist as extracted) ends SIGNOFF PASS with zero DRC errors, an LVS
 match, S21 of at least 10 dB at the five corners, its planted layout fault caught, and an area of
 46381 um2.
 
 Six planted faults are patches in tests/faults/ that signoff applies to a copy. Each was caught
-in the same run. The figures of the faulted copies below are from the runs that first caught
-them, and kick_from_core_en's from the CI run of f19fd78.
+in the same run, and the figures of the faulted copies below are from it.
 
 | Fault | Slip | Caught by | Figure of the faulted copy |
 |---|---|---|---|
-| rl_narrow (core.toml) | RL drawn 1 um wide | s21 of the core | -1.84 to 0.87 dB at the five corners |
-| ls_tenfold | Ls entered as 4.0 nH | s21 | 2.90 to 4.78 dB at the six corners |
-| lpk_tenth | Lpk entered as 0.3 nH, which moves the model's fitted gain | model_gain | -2.25 to 1.14 dB at the six corners |
+| rl_narrow (core.toml) | RL drawn 1 um wide | s21 of the core | -1.82 to 0.88 dB at the five corners |
+| ls_tenfold | Ls entered as 4.0 nH | s21 | 2.94 to 4.82 dB at the six corners |
+| lpk_tenth | Lpk entered as 0.3 nH, which moves the model's fitted gain | model_gain | -2.23 to 1.17 dB at the six corners |
 | hold_two_cycles | sequencer opens hold after two closed cycles on an early en drop | logic_bench | 684 failed checks |
-| selects_exchanged | the select lines of channels 1 and 3 exchanged in the enable block and the layout | s11_channels | S11 of -5.08 to -2.04 dB at channels 1 and 3, six corners |
-| kick_from_core_en | the kick compensation Ckick driven from core_en in place of core_en_b, in the schematic and the layout | settled_gain | 1.49 to 12.13 ns at the six corners, five of them outside 3 ns |
+| selects_exchanged | the select lines of channels 1 and 3 exchanged in the enable block and the layout | s11_channels | S11 of -5.07 to -2.01 dB at channels 1 and 3, six corners |
+| kick_from_core_en | the kick compensation Ckick driven from core_en in place of core_en_b, in the schematic and the layout | settled_gain | 1.50 to 11.65 ns at the six corners, five of them outside 3 ns |
 
 The datasheet (doc/datasheet.rst) gives the figures per channel with their plots, S22, S12 and
 P1dB at each channel centre, the core's area and the average power of the 0.85 Mb/s mode
@@ -194,19 +193,18 @@ runs/burst_train.md and the transistor burst in runs/burst_transistors.md. The d
 the bank sweep, the layout, the stability over frequency, the crossings of the corners, the two
 views of the sequencer, its flow and the model.
 
-The same `.ci/run` took 27.9 minutes on 8 cores and exited with 0: signoff/core.toml ended SIGNOFF
-PASS and signoff/sagpulse.toml SIGNOFF OPEN, with settled_gain_channels and analog_wake_channels
-its only failures, both in signoff/pending. `signoff run signoff/sagpulse.toml` took 22.2 minutes of
-wall time (spec 782 s, the five faults 551 s) and 101 CPU minutes, and the two sign-off runs took
-103 CPU minutes in all. A 2-core machine of the same speed therefore needs about 52 minutes for
-them and about 58 minutes for the whole of `.ci/run` (build and tests take about 5 CPU minutes),
-inside CI's 120 minutes; a machine half as fast would need about 115 minutes, which leaves no
-room. On the same machine the sign-off of commit 03a431e took 181 CPU minutes and 39.4 minutes of
-wall time, so the models configuration now takes 56% of its former CPU time, not the half that was
-aimed at: the runs of the rows take 43% (5150 s against 11996 s of run time), while the new fault
-and the model's fourth attempt added runs. The cost of each bench before and after is in the design
-notes. Each bench's time-out is at least four times its longest run in this CI run (wake 89 s
-against 10 minutes, standby 438 s against 30).
+The same `.ci/run` took 18.3 minutes on 8 cores and 70.6 CPU minutes (user and system), and exited
+with 0. `signoff run signoff/sagpulse.toml` took 13.7 minutes of wall time (spec 510 s, the five
+faults 311 s) and 63 CPU minutes, and the two sign-off runs took 64 CPU minutes in all. A 2-core
+machine of the same speed therefore needs about 36 minutes for the whole of `.ci/run`, and one half
+as fast about 71 minutes, inside CI's 120 minutes. The CI run of the commit before (1656d2a, whose
+model bench read a shorter settled window) ran while other simulations shared the machine and took
+81 CPU minutes for the same configuration, which would be about 45 minutes for `.ci/run` on 2 cores.
+On the same machine the sign-off of commit 03a431e took 181 CPU minutes and 39.4 minutes of wall
+time, so the models configuration now takes 35% of its former CPU time (45% in the loaded run).
+The cost of each bench before and after is in the design notes. Each bench's time-out is at least
+four times its longest run in both runs (wake 66 s and model 76 s against 10 minutes, standby 431 s
+against 30, in the loaded run).
 
 ## Layout
 
@@ -230,7 +228,7 @@ make crossings          # the short benches at the crossings of the corners (out
 make burst-transistors  # the burst bench with the transistor sequencer at tt and ss_cold (outside CI)
 make burst-train        # the fitted model on 204 bursts at tt and ss_rc_bcs_hot, channels 1 to 3, into runs/ (outside CI)
 make bank-sweep         # candidates for the input capacitor bank at channels 1 to 3, tt and ss_hot (outside CI)
-make kick-sweep         # candidates for the cure of the wake kick on the extracted core, tt, ff_cold and ss_hot (outside CI)
+make kick-sweep         # candidates for the cure of the wake kick and of the bank's kick on the extracted core, tt, ff_cold and ss_hot, its last table in runs/kick_sweep.md (outside CI)
 make datasheet-plots    # the datasheet's plots and tables in doc/, from their own runs at the five corners and three channels (outside CI)
 ```
 
