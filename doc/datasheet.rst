@@ -105,9 +105,9 @@ README gives every row at the six corners of CI, the crossing ss_rc_bcs_hot incl
 
 Power does not change with the channel: the bias and the buffer are the same, and the bank's
 drivers only hold their gates. The figures below are from ``signoff sim signoff/sagpulse.toml
-power --corner tt``, ``signoff sim signoff/sagpulse.toml standby --corner tt`` and ``signoff sim
-signoff/sagpulse.toml standby --corner ff_hot --at channel=1,2,3`` (channel 2 as the plain run) on
-commit 9163f18, with the routed sequencer as kit transistors.
+power --corner tt``, ``signoff sim signoff/sagpulse.toml standby --corner tt,ff_hot`` (one run
+each) and ``signoff sim signoff/sagpulse.toml standby --corner ff_hot --at channel=1,3`` on commit
+9163f18, on the extracted core with the routed sequencer as kit transistors.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,7 @@ window to the edge that samples en low, at least the six edges that every wake k
 high, plus the edge by which ref_en follows core_en, at the full active power, and the rest of the
 symbol at the power-down current. ``.venv/bin/python doc/average_power.py POWER STANDBY DATASHEET
 --corner tt``, on the values.csv of the power and standby runs at tt named above and of the
-datasheet runs, gives:
+datasheet runs (all on the extracted core), gives:
 
 .. list-table::
    :header-rows: 1

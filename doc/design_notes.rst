@@ -908,12 +908,8 @@ wake, -0.03 dB at 155 ns, tt channel 2), so the earlier settled window reads abo
 the fitted tail share falls (0.041 to 0.029 at tt channel 2). The S-parameter, fit, gain and pulse
 rows are unchanged.
 
-The first CI run of the second pass (commit 1656d2a) read the model bench's settled level over the
-same 30 ns as the wake bench, because the model bench takes its wake figures from the same code,
-and model_wake_pulse rose to 0.0286 at ff_hot channel 2 (0.0042 before). The model's wake fit was
-made on the last 50 ns before sleep, so the model bench now asks for that window itself
-(SETTLED_WINDOW in meas/model_bench.py); ``signoff sim signoff/sagpulse.toml model --corner ff_hot``
-then gave 0.0039 again.
+The model bench keeps its settled window of 50 ns (design failures, model bench on the wake
+bench's shorter settled window).
 
 After: ``.ci/run`` on a clean clone of commit c1ddbef, the same machine, empty HOME. signoff/sagpulse.toml
 ended SIGNOFF PASS in 821 s of wall time (spec 510 s, faults 311 s) and 63 CPU minutes, 35% of the
@@ -1305,40 +1301,9 @@ and the gate itself still decides from the state. The sleep and wake kicks keep 
 since core_en and hold still fall on the same edge. The wake from the en edge grows by half a
 cycle, and the on time does not change.
 
-The wake bench of the CI run of commit c1ddbef (extracted core, sequencer co-simulated), settled
-gain / analog wake in ns, against at most 3 and 2 ns:
-
-.. list-table:: Settled gain after a wake with the half-cycle stage
-   :header-rows: 1
-
-   * - Corner
-     - Channel 1 (from 3)
-     - Channel 2
-     - Channel 3 (from 1)
-   * - tt
-     - 1.36 / 1.21
-     - 1.27 / 1.12
-     - 1.18 / 1.05
-   * - ss_cold
-     - 1.61 / 1.57
-     - 1.63 / 1.58
-     - 2.11 / 1.62
-   * - ss_hot
-     - 1.63 / 1.60
-     - 1.65 / 1.60
-     - 1.90 / 1.60
-   * - ff_cold
-     - 1.37 / 1.10
-     - 1.54 / 1.06
-     - 1.52 / 1.09
-   * - ff_hot
-     - 1.37 / 1.10
-     - 1.30 / 1.05
-     - 1.33 / 1.09
-   * - ss_rc_bcs_hot
-     - 1.58 / 1.33
-     - 1.58 / 1.36
-     - 1.68 / 1.54
+The wake bench of the CI run of commit c1ddbef (extracted core, sequencer co-simulated) meets both
+rows at every corner and channel, at most 2.11 ns of settled gain (ss_cold, into channel 3) and
+1.62 ns of analog wake; the datasheet gives every corner and channel.
 
 The price is half a cycle of wake from the en edge (wake_ns 12.60 to 13.22 ns at channels 1 to 3
 against 8.67 to 10.13 ns, short_bursts 12.61 ns against 8.61 ns) and the setup slack of the flow
@@ -1976,3 +1941,11 @@ Hand runs of ngspice without the kit's models
    A deck run by hand in a copy of a run folder stopped with "Unknown model type psp103va": ngspice
    started without the kit's OSDI files, which signoff loads through its own start-up file. Hand
    runs use a start-up file with the kit's four osdi lines and set num_threads=1.
+
+Model bench on the wake bench's shorter settled window
+   The model bench takes its wake figures from the wake bench's code. When the wake bench's settled
+   window went from 50 to 30 ns, the first CI run (commit 1656d2a) read the model's wake fit
+   against a level 0.1 dB higher, and model_wake_pulse rose from 0.0042 to 0.0286 at ff_hot
+   channel 2, against at most 0.03. The fit was made on the last 50 ns before sleep, so the model
+   bench now names that window itself (SETTLED_WINDOW in meas/model_bench.py), and
+   tests/test_whole_circuit.py checks that the settled level follows the window asked for.

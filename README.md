@@ -168,8 +168,9 @@ the sequencer and switches the whole bank on the wake edge. wake_ns holds the wh
 that en waits before it is sampled and the half cycle to the falling edge that raises core_en. The model's figures compare the Verilog-A model, fitted at
 each corner and channel to the extracted core, with that core on sagpulse_rf with core_en driven
 directly, so its wake (about 1 to 2 ns) holds no clock wait. The power-down current at ff_hot was
-3.569, 3.565 and 3.572 uA at channels 1, 2 and 3 (``signoff sim signoff/sagpulse.toml standby
---corner ff_hot --at channel=1,3`` and the plain run, on commit 9163f18). The extracted core alone (`signoff run
+3.569, 3.565 and 3.572 uA at channels 1, 2 and 3 on the extracted core (``signoff sim
+signoff/sagpulse.toml standby --corner ff_hot --at channel=1,3`` and the plain run, on commit
+9163f18). The extracted core alone (`signoff run
 signoff/core.toml`, Magic's netlist as extracted) ends SIGNOFF PASS with zero DRC errors, an LVS
 match, S21 of at least 10 dB at the five corners, its planted layout fault caught, and an area of
 46381 um2.
