@@ -201,8 +201,11 @@ machine of the same speed therefore needs about 36 minutes for the whole of `.ci
 as fast about 71 minutes, inside CI's 120 minutes. The CI run of the commit before (1656d2a, whose
 model bench read a shorter settled window) ran while other simulations shared the machine and took
 81 CPU minutes for the same configuration, which would be about 45 minutes for `.ci/run` on 2 cores.
-On the same machine the sign-off of commit 03a431e took 181 CPU minutes and 39.4 minutes of wall
-time, so the models configuration now takes 35% of its former CPU time (45% in the loaded run).
+A last `.ci/run` on a clean clone of d977a6c, whose changes after c1ddbef are documents, gave the
+same figures in 20.7 minutes and 81.6 CPU minutes, 75 of them for signoff/sagpulse.toml, on the
+same machine with nothing else of ours running, which shows how much one machine's speed varies
+from run to run. On the same machine the sign-off of commit 03a431e took 181 CPU minutes and 39.4
+minutes of wall time, so the models configuration now takes 35% to 45% of its former CPU time.
 The cost of each bench before and after is in the design notes. Each bench's time-out is at least
 four times its longest run in both runs (wake 66 s and model 76 s against 10 minutes, standby 431 s
 against 30, in the loaded run).
