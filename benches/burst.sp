@@ -62,7 +62,8 @@ cmixer rf_out 0 100f
 * Chold starts empty.
 .ic v(xdut.xrf.xcore.vb)=0
 
-xdut rf_in rf_out clk rst_n en ch_1 ch_0 ready vdda vddd 0 sagpulse_cosim
+* keep and lag tied low: ordinary sleeps, core_en on the falling edge
+xdut rf_in rf_out clk rst_n en 0 0 ch_1 ch_0 ready vdda vddd 0 sagpulse_cosim
 
 .tran 100p {tc + 40n} 0 1n
 .control

@@ -36,6 +36,8 @@ module logic_bench;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic en = 1'b0;
+  logic keep = 1'b0;
+  logic lag = 1'b0;
   logic [1:0] ch = 2'b11;  // channel 3 before the first reset
   wire  core_en, ref_en, hold, ready, sel1, sel3;
 

@@ -13,6 +13,8 @@ module logic_reset;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic en = 1'b0;
+  logic keep = 1'b0;
+  logic lag = 1'b0;
   logic [1:0] ch = 2'b01;
   wire  core_en, ref_en, hold, ready, sel1, sel3;
 

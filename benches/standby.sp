@@ -46,7 +46,8 @@ cmixer rf_out 0 100f
 
 .nodeset v(xdut.xrf.xcore.vref)=0.5 v(xdut.xrf.xcore.vb)=0.5
 
-xdut rf_in rf_out clk rst_n en ch_1 ch_0 ready vdda vddd 0 sagpulse
+* keep and lag tied low: ordinary sleeps, core_en on the falling edge
+xdut rf_in rf_out clk rst_n en 0 0 ch_1 ch_0 ready vdda vddd 0 sagpulse
 
 .tran 100p {10.5*tclk + 1.01u} {10.5*tclk - 50n} 1n
 .control

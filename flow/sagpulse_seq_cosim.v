@@ -3,6 +3,8 @@ module sagpulse_seq_cosim (
   input  clk,
   input  rst_n,
   input  en,
+  input  keep,
+  input  lag,
   input  ch_1,
   input  ch_0,
   output core_en,

@@ -4,7 +4,7 @@ import os
 import re
 import sys
 
-PORTS = ["clk", "rst_n", "en", "ch_1", "ch_0", "core_en", "ref_en", "hold", "ready", "sel1", "sel3", "VDD", "VSS"]
+PORTS = ["clk", "rst_n", "en", "keep", "lag", "ch_1", "ch_0", "core_en", "ref_en", "hold", "ready", "sel1", "sel3", "VDD", "VSS"]
 SUPPLIES = {"VDD", "VSS"}
 
 

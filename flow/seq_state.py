@@ -4,9 +4,10 @@ import re
 import sys
 
 # STATES AFTER PRECHARGE
-# On with en held high at channel 2, where count stops at READY_AT (5)
-STATES = {"on": {"charged": 1, "core_on": 1, "ref_on": 1, "hold_on": 1, "core_en": 1, "ref_en": 1, "hold": 1, "ready": 1,
-                "count": 5, "sel1": 0, "sel3": 0}}
+# On with en held high at channel 2, where count stops at READY_AT (4)
+STATES = {"on": {"charged": 1, "core_on": 1, "ref_on": 1, "hold_on": 1, "kept": 0, "short": 0,
+                 "core_early": 1, "ref_early": 1, "hold_early": 1, "core_late": 1, "ref_late": 1, "hold_late": 1,
+                 "ready": 1, "count": 4, "sel1": 0, "sel3": 0}}
 
 # Slave latch node of each kit flop, at the level of Q
 FLOPS = {"sg13g2_dfrbpq_1": "net5"}

@@ -2,15 +2,15 @@
 
 .include sagpulse_rf.spice
 
-.subckt sagpulse_cosim rf_in rf_out clk rst_n en ch_1 ch_0 ready vdda vddd vss
+.subckt sagpulse_cosim rf_in rf_out clk rst_n en keep lag ch_1 ch_0 ready vdda vddd vss
 xrf rf_in rf_out core_en ref_en hold sel1 sel3 vdda vss sagpulse_rf
 
 * SEQUENCER IN ICARUS
 * The kit cells run with zero delay in Icarus, so the output delay of d_cosim stands in for the
 * clock gate and flop. With 0.37 ns, core_en and hold follow the clock as in the transistor
 * sequencer at tt, within 0.02 ns.
-aseq_in [clk rst_n en ch_1 ch_0] [clk_d rst_n_d en_d ch_1_d ch_0_d] seq_in
-aseq [clk_d rst_n_d en_d ch_1_d ch_0_d] [core_en_d ref_en_d hold_d ready_d sel1_d sel3_d] seq_logic
+aseq_in [clk rst_n en keep lag ch_1 ch_0] [clk_d rst_n_d en_d keep_d lag_d ch_1_d ch_0_d] seq_in
+aseq [clk_d rst_n_d en_d keep_d lag_d ch_1_d ch_0_d] [core_en_d ref_en_d hold_d ready_d sel1_d sel3_d] seq_logic
 aseq_out [core_en_d ref_en_d hold_d ready_d sel1_d sel3_d] [core_en_a ref_en_a hold_a ready_a sel1_a sel3_a] seq_out
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sagpulse_seq_cosim.vvp"] delay=0.37n
