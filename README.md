@@ -44,15 +44,34 @@ sagpulse_core (xschem/sagpulse_core.sch with lna, cin_bank, buffer, bias_hold an
 | clk | in | sequencer clock, 124.8 MHz |
 | rst_n | in | reset, asserted low, released synchronously to clk by the host |
 | en | in | amplifier enable, synchronous to clk |
+| keep | in | keep the bias reference on between bursts (the kept state), synchronous to clk and launched like en |
+| lag | in | core_en, ref_en and hold a whole cycle after the sequencer's edge in place of half a cycle; changed only in power-down or the kept state |
 | ch_1, ch_0 | in | channel code ch[1:0], synchronous to clk and launched like en: 01 channel 1, 11 channel 3, 10 or 00 channel 2 |
-| ready | out | asserted 6 clock edges after en is sampled high, deasserted on sleep |
+| ready | out | asserted 5 clock edges after en is sampled high (2 after a wake from the kept state), deasserted on sleep |
 | vdda | supply | analog supply, 1.08 to 1.32 V |
 | vddd | supply | sequencer supply, same level as vdda |
 | vss | ground | common ground and substrate |
 
 After rst_n is released the sequencer precharges Chold for 256 cycles with en ignored. An en that
-rises during precharge is served when it ends. Every wake keeps hold closed for at least 4 cycles,
-so an en pulse shorter than that is stretched.
+rises during precharge is served when it ends. The sequencer's state moves on the rising edges of
+clk that sample en and keep, and core_en, ref_en and hold follow it on the falling edge half a
+cycle later, or with lag high on the next rising edge. Edges are counted from the wake edge k, the
+rising edge that samples en high:
+
+| Event | core_en | ref_en | hold | ready |
+|---|---|---|---|---|
+| wake from sleep | rises at k | rises at k | closes at k + 2 | rises at k + 5 |
+| cut, en sampled low at edge c, keep low | falls at c | falls at c + 1 | opens at c | falls at c |
+| cut with keep high (the kept state) | falls at c | stays high | opens at c | falls at c |
+| wake from the kept state | rises at k | stays high | closes at k + 1 | rises at k + 2 |
+| keep sampled low in the kept state at edge j | | falls at j | | |
+
+An ordinary wake lasts at least 5 cycles and a wake from the kept state at least 2, so an earlier
+en drop is taken at edge k + 5 or k + 2. A cut stores the sleep kick on Chold, because hold opens
+on the same edge as core_en falls, and the next wake's kick undoes it. keep raised in the full
+sleep changes nothing until the next wake, which is an ordinary one, and the kept state starts at
+the first cut after it. The clock gate shuts in sleep and in the kept state until en or keep asks
+for a change.
 
 The sequencer samples ch on every edge that starts a wake (en sampled high, the end of precharge
 with en high, and a wake that cancels a pending cut) and holds it until the next, so the input
