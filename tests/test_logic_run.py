@@ -32,9 +32,10 @@ endmodule
 """
 
 # Stand-ins for the netlist: hold undriven and ready unknown, every output stuck low, or outputs
-# that follow en and ch with one select given by SEL1 and SEL3.
-PORTS = """module sagpulse_seq (input clk, input rst_n, input en, input [1:0] ch, output core_en,
-                    output ref_en, output hold, output ready, output sel1, output sel3);
+# that follow en and ch with one select given by SEL1 and SEL3, ref_en held by keep and core_en a
+# cycle late with lag high.
+PORTS = """module sagpulse_seq (input clk, input rst_n, input en, input keep, input lag, input [1:0] ch,
+                    output core_en, output ref_en, output hold, output ready, output sel1, output sel3);
 """
 
 PARTLY_UNKNOWN = PORTS + """  assign core_en = 1'b0;
@@ -48,7 +49,11 @@ STUCK_LOW = PORTS + """  assign {core_en, ref_en, hold, ready, sel1, sel3} = 6'b
 endmodule
 """
 
-FOLLOWS = PORTS + """  assign {core_en, ref_en, hold, ready} = {4{en}};
+FOLLOWS = PORTS + """  reg late = 1'b0;
+  always @(posedge clk) late <= en;
+  assign core_en = lag ? late : en;
+  assign ref_en = en || keep;
+  assign {hold, ready} = {2{en}};
   assign sel1 = SEL1;
   assign sel3 = SEL3;
 endmodule
@@ -166,7 +171,23 @@ def test_reset_without_channel_3_fails(tmp_path):
         logic_run.simulate("logic_reset", sources, "unknown_outputs", tmp_path)
 
 
-# LOGIC BENCH ON THE RTL AND ON THE PLANTED FAULT
+def test_reset_without_the_kept_state_fails(tmp_path):
+    stand_in = FOLLOWS.replace("SEL1", "en && ch == 2'b01").replace("SEL3", "en && ch == 2'b11")
+    stand_in = stand_in.replace("assign ref_en = en || keep;", "assign ref_en = en;")
+    sources = [str(ROOT / "benches/logic_reset.sv"), source(tmp_path, "seq.v", stand_in)]
+    with pytest.raises(logic_run.RunError, match="kept state"):
+        logic_run.simulate("logic_reset", sources, "unknown_outputs", tmp_path)
+
+
+def test_reset_without_the_late_stage_fails(tmp_path):
+    stand_in = FOLLOWS.replace("SEL1", "en && ch == 2'b01").replace("SEL3", "en && ch == 2'b11")
+    stand_in = stand_in.replace("assign core_en = lag ? late : en;", "assign core_en = en;")
+    sources = [str(ROOT / "benches/logic_reset.sv"), source(tmp_path, "seq.v", stand_in)]
+    with pytest.raises(logic_run.RunError, match="late stage"):
+        logic_run.simulate("logic_reset", sources, "unknown_outputs", tmp_path)
+
+
+# LOGIC BENCH ON THE RTL AND ON THE PLANTED FAULTS
 def copy_for_bench(folder):
     """The files that the logic bench reads, with the kit cells stripped as make cosim does."""
     shutil.copytree(ROOT / "rtl", folder / "rtl")
@@ -188,9 +209,10 @@ def test_bench_passes_the_rtl(tmp_path, monkeypatch):
     assert bench_failures(tmp_path, monkeypatch) == 0
 
 
-def test_bench_catches_the_planted_fault(tmp_path, monkeypatch):
+@pytest.mark.parametrize("fault", ["hold_two_cycles", "ref_dropped_on_kept_cut"])
+def test_bench_catches_the_planted_fault(tmp_path, monkeypatch, fault):
     copy_for_bench(tmp_path)
-    patch = ROOT / "tests/faults/hold_two_cycles.patch"
+    patch = ROOT / f"tests/faults/{fault}.patch"
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
     assert bench_failures(tmp_path, monkeypatch) > 0
 
@@ -211,11 +233,21 @@ SLIPS = {
 }
 
 
-@pytest.mark.parametrize("slip", sorted(SLIPS))
-def test_bench_catches_a_channel_slip(tmp_path, monkeypatch, slip):
+# Slips in the kept state and the late stage.
+KEPT_SLIPS = {
+    "hold closed on a short wake edge": ("      short   <= kept;\n", "      short   <= kept;\n      hold_on <= kept;\n"),
+    "keep ignored on a cut": ("kept    <= keep;", "kept    <= 1'b0;"),
+    "late stage on the falling edge": ("always_ff @(posedge gclk or negedge rst_n) begin\n    if (!rst_n) begin\n      core_late",
+                                       "always_ff @(negedge gclk or negedge rst_n) begin\n    if (!rst_n) begin\n      core_late"),
+    "gate open in the kept state": ("(kept ? (en || !keep) :", "(kept ? 1'b1 :"),
+}
+
+
+@pytest.mark.parametrize("slip", sorted(SLIPS) + sorted(KEPT_SLIPS))
+def test_bench_catches_a_slip(tmp_path, monkeypatch, slip):
     copy_for_bench(tmp_path)
     rtl = tmp_path / "rtl/sagpulse_seq.sv"
-    old, new = SLIPS[slip]
+    old, new = {**SLIPS, **KEPT_SLIPS}[slip]
     text = rtl.read_text()
     assert old in text
     rtl.write_text(text.replace(old, new))

@@ -24,9 +24,9 @@ def levels(text):
     return {line.split("(")[1].split(".")[2]: line.split("=")[-1] for line in text.splitlines() if line.startswith(".ic")}
 
 
-def test_on_state_sets_count_five_at_channel_2():
+def test_on_state_sets_count_four_at_channel_2():
     got = levels(seq_state.initial_conditions(NETLIST, "xdut.xseq", "on"))
-    assert got == {"x_1_": "{vdd}", "x_2_": "0", "x_3_": "{vdd}", "x_4_": "{vdd}", "x_5_": "{vdd}",
+    assert got == {"x_1_": "0", "x_2_": "0", "x_3_": "{vdd}", "x_4_": "{vdd}", "x_5_": "{vdd}",
                    "x_7_": "0", "x_8_": "0"}
 
 
