@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all setup netlist seq cosim layout model plot build bench burst burst-transistors burst-train datasheet-plots crossings test signoff clean
+.PHONY: all setup netlist seq cosim layout model plot build bench burst burst-transistors burst-train datasheet-plots crossings sequencer-current average-power test signoff clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -196,6 +196,47 @@ build/crossings/%.log: build
 	{ echo "$$ $$command"; \
 	  echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with local changes')"; \
 	  $$command; echo "exit status $$?"; } > $@ 2>&1
+
+# SEQUENCER CURRENT
+# The average power benches take the transistor sequencer's vddd current from the power and standby
+# runs recorded in runs/sequencer_current.toml, because benches share no results. The record holds a
+# digest of the sequencer's RTL and of both decks, and the benches fail once either changes, until
+# this target is run again and its record committed. About 13 minutes on two cores.
+SEQUENCER_CURRENT_COMMAND := signoff sim $(CONFIG) power standby --corner tt -j 2 --out build/sequencer-current
+
+sequencer-current: build
+	rm -rf build/sequencer-current
+	$(SEQUENCER_CURRENT_COMMAND)
+	$(PYTHON) -m meas.average_power record build/sequencer-current --corner tt --command "$(SEQUENCER_CURRENT_COMMAND)" \
+	    --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with local changes')"
+	cat runs/sequencer_current.toml
+
+# AVERAGE POWER OF EACH DATA RATE
+# The 0.85 Mb/s deck is the row average_power_085 in CI, and the 0.11 and 6.81 Mb/s decks run from
+# their own configuration. All three at tt, channel 2, the 0.11 Mb/s run alongside the other two,
+# about N minutes on two cores. Each log keeps its command, exit status and run time, the summary is
+# written even when a run fails, and the target fails after it.
+AVERAGE_POWER_CONFIG := benches/average_power.toml
+AVERAGE_POWER_DIR := build/average-power
+
+define average_power_run
+{ command="signoff sim $(1) average_power_$(2) --corner tt -j 1 --out $(AVERAGE_POWER_DIR)/$(2)"; \
+  echo "$$ $$command"; start=$$(date +%s); $$command; \
+  echo "exit status $$? after $$(( $$(date +%s) - start )) s"; } > $(AVERAGE_POWER_DIR)/$(2).log 2>&1
+endef
+
+average-power: build
+	rm -rf $(AVERAGE_POWER_DIR)
+	mkdir -p $(AVERAGE_POWER_DIR) runs
+	$(call average_power_run,$(AVERAGE_POWER_CONFIG),011) & \
+	$(call average_power_run,$(AVERAGE_POWER_CONFIG),681); \
+	$(call average_power_run,$(CONFIG),085); \
+	wait
+	$(PYTHON) -m meas.average_power summary --command "make average-power" \
+	    --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with local changes')" \
+	    $(foreach mode,011 085 681,--run $(mode) $(AVERAGE_POWER_DIR)/$(mode)/spec/average_power_$(mode)/tt/post.log $(AVERAGE_POWER_DIR)/$(mode).log) \
+	    --out runs/average_power.md; \
+	status=$$?; cat runs/average_power.md; exit $$status
 
 test: setup model
 	$(PYTHON) -m pytest -q tests

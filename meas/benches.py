@@ -154,7 +154,8 @@ def power():
     watts = window_mean(time, drawn, start, stop)
     if watts <= 0:
         raise MeasureError(f"the supplies deliver {watts * 1e3:.4g} mW, so their currents are read with the wrong sign")
-    return figures | {"power_mw": watts * 1e3}
+    sequencer = -window_mean(time, data["iddd"], start, stop)
+    return figures | {"power_mw": watts * 1e3, "vddd_current_ua": sequencer * 1e6}
 
 
 def standby():
@@ -168,7 +169,8 @@ def standby():
         raise MeasureError(f"the run ends {(stop - time[-1]) * 1e9:.4g} ns before 1 us after the sleep edge")
     _low_throughout(time, data["en"], start, stop, 0.5 * vdd, "en")
     _low_throughout(time, data["ready"], start, stop, 0.5 * vdd, "ready")
-    return figures | {"pd_current_ua": -window_mean(time, data["idda"] + data["iddd"], start, stop) * 1e6}
+    return figures | {"pd_current_ua": -window_mean(time, data["idda"] + data["iddd"], start, stop) * 1e6,
+                      "vddd_current_ua": -window_mean(time, data["iddd"], start, stop) * 1e6}
 
 
 # WAKE AND START-UP

@@ -45,6 +45,19 @@ CASES = {
                     "    .Q(core_en),\n"
                     "    .CLK(gclk));\n"
                     "endmodule\n",
+    # Window starts of an average power deck with a garbled number
+    "windows_garbled.txt": "symbol = 1.0256384000e-06\n"
+                           "window = 3.2051200000e-08\n"
+                           "start_1 = 2.3938144000e-06\n"
+                           "start_2 = 2.90#@!36000e-06\n"
+                           "start_3 = 3.6438112000e-06\n"
+                           "start_4 = 4.1566304000e-06\n"
+                           "start_5 = 4.4450912000e-06\n",
+    # A record of the sequencer's vddd current cut off in its table
+    "sequencer_current_garbled.toml": 'command = "signoff sim signoff/sagpulse.toml power standby --corner tt"\n'
+                                      'commit = "abc1234"\n'
+                                      '[tt\n'
+                                      'power_vddd_ua = 1.5\n',
 }
 
 

@@ -30,6 +30,7 @@ def test_power_of_both_supplies(tmp_path, run):
     result = run("power")
     assert result.code == 0, result.stderr
     assert result.figures["power_mw"] == pytest.approx(1.2 * 5.1, rel=2e-3)
+    assert result.figures["vddd_current_ua"] == pytest.approx(100, rel=2e-3)
 
 
 def test_power_while_off_fails(tmp_path, run):
@@ -63,6 +64,7 @@ def test_standby_current(tmp_path, run):
     result = run("standby")
     assert result.code == 0, result.stderr
     assert result.figures["pd_current_ua"] == pytest.approx(3.0, abs=0.01)
+    assert result.figures["vddd_current_ua"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_standby_short_run_fails(tmp_path, run):

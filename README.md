@@ -234,6 +234,8 @@ make burst-train        # the fitted model on 204 bursts at tt and ss_rc_bcs_hot
 make bank-sweep         # candidates for the input capacitor bank at channels 1 to 3, tt and ss_hot (outside CI)
 make kick-sweep         # candidates for the cure of the wake kick and of the bank's kick on the extracted core, tt, ff_cold and ss_hot, its last table in runs/kick_sweep.md (outside CI)
 make datasheet-plots    # the datasheet's plots and tables in doc/, from their own runs at the five corners and three channels (outside CI)
+make average-power      # average power of the 0.11, 0.85 and 6.81 Mb/s modes at tt into runs/average_power.md (0.85 Mb/s is also a CI row)
+make sequencer-current  # the transistor sequencer's vddd current from the power and standby benches at tt into runs/sequencer_current.toml
 ```
 
 `make bench BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the
@@ -259,9 +261,9 @@ its final netlist is the one that the decks and the co-simulation read.
 | model/sagpulse.va | behavioural model, compiled by OpenVAF |
 | layout/ | core layout script, the EXTBlock step and the layout plot |
 | flow/ | the sequencer's OpenROAD flow (logic_flow.sh, its settings and constraints in flow/orfs/, the report reader), CDL writer and the SPICE and initial-state generators for the sequencer, and the finger merge of the extracted core |
-| benches/ | ngspice decks, the model bench's decks in benches/model/, the bank sweep and its decks in benches/bank/, the sequencer's testbench and reset test with their runner (logic_bench.sv, logic_reset.sv, logic_run.py), and the configurations of the runs outside CI (crossings, transistor burst, bank sweep) |
+| benches/ | ngspice decks, the model bench's decks in benches/model/, the bank sweep and its decks in benches/bank/, the sequencer's testbench and reset test with their runner (logic_bench.sv, logic_reset.sv, logic_run.py), and the configurations of the runs outside CI (crossings, transistor burst, bank sweep, average power) |
 | meas/ | measurements run as the benches' post steps, the model fit and the model bench, the burst train, and the ngspice batch runner that the last two and the bank sweep share |
 | tests/ | tests of the measurements, the fit, the channel plan, the inductor and switch models and the netlist steps, with cases in tests/cases/ written by tests/make_cases.py, the five planted faults of CI in tests/faults/, and there too a planted copy of the model bench run outside CI (model_decks_channel2) |
 | signoff/ | sign-off configurations (sagpulse.toml, core.toml), locked limits and the pending list |
-| doc/ | datasheet with its plots, its generated tables and their script, the average-power script, design review, design notes and the layout plot |
-| runs/ | recorded runs outside CI (transistor burst, burst train per channel) |
+| doc/ | datasheet with its plots, its generated tables and their script, design review, design notes and the layout plot |
+| runs/ | recorded runs outside CI (transistor burst, burst train per channel, average power of each data rate) and the sequencer current that the average power benches read |
