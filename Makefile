@@ -198,16 +198,23 @@ build/crossings/%.log: build
 	  $$command; echo "exit status $$?"; } > $@ 2>&1
 
 # SEQUENCER CURRENT
-# The average power benches take the transistor sequencer's vddd current from the power and standby
-# runs recorded in runs/sequencer_current.toml, because benches share no results. The record holds a
-# digest of the sequencer's RTL and of both decks, and the benches fail once either changes, until
-# this target is run again and its record committed. About 13 minutes on two cores.
-SEQUENCER_CURRENT_COMMAND := signoff sim $(CONFIG) power standby --corner tt -j 2 --out build/sequencer-current
+# The average power benches take the transistor sequencer's vddd figures from runs/sequencer_current.toml,
+# because benches share no results: its current on and in power-down from the power and standby benches,
+# both with the clock gate shut, and the charge of each wake, with the gate open, from the
+# sequencer_windows bench. The record holds a digest of the sequencer's RTL and of the three decks,
+# and the average power benches fail once one of them changes, until this target is run again and
+# its record committed. About 12 minutes on two cores.
+SEQUENCER_DIR := build/sequencer-current
+SEQUENCER_BENCHES_COMMAND := signoff sim $(CONFIG) power standby --corner tt -j 1 --out $(SEQUENCER_DIR)/benches
+SEQUENCER_WINDOWS_COMMAND := signoff sim benches/average_power.toml sequencer_windows --corner tt -j 1 --out $(SEQUENCER_DIR)/windows
 
 sequencer-current: build
-	rm -rf build/sequencer-current
-	$(SEQUENCER_CURRENT_COMMAND)
-	$(PYTHON) -m meas.average_power record build/sequencer-current --corner tt --command "$(SEQUENCER_CURRENT_COMMAND)" \
+	rm -rf $(SEQUENCER_DIR)
+	$(SEQUENCER_BENCHES_COMMAND) & $(SEQUENCER_WINDOWS_COMMAND); wait
+	$(PYTHON) -m meas.average_power record --corner tt \
+	    --power $(SEQUENCER_DIR)/benches/spec/power/tt/post.log --standby $(SEQUENCER_DIR)/benches/spec/standby/tt/post.log \
+	    --windows $(SEQUENCER_DIR)/windows/spec/sequencer_windows/tt/post.log \
+	    --command "$(SEQUENCER_BENCHES_COMMAND)" --command "$(SEQUENCER_WINDOWS_COMMAND)" \
 	    --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with local changes')"
 	cat runs/sequencer_current.toml
 

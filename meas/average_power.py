@@ -16,8 +16,13 @@ from .waveform import CLOCK_PERIOD, MeasureError, crossings, environment_number,
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "runs" / "sequencer_current.toml"
-RECORDED_SOURCES = ("rtl/sagpulse_seq.sv", "benches/power.sp", "benches/standby.sp")
-RECORDED_BENCHES = ("power", "standby")
+RECORDED_SOURCES = ("rtl/sagpulse_seq.sv", "benches/power.sp", "benches/standby.sp", "benches/sequencer_windows.sp")
+RECORDED = {  # record key: the bench that prints it and its figure there
+    "power_vddd_ua": ("power", "vddd_current_ua"),
+    "standby_vddd_ua": ("standby", "vddd_current_ua"),
+    "ordinary_window_fc": ("windows", "ordinary_window_fc"),
+    "short_wake_fc": ("windows", "short_wake_fc"),
+}
 
 SETTLE_AHEAD = 3e-9  # host contract: core_en rises this long before the window
 SHORTEST_OFF_BURSTS = 8
@@ -34,7 +39,9 @@ COLUMNS = ["clk", "en", "idda", "iddd", *CONTROL_NETS]
 
 SEQUENCER_NOTE = ("The vddd current of the sequencer cannot be measured on the co-simulated circuit (Icarus draws "
                   "none), so it is taken from the transistor power bench (vddd on) and the standby bench (vddd off), "
-                  "weighted by the sequencer's on and off time in the mode.")
+                  "weighted by the sequencer's on and off time in the mode. Both benches hold the clock gate shut, so "
+                  "the charge that the transistor sequencer draws from vddd in each wake, with its gate open, is "
+                  "added from the sequencer_windows bench, once for each window.")
 
 
 @dataclass(frozen=True)
@@ -68,8 +75,17 @@ def sources_digest(root=ROOT):
     return digest.hexdigest()
 
 
+@dataclass(frozen=True)
+class Sequencer:
+    on: float  # vddd current in the on state, clock gate shut
+    off: float  # and in power-down
+    ordinary_charge: float  # vddd charge of an ordinary wake and its sleep, above power-down
+    short_charge: float  # and of a short wake from the kept state, above the kept state
+    record: dict
+
+
 def read_record(corner, path=None, root=ROOT):
-    """The transistor sequencer's vddd current on and off at corner, from the recorded power and standby runs."""
+    """The transistor sequencer's vddd figures at corner, from the recorded runs of its three benches."""
     path = Path(path or RECORD)
     if not path.is_file():
         raise MeasureError(f"{path} is missing: record the sequencer's vddd current with make sequencer-current")
@@ -77,22 +93,26 @@ def read_record(corner, path=None, root=ROOT):
         record = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path} is not TOML: {error}") from None
-    for key in ("command", "commit", "sources"):
+    for key in ("commit", "sources"):
         if not isinstance(record.get(key), str) or not record[key]:
             raise MeasureError(f"{path} gives no {key}")
+    commands = record.get("commands")
+    if not isinstance(commands, list) or not commands or not all(isinstance(item, str) and item for item in commands):
+        raise MeasureError(f"{path} gives no commands")
     if record["sources"] != sources_digest(root):
-        raise MeasureError(f"{path} was measured on another sequencer or other power and standby decks "
+        raise MeasureError(f"{path} was measured on another sequencer or other sequencer decks "
                            f"({', '.join(RECORDED_SOURCES)} have changed since): run make sequencer-current again")
     figures = record.get(corner)
     if not isinstance(figures, dict):
         raise MeasureError(f"{path} holds no run at {corner}")
-    currents = {}
-    for bench in RECORDED_BENCHES:
-        value = figures.get(f"{bench}_vddd_ua")
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-            raise MeasureError(f"{path} gives no valid {bench}_vddd_ua at {corner}")
-        currents[bench] = value * 1e-6
-    return currents["power"], currents["standby"], record
+    values = {}
+    for key in RECORDED:
+        value = figures.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise MeasureError(f"{path} gives no valid {key} at {corner}")
+        values[key] = value
+    return Sequencer(values["power_vddd_ua"] * 1e-6, values["standby_vddd_ua"] * 1e-6,
+                     values["ordinary_window_fc"] * 1e-15, values["short_wake_fc"] * 1e-15, record)
 
 
 def logged_figures(log):
@@ -111,21 +131,87 @@ def logged_figures(log):
     return figures
 
 
-def write_record(folder, corner, command, commit, out):
-    """Take vddd_current_ua from the power and standby runs in folder and write the record."""
-    lines = ["# vddd current of the transistor sequencer, read by the average power benches",
-             f"command = {command!r}".replace("'", '"'), f'commit = "{commit}"', f'sources = "{sources_digest()}"',
-             "", f"[{corner}]"]
-    for bench in RECORDED_BENCHES:
-        log = Path(folder) / "spec" / bench / corner / "post.log"
-        figures = logged_figures(log)
-        if "vddd_current_ua" not in figures:
-            raise MeasureError(f"{log} gives no vddd_current_ua")
-        value = figures["vddd_current_ua"]
+def write_record(logs, corner, commands, commit, out):
+    """Take the sequencer's figures from the post logs of its benches (by name) and write the record."""
+    lines = ["# vddd of the transistor sequencer, read by the average power benches",
+             "commands = [" + ", ".join('"' + command.replace('"', "'") + '"' for command in commands) + "]",
+             f'commit = "{commit}"', f'sources = "{sources_digest()}"', "", f"[{corner}]"]
+    for key, (bench, name) in RECORDED.items():
+        figures = logged_figures(logs[bench])
+        if name not in figures:
+            raise MeasureError(f"{logs[bench]} gives no {name}")
+        value = figures[name]
         if not math.isfinite(value) or value < 0:
-            raise MeasureError(f"{log} gives vddd_current_ua = {value}")
-        lines.append(f"{bench}_vddd_ua = {value:.6g}")
+            raise MeasureError(f"{logs[bench]} gives {name} = {value}")
+        lines.append(f"{key} = {value:.6g}")
     Path(out).write_text("\n".join(lines) + "\n")
+
+
+# CHARGE OF THE SEQUENCER'S WAKES
+
+SPANS_FILE = "spans.txt"
+SPANS = ("sleep_from", "sleep_to", "ordinary_from", "ordinary_to", "short_1_from", "short_2_from", "short_3_from",
+         "short_to", "kept_from", "kept_to")
+ORDINARY_CYCLES = 5
+SHORT_CYCLES = 2
+
+
+def sequencer_windows():
+    """vddd charge of the transistor sequencer in an ordinary window and in short wakes, above its gated current."""
+    _, figures = evaluated(run_file(PRINT_FILE).parent)
+    if not run_file(SPANS_FILE).is_file():
+        raise MeasureError(f"{run_file(SPANS_FILE)} is missing: the deck printed no spans")
+    spans = {name: value * CLOCK_PERIOD for name, value in read_print(run_file(SPANS_FILE), SPANS).items()}
+    data = read_table(run_file("sequencer_windows.txt"), ["en", "iddd", "core_en", "ref_en"])
+    time = data["scale"]
+    vdd = environment_number("SIGNOFF_VDD")
+    core_rises, core_falls = _rising(time, data["core_en"], vdd), _falling(time, data["core_en"], vdd)
+
+    def inside(start, stop):
+        return (time >= start) & (time <= stop)
+
+    def one_pulse(start, stop, cycles, what):
+        up = core_rises[(core_rises > start) & (core_rises < stop)]
+        down = core_falls[(core_falls > start) & (core_falls < stop)]
+        if len(up) != 1 or len(down) != 1 or down[0] < up[0]:
+            raise MeasureError(f"core_en rises {len(up)} and falls {len(down)} times in the {what}, not once each")
+        if abs((down[0] - up[0]) / CLOCK_PERIOD - cycles) > 0.05:
+            raise MeasureError(f"core_en is high for {(down[0] - up[0]) / CLOCK_PERIOD:.3g} cycles in the {what}, "
+                               f"not {cycles}")
+
+    def reference(start, stop, high, what):
+        level = data["ref_en"][inside(start, stop)]
+        if not len(level) or (np.min(level) < 0.5 * vdd if high else np.max(level) > 0.5 * vdd):
+            raise MeasureError(f"ref_en is not {'high' if high else 'low'} throughout the {what}")
+
+    for name, high in (("sleep", False), ("kept", True)):
+        start, stop = spans[f"{name}_from"], spans[f"{name}_to"]
+        level = data["core_en"][inside(start, stop)]
+        if not len(level) or np.max(level) > 0.5 * vdd:
+            raise MeasureError(f"core_en is not low throughout the {name} baseline")
+        reference(start, stop, high, f"{name} baseline")
+    one_pulse(spans["ordinary_from"], spans["ordinary_to"], ORDINARY_CYCLES, "ordinary window")
+    reference(spans["ordinary_to"] - CLOCK_PERIOD, spans["ordinary_to"], False, "end of the ordinary window")
+    shorts = [(spans["short_1_from"], spans["short_2_from"]), (spans["short_2_from"], spans["short_3_from"]),
+              (spans["short_3_from"], spans["short_to"])]
+    for index, (start, stop) in enumerate(shorts, 1):
+        one_pulse(start, stop, SHORT_CYCLES, f"short wake {index}")
+        reference(start, stop, True, f"short wake {index}")
+
+    current = -data["iddd"]
+    sleep = window_mean(time, current, spans["sleep_from"], spans["sleep_to"])
+    kept = window_mean(time, current, spans["kept_from"], spans["kept_to"])
+
+    def charge(start, stop, baseline):
+        return (window_mean(time, current, start, stop) - baseline) * (stop - start)
+
+    ordinary = charge(spans["ordinary_from"], spans["ordinary_to"], sleep)
+    short = max(charge(start, stop, kept) for start, stop in shorts)
+    if ordinary <= 0 or short <= 0:
+        raise MeasureError("a wake draws less vddd charge than the gated sequencer, so the currents are read with "
+                           "the wrong sign or the baselines are misplaced")
+    return figures | {"sleep_current_ua": sleep * 1e6, "kept_current_ua": kept * 1e6,
+                      "ordinary_window_fc": ordinary * 1e15, "short_wake_fc": short * 1e15}
 
 
 # WAVEFORM CHECKS
@@ -290,13 +376,14 @@ def measure(mode_key):
                              f"above {OFF_CURRENT_LIMIT * 1e6:g} uA")
 
     try:
-        sequencer_on, sequencer_off, _ = read_record(corner)
+        recorded = read_record(corner)
     except MeasureError as error:
         problems.append(str(error))
     else:
-        sequencer = vdd * (sequencer_on * on_time + sequencer_off * (end - begin - on_time)) / (end - begin)
-        figures["sequencer_mw"] = sequencer * 1e3
-        figures["average_power_mw"] = (vdda + buffers + sequencer) * 1e3
+        static = vdd * (recorded.on * on_time + recorded.off * (end - begin - on_time)) / (end - begin)
+        wakes = vdd * WINDOWS * (recorded.short_charge if mode.kept else recorded.ordinary_charge) / (end - begin)
+        figures |= {"sequencer_static_mw": static * 1e3, "sequencer_wakes_mw": wakes * 1e3,
+                    "sequencer_mw": (static + wakes) * 1e3, "average_power_mw": (vdda + buffers + static + wakes) * 1e3}
 
     faults += problems
     if faults:
@@ -448,10 +535,12 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="action", required=True)
     bench = commands.add_parser("bench", help="post step of an average power deck, in $SIGNOFF_DIR")
     bench.add_argument("mode", choices=sorted(MODES))
-    record = commands.add_parser("record", help="record the sequencer's vddd current from power and standby runs")
-    record.add_argument("folder")
+    commands.add_parser("windows", help="post step of the sequencer_windows deck, in $SIGNOFF_DIR")
+    record = commands.add_parser("record", help="record the sequencer's vddd figures from the post logs of its benches")
+    for bench in sorted({bench for bench, _ in RECORDED.values()}):
+        record.add_argument(f"--{bench}", required=True, metavar="POST_LOG")
     record.add_argument("--corner", default="tt")
-    record.add_argument("--command", required=True)
+    record.add_argument("--command", action="append", required=True)
     record.add_argument("--commit", required=True)
     record.add_argument("--out", default=str(RECORD))
     chold = commands.add_parser("refresh", help="vb and g1 less vref around each refresh of Chold in a 0.85 Mb/s run folder")
@@ -468,8 +557,11 @@ def main(argv=None):
         if args.action == "bench":
             print(SEQUENCER_NOTE)
             show(measure(args.mode))
+        elif args.action == "windows":
+            show(sequencer_windows())
         elif args.action == "record":
-            write_record(args.folder, args.corner, args.command, args.commit, args.out)
+            logs = {bench: getattr(args, bench) for bench, _ in RECORDED.values()}
+            write_record(logs, args.corner, args.command, args.commit, args.out)
         elif args.action == "refresh":
             print_refresh(refresh(Path(args.folder) / WAVEFORM_FILE, args.vdd))
         else:

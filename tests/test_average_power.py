@@ -18,6 +18,8 @@ OFF_CURRENT = 1e-6
 BUFFER_CURRENT = 1e-6
 SEQUENCER_ON = 2e-6
 SEQUENCER_OFF = 1e-6
+ORDINARY_CHARGE = 8e-12
+SHORT_CHARGE = 4e-12
 
 
 def level(time, rises, falls):
@@ -84,10 +86,12 @@ def write_run(folder, mode_key, windows, on_cycles, gap_currents=None, en_shift=
     return rises, falls
 
 
-def write_record(path, on=SEQUENCER_ON, off=SEQUENCER_OFF, sources=None, corner="tt"):
-    path.write_text(f'command = "signoff sim signoff/sagpulse.toml power standby --corner tt"\ncommit = "abc1234"\n'
+def write_record(path, on=SEQUENCER_ON, off=SEQUENCER_OFF, ordinary=ORDINARY_CHARGE, short=SHORT_CHARGE, sources=None,
+                 corner="tt"):
+    path.write_text('commands = ["signoff sim signoff/sagpulse.toml power standby --corner tt"]\ncommit = "abc1234"\n'
                     f'sources = "{sources or average_power.sources_digest()}"\n\n[{corner}]\n'
-                    f"power_vddd_ua = {on * 1e6}\nstandby_vddd_ua = {off * 1e6}\n")
+                    f"power_vddd_ua = {on * 1e6}\nstandby_vddd_ua = {off * 1e6}\n"
+                    f"ordinary_window_fc = {ordinary * 1e15}\nshort_wake_fc = {short * 1e15}\n")
 
 
 @pytest.fixture
@@ -124,9 +128,13 @@ def test_square_current_of_known_duty(tmp_path, measure):
     # four windows of 5 cycles in two symbols of 128 cycles
     duty = 4 * 5 / 256
     vdda = VDD * (ON_CURRENT * duty + OFF_CURRENT * (1 - duty))
-    sequencer = VDD * (SEQUENCER_ON * duty + SEQUENCER_OFF * (1 - duty))
+    static = VDD * (SEQUENCER_ON * duty + SEQUENCER_OFF * (1 - duty))
+    wakes = VDD * 4 * ORDINARY_CHARGE / (256 * T)
+    sequencer = static + wakes
     assert result.figures["vdda_mw"] == pytest.approx(vdda * 1e3, rel=2e-3)
     assert result.figures["buffers_mw"] == pytest.approx(VDD * BUFFER_CURRENT * 1e3, rel=1e-3)
+    assert result.figures["sequencer_static_mw"] == pytest.approx(static * 1e3, rel=2e-3)
+    assert result.figures["sequencer_wakes_mw"] == pytest.approx(wakes * 1e3, rel=1e-5)
     assert result.figures["sequencer_mw"] == pytest.approx(sequencer * 1e3, rel=2e-3)
     assert result.figures["average_power_mw"] == pytest.approx((vdda + VDD * BUFFER_CURRENT + sequencer) * 1e3, rel=2e-3)
     assert result.figures["on_time_ns"] == pytest.approx(5 * T * 1e9, abs=0.01)
@@ -145,6 +153,8 @@ def test_kept_reference_known_duty(tmp_path, measure):
     assert result.figures["vdda_mw"] == pytest.approx(VDD * (ON_CURRENT * duty + kept * (1 - duty)) * 1e3, rel=2e-3)
     assert result.figures["kept_current_ua"] == pytest.approx(kept * 1e6, rel=1e-3)
     assert result.figures["on_share"] == pytest.approx(0.25, rel=1e-3)
+    # the kept state's short wakes take the short charge
+    assert result.figures["sequencer_wakes_mw"] == pytest.approx(VDD * 4 * SHORT_CHARGE / (32 * T) * 1e3, rel=1e-5)
 
 
 @pytest.mark.parametrize("high", [0, 3])
@@ -246,7 +256,7 @@ def test_missing_record_fails(tmp_path, measure, monkeypatch):
     assert "vdda_mw" in result.figures
 
 
-@pytest.mark.parametrize("case", ["garbled", "other_sources", "other_corner", "negative"])
+@pytest.mark.parametrize("case", ["garbled", "other_sources", "other_corner", "negative", "no_wake_charge"])
 def test_bad_record_fails(tmp_path, measure, case):
     write_run(tmp_path, "085", windows_085(), 5)
     record = average_power.RECORD
@@ -256,30 +266,116 @@ def test_bad_record_fails(tmp_path, measure, case):
         write_record(record, sources="0" * 64)
     elif case == "other_corner":
         write_record(record, corner="ff_hot")
-    else:
+    elif case == "negative":
         write_record(record, on=-1e-6)
+    else:
+        record.write_text(record.read_text().replace("short_wake_fc", "short_wake"))
     assert_not_judged(measure("bench", "085"))
 
 
 def test_committed_record_stands():
-    on, off, record = average_power.read_record("tt")
-    assert 0 < off <= on < 1e-3
-    assert record["command"].startswith("signoff sim signoff/sagpulse.toml power standby --corner tt")
-    assert len(record["commit"]) >= 7
+    recorded = average_power.read_record("tt")
+    assert 0 < recorded.off <= recorded.on < 1e-3
+    assert 0 < recorded.short_charge < recorded.ordinary_charge < 1e-9
+    assert recorded.record["commands"][0].startswith("signoff sim signoff/sagpulse.toml power standby --corner tt")
+    assert recorded.record["commands"][1].startswith("signoff sim benches/average_power.toml sequencer_windows --corner tt")
+    assert len(recorded.record["commit"]) >= 7
+
+
+def record_logs(tmp_path, windows="ordinary_window_fc = 7800\nshort_wake_fc = 4300\n"):
+    logs = {"power": "channel = 2\nvddd_current_ua = 1.5\n", "standby": "channel = 2\nvddd_current_ua = 0.25\n",
+            "windows": windows}
+    arguments = []
+    for bench, text in logs.items():
+        (tmp_path / f"{bench}.log").write_text(text)
+        arguments += [f"--{bench}", str(tmp_path / f"{bench}.log")]
+    return arguments + ["--command", "signoff sim a", "--command", "signoff sim b", "--commit", "abc1234",
+                        "--out", str(tmp_path / "record.toml")]
 
 
 def test_record_from_post_logs(tmp_path):
-    for bench, value in (("power", 1.5), ("standby", 0.25)):
-        folder = tmp_path / "spec" / bench / "tt"
-        folder.mkdir(parents=True)
-        (folder / "post.log").write_text(f"channel = 2\nvddd_current_ua = {value}\n")
-    out = tmp_path / "record.toml"
-    assert average_power.main(["record", str(tmp_path), "--command", "signoff sim x", "--commit", "abc1234",
-                               "--out", str(out)]) == 0
-    on, off, _ = average_power.read_record("tt", out)
-    assert (on, off) == (pytest.approx(1.5e-6), pytest.approx(0.25e-6))
-    (tmp_path / "spec" / "standby" / "tt" / "post.log").write_text("channel = 2\nvddd_current_ua = 0.2#5\n")
-    assert average_power.main(["record", str(tmp_path), "--command", "x", "--commit", "y", "--out", str(out)]) == 1
+    assert average_power.main(["record", *record_logs(tmp_path)]) == 0
+    recorded = average_power.read_record("tt", tmp_path / "record.toml")
+    assert (recorded.on, recorded.off) == (pytest.approx(1.5e-6), pytest.approx(0.25e-6))
+    assert (recorded.ordinary_charge, recorded.short_charge) == (pytest.approx(7.8e-12), pytest.approx(4.3e-12))
+    assert recorded.record["commands"] == ["signoff sim a", "signoff sim b"]
+
+
+@pytest.mark.parametrize("windows", ["ordinary_window_fc = 7800\n", "ordinary_window_fc = 7800\nshort_wake_fc = 4#00\n"])
+def test_record_from_a_bad_post_log_fails(tmp_path, windows):
+    assert average_power.main(["record", *record_logs(tmp_path, windows)]) == 1
+    assert not (tmp_path / "record.toml").exists()
+
+
+# CHARGE OF THE SEQUENCER'S WAKES
+
+SPANS = {"sleep_from": 26, "sleep_to": 32, "ordinary_from": 14, "ordinary_to": 26, "short_1_from": 44,
+         "short_2_from": 50, "short_3_from": 58, "short_to": 66, "kept_from": 66, "kept_to": 72}
+
+
+def write_windows_run(folder, charges=(6e-12, 3e-12, 3.5e-12, 3.2e-12), spans=SPANS, ordinary_cycles=5):
+    """The sequencer on 1.5 uA (2 uA kept) with a square pulse of known charge in each wake, from its wake edge."""
+    time = np.arange(0, 72 * T + 2 * STEP, STEP)
+    wakes = [(15, ordinary_cycles), (35, 5), (45, 2), (53, 2), (61, 2)]
+    rises = np.array([edge + 0.5 for edge, _ in wakes]) * T
+    falls = rises + np.array([cycles for _, cycles in wakes]) * T
+    kept = time > 40.5 * T
+    current = np.where(kept, 2e-6, 1.5e-6)
+    for (edge, _), charge in zip([wakes[0], *wakes[2:]], charges):
+        pulse = (time >= edge * T) & (time < (edge + 4) * T)
+        current[pulse] += charge / (4 * T)
+    ref_en = level(time, [rises[0], rises[1]], [falls[0] + T, time[-1] + 1e-9])
+    write_table(folder / "sequencer_windows.txt", ("time", time),
+                {"en": level(time, rises - 1.5 * T, falls - 1.5 * T), "iddd": -current,
+                 "core_en": level(time, rises, falls), "ref_en": ref_en})
+    write_channel(folder, 2)
+    (folder / "spans.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in spans.items()))
+
+
+def windows_post(folder, monkeypatch):
+    stdout, stderr = io.StringIO(), io.StringIO()
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.delenv("SIGNOFF_CHANNEL", raising=False)
+    with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+        code = average_power.main(["windows"])
+    return Result(code, stdout.getvalue(), stderr.getvalue())
+
+
+@pytest.mark.parametrize("charges", [(6e-12, 3e-12, 3.5e-12, 3.2e-12), (6e-12, 3.5e-12, 3e-12, 3.2e-12)])
+def test_wake_charges_above_the_gated_current(tmp_path, monkeypatch, charges):
+    write_windows_run(tmp_path, charges)
+    result = windows_post(tmp_path, monkeypatch)
+    assert result.code == 0, result.stderr
+    assert result.figures["sleep_current_ua"] == pytest.approx(1.5, rel=1e-3)
+    assert result.figures["kept_current_ua"] == pytest.approx(2.0, rel=1e-3)
+    assert result.figures["ordinary_window_fc"] == pytest.approx(6000, rel=5e-3)
+    assert result.figures["short_wake_fc"] == pytest.approx(3500, rel=5e-3)
+
+
+def test_baseline_over_a_wake_fails(tmp_path, monkeypatch):
+    write_windows_run(tmp_path, spans=SPANS | {"kept_from": 60, "kept_to": 66})
+    assert windows_post(tmp_path, monkeypatch).code == 1
+
+
+def test_ordinary_window_longer_than_the_least_fails(tmp_path, monkeypatch):
+    write_windows_run(tmp_path, ordinary_cycles=6)
+    result = windows_post(tmp_path, monkeypatch)
+    assert result.code == 1
+    assert "not 5" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["sequencer_windows.txt", "spans.txt"])
+def test_windows_missing_file_fails(tmp_path, monkeypatch, name):
+    write_windows_run(tmp_path)
+    (tmp_path / name).unlink()
+    assert windows_post(tmp_path, monkeypatch).code == 1
+
+
+def test_windows_garbled_file_fails(tmp_path, monkeypatch):
+    write_windows_run(tmp_path)
+    shutil.copy(CASES / "garbled.txt", tmp_path / "sequencer_windows.txt")
+    assert windows_post(tmp_path, monkeypatch).code == 1
 
 
 # SUMMARY
