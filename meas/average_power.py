@@ -426,6 +426,8 @@ def refresh(path, vdd):
         points |= {f"hold closed {index} cycles": float(edge)
                    for index, edge in enumerate(clock[(clock > close) & (clock < release - 0.2e-9)], 1)}
         points["hold opens"] = release - 0.2e-9
+        if release + CLOCK_PERIOD <= time[-1]:
+            points["a cycle after"] = release + CLOCK_PERIOD
         readings = {name: (when, 1e3 * (float(np.interp(when, time, data["vb"])) - settled),
                            1e3 * (float(np.interp(when, time, data["g1"])) - settled)) for name, when in points.items()}
         first = float(np.interp(close + CLOCK_PERIOD / 2, time, data["vb"])) - settled
@@ -442,8 +444,10 @@ def refresh(path, vdd):
 
 def print_refresh(rows):
     for row in rows:
+        tau = (f"{row['tau'] * 1e9:.3g} ns" if math.isfinite(row["tau"])
+               else "not fitted, since vb - vref does not shrink towards zero")
         print(f"wake edge at {row['wake'] * 1e9:.3f} ns after en low for {row['en_low'] * 1e9:.4g} ns, settled vref "
-              f"{row['vref'] * 1e3:.2f} mV, apparent time constant of vb - vref with hold closed {row['tau'] * 1e9:.3g} ns")
+              f"{row['vref'] * 1e3:.2f} mV, apparent time constant of vb - vref with hold closed {tau}")
         for name, (when, vb, g1) in row["readings"].items():
             print(f"  {name:<22} {(when - row['wake']) * 1e9:7.2f} ns  vb - vref {vb:8.3f} mV  g1 - vref {g1:8.3f} mV")
 
