@@ -514,7 +514,9 @@ def summary(runs, command, commit, out):
              f"`{command}` on commit {commit}: the whole circuit at tt, channel 2, with the sequencer co-simulated "
              "and the extracted core, over two symbols of windows at the worst phase. "
              "The off current is read at the end of each off time, and in the kept state (6.81 Mb/s) it is the "
-             "reference's own. " + SEQUENCER_NOTE, "",
+             "reference's own. " + SEQUENCER_NOTE + " The output buffers' part is the kit buffers of the "
+             "co-simulated circuit, whose switching the sequencer's wake charge holds too, so it is counted twice, "
+             "on the safe side.", "",
              "| Data rate | Average power | Budget | Verdict | vdda | Output buffers (vddd) | Sequencer (vddd) "
              "| core_en a window | ref_en a window | Off times | Off current | Run time |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|", *rows, "", "## Runs", "", *commands,
