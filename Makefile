@@ -221,7 +221,7 @@ sequencer-current: build
 # AVERAGE POWER OF EACH DATA RATE
 # The 0.85 Mb/s deck is the row average_power_085 in CI, and the 0.11 and 6.81 Mb/s decks run from
 # their own configuration. All three at tt, channel 2, the 0.11 Mb/s run alongside the other two,
-# about N minutes on two cores. Each log keeps its command, exit status and run time, the summary is
+# about 1.5 minutes on two cores. Each log keeps its command, exit status and run time, the summary is
 # written even when a run fails, and the target fails after it.
 AVERAGE_POWER_CONFIG := benches/average_power.toml
 AVERAGE_POWER_DIR := build/average-power
