@@ -66,14 +66,14 @@ def _low_throughout(time, value, start, stop, level, name):
         raise MeasureError(f"{name} is not low throughout {start * 1e9:.5g} to {stop * 1e9:.5g} ns")
 
 
-def _rail_faults(time, data, vdd, start, stop, high, phase):
+def _rail_faults(time, data, vdd, start, stop, high, phase, nets=CONTROL_NETS):
     """Control nets of the core that leave their rail anywhere in [start, stop]."""
     inside = (time >= start) & (time <= stop)
     if not np.any(inside):
         raise MeasureError(f"the run holds no point in the {phase} ({start * 1e9:.5g} to {stop * 1e9:.5g} ns)")
     rail = vdd if high else 0.0
     faults = []
-    for name in CONTROL_NETS:
+    for name in nets:
         worst = float(np.max(np.abs(data[name][inside] - rail)))
         if worst > RAIL_TOLERANCE * vdd:
             faults.append(f"{name} is {worst * 1e3:.4g} mV away from {'vdd' if high else 'ground'} in the {phase}")
@@ -442,5 +442,10 @@ def op():
     return printed | figures
 
 
+# rates reads the helpers above, so it is imported once they are defined.
+from . import rates  # noqa: E402
+
 BENCHES = {"sparams": sparams, "noise": noise, "pulse": pulse_bench, "p1db": p1db, "power": power, "standby": standby,
-           "wake": wake, "startup": startup, "burst": burst, "short_bursts": short_bursts, "op": op}
+           "wake": wake, "startup": startup, "burst": burst, "short_bursts": short_bursts, "op": op,
+           "long_off": rates.long_off,
+           "short_wake": rates.short_wake}
