@@ -36,7 +36,7 @@ rclk clk_drive clk {rdrive}
 * last five a reference pulse in each window.
 * A window n cycles and lag half cycles after s has en high for 2 cycles up to edge n. core_en then
 * rises half a cycle ahead of the window, on the falling edge (lag low, window on a rising edge) or
-* on the rising edge (lag high, window on a falling edge), about 3.5 ns ahead after its delay.
+* on the rising edge (lag high, window on a falling edge), about 3.4 ns ahead after its delay.
 * lag moves with en, always in the kept state.
 * keep falls after edge s + 156, two edges after the last cut, and en rises 125 cycles (1.0016 us)
 * later for an ordinary wake of 52 cycles with lag low, long enough for vb to settle on vref.
