@@ -307,6 +307,22 @@ def test_short_wake_with_a_control_net_off_its_rail_prints_no_judged_figure(tmp_
     assert stuck[0] in result.stderr and phrase in result.stderr
 
 
+def test_short_wake_ref_en_glitch_at_a_core_en_edge_is_no_fault(tmp_path, run):
+    # the extracted core couples about 0.14 V onto ref_en at the edges of core_en and hold
+    fall = START + (9 + 1.5 + 0.5) * T + CORE_DELAY
+    short_wake_case(tmp_path, stuck=("ref_en", VDD - 0.15, fall, fall + 0.1e-9))
+    result = run("short_wake")
+    assert result.code == 0, result.stderr
+
+
+def test_short_wake_ref_en_off_its_rail_in_a_kept_off_time_prints_no_judged_figure(tmp_path, run):
+    short_wake_case(tmp_path, stuck=("ref_en", VDD - 0.2, START + 14 * T, START + 15 * T))
+    result = run("short_wake")
+    assert result.code != 0
+    assert "wake_ns" not in result.figures
+    assert "ref_en" in result.stderr and "kept off time 3" in result.stderr
+
+
 def test_short_wake_off_current_above_the_limit_prints_no_judged_figure(tmp_path, run):
     short_wake_case(tmp_path, off_amps=6e-6)
     result = run("short_wake")
