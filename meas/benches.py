@@ -442,10 +442,11 @@ def op():
     return printed | figures
 
 
-# rates reads the helpers above, so it is imported once they are defined.
+# rates reads the helpers above, so it is imported once they are defined, and its benches are looked up
+# when they run, so that importing rates first works too.
 from . import rates  # noqa: E402
 
 BENCHES = {"sparams": sparams, "noise": noise, "pulse": pulse_bench, "p1db": p1db, "power": power, "standby": standby,
            "wake": wake, "startup": startup, "burst": burst, "short_bursts": short_bursts, "op": op,
-           "long_off": rates.long_off,
-           "short_wake": rates.short_wake}
+           "long_off": lambda: rates.long_off(),
+           "short_wake": lambda: rates.short_wake()}

@@ -545,3 +545,12 @@ def test_amplifier_delay(lag):
     else:
         with pytest.raises(MeasureError):
             rates.amplifier_delay(time, source, output, CARRIER, 0.0)
+
+
+def test_rates_imports_before_the_other_benches():
+    import subprocess
+    import sys
+    from conftest import ROOT
+    done = subprocess.run([sys.executable, "-c", "import meas.rates; from meas.benches import BENCHES; BENCHES['short_wake']"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
