@@ -277,9 +277,9 @@ def short_wake():
                 "keep_fall_gain_error_db": abs(keep_fall_change)}
 
     # KEPT STATE
-    # The reference is on, so the supply carries its current alone, as at the end of the precharge. The edges
-    # of core_en and hold couple a glitch of about 0.14 V onto ref_en in the extracted core, so ref_en is held
-    # to its rail in the off times and only above half the supply across the windows.
+    # The reference is on, so the supply carries its current alone, as at the end of the precharge. The falling
+    # edges of core_en and hold put a dip of about 0.14 V on ref_en for 0.1 ns, so ref_en is held to its rail in
+    # the off times and only above half the supply across the windows.
     spanned = (time >= core_falls[0]) & (time <= kept_end)
     faults = []
     if np.min(data["ref_en"][spanned]) < half:
