@@ -35,12 +35,20 @@ Ports
    * - en
      - in
      - amplifier enable, launched by the host just after a rising edge of clk
+   * - keep
+     - in
+     - keep the bias reference on between bursts (the kept state), launched like en
+   * - lag
+     - in
+     - core_en, ref_en and hold a whole cycle after the sequencer's edge in place of half a
+       cycle, changed only in power-down or the kept state
    * - ch_1, ch_0
      - in
      - channel code ch[1:0], launched like en: 01 channel 1, 11 channel 3, 10 or 00 channel 2
    * - ready
      - out
-     - asserted 6 clock edges after en is sampled high, deasserted on sleep
+     - asserted 5 clock edges after en is sampled high (2 after a wake from the kept state),
+       deasserted on sleep
    * - vdda
      - supply
      - analog supply
@@ -67,16 +75,55 @@ Operating conditions
    * - Clock
      - 124.8 MHz (8.0128 ns)
    * - Off time between bursts
-     - at most 1 us
+     - at most 10 us (the specification's wake row at 1 us)
    * - Precharge after rst_n is released
      - 256 clock cycles
    * - Inductors Lg, Ls, Lpk (outside the core)
      - 4.5 nH, 0.40 nH, 3 nH, Q of 10 at the centre of the channel in use
 
 After rst_n is released, Chold is precharged for 256 cycles and en is ignored. An en that rises
-during precharge is served when it ends. Every wake keeps hold closed for at least 4 cycles, so an
-en pulse shorter than that is stretched. After an off time longer than 1 us the host must pulse
-rst_n, raise en and wait for ready, which then follows a full precharge.
+during precharge is served when it ends. Edges below are counted from the wake edge k, the rising
+edge of clk that samples en high. core_en, ref_en and hold follow the sequencer half a cycle after
+its edge with lag low, and a whole cycle after it with lag high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - core_en
+     - ref_en
+     - hold
+     - ready
+   * - wake from sleep
+     - rises at k
+     - rises at k
+     - closes at k + 2
+     - rises at k + 5
+   * - cut, en sampled low at edge c, keep low
+     - falls at c
+     - falls at c + 1
+     - opens at c
+     - falls at c
+   * - cut with keep high (the kept state)
+     - falls at c
+     - stays high
+     - opens at c
+     - falls at c
+   * - wake from the kept state
+     - rises at k
+     - stays high
+     - closes at k + 1
+     - rises at k + 2
+   * - keep sampled low in the kept state at edge j
+     -
+     - falls at j
+     -
+     -
+
+An ordinary wake lasts at least 5 cycles and a wake from the kept state at least 2, so an en pulse
+shorter than that is stretched. keep raised in the full sleep changes nothing until the next wake,
+which is an ordinary one. After an off time longer than 10 us the host must pulse rst_n, raise en
+and wait for ready, which then follows a full precharge.
 
 The sequencer samples ch on every edge that starts a wake (en sampled high, the end of precharge
 with en high, and a wake that cancels a pending cut) and holds the channel until the next one, so
@@ -105,9 +152,11 @@ README gives every row at the six corners of CI, the crossing ss_rc_bcs_hot incl
 
 Power does not change with the channel: the bias and the buffer are the same, and the bank's
 drivers only hold their gates. The figures below are from ``signoff sim signoff/sagpulse.toml
-power --corner tt``, ``signoff sim signoff/sagpulse.toml standby --corner tt,ff_hot`` (one run
-each) and ``signoff sim signoff/sagpulse.toml standby --corner ff_hot --at channel=1,3`` on commit
-9163f18, on the extracted core with the routed sequencer as kit transistors.
+power standby --corner tt`` on commit deed76c (the first command of ``make sequencer-current``) and
+``signoff sim signoff/sagpulse.toml standby --corner ff_hot`` and ``--at channel=1,3`` on commit
+910247b, whose sequencer is the present one, on the extracted core with the routed sequencer as kit
+transistors. The sequencer's leakage on vddd is most of the power-down current (1.536 of 1.556 uA
+at tt).
 
 .. list-table::
    :header-rows: 1
@@ -124,11 +173,11 @@ each) and ``signoff sim signoff/sagpulse.toml standby --corner ff_hot --at chann
    * - Power-down current
      - clock running, tt
      -
-     - 1.55 uA, channel 2
+     - 1.56 uA, channel 2
    * - Power-down current
      - clock running, ff_hot
      - at most 5 uA
-     - 3.569, 3.565 and 3.572 uA at channels 1, 2 and 3
+     - 3.903, 3.901 and 3.908 uA at channels 1, 2 and 3
 
 Figures at the channel centres
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -139,43 +188,72 @@ doc/plot_datasheet.py). rf_out drives 50 ohm in parallel with 100 fF.
 
 .. include:: datasheet_centres.rst
 
-Average power in the 0.85 Mb/s mode
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Data rates
+~~~~~~~~~~
 
-In the standard's mandatory 0.85 Mb/s mode a symbol lasts 1025.64 ns and holds two burst windows
-of 32 ns, each opened by a wake. doc/average_power.py counts, for each window, the clock edges
-from the en edge (launched 1 ns after a rising clk edge) through the measured wake and the 32 ns
-window to the edge that samples en low, at least the six edges that every wake keeps core_en
-high, plus the edge by which ref_en follows core_en, at the full active power, and the rest of the
-symbol at the power-down current. ``.venv/bin/python doc/average_power.py POWER STANDBY DATASHEET
---corner tt``, on the values.csv of the power and standby runs at tt named above and of the
-datasheet runs (all on the extracted core), gives:
+sagpulse serves every data rate of 802.15.4a duty-cycled, with two windows a symbol at the hopping
+positions h and h + 16. The average power is measured on the whole circuit at tt, channel 2, with
+the sequencer co-simulated and the extracted core, over two symbols whose windows give the mode's
+longest and shortest off times. It is the vdda current integrated over the two symbols, plus the
+vddd current from the transistor power and standby benches weighted by the sequencer's on and off
+time, plus the sequencer's measured charge of each wake. Every phase of the windows against clk
+needs the same on time, so each figure holds at the worst phase. The figures are from ``make
+average-power`` on commit e0fae51 (runs/average_power.md).
 
 .. list-table::
    :header-rows: 1
 
-   * - Channel
-     - Wake at tt
-     - On time a symbol
+   * - Data rate
+     - Windows a symbol
+     - Symbol
+     - Off time
+     - core_en a window
+     - keep
      - Average power at tt
-   * - 1
-     - 12.76 ns
-     - 112.2 ns
-     - 1.374 mW
-   * - 2
-     - 12.67 ns
-     - 112.2 ns
-     - 1.374 mW
-   * - 3
-     - 12.60 ns
-     - 112.2 ns
-     - 1.374 mW
+     - Budget
+   * - 0.11 Mb/s
+     - 2 of 256.4 ns
+     - 8205.13 ns
+     - 2.05 to 5.64 us
+     - 33 cycles (264.5 ns)
+     - low
+     - 0.815 mW
+     - at most 1.0 mW
+   * - 0.85 Mb/s
+     - 2 of 32.05 ns
+     - 1025.64 ns
+     - 256 to 705 ns
+     - 5 cycles (40.07 ns)
+     - low
+     - 1.058 mW
+     - at most 1.1 mW
+   * - 6.81 Mb/s
+     - 2 of 4.0 ns
+     - 128.21 ns
+     - 32 to 88 ns
+     - 2 cycles (16.01 ns)
+     - high
+     - 3.985 mW
+     - at most 4 mW
 
-with 12.55 mW on and 1.86 uW in power-down. Each window keeps core_en high for six clock periods
-(48.1 ns) and ref_en for one period more: the en edge, the wake and the 32 ns window end within
-about 46 ns, before the least on time that every wake keeps, so the differences of the wake between
-the channels do not show. The amplifier is on for about 11% of the symbol, so the average is set by
-the active power and the least on time of a wake, not by the power-down current.
+The host contract is the same in each mode. core_en must rise at least 3 ns before a window starts
+and fall after it ends. core_en's edges sit on a half-cycle grid: a falling edge of clk with lag
+low, a rising edge with lag high, the rising edge that samples en high being half a cycle or a
+whole cycle before it. For each window the host takes the latest grid edge at least 3 ns before
+the window, sets lag from it, launches en for the rising edge before it and lets en be sampled low
+on the edge at which the on time in the table has passed. At 0.11 and 0.85 Mb/s every window has
+the same phase, so lag is set once a link. At 6.81 Mb/s the burst positions are half a cycle
+apart, so lag moves with en while the amplifier is in the kept state.
+
+- 0.11 Mb/s: ordinary wakes with keep low. The held bias serves off times up to 10 us (own row
+  long_off), so no reset or precharge is needed between windows.
+- 0.85 Mb/s: ordinary wakes with keep low, 5 cycles each. The CI row average_power_085 holds the
+  figure.
+- 6.81 Mb/s: the first wake of a packet is ordinary with keep high, and each window after it is a
+  wake from the kept state of 2 cycles. The reference stays on between windows (0.73 mW of its own
+  from vdda), and keep falls at the end of the packet. The gain of a window from the kept state
+  is within 0.16 dB of settled and within 1 dB 1.57 ns after core_en at every corner (own rows
+  short_wake_ns and short_wake_gain, table below).
 
 Settled gain after a wake
 ~~~~~~~~~~~~~~~~~~~~~~~~~

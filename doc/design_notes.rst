@@ -1647,6 +1647,329 @@ at ss_rc_bcs_hot. It was mended by widening the copy of M2 above Mref (see the d
 and that crossing is now a corner of signoff/sagpulse.toml with the own row headroom_mismatch, so
 CI runs every row there.
 
+Every data rate of the standard
+-------------------------------
+
+Each 802.15.4a symbol holds two windows of one burst, at the hopping positions h and h + 16 of its
+32 burst positions, so the off time between windows is 8 to 22 burst lengths. sagpulse now runs
+all three data rates duty-cycled. 0.11 and 0.85 Mb/s use ordinary wakes with keep low. 6.81 Mb/s
+runs in the kept state: keep high leaves the reference on through each cut, and each window is a
+short wake of two cycles with hold closed on the first edge after the wake edge. The event table
+is in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Data rate
+     - Window
+     - Symbol
+     - Off time
+     - Wake
+     - core_en a window
+   * - 0.11 Mb/s
+     - 256.4 ns (32 cycles)
+     - 8205.13 ns
+     - 2.05 to 5.64 us
+     - ordinary, no reset or precharge
+     - 33 cycles
+   * - 0.85 Mb/s
+     - 32.05 ns (4 cycles)
+     - 1025.64 ns
+     - 256 to 705 ns
+     - ordinary
+     - 5 cycles
+   * - 6.81 Mb/s
+     - 4.0 ns (half a cycle)
+     - 128.21 ns
+     - 32 to 88 ns
+     - short, from the kept state
+     - 2 cycles
+
+The on time at every phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The window's phase against clk is set by the time of flight and is the same for every window of a
+link at 0.11 and 0.85 Mb/s, because their burst positions are whole multiples of four cycles. At
+6.81 Mb/s the positions are half cycles apart. core_en must rise at least 3 ns before a window
+(the settled-gain limit) and fall after it. With its edges on one edge of clk alone, a window at
+the worst phase needs the 3 ns, the window and almost a whole cycle of slip, which is six cycles
+of core_en at 0.85 Mb/s (about 1.19 mW).
+
+Two cures were open: a stage that times core_en's edges to half a cycle, or a host contract that
+aligns clk's phase to the window. We took the stage. The host's timing recovery knows the window's
+phase after acquisition, and choosing a stage is one static input, lag, where aligning clk would
+need a phase shifter on the host's clock that also moves the host's own launch of en. With lag low
+core_en, ref_en and hold follow the state on the falling edge of gclk, as before, and with lag high
+on the next rising edge, so core_en's edges sit on a half-cycle grid. clk still loads only the
+clock gate. A window of length L that starts at t needs core_en to rise in [t + L - N T, t - 3 ns]
+for a least on time of N cycles, a span of N T - L - 3 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Data rate
+     - Window L
+     - Least on time N
+     - Span for the rise
+   * - 0.11 Mb/s
+     - 32 cycles
+     - 33 cycles
+     - 5.01 ns
+   * - 0.85 Mb/s
+     - 4 cycles
+     - 5 cycles
+     - 5.01 ns
+   * - 6.81 Mb/s
+     - half a cycle
+     - 2 cycles
+     - 9.02 ns
+
+Every span is longer than the half cycle (4.006 ns), so at every phase one edge of the grid meets
+the contract with the least on time, and one cycle less leaves no span at 0.11 and 0.85 Mb/s.
+Every phase thus needs the same cycles of core_en, and every phase is a worst one for power. The
+host picks the latest edge of the grid at least 3 ns before the window: a falling edge with lag
+low, launching en for the rising edge half a cycle before it, or a rising edge with lag high,
+launching en for the rising edge a cycle before it. lag moves only in the full sleep or in the
+kept state, where both stages hold the same values.
+
+The least on time of an ordinary wake had to fall from six cycles to five (READY_AT 4, hold closed
+for three cycles in place of four). The refresh of Chold after the longest 0.85 Mb/s off time was
+read at ff_hot from ``signoff sim signoff/sagpulse.toml average_power_085 --corner ff_hot`` on
+commit b15cca7 (extracted core, channel 2, its deck saving vb, g1 and vref), window 3 after 697 ns
+with en low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - After the wake edge
+     - vb - vref
+     - g1 - vref
+   * - wake edge
+     - 0 ns
+     - -19.44 mV
+     - -19.44 mV
+   * - hold closes
+     - 24.51 ns
+     - 1.10 mV
+     - -1.89 mV
+   * - hold closed 1 cycle
+     - 32.05 ns
+     - 0.29 mV
+     - -1.88 mV
+   * - hold closed 3 cycles (cut)
+     - 48.08 ns
+     - -0.26 mV
+     - -1.57 mV
+
+The -19.4 mV at the wake edge is the sleep kick stored on Chold, which the wake kick undoes to
++1.1 mV by the time hold closes. No droop shows over 705 ns at ff_hot. vb is within 0.3 mV of vref
+after one closed cycle, so three refresh Chold at ff_hot. At tt the same readout of the tt run of
+``make average-power`` shows a slower refresh after the precharge: vb - vref is 5.0, 3.5, 2.4 and
+1.6 mV when hold opens in windows 1 to 4, so the held vb reaches its steady state over several
+windows. The short_bursts row at ff_hot, whose bursts are stretched to the least on time, read a
+wake of 12.61 ns after the change (``signoff sim short_bursts --corner ff_hot`` on 910247b),
+the same as before it.
+
+The kept state
+~~~~~~~~~~~~~~
+
+In the kept state only ref_en stays high. core_en and hold fall on the same edge at every cut, so
+the sleep kick is stored on Chold and the next wake's kick undoes it, as in every ordinary sleep.
+Holding hold closed through the off time would lose that pairing (R28). The sequencer has two more
+state flops (kept, short) and the late stage of three, 24 flops in all. The clock gate stays open
+for one edge after every change of the state, on which the late stage takes it, and is shut in
+the kept state until en rises or keep falls.
+
+The logic bench's reference model has the kept state as a phase of its own, the least on times of
+five and two edges, the late stage and the settle edge. With lag high the three analog controls
+must move only on rising edges, one cycle after the state. Its cases, each counted in the closing
+summary, which fails when one is zero: a kept cut, short wakes of one and two cycles of en, keep
+falling in an off time followed by 1 us off and an ordinary wake, keep high from the full sleep,
+keep and ch moved on the same launch, a reset in the kept state, keep high through precharge, and
+keep and lag in the random section. Its run on commit 44d290b checked 15382 edges with 66
+kept cuts and 44 short wakes. 14 mutations of the RTL were each caught, and four of them are slips
+in tests/test_logic_run.py. The reset test now reaches the kept state and the late stage before a
+reset. The flow ran with unchanged constraints: setup slack 1.376 ns (recovery into ref_early,
+slow corner) and hold slack 0.050 ns (into ref_late, fast corner), the flow's repair margin, held
+by seven delay cells (``signoff sim logic_flow --corner tt`` on 44d290b).
+
+With lag high a short wake closes hold on the edge on which ready rises. The logic bench's hold
+model reads vb 2.79 to 2.88 mV low at ready after a whole 1 us in the kept state, inside its
+3 mV, so the host should keep the kept state for the off times of the 6.81 Mb/s mode.
+
+long_off
+~~~~~~~~
+
+benches/long_off.sp wakes after 10.016 us off with a tone, then after another 10 us with a burst
+holding a first pulse 60 ns after the en edge and a settled pulse 300 ns after it. The wake is
+read from the tone as in the wake bench. Figures from ``signoff sim long_off`` at each corner on
+commit 6595da9 and 94922e2 (extracted core, channel 2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake
+     - First fidelity
+     - First less settled gain
+     - Droop of vb
+   * - tt
+     - 12.60 ns
+     - 0.99881
+     - -0.028 dB
+     - -0.020 mV/us
+   * - ff_hot
+     - 12.59 ns
+     - 0.99866
+     - -0.037 dB
+     - -0.292 mV/us
+   * - ss_hot
+     - 13.24 ns
+     - 0.99935
+     - +0.003 dB
+     - +0.010 mV/us
+   * - ss_rc_bcs_hot
+     - 13.01 ns
+     - 0.99822
+     - -0.002 dB
+     - -0.010 mV/us
+
+After 10 us the wake is within 0.1 ns of the wake after 1 us, so the held bias serves 10 us and
+the host contract moved there: rst_n and a precharge are needed only after more than 10 us off.
+
+short_wake
+~~~~~~~~~~
+
+benches/short_wake.sp raises keep with an ordinary wake, then runs ten symbols of 6.81 Mb/s
+windows at h = 3, 7, 0, 7, 2 twice over, so the off times are 32.05 to 88.14 ns with both ends.
+Each window is a short wake of two cycles of en, core_en rising half a cycle ahead of the window
+(3.35 to 3.48 ns). The first five symbols carry a tone in each window, from which the wake from
+core_en to within 1 dB is read. The last five carry a reference pulse on each window's first chip,
+whose gain over the 4 ns window is compared with a settled pulse late in the last wake. The gain
+is taken over the window alone because the wake kick (77 mV at the output at tt) and the sleep
+kick fall inside the 52 ns that a whole-pulse measurement reads. Then keep falls, 1 us off
+follows, and an ordinary wake's first pulse is compared the same way. The deck also checks the
+kept state: core_en, hold and cg at ground and ref_en at the supply in every off time, and the
+supply current no more than 5 uA above the reference's own.
+
+.. list-table:: short_wake on commit 94922e2 and 7c8e302, extracted core
+   :header-rows: 1
+
+   * - Corner, channel
+     - Wake from core_en
+     - Worst window gain
+     - After keep falls
+     - vb - vref at the wake edges
+   * - tt, 2
+     - 1.21 ns
+     - 0.061 dB
+     - -0.083 dB
+     - -7.4 to -12.4 mV
+   * - tt, 1
+     - 1.20 ns
+     - 0.148 dB
+     - -0.181 dB
+     - -6.4 to -11.7 mV
+   * - tt, 3
+     - 1.04 ns
+     - 0.047 dB
+     - -0.069 dB
+     - -7.4 to -12.5 mV
+   * - ss_cold, 2
+     - 1.57 ns
+     - 0.155 dB
+     - -0.188 dB
+     - -3.3 to -5.9 mV
+   * - ss_hot, 2
+     - 1.57 ns
+     - 0.103 dB
+     - -0.129 dB
+     - -3.3 to -5.9 mV
+   * - ff_hot, 2
+     - 1.04 ns
+     - 0.002 dB
+     - -0.014 dB
+     - -17.4 to -20.3 mV
+   * - ff_cold, 2
+     - 1.25 ns
+     - 0.010 dB
+     - -0.008 dB
+     - -16.7 to -20.0 mV
+   * - ss_rc_bcs_hot, 2
+     - 1.50 ns
+     - 0.026 dB
+     - -0.045 dB
+     - -4.0 to -7.9 mV
+
+Each short wake closes hold for one cycle, which does not bring vb back to vref before the next
+sleep kick is stored, so the offset builds over a packet. Hand runs of the same deck with 130
+windows (65 symbols) at ss_cold and ff_hot on 94922e2 showed vb - vref settling at -7.96 mV after
+about 80 windows at ss_cold, with the last windows 0.26 to 0.27 dB low, and at -19.5 mV within ten
+windows at ff_hot, within 0.003 dB. A long packet at ss_cold thus loses about 0.12 dB more than the
+row's ten windows read, far inside 1 dB. Keeping hold closed through the kept state would remove
+it but gives up the pairing of the kicks (R28), so the sequencer stays as it is.
+
+Average power, measured
+~~~~~~~~~~~~~~~~~~~~~~~
+
+One deck per mode runs the whole circuit at tt, channel 2, with the sequencer co-simulated, from
+reset and precharge, a first wake, then the windows of two symbols at h = 7, 0, 7, 0, whose off
+times hold the mode's longest (22 bursts) and shortest (8 bursts). Each window starts 6.0 ns after
+a rising edge of clk, where the one edge of the grid that meets the contract is the late stage's
+(lag high), about 5.45 ns ahead of the window. The vdda current is integrated over the two symbols
+from the first window's wake edge. The vddd current of the sequencer is taken from the transistor
+power bench (vddd on) and the standby bench (vddd off), weighted by the sequencer's on and off time
+in the mode. Both benches hold the clock gate shut, so they read almost the same 1.537 uA and
+leave out the charge that the sequencer draws with its gate open in each wake. A third transistor
+bench, sequencer_windows, measures that charge (9.3 pJ an ordinary window, 5.2 pJ a short wake),
+and it is added once a window. The three vddd figures are recorded with their commands in
+runs/sequencer_current.toml by ``make sequencer-current``, because one bench's figures cannot
+reach another's post step. The record holds a digest of the RTL and the three decks, and the
+average power benches fail when it is stale.
+
+.. list-table:: ``make average-power`` on commit e0fae51, tt, channel 2, extracted core
+   :header-rows: 1
+
+   * - Data rate
+     - Average power
+     - Budget
+     - vdda
+     - Sequencer (vddd)
+     - core_en a window
+   * - 0.11 Mb/s
+     - 0.815 mW
+     - 1.0 mW
+     - 0.811 mW
+     - 4.1 uW
+     - 264.5 ns
+   * - 0.85 Mb/s
+     - 1.058 mW
+     - 1.1 mW
+     - 1.038 mW
+     - 20.0 uW
+     - 40.07 ns
+   * - 6.81 Mb/s
+     - 3.985 mW
+     - 4.0 mW
+     - 3.901 mW
+     - 82.7 uW
+     - 16.01 ns
+
+Every budget is met. At 6.81 Mb/s the margin is 15 uW. The kept reference draws 607 uA from vdda
+between windows, which is 0.55 mW of the 3.90 mW over a symbol, and the sequencer's wakes 81 uW. The computed figure of
+the last version (1.374 mW at 0.85 Mb/s, six cycles of core_en at a lucky phase) gives way to
+these, and its script is gone.
+
+Power-down current
+~~~~~~~~~~~~~~~~~~
+
+The kept state is an on state of the reference, so the power-down current is that of the full
+sleep. With five more flops the sequencer's leakage rose: ``signoff sim standby --corner ff_hot``
+and ``--at channel=1,3`` on 910247b read 3.903, 3.901 and 3.908 uA at channels 1, 2 and 3
+(extracted core, transistor sequencer), against 3.569, 3.565 and 3.572 uA before, under the
+specification's 5 uA. At tt it is 1.556 uA, of which vddd is 1.536 uA.
+
 Design failures
 ---------------
 
@@ -1949,3 +2272,45 @@ Model bench on the wake bench's shorter settled window
    channel 2, against at most 0.03. The fit was made on the last 50 ns before sleep, so the model
    bench now names that window itself (SETTLED_WINDOW in meas/model_bench.py), and
    tests/test_whole_circuit.py checks that the settled level follows the window asked for.
+
+Logic bench against the new sequencer
+   The logic bench failed 337 checks on the sequencer with keep and lag. Its reference model still
+   had a least on time of six edges and four closed-hold cycles, and expected the gate shut on the
+   first edge of sleep, where the sequencer now passes one settle edge for the late stage. The
+   reference model was brought to the new event table, and the RTL was right.
+
+First draft of the kept-state fault
+   The first patch for ref_dropped_on_kept_cut dropped the reference at every cut, which the logic
+   bench caught in the first precharge without reaching the kept state. It was redrawn to touch
+   the kept path alone (550 failed checks).
+
+Settled references after the precharge
+   short_wake's windows first read -0.40 to -0.46 dB against a pulse 40 ns into the first wake after
+   the precharge, while their tones read within 0.2 dB. The precharge ends with en low, the
+   reference restarts with the wake, and hold then closes with vb 13.5 mV above vref, which decays
+   over 50 to 85 ns. The settled pulse and tone moved 38 cycles into the last wake, with vb within
+   0.6 mV of vref, and long_off's settled pulse sits 300 ns into its burst. The burst bench's burst
+   pulse at 60 ns is not settled in this sense (14.50 against 14.22 dB at tt).
+
+ref_en dip in the kept state
+   The rail check of the kept state failed on ref_en by 142.7 mV: the falling edges of core_en and
+   hold put a dip of about 0.14 V for 0.1 ns on ref_en, coupled in the extracted core. The
+   reference stays on. ref_en is held to its rail in the off times and above half the supply
+   across the windows.
+
+A tone across all the windows
+   The first short_wake deck ran one tone through all ten tone windows and took 5.9 minutes for
+   220111 time points, because the co-simulated decks take about 56 points a carrier period
+   wherever RF is present. A tone burst per window halved it.
+
+Sequencer energy left out of the average power
+   The first average-power figures took the sequencer's vddd from the power and standby benches
+   alone (1.84 uW in every mode), but both hold the clock gate shut. A hand run of the transistor
+   sequencer read 9.3 pJ an ordinary window and 5.2 pJ a short wake, 18 uW at 0.85 Mb/s and 81 uW
+   at 6.81 Mb/s, most of that mode's margin. The sequencer_windows bench now measures it.
+
+Time points across clock edges
+   The 0.11 Mb/s deck failed its check that two symbols after the first wake edge is the fifth
+   wake edge, by less than 0.1 ns: ngspice stepped across some 30 ps clock edges in one 100 ps
+   step, so they read 50 ps late. The tolerance is 0.1 ns, far below the half cycle that a
+   misplaced window would show.

@@ -8,8 +8,8 @@ has the run that covers it. A second reading of the plan added cases C1 to C5,
 a review of the first landed circuit added R10 to R18, the review of the
 plan for channels 1 to 3 added R19 to R25, and a review of the circuit with
 its channels, with a CI run of its own, added R26 and R27. R28 to R32 came
-from a reading of the plan for the data rates and the drawn macro; they
-belong to that work and name their tests now.
+from a reading of the plan for the data rates and the drawn macro. R28 to
+R31 are closed with the data rates, and R32 belongs to the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -333,34 +333,44 @@ belong to that work and name their tests now.
        high at the slow corners, and a fall of keep in an off time leaves
        the next ordinary wake high.
      - serious
-     - Planned with the data rates: in the kept state only ref_en stays
-       high, and core_en and hold fall on the same edge at every cut.
-     - Planned with the data rates: short_wake prints vb and g1 less vref in
-       every window at ss_cold, ss_hot and ff_hot; a logic bench case and a
-       whole-circuit case where keep falls in an off time.
+     - In the kept state (input keep) only ref_en stays high. core_en and
+       hold fall on the same edge at every cut, and a wake from the kept
+       state closes hold on the first edge after the wake edge.
+     - Own rows short_wake_ns, short_wake_gain and keep_fall_gain of the
+       short_wake bench at the six corners on channel 2 and at tt on
+       channels 1 and 3, which also prints vb and g1 less vref at every
+       wake edge; the logic bench's kept-state cases, keep falling in an
+       off time followed by 1 us off and an ordinary wake among them.
    * - R29
      - A fault of the kept state that opens hold on a kept cut cannot fail
        short_wake, because the kicks then pair as in every sleep.
      - serious
-     - Planned with the data rates: the fault is ref_en dropped on a kept
-       cut, a slip of the logic.
-     - Planned with the data rates: a fault entry against logic_bench.
+     - The planted fault is ref_en dropped on a kept cut, a slip of the
+       logic.
+     - Fault ref_dropped_on_kept_cut against logic_bench in
+       signoff/sagpulse.toml.
    * - R30
      - The 0.85 Mb/s budget held only at a lucky phase of the window against
        clk; at the worst phase six cycles of core_en are needed.
      - serious
-     - Planned with the data rates: budgets at the worst phase that the host
-       contract allows, one accounting from the measured supply currents.
-     - Planned with the data rates: the average-power bench at the worst
-       phase and the 0.85 Mb/s row.
+     - Input lag picks the falling-edge stage or a rising-edge stage a
+       cycle after the state, so core_en's edges sit on a half-cycle grid
+       and five cycles cover a window at every phase. The least on time of
+       an ordinary wake is five cycles, whose refresh of Chold after 705 ns
+       off at ff_hot is in the design notes. The power is measured from the
+       supply currents, and every phase needs the same cycles.
+     - Own row average_power_085 (at most 1.1 mW at tt, 1.058 mW by
+       ``make average-power``); 0.11 and 6.81 Mb/s in runs/average_power.md
+       (0.815 and 3.985 mW); the logic bench with lag low and high.
    * - R31
      - The CI line for the data rates left out runs (long_off, the kept-state
        fault at six corners, short_wake at 8 runs), about half the total.
      - serious
-     - Planned with the data rates: every run counted before landing, on
-       decks made cheaper first (R26).
-     - Planned with the data rates: .ci/run's CPU print with the 2-core
-       figure in the README.
+     - Every run was counted before landing: short_wake 8 runs, long_off 3,
+       average_power_085 1 and the logic fault's one logic bench run, about
+       30 CPU minutes on the CI machine. The kept-state fault is a logic
+       slip, so it reruns no analog bench.
+     - .ci/run's CPU print with the 2-core figure in the README.
    * - R32
      - The model's noise and compression rows and a standby row on the macro
        could not fail, because each would compare a figure with its own fit

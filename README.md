@@ -79,8 +79,27 @@ network never changes inside a burst. Reset selects channel 2. The selects move 
 edge, and core_en, ref_en and hold follow the state on the falling edge half a cycle later, so the
 input bank has switched before the core wakes.
 
-The held bias is specified for an off time of at most 1 us. After a longer off time the host must
-pulse rst_n, raise en and wait for ready, which then follows a full precharge.
+The specification's wake row holds after 1 us off, and the own row long_off shows the held bias
+serving 10 us. After an off time longer than 10 us the host must pulse rst_n, raise en and wait for
+ready, which then follows a full precharge.
+
+## Data rates
+
+Every data rate of 802.15.4a runs duty-cycled, with two windows a symbol. core_en must rise at
+least 3 ns before a window and fall after it. Its edges sit on a half-cycle grid (falling edges of
+clk with lag low, rising edges with lag high), so the host takes the latest grid edge at least
+3 ns before each window, sets lag from it and launches en for the rising edge before it. Every
+phase then needs the same on time. The average power is measured on the whole circuit at tt,
+channel 2, by `make average-power` on commit e0fae51 (runs/average_power.md): the vdda current over
+two symbols of the co-simulated circuit, with the extracted core, plus the vddd current from the
+transistor power and standby benches weighted by the sequencer's on and off time and the
+sequencer's measured charge of each wake.
+
+| Data rate | Window | Off time | keep | core_en a window | Average power at tt | Budget |
+|---|---|---|---|---|---|---|
+| 0.11 Mb/s | 256.4 ns | 2.05 to 5.64 us | low | 33 cycles | 0.815 mW | at most 1.0 mW |
+| 0.85 Mb/s | 32.05 ns | 256 to 705 ns | low | 5 cycles | 1.058 mW | at most 1.1 mW (CI row average_power_085) |
+| 6.81 Mb/s | 4.0 ns | 32 to 88 ns | high | 2 cycles, from the kept state | 3.985 mW | at most 4 mW |
 
 ## Results
 
@@ -207,8 +226,8 @@ in the same run, and the figures of the faulted copies below are from it.
 | kick_from_core_en | the kick compensation Ckick driven from core_en in place of core_en_b, in the schematic and the layout | settled_gain | 1.50 to 11.65 ns at the six corners, five of them outside 3 ns |
 
 The datasheet (doc/datasheet.rst) gives the figures per channel with their plots, S22, S12 and
-P1dB at each channel centre, the core's area and the average power of the 0.85 Mb/s mode
-(1.374 mW at tt on every channel). The burst train of the model at channels 1 to 3 is in
+P1dB at each channel centre, the core's area and the data rates with their average power and host
+contract. The burst train of the model at channels 1 to 3 is in
 runs/burst_train.md and the transistor burst in runs/burst_transistors.md. The design notes give
 the bank sweep, the layout, the stability over frequency, the crossings of the corners, the two
 views of the sequencer, its flow and the model.
