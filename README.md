@@ -105,7 +105,7 @@ sequencer's measured charge of each wake.
 
 Every transistor figure below is from the extracted layout of the core (Magic, capacitance only,
 with the equal fingers of each device merged) with the lumped inductors and the wiring outside the
-core. They come from `.ci/run` on a clean clone of commit c1ddbef, whose `signoff run
+core. They come from `.ci/run` on a clean clone of commit 40d70fe, whose `signoff run
 signoff/sagpulse.toml` ran every row at the five corners of the lock and at the crossing
 ss_rc_bcs_hot (ss, 1.08 V, 85 C, low-resistance passives), which the project keeps in CI. The rows
 of channel 2 are the specification's first rows; the rows of channels 1 and 3 (names ending in
@@ -167,7 +167,7 @@ configurations ended SIGNOFF PASS, with every row met and signoff/pending empty.
 |  |  | 2 | 13.65 dB | 11.39 dB (ss_hot) |  |  |
 |  |  | 3 | 13.95 dB | 10.92 dB (ss_hot) |  |  |
 | power | at most 18 mW at tt | 2 | 12.55 mW | tt only | power | extracted |
-| pd_current | at most 5 uA at ff_hot | 2 | ff_hot only | 3.56 uA (ff_hot) | standby | extracted |
+| pd_current | at most 5 uA at ff_hot | 2 | ff_hot only | 3.90 uA (ff_hot) | standby | extracted |
 | burst_typical | at least 0.9 at tt | 2 | 0.99882 | tt only | burst | extracted |
 | burst | at least 0.9 | 2 | 0.99882 | 0.99821 (ff_cold) | burst | extracted |
 | startup | at most 16 ns | 2 | 3.97 ns | 9.56 ns (ss_cold) | startup | extracted |
@@ -175,8 +175,8 @@ configurations ended SIGNOFF PASS, with every row met and signoff/pending empty.
 | nf_typical, nf_typical_channels (stretch) | at most 3.5 dB at tt | 1, 2, 3 | 2.55, 2.68, 2.86 dB | tt only | noise | extracted |
 | logic_bench | 0 failed checks | | 0 | no corner | logic_bench | RTL in Icarus |
 | logic_reset | 0 unknown outputs | | 0 | no corner | logic_reset | routed netlist in Icarus |
-| logic_setup | slack at least 0, slow and fast, 5% derate | | | 1.98 ns (slow) | logic_flow | OpenROAD flow |
-| logic_hold | slack at least 0, slow and fast, 5% derate | | | 0.079 ns (fast) | logic_flow | OpenROAD flow |
+| logic_setup | slack at least 0, slow and fast, 5% derate | | | 1.38 ns (slow) | logic_flow | OpenROAD flow |
+| logic_hold | slack at least 0, slow and fast, 5% derate | | | 0.050 ns (fast) | logic_flow | OpenROAD flow |
 | logic_route | no violation | | | 0 | logic_flow | OpenROAD flow |
 | first_burst (own row) | at least 0.9 | 2 | 0.99888 | 0.99830 (ff_cold) | burst | extracted |
 | headroom (own row) | at least 0.08 V | 2 | 0.253 V | 0.110 V (ss_rc_bcs_hot) | op | extracted |
@@ -184,6 +184,19 @@ configurations ended SIGNOFF PASS, with every row met and signoff/pending empty.
 | short_bursts (own row) | at most 50 ns at ff_hot | 2 | ff_hot only | 12.61 ns (ff_hot) | short_bursts | extracted |
 | headroom_mismatch (own row) | at least 0.08 V, 10 samples at ss_rc_bcs_hot | 2 | ss_rc_bcs_hot only | 0.092 V (lowest sample) | op | extracted |
 | model_wake_ns (own row) | at most 50 ns | 2 | 1.09 ns | 1.65 ns (ss_hot) | model | model |
+| long_off (own row) | at most 50 ns after 10 us off | 2 | not run | 13.24 ns (ss_hot of ff_hot, ss_hot, ss_rc_bcs_hot) | long_off | extracted |
+| long_off_fidelity (own row) | at least 0.9, first pulse after 10 us off | 2 | not run | 0.99822 (ss_rc_bcs_hot) | long_off | extracted |
+| long_off_gain (own row) | first pulse within 1 dB of settled after 10 us off | 2 | not run | 0.037 dB (ff_hot) | long_off | extracted |
+| short_wake_ns, short_wake_ns_channels (own rows) | at most 2 ns from core_en, worst of ten 6.81 Mb/s windows | 1 | 1.20 ns | tt only | short_wake | extracted |
+|  |  | 2 | 1.21 ns | 1.57 ns (ss_hot) |  |  |
+|  |  | 3 | 1.04 ns | tt only |  |  |
+| short_wake_gain, short_wake_gain_channels (own rows) | each window within 1 dB of settled | 1 | 0.148 dB | tt only | short_wake | extracted |
+|  |  | 2 | 0.061 dB | 0.155 dB (ss_cold) |  |  |
+|  |  | 3 | 0.047 dB | tt only |  |  |
+| keep_fall_gain, keep_fall_gain_channels (own rows) | first pulse 1 us after keep falls within 1 dB of settled | 1 | 0.181 dB | tt only | short_wake | extracted |
+|  |  | 2 | 0.083 dB | 0.188 dB (ss_cold) |  |  |
+|  |  | 3 | 0.069 dB | tt only |  |  |
+| average_power_085 (own row) | at most 1.1 mW at tt, 0.85 Mb/s | 2 | 1.058 mW | tt only | average_power_085 | extracted, vddd from recorded transistor runs |
 
 settled_gain and analog_wake (own rows, and their rows at channels 1 and 3) are read from core_en
 by the wake bench, so they hold no clock wait: from core_en to the last time the tone's output
@@ -199,21 +212,25 @@ reads P1dB 0.13 to 0.23 dB lower, because its small-signal step no longer ends o
 notes, design failures and verification cost).
 
 S11 at channel 2 is -9.89 dB at its worst corner, against -7.71 dB (ff_hot) before the input
-capacitor bank re-centred the match on the extracted core. The wake, burst and short_bursts
-benches run the routed sequencer co-simulated in Icarus, and the power and standby benches run it
-as kit transistors. The wake at channels 1 and 3 starts on the other outer channel, so ch passes
+capacitor bank re-centred the match on the extracted core. The wake, burst, short_bursts, long_off,
+short_wake and average_power_085 benches run the routed sequencer co-simulated in Icarus, and the
+power and standby benches run it as kit transistors. The data-rate rows (long_off to
+average_power_085) are described in the design notes; their gain errors are magnitudes, and every
+window lost gain but two, which gained at most 0.010 dB. The wake at channels 1 and 3 starts on the other outer channel, so ch passes
 the sequencer and switches the whole bank on the wake edge. wake_ns holds the whole clock cycle
 that en waits before it is sampled and the half cycle to the falling edge that raises core_en. The model's figures compare the Verilog-A model, fitted at
 each corner and channel to the extracted core, with that core on sagpulse_rf with core_en driven
-directly, so its wake (about 1 to 2 ns) holds no clock wait. The power-down current at ff_hot was
-3.569, 3.565 and 3.572 uA at channels 1, 2 and 3 on the extracted core (``signoff sim
+directly, so its wake (about 1 to 2 ns) holds no clock wait. The power-down current at ff_hot is
+3.903, 3.901 and 3.908 uA at channels 1, 2 and 3 on the extracted core (``signoff sim
 signoff/sagpulse.toml standby --corner ff_hot --at channel=1,3`` and the plain run, on commit
-9163f18). The extracted core alone (`signoff run
+910247b, whose sequencer is the present one), against 3.57 uA with the sequencer of 19 flops
+before keep and lag. The flow's setup slack fell from 1.98 to 1.38 ns and its hold slack from
+0.079 to 0.050 ns with the late stage. The extracted core alone (`signoff run
 signoff/core.toml`, Magic's netlist as extracted) ends SIGNOFF PASS with zero DRC errors, an LVS
 match, S21 of at least 10 dB at the five corners, its planted layout fault caught, and an area of
 46381 um2.
 
-Six planted faults are patches in tests/faults/ that signoff applies to a copy. Each was caught
+Seven planted faults are patches in tests/faults/ that signoff applies to a copy. Each was caught
 in the same run, and the figures of the faulted copies below are from it.
 
 | Fault | Slip | Caught by | Figure of the faulted copy |
@@ -221,7 +238,8 @@ in the same run, and the figures of the faulted copies below are from it.
 | rl_narrow (core.toml) | RL drawn 1 um wide | s21 of the core | -1.82 to 0.88 dB at the five corners |
 | ls_tenfold | Ls entered as 4.0 nH | s21 | 2.94 to 4.82 dB at the six corners |
 | lpk_tenth | Lpk entered as 0.3 nH, which moves the model's fitted gain | model_gain | -2.23 to 1.17 dB at the six corners |
-| hold_two_cycles | sequencer opens hold after two closed cycles on an early en drop | logic_bench | 684 failed checks |
+| hold_two_cycles | sequencer takes an early en drop four edges after the wake edge, so hold opens after two closed cycles | logic_bench | 116 failed checks |
+| ref_dropped_on_kept_cut | sequencer drops ref_en on the edge after a kept cut, as if keep were ignored for the reference | logic_bench | 550 failed checks |
 | selects_exchanged | the select lines of channels 1 and 3 exchanged in the enable block and the layout | s11_channels | S11 of -5.07 to -2.01 dB at channels 1 and 3, six corners |
 | kick_from_core_en | the kick compensation Ckick driven from core_en in place of core_en_b, in the schematic and the layout | settled_gain | 1.50 to 11.65 ns at the six corners, five of them outside 3 ns |
 
@@ -232,21 +250,20 @@ runs/burst_train.md and the transistor burst in runs/burst_transistors.md. The d
 the bank sweep, the layout, the stability over frequency, the crossings of the corners, the two
 views of the sequencer, its flow and the model.
 
-The same `.ci/run` took 18.3 minutes on 8 cores and 70.6 CPU minutes (user and system), and exited
-with 0. `signoff run signoff/sagpulse.toml` took 13.7 minutes of wall time (spec 510 s, the five
-faults 311 s) and 63 CPU minutes, and the two sign-off runs took 64 CPU minutes in all. A 2-core
-machine of the same speed therefore needs about 36 minutes for the whole of `.ci/run`, and one half
-as fast about 71 minutes, inside CI's 120 minutes. The CI run of the commit before (1656d2a, whose
-model bench read a shorter settled window) ran while other simulations shared the machine and took
-81 CPU minutes for the same configuration, which would be about 45 minutes for `.ci/run` on 2 cores.
-A last `.ci/run` on a clean clone of d977a6c, whose changes after c1ddbef are documents, gave the
-same figures in 20.7 minutes and 81.6 CPU minutes, 75 of them for signoff/sagpulse.toml, on the
-same machine with nothing else of ours running, which shows how much one machine's speed varies
-from run to run. On the same machine the sign-off of commit 03a431e took 181 CPU minutes and 39.4
-minutes of wall time, so the models configuration now takes 35% to 45% of its former CPU time.
-The cost of each bench before and after is in the design notes. Each bench's time-out is at least
-four times its longest run in both runs (wake 66 s and model 76 s against 10 minutes, standby 431 s
-against 30, in the loaded run).
+The same `.ci/run` took 27.6 minutes on 8 cores and 116.7 CPU minutes (user and system), and exited
+with 0. `signoff run signoff/sagpulse.toml` took 19.8 minutes of wall time (spec 843 s, the six
+faults 344 s) and 101 CPU minutes, and the two sign-off runs took 102 CPU minutes in all. Two
+transistor burst runs (`make burst-transistors`, outside CI) shared one core of the machine
+throughout. A 2-core machine of the same speed therefore needs about 58 minutes for the whole of
+`.ci/run`, inside CI's 120 minutes, and one half as fast about 117 minutes, at the edge of them.
+The rows of the data rates were counted before they landed: short_wake 8 runs (1302 s of run time
+in this CI run, longest 169 s), long_off 3 (464 s, longest 159 s), average_power_085 1 (30 s), and
+the kept-state fault one logic bench run, about 30 CPU minutes in all, which is the growth over the
+63 to 81 CPU minutes of the models configuration in the CI runs of c1ddbef and d977a6c. The
+kept-state fault is a slip of the logic, so it reruns no analog bench. Each bench's time-out is at
+least three times its longest run in this run (short_wake 169 s against 18 minutes, long_off
+159 s against 15, standby 538 s against 30, wake 67 s and model 80 s against 10). The cost of each
+bench before and after the cheaper decks is in the design notes.
 
 ## Layout
 
