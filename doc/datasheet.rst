@@ -300,6 +300,56 @@ channel, inside the 3 ns that the short windows of the higher data rates need.
      - 1.58 / 1.36
      - 1.68 / 1.54
 
+A wake from the kept state (6.81 Mb/s) reaches 1 dB of its settled gain within the time below
+from core_en, the worst of ten windows at off times of 32 to 88 ns, and the gain of each window's
+reference pulse over its 4 ns is within the figure below of a settled pulse's. The figures are
+from the short_wake bench of the CI run of commit 40d70fe (extracted core, sequencer
+co-simulated). The last column is the first pulse of an ordinary wake 1 us after keep falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, channel
+     - Wake to 1 dB
+     - Worst window gain
+     - After keep falls
+   * - tt, 1
+     - 1.20 ns
+     - 0.148 dB
+     - 0.181 dB
+   * - tt, 2
+     - 1.21 ns
+     - 0.061 dB
+     - 0.083 dB
+   * - tt, 3
+     - 1.04 ns
+     - 0.047 dB
+     - 0.069 dB
+   * - ss_cold, 2
+     - 1.57 ns
+     - 0.155 dB
+     - 0.188 dB
+   * - ss_hot, 2
+     - 1.57 ns
+     - 0.103 dB
+     - 0.129 dB
+   * - ff_cold, 2
+     - 1.25 ns
+     - 0.010 dB
+     - 0.008 dB
+   * - ff_hot, 2
+     - 1.04 ns
+     - 0.002 dB
+     - 0.014 dB
+   * - ss_rc_bcs_hot, 2
+     - 1.50 ns
+     - 0.026 dB
+     - 0.045 dB
+
+Over a long packet the held bias drifts further from the reference, because each short wake
+closes hold for one cycle. At ss_cold a hand run of 130 windows read the last windows 0.26 to
+0.27 dB low (design notes).
+
 Area
 ~~~~
 
