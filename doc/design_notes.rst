@@ -1970,6 +1970,42 @@ and ``--at channel=1,3`` on 910247b read 3.903, 3.901 and 3.908 uA at channels 1
 (extracted core, transistor sequencer), against 3.569, 3.565 and 3.572 uA before, under the
 specification's 5 uA. At tt it is 1.556 uA, of which vddd is 1.536 uA.
 
+Cost of the data rates in CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The new runs were counted before landing (R31): short_wake 8, long_off 3, average_power_085 1 and
+the kept-state fault's one logic bench run. In the CI run of commit 40d70fe, which shared the
+machine with two transistor burst runs on one core, they took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Run time
+     - Longest
+     - Time-out
+   * - short_wake
+     - 8
+     - 1302 s
+     - 169 s (ss_cold)
+     - 18 min
+   * - long_off
+     - 3
+     - 464 s
+     - 159 s (ff_hot)
+     - 15 min
+   * - average_power_085
+     - 1
+     - 30 s
+     - 30 s
+     - 10 min
+
+That is about 30 CPU minutes. The models configuration took 101 CPU minutes and the whole of
+``.ci/run`` 116.7, which is about 58 minutes on a 2-core machine of the same speed. short_wake is
+the largest: the co-simulated decks take about 56 time points a carrier period wherever RF is
+present, and its twenty windows carry a tone or a pulse each.
+
 Design failures
 ---------------
 
