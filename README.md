@@ -204,8 +204,8 @@ envelope is outside 0.5 dB (settled gain) or 1 dB (analog wake) of its settled v
 1 and 3 the wake comes from the other outer channel. Both are met at every corner and channel, at
 most 2.11 ns (ss_cold, channel 3) and 1.62 ns, because the sequencer raises core_en half a cycle
 after it moves the selects, so the bank has switched before the core wakes. That half cycle adds
-about 4 ns to wake_ns and to short_bursts, and the setup slack of the sequencer's flow is now 1.98 ns
-over the half-cycle paths to its outputs. The cure of the wake kick (Ckick from core_en_b into g1,
+about 4 ns to wake_ns and to short_bursts, and the setup slack of the sequencer's flow fell to 1.98 ns
+over the half-cycle paths to its outputs (1.38 ns since the late stage). The cure of the wake kick (Ckick from core_en_b into g1,
 Rb of 10 kohm) left S11 0.02 to 0.24 dB higher at every corner and channel (channel 2 at
 ss_rc_bcs_hot -9.89 dB against -10.01 dB) while S21 and NF gained, and the shorter P1dB staircase
 reads P1dB 0.13 to 0.23 dB lower, because its small-signal step no longer ends on a ramp (design
