@@ -105,7 +105,8 @@ sequencer's measured charge of each wake.
 
 Every transistor figure below is from the extracted layout of the core (Magic, capacitance only,
 with the equal fingers of each device merged) with the lumped inductors and the wiring outside the
-core. They come from `.ci/run` on a clean clone of commit 40d70fe, whose `signoff run
+core. They come from `.ci/run` on a clean clone of commit 40d70fe (repeated with equal figures on
+dee8754), whose `signoff run
 signoff/sagpulse.toml` ran every row at the five corners of the lock and at the crossing
 ss_rc_bcs_hot (ss, 1.08 V, 85 C, low-resistance passives), which the project keeps in CI. The rows
 of channel 2 are the specification's first rows; the rows of channels 1 and 3 (names ending in
@@ -252,17 +253,24 @@ views of the sequencer, its flow and the model.
 
 The same `.ci/run` took 27.6 minutes on 8 cores and 116.7 CPU minutes (user and system), and exited
 with 0. `signoff run signoff/sagpulse.toml` took 19.8 minutes of wall time (spec 843 s, the six
-faults 344 s) and 101 CPU minutes, and the two sign-off runs took 102 CPU minutes in all. Two
-transistor burst runs (`make burst-transistors`, outside CI) shared one core of the machine
-throughout. A 2-core machine of the same speed therefore needs about 58 minutes for the whole of
-`.ci/run`, inside CI's 120 minutes, and one half as fast about 117 minutes, at the edge of them.
-The rows of the data rates were counted before they landed: short_wake 8 runs (1302 s of run time
-in this CI run, longest 169 s), long_off 3 (464 s, longest 159 s), average_power_085 1 (30 s), and
-the kept-state fault one logic bench run, about 30 CPU minutes in all, which is the growth over the
-63 to 81 CPU minutes of the models configuration in the CI runs of c1ddbef and d977a6c. The
+faults 344 s) and 101 CPU minutes. Two transistor burst runs (`make burst-transistors`, outside CI)
+shared one core of the machine throughout. The last `.ci/run`, on a clean clone of dee8754 (whose
+changes after 40d70fe are documents), ran on six of the eight cores (taskset 0-5) while the
+transistor burst runs had the other two. It exited with 0 after 31.4 minutes and 124.1 CPU
+minutes, with every figure equal to those of 40d70fe and both configurations SIGNOFF PASS;
+signoff/sagpulse.toml took 24.6 minutes (spec 1054 s, faults 422 s) and 114 CPU minutes, and the
+two sign-off runs 116. By the larger CPU total a 2-core machine of the same speed needs about
+62 minutes for the whole of `.ci/run`, inside CI's 120 minutes. One half as fast would need about
+124 minutes, over them, so a 2-core machine must be at least about 0.52 times as fast as this one.
+The decks were not made cheaper in this work.
+
+The rows of the data rates were counted before they landed: short_wake 8 runs (1290 s of run time
+in the last CI run, longest 176 s), long_off 3 (474 s, longest 161 s), average_power_085 1 (31 s),
+and the kept-state fault one logic bench run, about 30 CPU minutes in all, which is the growth over
+the 63 to 81 CPU minutes of the models configuration in the CI runs of c1ddbef and d977a6c. The
 kept-state fault is a slip of the logic, so it reruns no analog bench. Each bench's time-out is at
-least three times its longest run in this run (short_wake 169 s against 18 minutes, long_off
-159 s against 15, standby 538 s against 30, wake 67 s and model 80 s against 10). The cost of each
+least three times its longest run in both runs (short_wake 176 s against 18 minutes, long_off
+161 s against 15, standby 542 s against 30, wake 69 s and model 81 s against 10). The cost of each
 bench before and after the cheaper decks is in the design notes.
 
 ## Layout
