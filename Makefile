@@ -118,7 +118,7 @@ burst: CORNER = tt
 burst: bench
 
 # BURST WITH THE TRANSISTOR SEQUENCER
-# Outside CI, since each corner takes 30 to 45 minutes: the same deck on spice/sagpulse.spice.
+# Outside CI, since each corner takes about 65 to 75 minutes: the same deck on spice/sagpulse.spice.
 build/transistors/burst.sp: benches/burst.sp
 	mkdir -p build/transistors
 	sed -e 's#^\.include spice/sagpulse_cosim\.spice$$#.include spice/sagpulse.spice#' \
