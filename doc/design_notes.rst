@@ -1970,6 +1970,15 @@ and ``--at channel=1,3`` on 910247b read 3.903, 3.901 and 3.908 uA at channels 1
 (extracted core, transistor sequencer), against 3.569, 3.565 and 3.572 uA before, under the
 specification's 5 uA. At tt it is 1.556 uA, of which vddd is 1.536 uA.
 
+Transistor sequencer with keep and lag
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make burst-transistors`` on commit d518088 ran the burst bench with the routed sequencer (165
+cells) as kit transistors at tt and ss_cold on the schematic core. Every row is met, and the
+co-simulated fidelity is 0.00023 to 0.00032 lower and its gain 0.03 to 0.05 dB lower, as before
+keep and lag (runs/burst_transistors.md). The runs took 63 and 71 minutes on a core each. A first
+attempt with both runs on one core reached the bench's 90-minute time-out, which is now 240.
+
 Cost of the data rates in CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
