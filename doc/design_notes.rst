@@ -2013,7 +2013,9 @@ machine with two transistor burst runs on one core, they took:
 That is about 30 CPU minutes. The models configuration took 101 CPU minutes and the whole of
 ``.ci/run`` 116.7. The last CI run, on dee8754 with six cores, took 114 and 124.1 CPU minutes with
 the same figures, about 62 minutes on a 2-core machine of the same speed and about 124 on one half
-as fast, which would exceed CI's 120 minutes. short_wake is
+as fast, which would exceed CI's 120 minutes. The last CI run, on 73e7c5e with the machine to
+itself, took 109 and 117.4 CPU minutes with the same figures, about 59 minutes on 2 cores of the
+same speed and 117 on one half as fast. short_wake is
 the largest: the co-simulated decks take about 56 time points a carrier period wherever RF is
 present, and its twenty windows carry a tone or a pulse each.
 

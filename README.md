@@ -254,22 +254,24 @@ views of the sequencer, its flow and the model.
 The same `.ci/run` took 27.6 minutes on 8 cores and 116.7 CPU minutes (user and system), and exited
 with 0. `signoff run signoff/sagpulse.toml` took 19.8 minutes of wall time (spec 843 s, the six
 faults 344 s) and 101 CPU minutes. Two transistor burst runs (`make burst-transistors`, outside CI)
-shared one core of the machine throughout. The last `.ci/run`, on a clean clone of dee8754 (whose
-changes after 40d70fe are documents), ran on six of the eight cores (taskset 0-5) while the
-transistor burst runs had the other two. It exited with 0 after 31.4 minutes and 124.1 CPU
-minutes, with every figure equal to those of 40d70fe and both configurations SIGNOFF PASS;
-signoff/sagpulse.toml took 24.6 minutes (spec 1054 s, faults 422 s) and 114 CPU minutes, and the
-two sign-off runs 116. By the larger CPU total a 2-core machine of the same speed needs about
-62 minutes for the whole of `.ci/run`, inside CI's 120 minutes. One half as fast would need about
-124 minutes, over them, so a 2-core machine must be at least about 0.52 times as fast as this one.
-The decks were not made cheaper in this work.
+shared one core of the machine throughout. A `.ci/run` on a clean clone of dee8754 ran on six of
+the eight cores (taskset 0-5) while the transistor burst runs had the other two, and exited with 0
+after 31.4 minutes and 124.1 CPU minutes. The last `.ci/run`, on a clean clone of 73e7c5e (whose
+changes after 40d70fe are documents, the transistor burst's record and its time-out outside CI),
+had the machine to itself: exit 0 after 25.6 minutes on 8 cores and 117.4 CPU minutes, both
+configurations SIGNOFF PASS with every figure equal to those of 40d70fe, signoff/sagpulse.toml
+20.1 minutes (spec 813 s, faults 393 s) and 109 CPU minutes, the two sign-off runs 110. By that
+total a 2-core machine of the same speed needs about 59 minutes for the whole of `.ci/run`, inside
+CI's 120 minutes, and one half as fast about 117 minutes, just inside them. By the loaded run's
+124.1 CPU minutes the half-speed machine would need about 124 minutes, over them. The decks were
+not made cheaper in this work.
 
 The rows of the data rates were counted before they landed: short_wake 8 runs (1290 s of run time
-in the last CI run, longest 176 s), long_off 3 (474 s, longest 161 s), average_power_085 1 (31 s),
+in the CI run of dee8754, longest 176 s), long_off 3 (474 s, longest 161 s), average_power_085 1 (31 s),
 and the kept-state fault one logic bench run, about 30 CPU minutes in all, which is the growth over
 the 63 to 81 CPU minutes of the models configuration in the CI runs of c1ddbef and d977a6c. The
 kept-state fault is a slip of the logic, so it reruns no analog bench. Each bench's time-out is at
-least three times its longest run in both runs (short_wake 176 s against 18 minutes, long_off
+least three times its longest run in all three runs (short_wake 176 s against 18 minutes, long_off
 161 s against 15, standby 542 s against 30, wake 69 s and model 81 s against 10). The cost of each
 bench before and after the cheaper decks is in the design notes.
 
