@@ -106,7 +106,7 @@ sequencer's measured charge of each wake.
 Every transistor figure below is from the extracted layout of the core (Magic, capacitance only,
 with the equal fingers of each device merged) with the lumped inductors and the wiring outside the
 core. They come from `.ci/run` on a clean clone of commit 40d70fe (repeated with equal figures on
-dee8754), whose `signoff run
+dee8754 and 73e7c5e), whose `signoff run
 signoff/sagpulse.toml` ran every row at the five corners of the lock and at the crossing
 ss_rc_bcs_hot (ss, 1.08 V, 85 C, low-resistance passives), which the project keeps in CI. The rows
 of channel 2 are the specification's first rows; the rows of channels 1 and 3 (names ending in
