@@ -102,3 +102,29 @@ def run(tmp_path):
             write_channel(tmp_path, kwargs.get("channel") or 2)
         return run_meas(bench, tmp_path, **kwargs)
     return runner
+
+
+# LOGIC LEVELS OF A BENCH
+LOGIC_VDD = 1.2
+
+
+def step(time, when, rising=True):
+    """A logic level with a 100 ps edge whose 50% point is at when."""
+    level = np.clip((time - when) / 100e-12 + 0.5, 0, 1)
+    return LOGIC_VDD * (level if rising else 1 - level)
+
+
+def pulse_train(time, edges):
+    """High between each pair of (rise, fall) times, with 100 ps edges; a fall of None stays high."""
+    level = 0 * time
+    for rise, fall in edges:
+        level = level + step(time, rise) - (0 if fall is None else step(time, fall))
+    return level
+
+
+def drop_column(source, target, name):
+    """Copy a wrdata table without one of its columns."""
+    text = Path(source).read_text().splitlines()
+    column = text[0].split().index(name)
+    rows = [" ".join(word for index, word in enumerate(line.split()) if index != column) for line in text]
+    Path(target).write_text("\n".join(rows) + "\n")

@@ -3,12 +3,12 @@ import math
 import numpy as np
 import pytest
 
-from conftest import assert_failed, run_meas, write_channel, write_table
+from conftest import LOGIC_VDD, assert_failed, drop_column, pulse_train, run_meas, step, write_channel, write_table
 from meas import pulse, rates
 from meas.channel import Channel
 from meas.waveform import CLOCK_PERIOD, MeasureError
 
-VDD = 1.2
+VDD = LOGIC_VDD
 T = CLOCK_PERIOD
 LAUNCH = 1e-9
 CARRIER = Channel(2).centre
@@ -24,20 +24,6 @@ FINE, EDGE_STEP = 8e-12, 10e-12
 
 def db(ratio):
     return 20 * math.log10(ratio)
-
-
-def step(time, when, rising=True):
-    """A logic level with a 100 ps edge whose 50% point is at when."""
-    level = np.clip((time - when) / 100e-12 + 0.5, 0, 1)
-    return VDD * (level if rising else 1 - level)
-
-
-def pulse_train(time, edges):
-    """High between each pair of (rise, fall) times; a fall of None stays high."""
-    level = 0 * time
-    for rise, fall in edges:
-        level = level + step(time, rise) - (0 if fall is None else step(time, fall))
-    return level
 
 
 def clock(time):
@@ -340,10 +326,7 @@ def test_short_wake_without_gain_prints_no_judged_figure(tmp_path, run):
 
 
 def test_short_wake_without_a_keep_column_fails(tmp_path, run, short_wake_default):
-    text = (short_wake_default / "short_wake.txt").read_text().splitlines()
-    column = text[0].split().index("keep")
-    rows = [" ".join(word for index, word in enumerate(line.split()) if index != column) for line in text]
-    (tmp_path / "short_wake.txt").write_text("\n".join(rows) + "\n")
+    drop_column(short_wake_default / "short_wake.txt", tmp_path / "short_wake.txt", "keep")
     result = run("short_wake")
     assert_failed(result)
     assert "keep" in result.stderr
@@ -473,10 +456,7 @@ def test_long_off_with_the_core_left_half_on_prints_no_judged_figure(tmp_path, r
 
 def test_long_off_without_a_vref_column_fails(tmp_path, run):
     long_off_case(tmp_path)
-    text = (tmp_path / "long_off.txt").read_text().splitlines()
-    column = text[0].split().index("vref")
-    rows = [" ".join(word for index, word in enumerate(line.split()) if index != column) for line in text]
-    (tmp_path / "long_off.txt").write_text("\n".join(rows) + "\n")
+    drop_column(tmp_path / "long_off.txt", tmp_path / "long_off.txt", "vref")
     result = run("long_off")
     assert_failed(result)
     assert "vref" in result.stderr

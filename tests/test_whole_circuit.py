@@ -3,12 +3,12 @@ import math
 import numpy as np
 import pytest
 
-from conftest import assert_failed, write_channel, write_table
+from conftest import LOGIC_VDD, assert_failed, drop_column, pulse_train, step, write_channel, write_table
 from meas import benches, pulse
 from meas.channel import Channel
 from meas.waveform import CLOCK_PERIOD, MeasureError, last_exit
 
-VDD = 1.2
+VDD = LOGIC_VDD
 LAUNCH = 1e-9
 CLOCK_DELAY = 0.2e-9
 RELEASE = 2 * CLOCK_PERIOD + LAUNCH
@@ -19,20 +19,6 @@ CARRIER = Channel(2).centre
 
 def reference(time):
     return pulse.reference(time, CARRIER)
-
-
-def step(time, when, rising=True):
-    """A logic level with a 100 ps edge whose 50% point is at when."""
-    level = np.clip((time - when) / 100e-12 + 0.5, 0, 1)
-    return VDD * (level if rising else 1 - level)
-
-
-def pulse_train(time, edges):
-    """High between each pair of (rise, fall) times, with 100 ps edges; a fall of None stays high."""
-    level = 0 * time
-    for rise, fall in edges:
-        level = level + step(time, rise) - (0 if fall is None else step(time, fall))
-    return level
 
 
 def clock(time):
@@ -319,10 +305,7 @@ def test_last_exit_interpolates_to_the_band_edge():
 
 def test_core_wake_without_a_core_en_column_fails(tmp_path, run):
     wake_case(tmp_path, first_order(6e-9), lag=CORE_LAG)
-    text = (tmp_path / "wake.txt").read_text().splitlines()
-    column = text[0].split().index("core_en")
-    rows = [" ".join(word for index, word in enumerate(line.split()) if index != column) for line in text]
-    (tmp_path / "wake.txt").write_text("\n".join(rows) + "\n")
+    drop_column(tmp_path / "wake.txt", tmp_path / "wake.txt", "core_en")
     result = run("wake")
     assert_failed(result)
     assert "core_en" in result.stderr
