@@ -469,6 +469,20 @@ module logic_bench;
   int wake_edge;  // the first launch of a burst is taken on the second edge after the call
   int width;
   int split;
+
+  // One- and two-cycle en pulses, each stretched to the least on time
+  task automatic short_pulses(input string what);
+    for (int cycles = 1; cycles <= 2; cycles++) begin
+      idle(20);
+      sleeps_before = sleeps;
+      burst(cycles);
+      idle(12);
+      check(sleeps == sleeps_before + 1 && last_on == READY_EDGE && last_closed >= MIN_CLOSED,
+            $sformatf("%0d-cycle en pulse%s gave %0d sleeps, core_en on for %0d cycles and hold closed for %0d",
+                      cycles, what, sleeps - sleeps_before, last_on, last_closed));
+    end
+  endtask
+
   bit kept_cut;
   int off_cycles;
   int random_start;
@@ -494,15 +508,7 @@ module logic_bench;
     next_ch = 2'b10;
 
     // ONE- AND TWO-CYCLE EN PULSES
-    for (int width = 1; width <= 2; width++) begin
-      idle(20);
-      sleeps_before = sleeps;
-      burst(width);
-      idle(12);
-      check(sleeps == sleeps_before + 1 && last_on == READY_EDGE && last_closed >= MIN_CLOSED,
-            $sformatf("%0d-cycle en pulse gave %0d sleeps, core_en on for %0d cycles and hold closed for %0d",
-                      width, sleeps - sleeps_before, last_on, last_closed));
-    end
+    short_pulses("");
 
     // TWENTY SHORT BURSTS, EACH FOLLOWED BY 1 US OFF
     for (int index = 0; index < SHORT_BURSTS; index++) begin
@@ -776,15 +782,7 @@ module logic_bench;
     #(SAMPLE);
     check(core_en === 1'b1, "core_en low a cycle after the wake edge with lag high");
     burst(READY_EDGE + 4);
-    for (int width = 1; width <= 2; width++) begin
-      idle(20);
-      sleeps_before = sleeps;
-      burst(width);
-      idle(12);
-      check(sleeps == sleeps_before + 1 && last_on == READY_EDGE && last_closed >= MIN_CLOSED,
-            $sformatf("%0d-cycle en pulse with lag high gave %0d sleeps, core_en on for %0d cycles and hold closed for %0d",
-                      width, sleeps - sleeps_before, last_on, last_closed));
-    end
+    short_pulses(" with lag high");
     next_keep = 1'b1;
     burst(READY_EDGE + 4);
     sleeps_before = sleeps;
