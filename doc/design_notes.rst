@@ -2363,3 +2363,24 @@ Time points across clock edges
    wake edge, by less than 0.1 ns: ngspice stepped across some 30 ps clock edges in one 100 ps
    step, so they read 50 ps late. The tolerance is 0.1 ns, far below the half cycle that a
    misplaced window would show.
+
+Amplifier delay read from the wake kick
+   short_wake's first post step read the amplifier's delay as -28 ns: the envelope peak of the
+   output near the first settled pulse was the wake kick. The delay is now the lag of the output
+   envelope's peak within two chips of the settled pulse, and it must lie within 0 to 1 ns.
+
+Short-wake tone watched into its ramp
+   The tone windows of short_wake read their 1 dB exit at the very end of the watch, because the
+   watch ran into the tone's ramp down and the error was taken against the source envelope there,
+   which the output follows late. The error is now against the tone's full level and the watch
+   ends 0.5 ns inside it.
+
+Average-power deck without fc
+   The first 0.85 Mb/s deck stopped in ngspice on "Undefined parameter [fc]": the lumped inductor
+   model takes its series resistance from fc. The deck sets fc as the others do and prints channel,
+   fc and Lg, which the post step checks.
+
+Transistor burst on a shared core
+   The first ``make burst-transistors`` on the sequencer with keep and lag (commit 910247b) ran both
+   corners on one core beside other work, and each run reached the bench's 90-minute time-out with
+   no figure. On a core each they took 63 and 71 minutes, and the time-out is now 240 minutes.
