@@ -106,7 +106,7 @@ sequencer's measured charge of each wake.
 Every transistor figure below is from the extracted layout of the core (Magic, capacitance only,
 with the equal fingers of each device merged) with the lumped inductors and the wiring outside the
 core. They come from `.ci/run` on a clean clone of commit 40d70fe (repeated with equal figures on
-dee8754 and 73e7c5e), whose `signoff run
+dee8754, 73e7c5e and 198660e), whose `signoff run
 signoff/sagpulse.toml` ran every row at the five corners of the lock and at the crossing
 ss_rc_bcs_hot (ss, 1.08 V, 85 C, low-resistance passives), which the project keeps in CI. The rows
 of channel 2 are the specification's first rows; the rows of channels 1 and 3 (names ending in
@@ -264,7 +264,11 @@ configurations SIGNOFF PASS with every figure equal to those of 40d70fe, signoff
 total a 2-core machine of the same speed needs about 59 minutes for the whole of `.ci/run`, inside
 CI's 120 minutes, and one half as fast about 117 minutes, just inside them. By the loaded run's
 124.1 CPU minutes the half-speed machine would need about 124 minutes, over them. The decks were
-not made cheaper in this work.
+not made cheaper in this work. A last `.ci/run` on a clean clone of 198660e (shared test helpers, one
+task of the logic bench for the one- and two-cycle pulses, documents) exited with 0 after
+23.9 minutes and 106.0 CPU minutes with the machine to itself, both configurations SIGNOFF PASS
+with the same figures, signoff/sagpulse.toml 18.8 minutes and 98 CPU minutes: about 53 minutes on
+2 cores of the same speed and 106 on a machine half as fast.
 
 The rows of the data rates were counted before they landed: short_wake 8 runs (1290 s of run time
 in the CI run of dee8754, longest 176 s), long_off 3 (474 s, longest 161 s), average_power_085 1 (31 s),
