@@ -6,9 +6,9 @@ ranging chip on channels 1 (3494.4 MHz), 2 (3993.6 MHz) and 3 (4492.8 MHz), each
 built on IHP SG13G2 1.2 V MOS. Its input stage is an inductively degenerated cascode with a
 shunt-peaked load, and a source follower drives the mixer. A switched input capacitor centres the
 input match on the channel that the host selects. The bias of the input stage and the follower's
-tail is held on a MIM capacitor while the amplifier is off, so it amplifies again within about 9 ns
-of its enable edge. A small sequencer in kit standard cells switches the core, the bias reference
-and the hold switch in order.
+tail is held on a MIM capacitor while the amplifier is off, so it amplifies again within about 13 ns
+of its enable edge (wake-up rows below). A small sequencer in kit standard cells switches the core,
+the bias reference and the hold switch in order.
 
 Ports
 -----
@@ -237,7 +237,9 @@ average-power`` on commit e0fae51 (runs/average_power.md).
      - at most 4 mW
 
 The host contract is the same in each mode. core_en must rise at least 3 ns before a window starts
-and fall after it ends. core_en's edges sit on a half-cycle grid: a falling edge of clk with lag
+and fall after it ends. core_en's rise puts a kick on rf_out through Cout before the window opens.
+The 3 ns lead holds the window's gain. A correlation whose span reaches back across core_en's rise
+fails the fidelity row. core_en's edges sit on a half-cycle grid: a falling edge of clk with lag
 low, a rising edge with lag high, the rising edge that samples en high being half a cycle or a
 whole cycle before it. For each window the host takes the latest grid edge at least 3 ns before
 the window, sets lag from it, launches en for the rising edge before it and lets en be sampled low

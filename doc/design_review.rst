@@ -381,3 +381,10 @@ R31 are closed with the data rates, and R32 belongs to the drawn macro.
        with the sequencer as transistors.
      - With the macro: the model's own rows and the macro configuration's
        row.
+   * - R33
+     - Burst fidelity rows named no pulse time, yet a correlation reaching
+       back across core_en's kick fails.
+     - minor
+     - README and datasheet name the pulse 60 ns after the en edge and the
+       kick.
+     - None, documents only.

@@ -85,15 +85,17 @@ ready, which then follows a full precharge.
 
 ## Data rates
 
-Every data rate of 802.15.4a runs duty-cycled, with two windows a symbol. core_en must rise at
-least 3 ns before a window and fall after it. Its edges sit on a half-cycle grid (falling edges of
-clk with lag low, rising edges with lag high), so the host takes the latest grid edge at least
-3 ns before each window, sets lag from it and launches en for the rising edge before it. Every
-phase then needs the same on time. The average power is measured on the whole circuit at tt,
-channel 2, by `make average-power` on commit e0fae51 (runs/average_power.md): the vdda current over
-two symbols of the co-simulated circuit, with the extracted core, plus the vddd current from the
-transistor power and standby benches weighted by the sequencer's on and off time and the
-sequencer's measured charge of each wake.
+Every data rate of 802.15.4a runs duty-cycled, with two windows a symbol. core_en must rise at least
+3 ns before a window and fall after it. core_en's rise puts a kick on rf_out through Cout before the
+window opens. The 3 ns lead holds the window's gain. A correlation whose span reaches back across
+core_en's rise fails the fidelity row. core_en's edges sit on a half-cycle grid (falling edges of
+clk with lag low, rising edges with lag high), so the host takes the latest grid edge at least 3 ns
+before each window, sets lag from it and launches en for the rising edge before it. Every phase then
+needs the same on time. The average power is measured on the whole circuit at tt, channel 2, by
+`make average-power` on commit e0fae51 (runs/average_power.md): the vdda current over two symbols of
+the co-simulated circuit, with the extracted core, plus the vddd current from the transistor power
+and standby benches weighted by the sequencer's on and off time and the sequencer's measured charge
+of each wake.
 
 | Data rate | Window | Off time | keep | core_en a window | Average power at tt | Budget |
 |---|---|---|---|---|---|---|
@@ -169,8 +171,8 @@ configurations ended SIGNOFF PASS, with every row met and signoff/pending empty.
 |  |  | 3 | 13.95 dB | 10.92 dB (ss_hot) |  |  |
 | power | at most 18 mW at tt | 2 | 12.55 mW | tt only | power | extracted |
 | pd_current | at most 5 uA at ff_hot | 2 | ff_hot only | 3.90 uA (ff_hot) | standby | extracted |
-| burst_typical | at least 0.9 at tt | 2 | 0.99882 | tt only | burst | extracted |
-| burst | at least 0.9 | 2 | 0.99882 | 0.99821 (ff_cold) | burst | extracted |
+| burst_typical | at least 0.9 at tt, first pulse 60 ns after the en edge | 2 | 0.99882 | tt only | burst | extracted |
+| burst | at least 0.9, first pulse 60 ns after the en edge | 2 | 0.99882 | 0.99821 (ff_cold) | burst | extracted |
 | startup | at most 16 ns | 2 | 3.97 ns | 9.56 ns (ss_cold) | startup | extracted |
 | s21_mismatch | at least 10 dB, 10 samples at tt | 2 | 13.30 dB (lowest sample) | tt only | sparams | extracted |
 | nf_typical, nf_typical_channels (stretch) | at most 3.5 dB at tt | 1, 2, 3 | 2.55, 2.68, 2.86 dB | tt only | noise | extracted |
@@ -179,14 +181,14 @@ configurations ended SIGNOFF PASS, with every row met and signoff/pending empty.
 | logic_setup | slack at least 0, slow and fast, 5% derate | | | 1.38 ns (slow) | logic_flow | OpenROAD flow |
 | logic_hold | slack at least 0, slow and fast, 5% derate | | | 0.050 ns (fast) | logic_flow | OpenROAD flow |
 | logic_route | no violation | | | 0 | logic_flow | OpenROAD flow |
-| first_burst (own row) | at least 0.9 | 2 | 0.99888 | 0.99830 (ff_cold) | burst | extracted |
+| first_burst (own row) | at least 0.9, first pulse 60 ns after the en edge | 2 | 0.99888 | 0.99830 (ff_cold) | burst | extracted |
 | headroom (own row) | at least 0.08 V | 2 | 0.253 V | 0.110 V (ss_rc_bcs_hot) | op | extracted |
 | load_drop (own row) | at most 0.3 V | 2 | 0.190 V | 0.262 V (ff_hot) | op | extracted |
 | short_bursts (own row) | at most 50 ns at ff_hot | 2 | ff_hot only | 12.61 ns (ff_hot) | short_bursts | extracted |
 | headroom_mismatch (own row) | at least 0.08 V, 10 samples at ss_rc_bcs_hot | 2 | ss_rc_bcs_hot only | 0.092 V (lowest sample) | op | extracted |
 | model_wake_ns (own row) | at most 50 ns | 2 | 1.09 ns | 1.65 ns (ss_hot) | model | model |
 | long_off (own row) | at most 50 ns after 10 us off | 2 | not run | 13.24 ns (ss_hot of ff_hot, ss_hot, ss_rc_bcs_hot) | long_off | extracted |
-| long_off_fidelity (own row) | at least 0.9, first pulse after 10 us off | 2 | not run | 0.99822 (ss_rc_bcs_hot) | long_off | extracted |
+| long_off_fidelity (own row) | at least 0.9, first pulse 60 ns after the en edge that follows 10 us off | 2 | not run | 0.99822 (ss_rc_bcs_hot) | long_off | extracted |
 | long_off_gain (own row) | first pulse within 1 dB of settled after 10 us off | 2 | not run | 0.037 dB (ff_hot) | long_off | extracted |
 | short_wake_ns, short_wake_ns_channels (own rows) | at most 2 ns from core_en, worst of ten 6.81 Mb/s windows | 1 | 1.20 ns | tt only | short_wake | extracted |
 |  |  | 2 | 1.21 ns | 1.57 ns (ss_hot) |  |  |
